@@ -1,0 +1,29 @@
+* supply: supply current less the four output currents, outputs held at 0.4 V
+
+.include design/cgm_core.spice
+.include design/output_bank.spice
+.include design/cgm_bias.spice
+
+vsup vdd 0 pwl(0 0 10u {vdd})
+vgnd vss 0 0
+erange rdrv 0 vdd 0 {range}
+rrange rdrv range 1k
+
+vout1 out1 0 0.4
+vout2 out2 0 0.4
+vout3 out3 0 0.4
+vout4 out4 0 0.4
+
+xdut vdd vss range out1 out2 out3 out4 cgm_bias
+
+.control
+set num_threads=1
+save i(vsup) i(vout1) i(vout2) i(vout3) i(vout4)
+tran 20n 40u
+meas tran supply avg i(vsup) from=35u to=39u
+let total = i(vout1) + i(vout2) + i(vout3) + i(vout4)
+meas tran outputs avg total from=35u to=39u
+let idd = (-supply - outputs) * 1e6
+echo "idd_ua = $&idd"
+.endc
+.end

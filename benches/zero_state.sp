@@ -1,0 +1,77 @@
+* zero_state: full supply from t = 0 with every bias node in the zero-current state
+
+.include design/cgm_core.spice
+.include design/output_bank.spice
+
+.param units = {1 + 3*range}
+.param nominal = {20u*units}
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+erange rdrv 0 vdd 0 {range}
+rrange rdrv range 1k
+
+* core supply and start-up leg apart, to read the start-up current
+vcore vdd core_vdd 0
+vleg vdd leg_vdd 0
+xcore core_vdd leg_vdd vss vbn vbp vbp cgm_core
+xbias vdd vss vbp vpm vpc cascode_bias
+xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
+
+* replica tails: nfet_01v8 at M1's L and current density, 100 fF of wiring
+vload1 out1 tail1 0
+vload2 out2 tail2 0
+vload3 out3 tail3 0
+vload4 out4 tail4 0
+xtail1 tail1 tail1 0 0 sky130_fd_pr__nfet_01v8 L=8 W={16*units} nf=1 ad={16*units*0.29} as={16*units*0.29}
++ pd={2*(16*units + 0.29)} ps={2*(16*units + 0.29)} nrd={0.29/(16*units)} nrs={0.29/(16*units)} sa=0 sb=0 sd=0 mult=1 m=1
+xtail2 tail2 tail2 0 0 sky130_fd_pr__nfet_01v8 L=8 W={16*units} nf=1 ad={16*units*0.29} as={16*units*0.29}
++ pd={2*(16*units + 0.29)} ps={2*(16*units + 0.29)} nrd={0.29/(16*units)} nrs={0.29/(16*units)} sa=0 sb=0 sd=0 mult=1 m=1
+xtail3 tail3 tail3 0 0 sky130_fd_pr__nfet_01v8 L=8 W={16*units} nf=1 ad={16*units*0.29} as={16*units*0.29}
++ pd={2*(16*units + 0.29)} ps={2*(16*units + 0.29)} nrd={0.29/(16*units)} nrs={0.29/(16*units)} sa=0 sb=0 sd=0 mult=1 m=1
+xtail4 tail4 tail4 0 0 sky130_fd_pr__nfet_01v8 L=8 W={16*units} nf=1 ad={16*units*0.29} as={16*units*0.29}
++ pd={2*(16*units + 0.29)} ps={2*(16*units + 0.29)} nrd={0.29/(16*units)} nrs={0.29/(16*units)} sa=0 sb=0 sd=0 mult=1 m=1
+cwire1 out1 0 100f
+cwire2 out2 0 100f
+cwire3 out3 0 100f
+cwire4 out4 0 100f
+
+* parameters read back by the control block
+vnominal nominal_node 0 {nominal}
+
+* pmos gates at vdd, nmos gates at ground, start-up node low
+.ic v(vbp)={vdd} v(vpm)={vdd} v(vpc)={vdd} v(xcore.xamp.va)={vdd}
++ v(vbn)=0 v(xcore.vreg)=0 v(xcore.xamp.vt)=0 v(xcore.xstartup.vsu)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vload1) i(vload2) i(vload3) i(vload4) i(vcore) i(vleg) v(nominal_node)
+tran 10n 145u uic
+meas tran nominal find v(nominal_node) at=1u
+meas tran core avg i(vcore) from=140u to=144.9u
+meas tran leg avg i(vleg) from=140u to=144.9u
+* the uic trace starts just after 0, so settling counts from 10 ns
+echo "t_ref_us = 0.01"
+let startup = leg / core * 100
+echo "startup_pct = $&startup"
+let i_out1 = i(vload1)
+let i_out2 = i(vload2)
+let i_out3 = i(vload3)
+let i_out4 = i(vload4)
+meas tran final1 find i_out1 at=144.9u
+meas tran final2 find i_out2 at=144.9u
+meas tran final3 find i_out3 at=144.9u
+meas tran final4 find i_out4 at=144.9u
+let fraction = final1 / nominal
+echo "final_fraction = $&fraction"
+let fraction = final2 / nominal
+echo "final_fraction = $&fraction"
+let fraction = final3 / nominal
+echo "final_fraction = $&fraction"
+let fraction = final4 / nominal
+echo "final_fraction = $&fraction"
+wrdata startup.txt i_out1 i_out2 i_out3 i_out4
+.endc
+.end

@@ -1,0 +1,243 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vbp}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vpm}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vpc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
+W=10
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=gn}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {ib/4 copy at the length of m3} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1
+W=32
+L=4
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=dn}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=gn}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
+T {wide sink unit, low overdrive, long to match the sinks} 340 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=gn}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l10 lab=dn}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l11 lab=cn}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
+T {cascode unit, sets diode vds} 740 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP3
+W=5
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l13 lab=cn}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 lab=vbp}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vdd}
+T {ib/8 copy for cascode gate} 1140 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN3
+W=0.5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l17 lab=cn}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l18 lab=vss}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l19 lab=cn}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
+T {narrow long diode, sink vds margin} -60 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN4
+W=256
+L=4
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l21 lab=sm}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l23 lab=gn}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l24 lab=vss}
+T {eight units, 2 ib for vpm} 340 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN5
+W=64
+L=1
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l25 lab=vpm}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l26 lab=sm}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l27 lab=cn}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=vss}
+T {eight cascode units} 740 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN6
+W=128
+L=4
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l29 lab=sp}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l31 lab=gn}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l32 lab=vss}
+T {four units, ib for vpc} 1140 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN7
+W=32
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l33 lab=vpc}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l34 lab=sp}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l35 lab=cn}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
+T {four cascode units} -60 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP4
+W=126
+L=4.5
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l37 lab=rm}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l38 lab=vdd}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l39 lab=vpm}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l40 lab=vdd}
+T {replica of slice mirror} 340 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP5
+W=80
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l41 lab=vpm}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l42 lab=rm}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l43 lab=vpc}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l44 lab=vdd}
+T {replica of slice cascode} 740 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP6
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l45 lab=vpc}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l47 lab=vpc}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l48 lab=vdd}
+T {narrow diode sets mirror vsd} 1140 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=18 spiceprefix=X}
+C {devices/lab_pin.sym} 0 870 0 1 {name=l49 lab=vpc}
+C {devices/lab_pin.sym} 0 930 0 1 {name=l50 lab=vdd}
+T {33 pf holds vpc on range change} -60 950 0 0 0.2 0.2 {}

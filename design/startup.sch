@@ -1,0 +1,67 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {weakest pfet, its running current stays under 1% of the core} -40 -280 0 0 0.2 0.2 {}
+T {long so injection holds until vbn nears its level} -40 50 0 0 0.2 0.2 {}
+T {short for a strong injection into vbn} 260 -50 0 0 0.2 0.2 {}
+T {injects only while the core carries no current} 260 -30 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd_startup}
+C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vbn}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSU2
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd_startup}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=vbn}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=vsu}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd_startup}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSU1
+W=0.42
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=vsu}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=vbn}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MSU3
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l9 lab=vdd_startup}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l10 lab=vsu}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l11 lab=vbn}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l12 lab=vss}

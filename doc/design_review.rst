@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed for each finding R1 to R11 below. Two later cases on the plan (C1, C2) and the changes that simulation of the first cut forced (D1 to D5) are in the same table. Every run named here is a ``signoff sim`` of the schematic at the corner given, unless the entry says it was an exploration run of the core alone, whose decks were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - With M2's gate on vbn, vreg is a second high-impedance node (0.5 to 1.2 MOhm, a pole at 1 to 3 MHz), and a few pF on vbp leave 7 to 40 degrees of margin at tt.
+     - blocks phase_margin
+     - M2 is four diode-connected copies of M1, as in the reference circuit with an amplifier of "CMOS: Circuit Design, Layout, and Simulation", chapter 20 problem solutions (problems 20.10 and 20.12). vreg then sits near 1.5/gm1 and vbp is the one slow node. An nfet_01v8 MOS capacitor on vbn holds C(vbn) above C(vreg), which keeps the zero of the two opposing paths in the left half-plane.
+     - loop bench, every corner and range.
+   * - R2
+     - A long pfet pull-up with its gate on vss keeps conducting after start, 1.4 to 1.8% of the core current at tt and up to 4.7% at ff_cold and 1.98 V.
+     - blocks startup_current
+     - MSU1 and MSU2 both take their gate from vbn, so MSU2 is fully on only in the zero-current state.
+     - startup bench, startup_pct at every corner and both ramps.
+   * - R3
+     - Start-up current that flows between internal nodes is not measured, and cgm_bias joins vdd_startup to vdd.
+     - risks startup_current
+     - MSU3 injects from vdd_startup into vbn. The startup, zero_state, loop and noise benches assemble cgm_core, cascode_bias and output_bank themselves and feed vdd_startup through its own 0 V source.
+     - startup bench, startup_pct.
+   * - R4
+     - A tail gated by vbn has M1's overdrive as its Vdsat, and a small pair leaves 37 mV of margin at ff_hot.
+     - risks every row at ff_hot
+     - The pair is nfet_01v8_lvt W=80, L=4 (W/L 20) in weak inversion. The tail stays on vbn, so one injection starts core and amplifier together.
+     - loop bench prints tail_margin_v (VDS - Vdsat of MA5), 0.103 V at tt.
+   * - R5
+     - Sinks gated by vbn leave saturation at 125 C and cost about 2% of line regulation at ss_hot and ff_hot.
+     - blocks line at ss_hot and ff_hot
+     - cascode_bias mirrors its sinks from its own wide NMOS diode, fed by a pfet copy of vbp, with a separate diode for the NMOS cascode gates. The output cascodes and the vpc diode stayed pfet_01v8 (D5), because the sinks fit under vpm without the lift that lvt devices would give.
+     - line bench prints sink_margin_mnN_v for every sink at 1.62 V. At tt the smallest is 0.074 V (MN6).
+   * - R6
+     - 250 um2 of mirror gate gives a pair sigma of 0.93 to 1.19% at ss_cold and ff_cold.
+     - risks mismatch
+     - The slice mirror is pfet_01v8 W=126, L=4.5 (567 um2), and the vpm reference slice is a copy of it.
+     - mismatch bench, every corner (0.41% at tt, range 0). A 300-sample run outside CI is not done yet.
+   * - R7
+     - A range change moves a third of the channel charge of 12 mirrors onto vpm (25 to 35 mV), and a 5 to 10 uA reference takes 1.3 to 1.8 us at ff_cold.
+     - risks range_settling
+     - The vpm reference slice carries 2 Ib (20 uA at tt).
+     - range bench prints vpm_step_mv (39 mV at tt).
+   * - R8
+     - 12 switched cascode gates dump 1.8 to 2.5 pC on vpc, and overlapping drives tie vpc to vdd.
+     - risks range_settling
+     - 33 pF of cap_mim_m3_1 from vpc to vdd, an Ib branch in the vpc diode, short-L cascodes and non-overlapping on and on_n from the range driver (at least 325 ps apart).
+     - range bench prints vpc_step_mv (47 mV at tt).
+   * - R9
+     - A diode-connected replica pins out1 at its own VGS, so output_high changes nothing in gmr, and a 20 uA replica at 80 uA leaves M1's current density.
+     - risks gmr
+     - gmr holds out1 with its output_high source and feeds one replica with the measured current, scaled by 0.98 and then 1.02, so one device gives both points of gm. The replica is one unit (range 0) or four (range 1), each W=16, L=8 for M1's density at 20 uA.
+     - gmr bench prints vout1_v (0.4 V and vdd - 0.4 V).
+   * - R10
+     - An .op can settle in the zero-current state, and the time at which a ramp crosses 1.62 V is ill defined at 1.62 V corners.
+     - risks phase_margin, noise, startup_time
+     - The loop and noise benches set nodesets near the working point, and the post step fails the run when the operating point carries less than 5 uA per branch (half of Ib). The reference time is ramp_us * min(1.62/vdd, 1).
+     - loop and noise benches print op_branch_ua. The post step is tested on a case in the zero-current state.
+   * - R11
+     - A model that reads M2 from the patched netlist cannot see the K = 2 fault.
+     - blocks the faults check
+     - K, R's size and the mirror ratios are to be the model's own constants. The model is not built yet.
+     - pending (model bench and faults).
+   * - C1
+     - Amplifier offset adds to the resistor drop (about 0.1 V), so the untrimmed core spread can move gm*R by 10% at three sigma. No row held gm*R under mismatch.
+     - risks gmr
+     - A sensitivity run weighted by the kit's mismatch coefficients put M3/M4 and the amplifier loads ahead of M1 against M2 and the pair. They were lengthened (D4). The new row gmr_mismatch bounds three sigma of gm*R at 5%, leaving the other 5% for the systematic part.
+     - gmr bench, 30 seeded samples, every corner. 4.27% at tt.
+   * - C2
+     - Start-up current is largest at 125 C and 1.98 V, a corner that none of the five locked ones reaches.
+     - risks startup_current
+     - The leg holds there. Rows startup_current_hot and startup_time_hot in signoff/cgm_bias_cases.toml run it at ff, 125 C, 1.98 V with the resistor high and low.
+     - 0.47% (resistor high) and 0.13% (resistor low).
+   * - D1
+     - With pfet_01v8 for M3 and M4, vbp settles at 0.33 V at ss_cold and 1.62 V, under the 0.29 V tail node plus the output device's VDS, so the amplifier output is in triode.
+     - blocks every row at ss_cold
+     - M3, M4 and the cascode_bias copies of vbp are pfet_01v8_lvt, with the amplifier load at the same current density so that its diode node tracks vbp.
+     - exploration run of the core at ss_cold. loop and line benches at ss_cold.
+   * - D2
+     - With a pfet_01v8 amplifier load under lvt M3 and M4, the offset is 6.4 mV at tt and the ff_hot ramp ends in a latch at 62 uA with vbp at 0.15 V.
+     - blocks iout and startup_lock
+     - pfet_01v8_lvt load at M3's current density.
+     - exploration run of the core. startup bench at ff_hot.
+   * - D3
+     - With the compensation capacitor from vbp to vdd, start-up at ss_cold on a 1 us ramp takes 26 to 38 us, because vbp rises with the supply and the starved amplifier slews it down at about 25 mV/us.
+     - blocks startup_time at ss_cold
+     - The cap_mim_m3_1 goes from vbp to vss, which the loop does not see. The cost is a dynamic offset while the supply slews, 1.4% of output current on the 100 us ramp, which stretches startup_time to the end of the ramp (19.1 us at ff_cold).
+     - startup bench, every corner. zero_state bench for the start from the zero-current state.
+   * - D4
+     - A 30-sample run gave 6.4% sigma on the core current at ff_cold with the first sizes.
+     - risks gmr_mismatch
+     - M3 and M4 W=40, L=16, amplifier loads W=10, L=16, M1 and M2 W=8, L=8, pair W=80, L=4. The crossover fell to 0.29 MHz with 71 degrees of margin at tt.
+     - gmr_mismatch row, every corner.
+   * - D5
+     - An lvt output cascode leaks 3.7 uA when off at ff_hot, about 11 uA on a 35 uA range-0 output.
+     - blocks iout and range_ratio at ff_hot
+     - The slice cascode and the vpc diode are pfet_01v8, which leaks 0.6 nA there.
+     - iout bench, range_ratio at every corner.

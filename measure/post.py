@@ -1,0 +1,102 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, settle
+from .table import MeasureError, one_figure, read_figures, read_table
+
+OUTPUTS = ("out1", "out2", "out3", "out4")
+
+
+def output_columns(table):
+    missing = [name for name in OUTPUTS if f"i_{name}" not in table]
+    if missing:
+        raise MeasureError(f"columns missing: {', '.join('i_' + name for name in missing)}")
+    return [table[f"i_{name}"] for name in OUTPUTS]
+
+
+def startup(folder):
+    figures = read_figures(folder / "run.log")
+    start = one_figure(figures, "t_ref_us") * 1e-6
+    table = read_table(folder / "startup.txt")
+    lines = []
+    for name, current in zip(OUTPUTS, output_columns(table)):
+        time = settle.settle_time(table["time"], current, start)
+        lines.append(f"settle_us = {time * 1e6:.4f}")
+    return lines
+
+
+def range_change(folder):
+    figures = read_figures(folder / "run.log")
+    up = one_figure(figures, "step_up_us") * 1e-6
+    down = one_figure(figures, "step_down_us") * 1e-6
+    table = read_table(folder / "range.txt")
+    time = table["time"]
+    if not time[0] < up < down < time[-1]:
+        raise MeasureError("range steps lie outside the trace")
+
+    lines = []
+    for current in output_columns(table):
+        rising = time <= down
+        lines.append(f"settle_us = {settle.settle_time(time[rising], current[rising], up) * 1e6:.4f}")
+        lines.append(f"settle_us = {settle.settle_time(time, current, down) * 1e6:.4f}")
+    for node in ("vpm", "vpc"):
+        if f"v_{node}" not in table:
+            raise MeasureError(f"column v_{node} missing")
+        for start, stop in ((up, down), (down, time[-1])):
+            step = settle.peak_step(time, table[f"v_{node}"], start, stop)
+            lines.append(f"{node}_step_mv = {step * 1e3:.3f}")
+    return lines
+
+
+def working_point(figures):
+    branch = one_figure(figures, "op_branch_ua")
+    least = one_figure(figures, "op_branch_min_ua")
+    if not branch >= least:
+        raise MeasureError(f"operating point carries {branch:.3g} uA, under {least:.3g} uA, so it is not the working state")
+    return [f"op_branch_checked_ua = {branch:.4g}"]
+
+
+def guard(folder):
+    return working_point(read_figures(folder / "run.log"))
+
+
+def loop_gain(folder):
+    figures = read_figures(folder / "run.log")
+    working_point(figures)
+    table = read_table(folder / "loop.txt")
+    try:
+        runs = [table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in ("v1", "i1", "v2", "i2")]
+    except KeyError as missing:
+        raise MeasureError(f"column {missing} missing") from None
+    gain = loop.tian_gain(*runs)
+    result = loop.margins(table["frequency"], gain)
+    lines = [f"pm_deg = {result['pm_deg']:.3f}", f"ugf_hz = {result['ugf_hz']:.5g}",
+             f"dc_gain_db = {20 * np.log10(abs(gain[0])):.3f}"]
+    if "gm_db" in result:
+        lines.append(f"gm_db = {result['gm_db']:.3f}")
+    return lines
+
+
+KINDS = {"startup": startup, "range": range_change, "loop": loop_gain, "guard": guard}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in KINDS:
+        print(f"usage: python3 -m measure.post {{{'|'.join(KINDS)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        lines = KINDS[argv[0]](folder)
+    except MeasureError as error:
+        print(f"measure.post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+import numpy as np
+
+from .table import MeasureError
+
+
+def check_trace(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasureError("time and signal differ in shape")
+    if time.size < 2:
+        raise MeasureError("trace has fewer than two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("trace holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, signal
+
+
+def settle_time(time, signal, start, tolerance=0.01, final=None, hold=None):
+    """Time after start at which signal last enters the band of +-tolerance around final.
+
+    The signal must then stay in the band for hold (a tenth of the trace after start by
+    default), or the trace is too short to tell and the measurement fails.
+    """
+    time, signal = check_trace(time, signal)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} outside the trace")
+    if hold is None:
+        hold = 0.1 * (time[-1] - start)
+    if final is None:
+        final = signal[-1]
+    band = tolerance * abs(final)
+    if band == 0:
+        raise MeasureError("final value is zero, so the band is empty")
+
+    after = time >= start
+    outside = np.abs(signal - final) > band
+    outside &= after
+    if not outside.any():
+        return 0.0
+
+    last = np.flatnonzero(outside)[-1]
+    if last == time.size - 1 or time[last + 1] > time[-1] - hold:
+        raise MeasureError("signal not settled long enough before the end of the trace")
+
+    # interpolate the re-entry between the last outside sample and the next one
+    error_out = abs(signal[last] - final) - band
+    error_in = abs(signal[last + 1] - final) - band
+    fraction = error_out / (error_out - error_in) if error_out != error_in else 1.0
+    entry = time[last] + fraction * (time[last + 1] - time[last])
+    return max(entry - start, 0.0)
+
+
+def peak_step(time, signal, start, stop):
+    """Largest departure of signal from its value at start, within [start, stop]."""
+    time, signal = check_trace(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("window outside the trace")
+    before = np.interp(start, time, signal)
+    window = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(signal[window] - before)))

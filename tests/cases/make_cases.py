@@ -1,0 +1,75 @@
+"""Writes the measurement cases in this folder: python3 tests/cases/make_cases.py"""
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+TAUS = (0.5e-6, 1e-6, 2e-6, 0.25e-6)
+RANGE_TAUS = (0.3e-6, 0.5e-6, 1e-6, 0.2e-6)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def startup(folder, garbled=False):
+    folder.mkdir(exist_ok=True)
+    time = np.linspace(0, 60e-6, 1201)
+    start = 10e-6
+    columns = {"time": time}
+    for k, tau in enumerate(TAUS, start=1):
+        columns[f"i_out{k}"] = np.where(time < start, 0.0, 20e-6 * (1 - np.exp(-(time - start) / tau)))
+    write_table(folder / "startup.txt", columns)
+    log = "t_ref_us = 10\nfinal_fraction = 1\n"
+    if garbled:
+        text = (folder / "startup.txt").read_text().splitlines()
+        text[400] = text[400].replace("e", "x", 1)
+        (folder / "startup.txt").write_text("\n".join(text) + "\n")
+        log = "final_fraction = 1\n"
+    (folder / "run.log").write_text(log)
+
+
+def range_case(folder):
+    folder.mkdir(exist_ok=True)
+    time = np.linspace(30e-6, 64e-6, 3401)
+    up, down = 40e-6, 52e-6
+    columns = {"time": time}
+    for k, tau in enumerate(RANGE_TAUS, start=1):
+        high = 20e-6 + 60e-6 * (1 - np.exp(-np.clip(time - up, 0, None) / tau))
+        low = high[np.searchsorted(time, down)] - 60e-6 * (1 - np.exp(-np.clip(time - down, 0, None) / (1.5 * tau)))
+        columns[f"i_out{k}"] = np.where(time < down, high, low)
+    bump = lambda at, width: np.exp(-(((time - at) / width) ** 2))
+    columns["v_vpm"] = 0.55 - 0.030 * bump(40.8e-6, 0.2e-6) + 0.020 * bump(52.8e-6, 0.2e-6)
+    columns["v_vpc"] = 0.70 + 0.050 * bump(40.5e-6, 0.1e-6) - 0.040 * bump(52.5e-6, 0.1e-6)
+    write_table(folder / "range.txt", columns)
+    (folder / "run.log").write_text("step_up_us = 40\nstep_down_us = 52\n")
+
+
+def loop_case(folder, branch):
+    folder.mkdir(exist_ok=True)
+    frequency = np.logspace(0, 9, 181)
+    s = 2j * np.pi * frequency
+    amplifier = 1000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 2e6)))
+    zout = np.full_like(s, 1e3)
+    zload = np.full_like(s, 1e9)
+    denominator = zload * (1 + amplifier) + zout
+    runs = {"i1": -1 / denominator, "i2": zout / denominator}
+    runs["v1"] = 1 + runs["i1"] * zload
+    runs["v2"] = runs["i2"] * zload
+    columns = {"frequency": frequency}
+    for name in ("v1", "i1", "v2", "i2"):
+        columns[f"{name}_re"] = runs[name].real
+        columns[f"{name}_im"] = runs[name].imag
+    write_table(folder / "loop.txt", columns)
+    (folder / "run.log").write_text(f"op_branch_ua = {branch}\nop_branch_min_ua = 5\n")
+
+
+if __name__ == "__main__":
+    startup(HERE / "startup_settling")
+    startup(HERE / "startup_garbled", garbled=True)
+    range_case(HERE / "range_steps")
+    loop_case(HERE / "loop_two_pole", branch=9.5)
+    loop_case(HERE / "loop_zero_state", branch=0.002)

@@ -1,0 +1,35 @@
+# Design notes
+
+Each entry is a failure met while the first cut was designed, with its cause and fix. Unless stated otherwise the figures come from exploration runs of the core alone in plain ngspice on the schematic (kit models through the same corner files that signoff uses, supply ramped from 0 V, no output side). Those decks were scratch work and are not kept, so the figures here are records and not reproducible from the project.
+
+## Amplifier output in triode at ss_cold
+
+With M3 and M4 as pfet_01v8 (W=20, L=2 at 10 uA) vbp settled at 0.33 V at ss_cold and 1.62 V, while the amplifier tail node sat at 0.29 V. The output device of the pair then had 40 mV across it and was in triode. The cause is the pfet_01v8 threshold of about 1.17 V at ss_cold, which leaves little room under a 1.62 V supply. M3 and M4 became pfet_01v8_lvt, which puts vbp at 0.82 V there.
+
+## Systematic offset and a high-current latch with a pfet_01v8 load
+
+With lvt M3 and M4 but a pfet_01v8 mirror load, the load's diode node sat about 0.6 V below vbp, and the finite amplifier gain turned that into 6.4 mV of offset at tt (vreg against vbn). At ff_hot the ramp also ended in a second stable state at 62 uA per branch with vbp at 0.15 V, where the tail (gated by vbn) outpulled the weak load and every amplifier node sat near ground. The load became pfet_01v8_lvt at the current density of M3, so its diode node tracks vbp. The offset fell under 0.5 mV and the latch did not recur at any of the five corners.
+
+## Start-up stopped early at ss_cold
+
+With MSU1 at W=1, L=1 the start-up inverter switched off the injection once vbn reached about 0.55 V at ss_cold, below where the amplifier tail conducts, and the core stayed off for the whole 40 us run. MSU1 became W=0.42, L=15, so the inverter trips only when vbn nears its working level.
+
+## Overdrive of 0.37 V was too much
+
+M1 at W=4, L=8 raised the resistor drop to 0.18 V at tt, but the current then ran from 6.8 uA (ff_cold) to 23 uA (ss_hot) with an overdrive near 0.7 V at 125 C, and ss_cold did not start. M1 went back to W/L = 1.
+
+## Loop unstable with a MOS compensation capacitor
+
+A pfet_01v8 MOS capacitor from vbp to vdd sat in depletion, because vbp is only about 0.66 V below vdd with lvt M3 and M4. C(vreg) was also larger than C(vbn), which puts the zero of the two opposing paths in the right half-plane. The ramp ended in a low-frequency relaxation at tt, and the Tian probe gave -15 degrees. The compensation became a cap_mim_m3_1 (40 um square, 3.2 pF) and an nfet_01v8 MOS capacitor (14 um square) was added on vbn. The phase margin rose to 73 to 77 degrees at tt, ss_cold and ff_hot.
+
+## Slow start-up with the compensation capacitor to vdd
+
+With the capacitor from vbp to vdd, the supply ramp pulled vbp up with it, and the amplifier, whose tail current depends on a vbn that the start-up leaves near 0.57 V, slewed vbp down at about 25 mV/us. Start-up took 26 us at ss_cold on a 1 us ramp against the 20 us limit. The capacitor was moved to vss, which holds vbp low during the ramp. Start-up then took under 2 us at every corner and the loop gain was unchanged, since vdd and vss are the same node for small signals.
+
+## Core current spread of 3.5 to 6.4 percent
+
+A 30-sample mismatch run gave a sigma of 6.4% on the branch current at ff_cold with a W=40, L=2 pair and W=5, L=2 loads. A sensitivity run (1 mV in series with one gate at a time, weighted by the kit's Pelgrom coefficients) showed that M3 and M4 (pfet_01v8_lvt, 10.9 mV um) and the amplifier load led, ahead of M1 against M2 and the pair. M3 and M4 became W=40, L=16, the loads W=10, L=16 (the same current density as before, so va still tracks vbp), M1 and the four M2 W=8, L=8, and the pair W=80, L=4. The sigma fell to 1.6% at ff_cold and 1.4% at tt. The larger gates lowered the loop crossover to 0.23 to 0.4 MHz with 69 degrees of margin.
+
+## Model range
+
+A pfet_01v8 with L=30 gave "incomplete or empty netlist", because the kit's 1.8 V models stop at L = 20 um. Every device is now at or under L = 20 um.
