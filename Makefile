@@ -2,6 +2,7 @@ LEAVES := beta_multiplier error_amp startup cascode_bias output_slice range_driv
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
 CONFIG := signoff/cgm_bias.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists main test signoff clean
 
@@ -20,10 +21,10 @@ clean:
 
 main: netlists
 	signoff sim $(CONFIG) iout --corner tt
-	signoff sim $(CONFIG) gmr --corner tt --at range=0,output_high=0
+	signoff sim $(CONFIG) gmr --corner tt --samples 0
 
 test:
 	python3 -m pytest -q tests
 
 signoff: netlists
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - 250 um2 of mirror gate gives a pair sigma of 0.93 to 1.19% at ss_cold and ff_cold.
      - risks mismatch
      - The slice mirror is pfet_01v8 W=126, L=4.5 (567 um2), and the vpm reference slice is a copy of it.
-     - mismatch bench, every corner (0.41% at tt, range 0). A 300-sample run outside CI is not done yet.
+     - mismatch bench, every corner (0.41% at tt and 0.56% at ff_cold, range 0). A 300-sample run outside CI is not done yet.
    * - R7
      - A range change moves a third of the channel charge of 12 mirrors onto vpm (25 to 35 mV), and a 5 to 10 uA reference takes 1.3 to 1.8 us at ff_cold.
      - risks range_settling
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - 12 switched cascode gates dump 1.8 to 2.5 pC on vpc, and overlapping drives tie vpc to vdd.
      - risks range_settling
      - 33 pF of cap_mim_m3_1 from vpc to vdd, an Ib branch in the vpc diode, short-L cascodes and non-overlapping on and on_n from the range driver (at least 325 ps apart).
-     - range bench prints vpc_step_mv (47 mV at tt).
+     - range bench prints vpc_step_mv (47 mV at tt). The 325 ps gap is from an exploration run of the driver.
    * - R9
      - A diode-connected replica pins out1 at its own VGS, so output_high changes nothing in gmr, and a 20 uA replica at 80 uA leaves M1's current density.
      - risks gmr
@@ -70,13 +70,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - C1
      - Amplifier offset adds to the resistor drop (about 0.1 V), so the untrimmed core spread can move gm*R by 10% at three sigma. No row held gm*R under mismatch.
      - risks gmr
-     - A sensitivity run weighted by the kit's mismatch coefficients put M3/M4 and the amplifier loads ahead of M1 against M2 and the pair. They were lengthened (D4). The new row gmr_mismatch bounds three sigma of gm*R at 5%, leaving the other 5% for the systematic part.
-     - gmr bench, 30 seeded samples, every corner. 4.27% at tt.
+     - A sensitivity run weighted by the kit's mismatch coefficients put M3/M4 and the amplifier loads ahead of M1 against M2 and the pair. They were lengthened (D4), and so were the cascode_bias sinks, whose mismatch moves every output together. The new row gmr_mismatch holds gm*R at the mean plus and minus three sigma within the 9.8% of the gmr row.
+     - gmr_mismatch row, 30 seeded samples, every corner. 7.5% at ff_cold in signoff run, after the cascode_bias sinks went to L=4 (10.6% before).
    * - C2
      - Start-up current is largest at 125 C and 1.98 V, a corner that none of the five locked ones reaches.
      - risks startup_current
      - The leg holds there. Rows startup_current_hot and startup_time_hot in signoff/cgm_bias_cases.toml run it at ff, 125 C, 1.98 V with the resistor high and low.
-     - 0.47% (resistor high) and 0.13% (resistor low).
+     - signoff sim of signoff/cgm_bias_cases.toml: 0.47% (resistor high) and 0.13% (resistor low), start-up 18.8 us on the 100 us ramp.
    * - D1
      - With pfet_01v8 for M3 and M4, vbp settles at 0.33 V at ss_cold and 1.62 V, under the 0.29 V tail node plus the output device's VDS, so the amplifier output is in triode.
      - blocks every row at ss_cold
@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - D3
      - With the compensation capacitor from vbp to vdd, start-up at ss_cold on a 1 us ramp takes 26 to 38 us, because vbp rises with the supply and the starved amplifier slews it down at about 25 mV/us.
      - blocks startup_time at ss_cold
-     - The cap_mim_m3_1 goes from vbp to vss, which the loop does not see. The cost is a dynamic offset while the supply slews, 1.4% of output current on the 100 us ramp, which stretches startup_time to the end of the ramp (19.1 us at ff_cold).
+     - The cap_mim_m3_1 goes from vbp to vss, which the loop does not see. The cost is a dynamic offset while the supply slews, 1.4% of output current on the 100 us ramp, which stretches startup_time to the end of the ramp (19.3 us at ff_cold in signoff run, against 20 us).
      - startup bench, every corner. zero_state bench for the start from the zero-current state.
    * - D4
      - A 30-sample run gave 6.4% sigma on the core current at ff_cold with the first sizes.
@@ -101,4 +101,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - An lvt output cascode leaks 3.7 uA when off at ff_hot, about 11 uA on a 35 uA range-0 output.
      - blocks iout and range_ratio at ff_hot
      - The slice cascode and the vpc diode are pfet_01v8, which leaks 0.6 nA there.
-     - iout bench, range_ratio at every corner.
+     - exploration run of the slice at ff_hot. iout bench, range_ratio at every corner (4.000).

@@ -33,3 +33,32 @@ A 30-sample mismatch run gave a sigma of 6.4% on the branch current at ff_cold w
 ## Model range
 
 A pfet_01v8 with L=30 gave "incomplete or empty netlist", because the kit's 1.8 V models stop at L = 20 um. Every device is now at or under L = 20 um.
+
+## Output side, first cut
+
+These came from exploration runs of the output side on the first-cut core in plain ngspice, before integration.
+
+- An lvt output cascode (W=80, L=0.5) leaked 3.7 uA when off at ff_hot, with its gate at vdd and 1.2 V across it. Three off slices would add about 11 uA to a 35 uA range-0 output. The slice cascode and the vpc diode became pfet_01v8, which leaks 0.6 nA there.
+- The NMOS cascode-gate diode at L=1 gave only 0.11 V of sink VDS, and at L=4 it pushed MN7 into triode at ss_hot. L=2 sits between them.
+- A W=160, L=1 cascode gave a 147 mV vpc step and 2.9 us of range settling at ff_cold. W=80, L=0.5 halves its gate charge.
+- The slice mirror sat 10 to 20 mV from triode with a W=3 vpc diode, and the output moved 1 to 1.5% with its voltage at ff_cold. The diode was narrowed to W=2. The cost is a ss_hot headroom of 0.395 V (mirror VSD plus cascode Vdsat) against the 0.35 V that the plan budgeted, with the cascode still saturated at vdd - 0.4 V.
+
+## Trapezoidal ringing in the output holds
+
+After a range step down, the current through the 0.4 V output holds settled at 18.6 uA instead of 19.99 uA, still 7% off 12 us later, with vpm and vpc flat. The trapezoidal integrator rings in the currents of ideal sources on capacitive nodes. Every run now uses gear integration ([spice] options in the configurations), and the same bench then returns to 19.99 uA within 2 us.
+
+## gm from two replica devices
+
+The first gmr bench took gm from two replica devices at 0.98 and 1.02 times the out1 current. Their own threshold mismatch, about 0.5 mV on a 5 mV difference of VGS, would have entered the gm of every mismatch sample. The bench now steps the current of one device from 0.98 to 1.02 times out1 in the same transient.
+
+## Supply slew offset
+
+With the compensation capacitor on vss the amplifier must source its charging current while the supply ramps, 58 nA on a 100 us ramp, which needs about 0.8 mV of input offset. The output current sits 1.4% high until the ramp ends, so startup_time on the 100 us ramp counts from the 1.62 V crossing to the end of the ramp: 10.4 us at tt and 19.1 us at ff_cold, where the ramp runs on to 1.98 V (signoff sim startup). It meets the 20 us limit with little margin.
+
+## gm*R spread at three sigma
+
+The first integrated gmr_mismatch run reached 10.6% at ff_cold and 11.1% at ss_cold (mean plus 3 sigma of 30 samples, limit 9.8%). The cascode_bias sinks at L=1 (8 um2 for the diode) set the current of every output together, so their mismatch went straight into gm. MN1, MN4 and MN6 became L=4 at the same W/L, and the row now reads 7.5% at ff_cold and 7.0% at ss_cold (signoff sim gmr).
+
+## Noise operating point
+
+The .noise analysis of the noise bench stopped with "Too many iterations without convergence", although the .op before it had converged with gmin stepping. The analysis repeats the operating point without it. The loop and noise benches now allow 500 DC iterations (itl1).
