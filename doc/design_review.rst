@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - D3
      - With the compensation capacitor from vbp to vdd, start-up at ss_cold on a 1 us ramp takes 26 to 38 us, because vbp rises with the supply and the starved amplifier slews it down at about 25 mV/us.
      - blocks startup_time at ss_cold
-     - The cap_mim_m3_1 goes from vbp to vss, which the loop does not see. The cost is a dynamic offset while the supply slews, 1.4% of output current on the 100 us ramp, which stretches startup_time to the end of the ramp (19.3 us at ff_cold in signoff run, against 20 us).
+     - The cap_mim_m3_1 goes from vbp to vss, which the loop does not see. The cost is a dynamic offset while the supply slews, 1.4% of output current at tt and 3.1% at ff_cold on the 100 us ramp, which stretches startup_time to the end of the ramp (19.3 us at ff_cold in signoff run, against 20 us).
      - startup bench, every corner. zero_state bench for the start from the zero-current state.
    * - D4
      - A 30-sample run gave 6.4% sigma on the core current at ff_cold with the first sizes.

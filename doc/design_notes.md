@@ -53,7 +53,7 @@ The first gmr bench took gm from two replica devices at 0.98 and 1.02 times the 
 
 ## Supply slew offset
 
-With the compensation capacitor on vss the amplifier must source its charging current while the supply ramps, 58 nA on a 100 us ramp, which needs about 0.8 mV of input offset. The output current sits 1.4% high until the ramp ends, so startup_time on the 100 us ramp counts from the 1.62 V crossing to the end of the ramp: 10.4 us at tt and 19.1 us at ff_cold, where the ramp runs on to 1.98 V (signoff sim startup). It meets the 20 us limit with little margin.
+With the compensation capacitor on vss the amplifier must source its charging current while the supply ramps, 58 nA at tt on the 100 us ramp. The input offset that this takes sets the output current high until the ramp ends: 1.4% at tt, and 3.1% at ff_cold with 1.7 mV between vreg and vbn, read from a copy of the ff_cold startup deck with those nodes saved. startup_time on the 100 us ramp therefore counts from the 1.62 V crossing to the end of the ramp: 10.5 us at tt and 19.3 us at ff_cold, where the ramp runs on to 1.98 V (signoff run, schematic). It meets the 20 us limit with little margin. With the capacitor cut to 30 um square the ff_cold figure fell only to 18.9 us, while the ss_cold start-up on the 1 us ramp grew from 10.3 us to 17.1 us (signoff sim startup), so the 40 um capacitor stayed.
 
 ## gm*R spread at three sigma
 
