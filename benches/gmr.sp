@@ -40,7 +40,7 @@ xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8 L=8 W={16*units} nf=1 ad={1
 
 * matched resistor, R's width and length, read at 10 uA
 iresistor 0 rtop 10u
-xresistor rtop 0 0 sky130_fd_pr__res_high_po W=1 L=35.66 mult=1 m=1
+xresistor rtop 0 0 sky130_fd_pr__res_high_po_1p41 L=50.8 mult=1 m=1
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ vgnd vss 0 0
 erange rdrv 0 vdd 0 {range}
 rrange rdrv range 1k
 
-xcore vdd vdd vss vbn vbp vbp_loop cgm_core
+xcore vdd vdd vss vss vbn vbp vbp_loop cgm_core
 xbias vdd vss vbp vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
 
@@ -54,9 +54,11 @@ op
 let branch = i(vload1) / (2 * v(units_node)) * 1e6
 echo "op_branch_ua = $&branch"
 echo "op_branch_min_ua = 5"
-* amplifier tail saturation margin; device names hold only while cgm_core is a schematic
+* saturation margins of the amplifier tail and output device; device names hold only while cgm_core is a schematic
 let tail_margin = @m.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vdsat]
 echo "tail_margin_v = $&tail_margin"
+let pair_margin = @m.xcore.xamp.xma2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xamp.xma2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "pair_margin_v = $&pair_margin"
 
 ac dec 20 10 1g
 let v1_re = real(v(vbp))

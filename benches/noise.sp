@@ -7,7 +7,7 @@ vsup vdd 0 {vdd} ac 1
 vgnd vss 0 0
 vrange range 0 0
 
-xcore vdd vdd vss vbn vbp vbp cgm_core
+xcore vdd vdd vss vss vbn vbp vbp cgm_core
 xbias vdd vss vbp vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
 

@@ -13,10 +13,11 @@ vgnd vss 0 0
 erange rdrv 0 vdd 0 {range}
 rrange rdrv range 1k
 
-* core supply and start-up leg apart, to read the start-up current
+* core supply and both start-up rails apart, to read the start-up current
 vcore vdd core_vdd 0
 vleg vdd leg_vdd 0
-xcore core_vdd leg_vdd vss vbn vbp vbp cgm_core
+vleg_return leg_vss vss 0
+xcore core_vdd leg_vdd vss leg_vss vbn vbp vbp cgm_core
 xbias vdd vss vbp vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
 
@@ -46,12 +47,14 @@ vtref tref_node 0 {t_ref}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vload1) i(vload2) i(vload3) i(vload4) i(vcore) i(vleg) v(nominal_node) v(tref_node)
+save i(vload1) i(vload2) i(vload3) i(vload4) i(vcore) i(vleg) i(vleg_return) v(nominal_node) v(tref_node)
 tran 10n 145u
 meas tran nominal find v(nominal_node) at=0
 meas tran t_ref find v(tref_node) at=0
 meas tran core avg i(vcore) from=140u to=144.9u
-meas tran leg avg i(vleg) from=140u to=144.9u
+* the inverter's current passes both rails and is counted twice
+let leg_total = abs(i(vleg)) + abs(i(vleg_return))
+meas tran leg avg leg_total from=140u to=144.9u
 let t_ref_us = t_ref * 1e6
 echo "t_ref_us = $&t_ref_us"
 let startup = leg / core * 100

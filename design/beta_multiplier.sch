@@ -9,7 +9,7 @@ T {long and 640 um2, their mismatch led the Ib spread} -40 -260 0 0 0.2 0.2 {}
 T {about 0.22 V overdrive at 10 uA} -40 50 0 0 0.2 0.2 {}
 T {64 um2 for matching} -40 70 0 0 0.2 0.2 {}
 T {four unit copies of M1, repeated instances rather than m=} 360 50 0 0 0.2 0.2 {}
-T {sets Ib = 10 uA at tt} 640 230 0 0 0.2 0.2 {}
+T {sets Ib = 10 uA at tt, a drawable width} 640 230 0 0 0.2 0.2 {}
 T {holds c(vbn) above c(vreg) to keep the loop zero in the left half-plane} -240 250 0 0 0.2 0.2 {}
 T {wire load estimate} 1280 50 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
@@ -18,7 +18,7 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vbp_loop}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vreg}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M3
-W=40
+W=160
 L=16
 nf=1
 mult=1
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=vbp_loop}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=vbn}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M4
-W=40
+W=160
 L=16
 nf=1
 mult=1
@@ -143,10 +143,9 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l25 lab=vreg}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l26 lab=vreg}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l27 lab=vr}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 200 2 0 {name=R1
-W=1
-L=35.66
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 200 2 0 {name=R1
+L=50.8
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l29 lab=vr}

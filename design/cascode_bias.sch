@@ -10,7 +10,7 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vbp}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vpm}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vpc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
-W=10
+W=40
 L=16
 nf=1
 mult=1
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l11 lab=cn}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
 T {cascode unit, sets diode vds} 740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP3
-W=5
+W=20
 L=16
 nf=1
 mult=1

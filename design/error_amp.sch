@@ -16,7 +16,7 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vreg}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vbp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MA3
-W=10
+W=40
 L=16
 nf=1
 mult=1
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=va}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=va}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MA4
-W=10
+W=40
 L=16
 nf=1
 mult=1

@@ -6,11 +6,13 @@ S {}
 E {}
 T {weakest pfet, its running current stays under 1% of the core} -40 -280 0 0 0.2 0.2 {}
 T {long so injection holds until vbn nears its level} -40 50 0 0 0.2 0.2 {}
-T {short for a strong injection into vbn} 260 -50 0 0 0.2 0.2 {}
-T {injects only while the core carries no current} 260 -30 0 0 0.2 0.2 {}
+T {short to pull vbp down against the amplifier} 260 -50 0 0 0.2 0.2 {}
+T {conducts only while the core carries no current} 260 -30 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd_startup}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vbn}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vss_startup}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vbn}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSU2
 W=0.42
 L=20
@@ -45,7 +47,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=vsu}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=vbn}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=vss_startup}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MSU3
 W=1
@@ -61,7 +63,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -130 0 1 {name=l9 lab=vdd_startup}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l10 lab=vsu}
-C {devices/lab_pin.sym} 320 -70 0 1 {name=l11 lab=vbn}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l11 lab=vss_startup}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l12 lab=vss}

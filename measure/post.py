@@ -42,6 +42,10 @@ def range_change(folder):
         rising = time <= down
         lines.append(f"settle_us = {settle.settle_time(time[rising], current[rising], up) * 1e6:.4f}")
         lines.append(f"settle_us = {settle.settle_time(time, current, down) * 1e6:.4f}")
+        for start, stop in ((up, down), (down, time[-1])):
+            peak, floor = settle.step_extremes(time, current, start, stop)
+            lines.append(f"peak_ratio = {peak:.4f}")
+            lines.append(f"floor_ratio = {floor:.4f}")
     for node in ("vpm", "vpc"):
         if f"v_{node}" not in table:
             raise MeasureError(f"column v_{node} missing")

@@ -60,3 +60,23 @@ def peak_step(time, signal, start, stop):
     before = np.interp(start, time, signal)
     window = (time >= start) & (time <= stop)
     return float(np.max(np.abs(signal[window] - before)))
+
+
+
+def step_extremes(time, signal, start, stop):
+    """Highest and lowest signal within [start, stop] against the levels before and after a step.
+
+    The peak is taken over the larger level and the floor over the smaller one, so a step
+    that moves cleanly from one level to the other gives 1 for both, an overshoot a peak
+    above 1 and a reversal a negative floor.
+    """
+    time, signal = check_trace(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("window outside the trace")
+    levels = np.abs([np.interp(start, time, signal), np.interp(stop, time, signal)])
+    if levels.min() == 0:
+        raise MeasureError("a level of the step is zero")
+    window = (time >= start) & (time <= stop)
+    peak = np.max(np.abs(signal[window])) / levels.max()
+    floor = np.min(signal[window] * np.sign(signal[-1])) / levels.min()
+    return float(peak), float(floor)

@@ -15,11 +15,14 @@ def device(schematic, name):
 
 
 def test_matched_resistor_has_the_size_of_r():
-    width, length = device("beta_multiplier.sch", "R1")
-    text = (ROOT / "benches" / "gmr.sp").read_text()
-    match = re.search(r"^xresistor .*sky130_fd_pr__res_high_po W=([0-9.]+) L=([0-9.]+)", text, re.M)
+    text = (ROOT / "design" / "beta_multiplier.sch").read_text()
+    core = re.search(r"\{sky130_fd_pr/(res_high_po_\w+)\.sym\}.*?\{name=R1\n(.*?)\}", text, re.S)
+    assert core
+    length = float(re.search(r"^L=([0-9.]+)$", core.group(2), re.M).group(1))
+    bench = (ROOT / "benches" / "gmr.sp").read_text()
+    match = re.search(r"^xresistor .*sky130_fd_pr__(res_high_po\w*) L=([0-9.]+)", bench, re.M)
     assert match
-    assert (float(match.group(1)), float(match.group(2))) == (width, length)
+    assert (match.group(1), float(match.group(2))) == (core.group(1), length)
 
 
 @pytest.mark.parametrize("bench", ["gmr", "startup", "zero_state", "loop", "noise"])

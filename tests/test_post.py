@@ -48,6 +48,9 @@ def test_range_both_directions(tmp_path):
         # a 60 uA step, judged within 1% of 80 uA going up and of 20 uA going down
         expected += [tau * np.log(60 / 0.8) * 1e6, 1.5 * tau * np.log(60 / 0.2) * 1e6]
     assert figures["settle_us"] == pytest.approx(expected, rel=0.03)
+    # clean exponential steps, no overshoot or reversal
+    assert figures["peak_ratio"] == pytest.approx([1.0] * 8, rel=0.01)
+    assert figures["floor_ratio"] == pytest.approx([1.0] * 8, rel=0.01)
     assert figures["vpm_step_mv"] == pytest.approx([30, 20], rel=0.02)
     assert figures["vpc_step_mv"] == pytest.approx([50, 40], rel=0.02)
 

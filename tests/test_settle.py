@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.settle import peak_step, settle_time
+from measure.settle import peak_step, settle_time, step_extremes
 from measure.table import MeasureError
 
 TAU = 1e-6
@@ -88,3 +88,48 @@ def test_peak_step_window_outside_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError):
         peak_step(time, np.ones(11), 0.5, 2.0)
+
+
+
+def step(overshoot=0.0, reversal=0.0, up=True):
+    """20 uA to 80 uA (or back) at 2 us, with an optional spike above the top and below zero."""
+    time = np.linspace(0, 10e-6, 1001)
+    before, after = (20e-6, 80e-6) if up else (80e-6, 20e-6)
+    signal = np.where(time < 2e-6, before, after)
+    if reversal:
+        signal[(time > 2e-6) & (time < 2.1e-6)] = -reversal * 20e-6
+    if overshoot:
+        signal[(time > 2.1e-6) & (time < 2.2e-6)] = (1 + overshoot) * 80e-6
+    return time, signal
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_clean_step_gives_one(up):
+    time, signal = step(up=up)
+    assert step_extremes(time, signal, 1e-6, 10e-6) == pytest.approx((1.0, 1.0))
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_overshoot_and_reversal(up):
+    time, signal = step(overshoot=0.4, reversal=0.5, up=up)
+    assert step_extremes(time, signal, 1e-6, 10e-6) == pytest.approx((1.4, -0.5))
+
+
+@pytest.mark.parametrize("first, second", [(2.5, 1.2), (1.2, 2.5)])
+def test_peak_takes_the_larger_spike(first, second):
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.full_like(time, 40e-6)
+    signal[(time > 2e-6) & (time < 2.2e-6)] = first * 40e-6
+    signal[(time > 5e-6) & (time < 5.2e-6)] = second * 40e-6
+    assert step_extremes(time, signal, 1e-6, 10e-6)[0] == pytest.approx(2.5)
+
+
+def test_negative_currents_read_by_magnitude():
+    time, signal = step(overshoot=0.4, reversal=0.5)
+    assert step_extremes(time, -signal, 1e-6, 10e-6) == pytest.approx((1.4, -0.5))
+
+
+def test_zero_level_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        step_extremes(time, np.zeros(11), 0.0, 1e-6)
