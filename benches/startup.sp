@@ -1,6 +1,5 @@
 * startup: supply ramp of ramp_us, every output into a replica CML tail
 
-.include design/cgm_core.spice
 .include design/output_bank.spice
 
 .param units = {1 + 3*range}
@@ -48,17 +47,36 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vload1) i(vload2) i(vload3) i(vload4) i(vcore) i(vleg) i(vleg_return) v(nominal_node) v(tref_node)
++ v(xcore.xstartup.vsu)
 tran 10n 145u
 meas tran nominal find v(nominal_node) at=0
 meas tran t_ref find v(tref_node) at=0
-meas tran core avg i(vcore) from=140u to=144.9u
-* the inverter's current passes both rails and is counted twice
-let leg_total = abs(i(vleg)) + abs(i(vleg_return))
-meas tran leg avg leg_total from=140u to=144.9u
 let t_ref_us = t_ref * 1e6
 echo "t_ref_us = $&t_ref_us"
-let startup = leg / core * 100
+
+* start-up current after start
+meas tran core avg i(vcore) from=140u to=144.9u
+meas tran leg_vdd avg i(vleg) from=140u to=144.9u
+meas tran leg_vss avg i(vleg_return) from=140u to=144.9u
+let startup_vdd = abs(leg_vdd) / core * 100
+let startup_vss = abs(leg_vss) / core * 100
+echo "startup_vdd_pct = $&startup_vdd"
+echo "startup_vss_pct = $&startup_vss"
+* the inverter's current passes both rails and the pull on vbp only vss_startup, so the larger rail counts it all once
+let rails = vector(2)
+let rails[0] = startup_vdd
+let rails[1] = startup_vss
+let startup = vecmax(rails)
 echo "startup_pct = $&startup"
+
+* start-up node at a rail, not hunting
+meas tran vsu_final find v(xcore.xstartup.vsu) at=144.9u
+meas tran vsu_top max v(xcore.xstartup.vsu) from=125u to=145u
+meas tran vsu_bottom min v(xcore.xstartup.vsu) from=125u to=145u
+let vsu_swing = (vsu_top - vsu_bottom) * 1e3
+echo "vsu_final_v = $&vsu_final"
+echo "vsu_swing_mv = $&vsu_swing"
+
 let i_out1 = i(vload1)
 let i_out2 = i(vload2)
 let i_out3 = i(vload3)

@@ -1,22 +1,30 @@
-* zero_state: full supply from t = 0 with every bias node in the zero-current state
+* zero_state: supply up, bias lines held in the zero-current state and released at 1 us
 
-.include design/cgm_core.spice
 .include design/output_bank.spice
 
 .param units = {1 + 3*range}
 .param nominal = {20u*units}
+.param release = 1u
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 erange rdrv 0 vdd 0 {range}
 rrange rdrv range 1k
 
-* core supply and start-up leg apart, to read the start-up current
+* core supply and both start-up rails apart, to read the start-up current
 vcore vdd core_vdd 0
 vleg vdd leg_vdd 0
-xcore core_vdd leg_vdd vss vbn vbp vbp cgm_core
+vleg_return leg_vss vss 0
+xcore core_vdd leg_vdd vss leg_vss vbn vbp vbp cgm_core
 xbias vdd vss vbp vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
+
+* bench holds on vbn and vbp, closed through the operating point and opened at the release
+* so that every other node starts from a solved zero-current state and none leaves the rails
+vhold hold 0 pwl(0 1 {release} 1 {release + 10n} 0)
+shold_vbn vbn vss hold 0 hold_switch
+shold_vbp vbp vdd hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
 * replica tails: nfet_01v8 at M1's L and current density, 100 fF of wiring
 vload1 out1 tail1 0
@@ -38,24 +46,61 @@ cwire4 out4 0 100f
 
 * parameters read back by the control block
 vnominal nominal_node 0 {nominal}
-
-* pmos gates at vdd, nmos gates at ground, start-up node low
-.ic v(vbp)={vdd} v(vpm)={vdd} v(vpc)={vdd} v(xcore.xamp.va)={vdd}
-+ v(vbn)=0 v(xcore.vreg)=0 v(xcore.xamp.vt)=0 v(xcore.xstartup.vsu)=0
+vrelease release_node 0 {release}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vload1) i(vload2) i(vload3) i(vload4) i(vcore) i(vleg) v(nominal_node)
-tran 10n 145u uic
-meas tran nominal find v(nominal_node) at=1u
+save i(vload1) i(vload2) i(vload3) i(vload4) i(vcore) i(vleg) i(vleg_return) v(nominal_node) v(release_node)
++ v(vdd) v(vbp) v(vpm) v(vpc) v(xcore.xamp.va) v(vbn) v(xcore.vreg) v(xcore.xstartup.vsu)
+tran 10n 145u
+meas tran nominal find v(nominal_node) at=0
+meas tran release find v(release_node) at=0
+let t_ref_us = release * 1e6
+echo "t_ref_us = $&t_ref_us"
+
+* highest bias node over vdd while held
+meas tran supply find v(vdd) at=0
+meas tran top_vbp max v(vbp) from=0 to=release
+meas tran top_vpm max v(vpm) from=0 to=release
+meas tran top_vpc max v(vpc) from=0 to=release
+meas tran top_va max v(xcore.xamp.va) from=0 to=release
+meas tran top_vbn max v(vbn) from=0 to=release
+meas tran top_vreg max v(xcore.vreg) from=0 to=release
+let tops = vector(6)
+let tops[0] = top_vbp
+let tops[1] = top_vpm
+let tops[2] = top_vpc
+let tops[3] = top_va
+let tops[4] = top_vbn
+let tops[5] = top_vreg
+let overshoot = vecmax(tops) - supply
+echo "overshoot_v = $&overshoot"
+
+* start-up current after start
 meas tran core avg i(vcore) from=140u to=144.9u
-meas tran leg avg i(vleg) from=140u to=144.9u
-* the uic trace starts just after 0, so settling counts from 10 ns
-echo "t_ref_us = 0.01"
-let startup = leg / core * 100
+meas tran leg_vdd avg i(vleg) from=140u to=144.9u
+meas tran leg_vss avg i(vleg_return) from=140u to=144.9u
+let startup_vdd = abs(leg_vdd) / core * 100
+let startup_vss = abs(leg_vss) / core * 100
+echo "startup_vdd_pct = $&startup_vdd"
+echo "startup_vss_pct = $&startup_vss"
+* the inverter's current passes both rails and the pull on vbp only vss_startup, so the larger rail counts it all once
+let rails = vector(2)
+let rails[0] = startup_vdd
+let rails[1] = startup_vss
+let startup = vecmax(rails)
 echo "startup_pct = $&startup"
+
+* start-up node at a rail, not hunting
+meas tran vsu_final find v(xcore.xstartup.vsu) at=144.9u
+meas tran vsu_top max v(xcore.xstartup.vsu) from=125u to=145u
+meas tran vsu_bottom min v(xcore.xstartup.vsu) from=125u to=145u
+let vsu_swing = (vsu_top - vsu_bottom) * 1e3
+echo "vsu_final_v = $&vsu_final"
+echo "vsu_swing_mv = $&vsu_swing"
+
 let i_out1 = i(vload1)
 let i_out2 = i(vload2)
 let i_out3 = i(vload3)
