@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, settle
+from . import loop, settle, supply
 from .table import MeasureError, one_figure, read_figures, read_table
 
 OUTPUTS = ("out1", "out2", "out3", "out4")
@@ -84,7 +84,28 @@ def loop_gain(folder):
     return lines
 
 
-KINDS = {"startup": startup, "range": range_change, "loop": loop_gain, "guard": guard}
+def supply_step(folder):
+    figures = read_figures(folder / "run.log")
+    down = one_figure(figures, "step_down_us") * 1e-6
+    up = one_figure(figures, "step_up_us") * 1e-6
+    table = read_table(folder / "supply_step.txt")
+    time = table["time"]
+    if not time[0] < down < up < time[-1]:
+        raise MeasureError("supply steps lie outside the trace")
+
+    # the step down is judged on the trace before the step up
+    steps = ((time < up, down), (np.ones(time.size, dtype=bool), up))
+    lines = []
+    for current in output_columns(table):
+        for span, start in steps:
+            lines.append(f"settle_us = {settle.settle_time(time[span], current[span], start) * 1e6:.4f}")
+    for span, start in steps:
+        change = supply.largest_departure(time[span], table["i_out1"][span], start, time[span][-1])
+        lines.append(f"departure_pct = {change * 100:.4f}")
+    return lines
+
+
+KINDS = {"startup": startup, "range": range_change, "loop": loop_gain, "guard": guard, "supply_step": supply_step}
 
 
 def main(argv=None):

@@ -6,6 +6,9 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 TAUS = (0.5e-6, 1e-6, 2e-6, 0.25e-6)
 RANGE_TAUS = (0.3e-6, 0.5e-6, 1e-6, 0.2e-6)
+# (depth, time constant) of each output's recovery after the supply step down, then up
+STEP_DOWN = ((0.20, 0.2e-6), (0.10, 0.4e-6), (0.05, 0.8e-6), (0.40, 0.1e-6))
+STEP_UP = ((-0.30, 0.3e-6), (0.08, 0.6e-6), (-0.02, 1.2e-6), (0.15, 0.15e-6))
 
 
 def write_table(path, columns):
@@ -67,9 +70,30 @@ def loop_case(folder, branch):
     (folder / "run.log").write_text(f"op_branch_ua = {branch}\nop_branch_min_ua = 5\n")
 
 
+def supply_step_case(folder, log="step_down_us = 45\nstep_up_us = 65\n", columns_out=()):
+    folder.mkdir(exist_ok=True)
+    time = np.linspace(40e-6, 85e-6, 9001)
+    down, up = 45e-6, 65e-6
+    columns = {"time": time}
+    for k, ((depth_down, tau_down), (depth_up, tau_up)) in enumerate(zip(STEP_DOWN, STEP_UP), start=1):
+        level = 10e-6 * k
+        after_down = np.clip(time - down, 0, None)
+        after_up = np.clip(time - up, 0, None)
+        first = level * (1 - depth_down * np.exp(-after_down / tau_down) * (time >= down))
+        second = 1.002 * level * (1 - depth_up * np.exp(-after_up / tau_up))
+        columns[f"i_out{k}"] = np.where(time < up, first, second)
+    for name in columns_out:
+        del columns[name]
+    write_table(folder / "supply_step.txt", columns)
+    (folder / "run.log").write_text(log)
+
+
 if __name__ == "__main__":
     startup(HERE / "startup_settling")
     startup(HERE / "startup_garbled", garbled=True)
     range_case(HERE / "range_steps")
     loop_case(HERE / "loop_two_pole", branch=9.5)
     loop_case(HERE / "loop_zero_state", branch=0.002)
+    supply_step_case(HERE / "supply_step")
+    supply_step_case(HERE / "supply_step_no_up", log="step_down_us = 45\n")
+    supply_step_case(HERE / "supply_step_no_out3", columns_out=("i_out3",))
