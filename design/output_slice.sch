@@ -64,7 +64,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=vpc}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l10 lab=cg}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l10 lab=cg_switch}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 lab=on}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
 T {gate switch, long for leakage} 740 50 0 0 0.2 0.2 {}
@@ -82,7 +82,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l13 lab=cg}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l13 lab=cg_switch}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l14 lab=vpc}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 lab=on_n}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vdd}
@@ -101,8 +101,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 330 0 1 {name=l17 lab=cg}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l17 lab=cg_switch}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l19 lab=on}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l20 lab=vdd}
 T {turns cascode off} -60 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 300 0 0 {name=R1
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 270 0 1 {name=l21 lab=cg_switch}
+C {devices/lab_pin.sym} 400 330 0 1 {name=l22 lab=cg}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l23 lab=vss}
+T {100 kohm with the cascode gate slows its edges to tens of ns, so a range change kicks the output less} 300 350 0 0 0.2 0.2 {}
