@@ -11,7 +11,6 @@ T {64 um2 for matching} -40 70 0 0 0.2 0.2 {}
 T {four unit copies of M1, repeated instances rather than m=} 360 50 0 0 0.2 0.2 {}
 T {sets Ib = 10 uA at tt, a drawable width} 640 230 0 0 0.2 0.2 {}
 T {holds c(vbn) above c(vreg) to keep the loop zero in the left half-plane} -240 250 0 0 0.2 0.2 {}
-T {wire load estimate} 1280 50 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vbp_loop}
@@ -169,17 +168,3 @@ C {devices/lab_pin.sym} -180 170 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l33 lab=vbn}
 C {devices/lab_pin.sym} -180 230 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} -180 200 0 1 {name=l35 lab=vss}
-C {devices/capa.sym} 1300 0 0 0 {name=Cwire_vbn
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 -30 0 1 {name=l36 lab=vbn}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l37 lab=vss}
-C {devices/capa.sym} 1450 0 0 0 {name=Cwire_vreg
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1450 -30 0 1 {name=l38 lab=vreg}
-C {devices/lab_pin.sym} 1450 30 0 1 {name=l39 lab=vss}

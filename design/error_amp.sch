@@ -9,7 +9,6 @@ T {cuts the offset and the ff_hot latch} -40 -260 0 0 0.2 0.2 {}
 T {weak inversion, large area for low offset} -40 50 0 0 0.2 0.2 {}
 T {loads long for matching, their offset led the Ib spread} -40 -240 0 0 0.2 0.2 {}
 T {half of M1 for a 5 uA tail} 110 250 0 0 0.2 0.2 {}
-T {wire load estimate} 580 -50 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vreg}
@@ -105,10 +104,3 @@ C {devices/lab_pin.sym} 170 170 0 1 {name=l17 lab=vt}
 C {devices/lab_pin.sym} 130 200 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 170 230 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 170 200 0 1 {name=l20 lab=vss}
-C {devices/capa.sym} 600 -100 0 0 {name=Cwire_va
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 -130 0 1 {name=l21 lab=va}
-C {devices/lab_pin.sym} 600 -70 0 1 {name=l22 lab=vss}
