@@ -1,14 +1,28 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+# xschem keeps state under HOME, so an empty HOME gets one inside build/
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
+
 LEAVES := beta_multiplier error_amp startup cascode_bias output_slice range_driver
+CORE_LEAVES := beta_multiplier error_amp startup
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
 CONFIG := signoff/cgm_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists main test signoff clean
+.PHONY: all netlists layout lvs_netlist picture deps main test signoff crossings mismatch300 clean
 
-all: netlists
+all: netlists layout lvs_netlist
 
 netlists: $(NETLISTS)
+
+layout: build/gds/cgm_core.gds
+
+lvs_netlist: build/spice/cgm_core.spice
 
 # parallel xschem runs need a private undo store
 build/spice/%.spice: design/%.sch
@@ -16,15 +30,56 @@ build/spice/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/spice $<
 	@test -s $@
 
+# real .subckt lines for LVS, without the junction areas that the simulated netlists keep
+build/lvs/%.spice: design/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1' -o build/lvs $<
+	@test -s $@
+
+build/spice/cgm_core.spice: design/cgm_core.spice $(CORE_LEAVES:%=build/lvs/%.spice)
+	@mkdir -p build/spice
+	cat $^ > $@
+
+build/gds/cgm_core.gds: layout/cgm_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@
+
+# needs KLayout's Python module, as in $PYTHON_EXE
+picture: build/gds/cgm_core.gds
+	$(or $(PYTHON_EXE),python3) layout/picture.py
+
 clean:
 	rm -rf build
 
-main: netlists
+# installs the Python packages only where one is missing
+deps:
+	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+main: all deps
 	signoff sim $(CONFIG) iout --corner tt
 	signoff sim $(CONFIG) gmr --corner tt --samples 0
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# outside CI: every bench once at the crossings of the specification's ranges, and the
+# schematic's device margins there
+CROSSINGS := ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high
+CROSSING_BENCHES := iout gmr line supply startup zero_state loop range noise supply_ripple supply_step
+
+crossings: all deps
+	@mkdir -p build
+	echo "signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3" > build/crossings.log
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j 3 >> build/crossings.log 2>&1
+	echo "signoff sim crossings/crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) --at range=0 --at output_high=0 -j 3" > build/crossings_margins.log
+	signoff sim crossings/crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) --at range=0 --at output_high=0 --out build/crossings_margins -j 3 >> build/crossings_margins.log 2>&1
+	python3 crossings/report.py build/crossings.log build/crossings_margins.log > doc/crossings_runs.md
+
+# outside CI: 300 fixed-seed samples at tt and at the worst corner of each mismatch row
+MISMATCH_CORNERS := tt,ss_cold,ff_cold
+
+mismatch300: all deps
+	signoff sim $(CONFIG) mismatch gmr --corner $(MISMATCH_CORNERS) --samples 300 --at range=0 --at output_high=0 --out build/mismatch300 -j 3

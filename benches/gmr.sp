@@ -1,6 +1,5 @@
 * gmr: gm of a replica input device biased by out1, times a resistor matched to R
 
-.include design/cgm_core.spice
 .include design/output_bank.spice
 .include design/cgm_bias.spice
 
@@ -8,10 +7,10 @@
 .param units = {1 + 3*range}
 .param delta = 0.02
 
-* typical 27 C gm*R of this replica on the schematic, the mean of output_high 0 and 1 in
-* signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 0 (1.6135 and 1.6114, 6.4612 and 6.4528)
-.param gmr_typical_range0 = 1.6125
-.param gmr_typical_range1 = 6.4570
+* typical 27 C gm*R of this replica with the extracted core, the mean of output_high 0 and 1 in
+* signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 0 (1.6168 and 1.6147, 6.4746 and 6.4662)
+.param gmr_typical_range0 = 1.6158
+.param gmr_typical_range1 = 6.4704
 .param gmr_typical = {range > 0.5 ? gmr_typical_range1 : gmr_typical_range0}
 
 vsup vdd 0 pwl(0 0 10u {vdd})

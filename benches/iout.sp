@@ -1,6 +1,5 @@
 * iout: output currents at both ranges, outputs held at 0.4 V or vdd - 0.4 V
 
-.include design/cgm_core.spice
 .include design/output_bank.spice
 .include design/cgm_bias.spice
 

@@ -1,6 +1,5 @@
 * line: output currents at 1.62 V and 1.98 V supply
 
-.include design/cgm_core.spice
 .include design/output_bank.spice
 .include design/cgm_bias.spice
 

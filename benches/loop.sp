@@ -1,6 +1,5 @@
 * loop: regulation loop gain through a Tian probe between vbp and vbp_loop
 
-.include design/cgm_core.spice
 .include design/output_bank.spice
 
 .param units = {1 + 3*range}
@@ -54,11 +53,12 @@ op
 let branch = i(vload1) / (2 * v(units_node)) * 1e6
 echo "op_branch_ua = $&branch"
 echo "op_branch_min_ua = 5"
-* saturation margins of the amplifier tail and output device; device names hold only while cgm_core is a schematic
-let tail_margin = @m.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vdsat]
-echo "tail_margin_v = $&tail_margin"
-let pair_margin = @m.xcore.xamp.xma2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xamp.xma2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "pair_margin_v = $&pair_margin"
+* headroom of the amplifier tail and output device from node voltages, which hold on the
+* extracted core too; the margins bench reads vds - vdsat from the schematic
+let tail_vds = v(xcore.xamp.vt)
+echo "tail_vds_v = $&tail_vds"
+let pair_vds = v(vbp) - v(xcore.xamp.vt)
+echo "pair_vds_v = $&pair_vds"
 
 ac dec 20 10 1g
 let v1_re = real(v(vbp))

@@ -1,6 +1,5 @@
 * mismatch: out1 against out2 in one seeded sample
 
-.include design/cgm_core.spice
 .include design/output_bank.spice
 .include design/cgm_bias.spice
 

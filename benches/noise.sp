@@ -1,6 +1,5 @@
 * noise: out1 current noise density at 100 kHz into a replica tail, range 0
 
-.include design/cgm_core.spice
 .include design/output_bank.spice
 
 vsup vdd 0 {vdd} ac 1

@@ -1,6 +1,5 @@
 * range: outputs held, range up at 40 us and down at 52 us
 
-.include design/cgm_core.spice
 .include design/output_bank.spice
 .include design/cgm_bias.spice
 

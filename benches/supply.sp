@@ -1,6 +1,5 @@
 * supply: supply current less the four output currents, outputs held at 0.4 V
 
-.include design/cgm_core.spice
 .include design/output_bank.spice
 .include design/cgm_bias.spice
 
