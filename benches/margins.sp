@@ -1,0 +1,49 @@
+* margins: saturation margin of the core's amplifier devices, schematic only
+
+.include design/output_bank.spice
+.include design/cgm_bias.spice
+
+.param hold = {0.4 - 0.8*output_high}
+
+vsup vdd 0 pwl(0 0 10u {vdd})
+vgnd vss 0 0
+erange rdrv 0 vdd 0 {range}
+rrange rdrv range 1k
+
+ehold top 0 vdd 0 {output_high}
+vout1 out1 top {hold}
+vout2 out2 top {hold}
+vout3 out3 top {hold}
+vout4 out4 top {hold}
+
+xdut vdd vss range out1 out2 out3 out4 cgm_bias
+
+.control
+set num_threads=1
+save i(vout1)
+save @m.xdut.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xamp.xma2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xamp.xma2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xamp.xma1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xamp.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xbeta.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xbeta.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+tran 20n 30u
+
+let margin = @m.xdut.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran tail find margin at=29u
+echo "tail_margin_v = $&tail"
+let margin = @m.xdut.xcore.xamp.xma2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xamp.xma2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+meas tran pair find margin at=29u
+echo "pair_margin_v = $&pair"
+let margin = @m.xdut.xcore.xamp.xma1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xamp.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+meas tran diode find margin at=29u
+echo "pair_diode_side_margin_v = $&diode"
+
+* bsim4 reports pfet vds and vdsat as magnitudes
+let margin = @m.xdut.xcore.xbeta.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xbeta.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+meas tran m3 find margin at=29u
+echo "m3_margin_v = $&m3"
+let margin = @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+meas tran m4 find margin at=29u
+echo "m4_margin_v = $&m4"
+.endc
+.end
