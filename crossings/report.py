@@ -29,6 +29,7 @@ SHOW = {
     "noise": ["noise_pa_rthz"],
     "supply_ripple": ["ripple_100k_pct_v", "ripple_1meg_pct_v"],
     "supply_step": ["settle_us", "departure_pct"],
+    "margins": ["tail_margin_v", "pair_margin_v", "pair_diode_side_margin_v", "m3_margin_v", "m4_margin_v"],
 }
 
 
