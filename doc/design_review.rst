@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed for each finding R1 to R11 below. Two later cases on the plan (C1, C2) and the changes that simulation of the first cut forced (D1 to D5) are in the same table. Every run named here is a ``signoff sim`` of the schematic at the corner given, unless the entry says it was an exploration run of the core alone, whose decks were not kept.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed for each finding R1 to R11 below. Two later cases on the plan (C1, C2) and the changes that simulation of the first cut forced (D1 to D5) are in the same table. Every run named here is a ``signoff sim`` of the schematic at the corner given, unless the entry says it was an exploration run of the core alone, whose decks were not kept, or names the extracted core. The review of the first cut (F1 to F5) and the changes that its fixes forced (D6, D7) follow them.
 
 .. list-table::
    :header-rows: 1
@@ -91,14 +91,49 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With the compensation capacitor from vbp to vdd, start-up at ss_cold on a 1 us ramp takes 26 to 38 us, because vbp rises with the supply and the starved amplifier slews it down at about 25 mV/us.
      - blocks startup_time at ss_cold
      - The cap_mim_m3_1 goes from vbp to vss, which the loop does not see. The cost is a dynamic offset while the supply slews, 1.4% of output current at tt and 3.1% at ff_cold on the 100 us ramp, which stretches startup_time to the end of the ramp (19.3 us at ff_cold in signoff run, against 20 us).
-     - startup bench, every corner. zero_state bench for the start from the zero-current state.
+     - startup bench, every corner. zero_state bench for the start from the zero-current state. Reversed by F2: the capacitor is on vdd again, and the start-up pulls vbp down instead, so the slow slew of this entry no longer arises.
    * - D4
      - A 30-sample run gave 6.4% sigma on the core current at ff_cold with the first sizes.
      - risks gmr_mismatch
      - M3 and M4 W=40, L=16, amplifier loads W=10, L=16, M1 and M2 W=8, L=8, pair W=80, L=4. The crossover fell to 0.29 MHz with 71 degrees of margin at tt.
-     - gmr_mismatch row, every corner.
+     - gmr_mismatch row, every corner. Changed by F3: M3 and M4 are now W=160, L=16 and the loads W=40, L=16, the same ratios at a quarter of the current density.
    * - D5
      - An lvt output cascode leaks 3.7 uA when off at ff_hot, about 11 uA on a 35 uA range-0 output.
      - blocks iout and range_ratio at ff_hot
      - The slice cascode and the vpc diode are pfet_01v8, which leaks 0.6 nA there.
      - exploration run of the slice at ff_hot. iout bench, range_ratio at every corner (4.000).
+   * - F1
+     - The zero_state bench started from a state that no circuit reaches (``uic`` with an .ic on a few nodes put vbp, vpm and va 0.8 to 1.1 V over a 1.62 V supply), and the start-up hunted instead of releasing: 110 us to settle at ss_cold, 20.4 us at tt.
+     - blocks zero_state_release; hid the start-up fault
+     - The bench now holds vbn at vss and vbp at vdd through bench-only switches during the operating point and opens them at 1 us, so every node starts from a solved zero-current state; it prints overshoot_v, the highest held node over vdd before the release. MSU3 is now an nfet from vbp to a new port vss_startup, gated by the start-up node vsu, so one device releases core and amplifier at once. startup_pct is the larger of the two start-up rail currents over the core current (the inverter's current passes both rails and would be counted twice in their sum); both parts are printed.
+     - zero_state and startup benches, five locked corners (signoff sim before the core was listed as drawn): release 3.5 to 4.9 us against 20 us, lock 0.60 or more, overshoot_v -0.2 to -0.07 mV (no node over vdd), vsu settles at vss (0.1 to 40 mV, no swing over the last 20 us). startup_current 0.41% at ff_cold and 0.47% at ff_hot_high_supply_res_high (signoff sim of signoff/cgm_bias_cases.toml). The fault startup_gate_on_vss is caught by zero_state_lock.
+   * - F2
+     - The compensation capacitor from vbp to vss let supply ripple into every output above the loop's bandwidth: out1 moved 49 %/V at 100 kHz at tt and 196 %/V at 316 kHz at ff_cold, and a 1.98 to 1.62 V step at ss_cold dropped out1 by 54% for 4.1 us (first cut).
+     - quality of every output; risked startup_time
+     - The capacitor is back on vdd (four cap_mim_m3_1 units of 20 um square), and the start-up of F1 pulls vbp down while the core is off. D6 keeps the wiring of vpm and vpc off vss. New benches supply_ripple (ac from vdd, out1's change in %/V at 100 kHz and 1 MHz) and supply_step (10 ns steps 1.98 to 1.62 V and back, outputs held), with rows of the project's own at 10 %/V and 2 us.
+     - supply_ripple and supply_step benches, five locked corners on the schematic (signoff sim): 1.2 to 3.5 %/V at 100 kHz, 2.8 to 8.5 %/V at 1 MHz (worst ss_cold, out1 at 0.4 V, range 1), every output back within 1% 0.78 us after either step at most (ss_cold), with out1 at 0.4 V dipping 36% for under 0.8 us at ss_cold and ff_cold. startup_time on the 100 us ramp is now 0 us at every corner (every output is within 1% when the supply crosses 1.62 V), against 19.3 us at ff_cold before. At 10 MHz, where no row looks, out1 at 0.4 V still moves up to 55 %/V (ss_cold).
+   * - F3
+     - At sf, 125 C, 1.62 V, resistor low, M3 needed 1.05 V of VSG at 18.7 uA, vbp sat 80 mV over the tail node, MA2 had 11 mV over Vdsat, the loop's DC gain was 8.5 dB and line read 1.20% against 1%; 14 dB at ss_hot.
+     - blocked line at an allowed corner
+     - M3 and M4 pfet_01v8_lvt W=160, L=16 (was 40), amplifier loads W=40, L=16 (was 10), cascode_bias MP1 W=40 and MP3 W=20 at L=16: a quarter of the current density at the same ratios. The loop bench prints tail_vds_v and pair_vds_v as node voltages, so they read on the extracted core too; margins.sp (schematic only) prints VDS - Vdsat of MA5, MA2, MA1, M3 and M4. New row loop_gain, at least 30 dB.
+     - loop bench on the schematic (signoff sim of crossings/crossings.toml): sf_hot_low line 0.033%, DC loop gain 40.3 dB, tail margin 54.5 mV, pair margin 0.30 V; ss_hot 40.3 dB, 51 mV, 0.34 V; ff_hot 39.2 dB; phase margin about 67.5 degrees at every locked corner (70.9 before). Crossings in doc/crossings.md.
+   * - F4
+     - A range change kicked every output hard for a few ns: at ff_cold, outputs at 0.4 V, out1 reversed to -18.8 uA and then peaked at 112 uA against 47.7 uA final; 392 uA at sf_hot (first cut).
+     - quality, if range changes while the link carries data
+     - Each slice's cascode gate is fed through about 100 kOhm of res_high_po_0p35 (L=100) from its switches, which with the gate's own capacitance slows its edges to tens of ns (D7). The range bench prints peak_ratio and floor_ratio, the highest and lowest output current over the final value after each step. No row gates it.
+     - range bench, F3 sizes, without and with the resistor, outputs at 0.4 V (signoff sim; crossings config for sf_hot_low): ff_cold peak 2.35 and floor -1.57 times the final (a reverse current) before, 1.24 and 0.59 after; sf_hot_low peak 2.63 before, 1.43 after. range_settling unchanged: 1.74 us before and 1.77 us after at ff_cold.
+   * - F5
+     - R was W=1 and the compensation capacitor 40 um square, neither drawable by the kit's generators.
+     - blocked layout
+     - R is res_high_po_1p41, L=50.8, one strip (the gmr bench's matched resistor follows). The capacitor is four cap_mim_m3_1 units of 20 um square, in the schematic as in the layout.
+     - LVS of the drawn core in signoff run of signoff/cgm_core.toml: 21 devices and 7 ports match. iout_typical +0.11% and -0.18% at tt on the schematic after the change.
+   * - D6
+     - With the output bank's estimated wiring of vpm and vpc (300 fF each) to vss, out1 moved 15.1 %/V at 1 MHz at ss_cold, against the 10 %/V row; every femtofarad from a PMOS gate line to vss turns supply ripple into gate drive.
+     - blocks supply_ripple
+     - vpm and vpc are to run over a vdd shield when the output bank is drawn; the estimate puts 270 fF of each on vdd and 30 fF of fringe on vss.
+     - supply_ripple at ss_cold and tt on a copy with the old estimate (signoff sim): 15.1 and 9.7 %/V at 1 MHz; with the shield 8.5 %/V on the schematic core and 7.6 %/V on the extracted core at ss_cold.
+   * - D7
+     - The cascode gates of the off slices switch in about a nanosecond, and the charge they move through the mirror and cascode capacitances lands on the outputs as the kick of F4.
+     - quality
+     - About 100 kOhm (res_high_po_0p35, L=100) between each slice's gate switches and its cascode gate.
+     - range bench, see F4.

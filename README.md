@@ -15,7 +15,7 @@ domainbias is a supply-independent constant-gm bias generator for the CML driver
    |  M1   4 x M2                 |    vpm reference slice ---> vpm
    |        |                     |    vpc diode + 33 pF -----> vpc
    |        R (res_high_po)       |                             |  range_driver
-   |  startup (MSU1-3) -> vbn     |                             |  (non-overlap)
+   |  startup (MSU1-3) -> vbp     |                             |  (non-overlap)
    +------------------------------+-----------------------------+--> out1..out4
                   |                                                  range
                  vss
@@ -54,29 +54,32 @@ The noise figure includes the thermal noise of the core resistor, 4.4 of the 18.
 | Block | View | Ports |
 |---|---|---|
 | cgm_bias | SPICE, design/cgm_bias.spice | vdd vss range out1 out2 out3 out4 |
-| cgm_core | SPICE, design/cgm_core.spice | vdd vdd_startup vss vbn vbp vbp_loop |
+| cgm_core | SPICE, design/cgm_core.spice; drawn by layout/cgm_core.tcl | vdd vdd_startup vss vss_startup vbn vbp vbp_loop |
 | beta_multiplier | xschem, design/beta_multiplier.sch | vdd vss vbp_loop vbn vreg |
 | error_amp | xschem, design/error_amp.sch | vdd vss vreg vbn vbp |
-| startup | xschem, design/startup.sch | vdd_startup vss vbn |
+| startup | xschem, design/startup.sch | vdd_startup vss vss_startup vbn vbp |
 | cascode_bias | xschem, design/cascode_bias.sch | vdd vss vbp vpm vpc |
 | output_bank | SPICE, design/output_bank.spice | vdd vss vpm vpc range out1 out2 out3 out4 |
 | output_slice | xschem, design/output_slice.sch | vdd vss vpm vpc on on_n out |
 | range_driver | xschem, design/range_driver.sch | vdd vss range on on_n |
 
-range high selects 80 uA. cgm_bias joins vbp_loop to vbp and vdd_startup to vdd. The reasons for the sizes are written beside each device in the schematics. doc/design_review.rst holds the review of the plan and the changes that simulation forced, and doc/design_notes.md the failures met on the way.
+range high selects 80 uA. cgm_bias joins vbp_loop to vbp, vdd_startup to vdd and vss_startup to vss; the start-up's own rails are ports so that its current reads apart on the extracted core. The reasons for the sizes are written beside each device in the schematics. doc/design_review.rst holds the review of the plan and the changes that simulation forced, and doc/design_notes.md the failures met on the way.
 
 ## Tools
 
-The project needs GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), xschem and ngspice, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. Magic and netgen will be needed once cgm_core is drawn. `signoff run` builds nothing, so run `make` first.
+The project needs GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), xschem, ngspice, Magic and netgen, the sky130A kit under $PDK_ROOT (/opt/pdk unless set), and `signoff`, the sign-off command installed on the machine, which the project needs for its sign-off. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `make picture` also needs KLayout's Python module ($PYTHON_EXE). `signoff run` builds nothing, so run `make` first.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf schematic with xschem into build/spice |
-| `make main` | simulates the whole circuit at tt and prints the four output currents at both ranges and gm*R |
-| `make test` | runs the tests of the project's own measurement code |
+| `make` | netlists every leaf schematic with xschem into build/spice, draws cgm_core with Magic into build/gds/cgm_core.gds, and joins the core's LVS netlist |
+| `make main` | builds, then simulates the whole circuit at tt with the extracted core and prints the four output currents at both ranges and gm*R (installs the Python packages if one is missing) |
+| `make test` | runs the tests of the project's own measurement code (installs numpy, scipy and pytest if one is missing) |
+| `make picture` | draws doc/cgm_core_layout.png from the GDS |
+| `make crossings` | outside CI: every bench once at the crossings of the specification's ranges, and the schematic's device margins (doc/crossings.md) |
+| `make mismatch300` | outside CI: the mismatch and gmr benches with 300 fixed-seed samples at tt and at the worst corners (doc/design_notes.md) |
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
-| `.ci/run` | what CI runs: installs, builds, signs off both configurations, runs the tests and prints signoff/pending |
+| `.ci/run` | what CI runs: installs, builds, signs off every configuration in signoff/, prints signoff/pending and runs the tests |
 
 The benches are plain ngspice decks in benches/. Figures that ngspice cannot compute itself (settling times, the phase margin from the Tian probe's two runs) come from `python3 -m measure.post`, which signoff runs after each deck.

@@ -62,3 +62,46 @@ The first integrated gmr_mismatch run reached 10.6% at ff_cold and 11.1% at ss_c
 ## Noise operating point
 
 The .noise analysis of the noise bench stopped with "Too many iterations without convergence", although the .op before it had converged with gmin stepping. The analysis repeats the operating point without it. The loop and noise benches now allow 500 DC iterations (itl1).
+
+## Second cut: corners, supply rejection and the drawn core
+
+These came while the review of the first cut (F1 to F5 in doc/design_review.rst) was worked off. Figures name their run; "schematic" means the core was simulated from its schematic, "extracted" from Magic's extraction of layout/cgm_core.tcl.
+
+### Start-up that hunted from the zero-current state
+
+The old zero_state bench started with `tran ... uic` and an .ic on a few nodes, and the first step threw vbp, vpm and va 0.8 to 1.1 V over a 1.62 V supply. From there the start-up node toggled with a period of about 40 us at ss_cold while vbn hovered where the amplifier tail barely conducts, and the amplifier slewed vbp down at about 19 mV/us: 110 us to settle (first-cut signoff run). The cause was twofold: a start from no reachable state, and a start-up that injected into vbn while nothing pulled vbp, the node that held the loop off. The bench now holds vbn at vss and vbp at vdd through bench-only switches during the operating point and opens them at 1 us, and MSU3 pulls vbp towards vss_startup, gated by vsu. Release now takes 3.5 to 4.9 us at the five corners (schematic, signoff sim zero_state).
+
+### Start-up current counted twice
+
+The startup bench summed the currents of the start-up supply and its return. The inverter's current passes both, so it was counted twice: 0.83% at ff_cold and 0.95% at ff_hot_high_supply_res_high against the 1% row. The figure is now the larger of the two rail currents over the core current, and the bench prints both parts (0.41% and 0.47% there, schematic).
+
+### Wider pfets stopped the old start-up at ss_cold
+
+With M3 and M4 widened for F3 and the old start-up (MSU3 injecting into vbn), the gmr bench at ss_cold ended in the zero-current state (gmr_error_pct -99.998%). The wider pfets hold vbp near vdd with more charge than the injection could move before the inverter switched it off. This was not followed further, because the start-up of F1, which pulls vbp itself, starts every corner (startup and zero_state benches).
+
+### Resistor length read from a plain model load
+
+R moved to res_high_po_1p41 for F5. Its first length, L=48.6, was scaled from the W=1 resistor's 11.69 kOhm in a plain .lib tt run of the kit, and the output current came out 8.9% high at tt. signoff's tt model header gives 11.963 kOhm for the old resistor and 11.47 kOhm for the new one at L=48.6, so the scale was taken from the wrong reference. L=50.8 brings iout_typical to +0.11% and -0.18% (schematic, signoff sim iout --corner tt). The gmr bench's matched resistor follows R, and LVS does not compare resistor bodies, so its length is kept in step by hand in design/beta_multiplier.sch, layout/cgm_core.tcl and benches/gmr.sp.
+
+### Supply ripple through the output bank's wiring estimate
+
+With the capacitor on vdd, out1 still moved 15.1 %/V at 1 MHz at ss_cold (9.7 %/V at tt), against the 10 %/V row, on a copy whose output bank kept its 300 fF wiring estimates on vpm and vpc to vss (signoff sim supply_ripple). Those gate lines are referred to vdd, so any capacitance to vss turns ripple into gate drive. The estimate now puts 270 fF of each on vdd, the shield that the drawn bank must have, and 30 fF of fringe on vss: 8.5 %/V (schematic) and 7.6 %/V (extracted) at ss_cold.
+
+### Range kick
+
+The off slices' cascode gates switched in about a nanosecond, and their charge reached the outputs as a kick of 2.35 times the final current at ff_cold with a reverse current before it (floor -1.57 times the final), 2.63 times at sf_hot_low (range bench with the F3 sizes, outputs at 0.4 V). About 100 kOhm of res_high_po_0p35 in each slice's cascode gate brings these to 1.24 (floor 0.59, no reverse) and 1.43, with range_settling at ff_cold 1.77 us against 1.74 us before.
+
+### Node names of the extracted core in a nodeset
+
+Once cgm_core was simulated extracted, supply_ripple stopped with ".nodeset syntax error" at every corner. Magic's extraction is flat, so the amplifier's inner nets are xamp_vt and xamp_va inside cgm_core, not xamp.vt; signoff renames such probes in the control section but not in a .nodeset two levels down (xdut.xcore.xamp.vt), and ngspice failed on the line after warning of the missing nodes. The nodeset now names only nodes that keep their names (vbn, vbp and the core's vreg), and the operating point still lands at the working point (op_branch_ua 6.3 at ss_cold, extracted).
+
+### Layout of cgm_core
+
+- Magic's `box position` and `magic::gencell` placed nothing under `-dnull`; the script draws each device with the kit's generator procedure (`magic::gencell_makecell`) and places the cell with `getcell`.
+- A guard-ring tap's first metal was wide enough to break met1.3b spacing to a wide dummy strap; the taps keep a narrow first metal and go up to m2 at once.
+- The short start-up device MSU3 (L=1) had an unused lower gate contact under the first-metal area rule; it is widened.
+- The first core_loop bench loaded vbp with a cell that existed only as a schematic, and the row could not run on the core alone. The bench now writes the input devices of cascode_bias (MP1, MP3) and their diodes out as kit devices; their sizes are copied from design/cascode_bias.sch and kept in step by hand.
+
+### The start-up fault at ff_hot
+
+With MSU3's gate on vss (tests/faults/startup_gate_on_vss.patch), the zero_state runs at tt and ss_cold end in the zero-current state, final_fraction about 0, and zero_state_lock fails. At ff_hot the output current creeps up to 2% of nominal by 145 us, and the post step fails the run because the current never settles; the row is then not measured there, which is a failure and not a pass.
