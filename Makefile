@@ -51,9 +51,11 @@ picture: build/gds/cgm_core.gds
 clean:
 	rm -rf build
 
-# installs the Python packages only where one is missing
+# installs the Python packages only where one is missing; a python3 that its distribution
+# manages (PEP 668) takes them only when told so
 deps:
-	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	@python3 -c 'import numpy, scipy, pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check -r requirements.txt \
+		|| python3 -m pip install -q --disable-pip-version-check --break-system-packages -r requirements.txt
 
 main: all deps
 	signoff sim $(CONFIG) iout --corner tt
