@@ -84,8 +84,11 @@ crossings: all deps
 	python3 crossings/report.py build/crossings.log build/crossings_margins.log > build/crossings_runs.md && cp build/crossings_runs.md doc/crossings_runs.md || status=1; \
 	exit $$status
 
-# outside CI: 300 fixed-seed samples at tt and at the worst corner of each mismatch row
+# outside CI: 300 fixed-seed samples at tt and at the worst corners of the mismatch rows, out1 at
+# 0.4 V and range 0 (doc/design_notes.md). The gmr bench also prints the tt-only row gmr_typical,
+# which --corner judges at ss_cold and ff_cold too, so signoff sim reports it missed there and exits 1
 MISMATCH_CORNERS := tt,ss_cold,ff_cold
 
 mismatch300: all deps
-	signoff sim $(CONFIG) mismatch gmr --corner $(MISMATCH_CORNERS) --samples 300 --at range=0 --at output_high=0 --out build/mismatch300 -j 3
+	signoff sim $(CONFIG) mismatch gmr --corner $(MISMATCH_CORNERS) --samples 300 --at range=0 --at output_high=0 --out build/mismatch300 -j 3 > build/mismatch300.log 2>&1; \
+	status=$$?; grep '^row' build/mismatch300.log; exit $$status

@@ -23,7 +23,15 @@ def startup(folder):
     table = read_table(folder / "startup.txt")
     lines = []
     for name, current in zip(OUTPUTS, output_columns(table)):
-        time = settle.settle_time(table["time"], current, start)
+        # an output that never settles has no settle time: nan is no value, so the row that
+        # reads settle_us is not measured and cannot pass, while the deck's own figures
+        # (final_fraction) are still judged
+        try:
+            time = settle.settle_time(table["time"], current, start)
+        except settle.NotSettled:
+            lines.append(f"not_settled = {OUTPUTS.index(name) + 1}")
+            lines.append("settle_us = nan")
+            continue
         lines.append(f"settle_us = {time * 1e6:.4f}")
     return lines
 

@@ -17,6 +17,10 @@ def check_trace(time, signal):
     return time, signal
 
 
+class NotSettled(MeasureError):
+    """The signal is still outside its band within the hold time before the end of the trace."""
+
+
 def settle_time(time, signal, start, tolerance=0.01, final=None, hold=None):
     """Time after start at which signal last enters the band of +-tolerance around final.
 
@@ -42,7 +46,7 @@ def settle_time(time, signal, start, tolerance=0.01, final=None, hold=None):
 
     last = np.flatnonzero(outside)[-1]
     if last == time.size - 1 or time[last + 1] > time[-1] - hold:
-        raise MeasureError("signal not settled long enough before the end of the trace")
+        raise NotSettled("signal not settled long enough before the end of the trace")
 
     # interpolate the re-entry between the last outside sample and the next one
     error_out = abs(signal[last] - final) - band

@@ -40,6 +40,22 @@ def test_startup_garbled_fails(tmp_path):
     assert "t_ref_us" in error
 
 
+def test_startup_unsettled_output_has_no_value(tmp_path):
+    code, figures, _ = run_post("startup", "startup_unsettled", tmp_path)
+    assert code == 0
+    assert figures["not_settled"] == [3]
+    settle = figures["settle_us"]
+    assert np.isnan(settle[2])
+    expected = [tau * np.log(100) * 1e6 for k, tau in enumerate(TAUS) if k != 2]
+    assert [settle[0], settle[1], settle[3]] == pytest.approx(expected, rel=0.02)
+
+
+def test_startup_all_zero_fails(tmp_path):
+    code, figures, error = run_post("startup", "startup_all_zero", tmp_path)
+    assert code != 0 and not figures
+    assert "final value is zero" in error
+
+
 def test_range_both_directions(tmp_path):
     code, figures, _ = run_post("range", "range_steps", tmp_path)
     assert code == 0

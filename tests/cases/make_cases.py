@@ -35,6 +35,24 @@ def startup(folder, garbled=False):
     (folder / "run.log").write_text(log)
 
 
+def startup_unsettled(folder, creeping=3, zero=False):
+    """Like startup, but output `creeping` still rises at the end (a core that leakage starts
+    slowly), or every output stays at zero."""
+    folder.mkdir(exist_ok=True)
+    time = np.linspace(0, 60e-6, 1201)
+    start = 10e-6
+    columns = {"time": time}
+    for k, tau in enumerate(TAUS, start=1):
+        if zero:
+            columns[f"i_out{k}"] = np.zeros_like(time)
+        elif k == creeping:
+            columns[f"i_out{k}"] = 0.4e-6 * np.clip(time - start, 0, None) / 50e-6
+        else:
+            columns[f"i_out{k}"] = np.where(time < start, 0.0, 20e-6 * (1 - np.exp(-(time - start) / tau)))
+    write_table(folder / "startup.txt", columns)
+    (folder / "run.log").write_text("t_ref_us = 10\nfinal_fraction = 0.02\n")
+
+
 def range_case(folder):
     folder.mkdir(exist_ok=True)
     time = np.linspace(30e-6, 64e-6, 3401)
@@ -91,6 +109,8 @@ def supply_step_case(folder, log="step_down_us = 45\nstep_up_us = 65\n", columns
 if __name__ == "__main__":
     startup(HERE / "startup_settling")
     startup(HERE / "startup_garbled", garbled=True)
+    startup_unsettled(HERE / "startup_unsettled")
+    startup_unsettled(HERE / "startup_all_zero", zero=True)
     range_case(HERE / "range_steps")
     loop_case(HERE / "loop_two_pole", branch=9.5)
     loop_case(HERE / "loop_zero_state", branch=0.002)

@@ -104,4 +104,16 @@ Once cgm_core was simulated extracted, supply_ripple stopped with ".nodeset synt
 
 ### The start-up fault at ff_hot
 
-With MSU3's gate on vss (tests/faults/startup_gate_on_vss.patch), the zero_state runs at tt and ss_cold end in the zero-current state, final_fraction about 0, and zero_state_lock fails. At ff_hot the output current creeps up to 2% of nominal by 145 us, and the post step fails the run because the current never settles; the row is then not measured there, which is a failure and not a pass.
+With MSU3's gate on vss (tests/faults/startup_gate_on_vss.patch), the zero_state runs at tt and ss_cold end in the zero-current state, final_fraction about 0, and zero_state_lock fails. At ff_hot the output current creeps up to 2% of nominal by 145 us, and the post step stopped the run because the current never settled. signoff then had no value at ff_hot for either zero_state row, and the first `signoff run` in CI counted the fault as not caught (an error is no catch). An output that has not settled by the end of its trace has no settle time, so the startup post step now prints `settle_us = nan` for it, with `not_settled` naming the output, and exits 0: signoff reads nan as no value, so zero_state_release is not measured there and cannot pass, while the deck's final_fraction (0.02) fails zero_state_lock as it should (signoff sim zero_state at ff_hot and tt on a patched copy). A trace that cannot be read, or whose outputs all end at zero, still stops the run.
+
+### Mismatch at 300 samples
+
+`make mismatch300` ran `signoff sim signoff/cgm_bias.toml mismatch gmr --corner tt,ss_cold,ff_cold --samples 300 --at range=0 --at output_high=0 -j 3` on 2026-12-25, with the core extracted and the other blocks from their schematics, fixed seeds (signoff's default draw). ff_cold was the worst corner of both rows at 30 samples (mismatch 0.51%, gmr_mismatch 7.44%, schematic sign-off run); ss_cold was added because gmr_mismatch was worst there in the first cut. Range 0 and out1 at 0.4 V only, which were the worst cases at 30 samples.
+
+| Corner | mismatch: sigma of (out1 - out2)/mean | gmr: mean and sigma | gmr_mismatch: mean - 3 sigma, mean + 3 sigma | gmr, single worst sample |
+|---|---|---|---|---|
+| tt | 0.39% | 0.08%, 0.71% | -2.05%, 2.22% | -2.57% |
+| ss_cold | 0.53% | 4.81%, 1.03% | 1.72%, 7.90% | 8.24% |
+| ff_cold | 0.53% | 4.84%, 1.02% | 1.79%, 7.89% | 8.31% |
+
+Both rows are met at 300 samples: mismatch at most 0.53% against 1%, gmr_mismatch at most 7.90% against 9.8%. The 300-sample 3-sigma figure at ss_cold is 0.46 points above the 30-sample figure of the locked run, so the 30-sample row is not far off. The run also printed gmr_typical as missed at ss_cold and ff_cold (4.77% and 4.81%): that row binds tt only and `--corner` put it at the other corners, so it is not a miss of the design.
