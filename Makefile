@@ -65,7 +65,8 @@ test: deps
 	python3 -m pytest -q tests
 
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# every configuration runs, and the target fails if any did not pass or end open
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # outside CI: every bench once at the crossings of the specification's ranges, and the
 # schematic's device margins there
