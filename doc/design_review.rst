@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - 250 um2 of mirror gate gives a pair sigma of 0.93 to 1.19% at ss_cold and ff_cold.
      - risks mismatch
      - The slice mirror is pfet_01v8 W=126, L=4.5 (567 um2), and the vpm reference slice is a copy of it.
-     - mismatch bench, every corner (0.41% at tt and 0.56% at ff_cold, range 0). A 300-sample run outside CI is not done yet.
+     - mismatch bench, every corner (0.41% at tt and 0.56% at ff_cold, range 0, first cut). 300 samples outside CI (make mismatch300, extracted core): 0.39% at tt, 0.53% at ss_cold and ff_cold (doc/design_notes.md).
    * - R7
      - A range change moves a third of the channel charge of 12 mirrors onto vpm (25 to 35 mV), and a 5 to 10 uA reference takes 1.3 to 1.8 us at ff_cold.
      - risks range_settling

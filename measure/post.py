@@ -36,14 +36,19 @@ def startup(folder):
     return lines
 
 
-def range_change(folder):
+def two_steps(folder, trace, first, second, what):
+    """Trace table and the times of its two steps, named in run.log, which must lie inside it in order."""
     figures = read_figures(folder / "run.log")
-    up = one_figure(figures, "step_up_us") * 1e-6
-    down = one_figure(figures, "step_down_us") * 1e-6
-    table = read_table(folder / "range.txt")
+    times = [one_figure(figures, f"{name}_us") * 1e-6 for name in (first, second)]
+    table = read_table(folder / trace)
+    if not table["time"][0] < times[0] < times[1] < table["time"][-1]:
+        raise MeasureError(f"{what} steps lie outside the trace")
+    return table, times
+
+
+def range_change(folder):
+    table, (up, down) = two_steps(folder, "range.txt", "step_up", "step_down", "range")
     time = table["time"]
-    if not time[0] < up < down < time[-1]:
-        raise MeasureError("range steps lie outside the trace")
 
     lines = []
     for current in output_columns(table):
@@ -93,13 +98,8 @@ def loop_gain(folder):
 
 
 def supply_step(folder):
-    figures = read_figures(folder / "run.log")
-    down = one_figure(figures, "step_down_us") * 1e-6
-    up = one_figure(figures, "step_up_us") * 1e-6
-    table = read_table(folder / "supply_step.txt")
+    table, (down, up) = two_steps(folder, "supply_step.txt", "step_down", "step_up", "supply")
     time = table["time"]
-    if not time[0] < down < up < time[-1]:
-        raise MeasureError("supply steps lie outside the trace")
 
     # the step down is judged on the trace before the step up
     steps = ((time < up, down), (np.ones(time.size, dtype=bool), up))

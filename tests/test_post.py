@@ -1,30 +1,11 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from measure.table import read_figures
+from postrun import run_post
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 TAUS = (0.5e-6, 1e-6, 2e-6, 0.25e-6)
 RANGE_TAUS = (0.3e-6, 0.5e-6, 1e-6, 0.2e-6)
-
-
-def run_post(kind, case, tmp_path):
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.post", kind],
-        cwd=ROOT,
-        env={"SIGNOFF_DIR": str(CASES / case), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
-    log = tmp_path / "post.log"
-    log.write_text(result.stdout)
-    return result.returncode, read_figures(log), result.stderr
 
 
 def test_startup_settling_per_output(tmp_path):

@@ -1,30 +1,12 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure.supply import largest_departure
-from measure.table import MeasureError, read_figures
+from measure.table import MeasureError
+from postrun import run_post
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 STEP_DOWN = ((0.20, 0.2e-6), (0.10, 0.4e-6), (0.05, 0.8e-6), (0.40, 0.1e-6))
 STEP_UP = ((-0.30, 0.3e-6), (0.08, 0.6e-6), (-0.02, 1.2e-6), (0.15, 0.15e-6))
-
-
-def run_post(kind, case, tmp_path):
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.post", kind],
-        cwd=ROOT,
-        env={"SIGNOFF_DIR": str(CASES / case), "PATH": "/usr/bin:/bin"},
-        capture_output=True,
-        text=True,
-    )
-    log = tmp_path / "post.log"
-    log.write_text(result.stdout)
-    return result.returncode, read_figures(log), result.stderr
 
 
 def test_supply_step_settling_per_output_and_step(tmp_path):
