@@ -106,12 +106,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The zero_state bench started from a state that no circuit reaches (``uic`` with an .ic on a few nodes put vbp, vpm and va 0.8 to 1.1 V over a 1.62 V supply), and the start-up hunted instead of releasing: 110 us to settle at ss_cold, 20.4 us at tt.
      - blocks zero_state_release; hid the start-up fault
      - The bench now holds vbn at vss and vbp at vdd through bench-only switches during the operating point and opens them at 1 us, so every node starts from a solved zero-current state; it prints overshoot_v, the highest held node over vdd before the release. MSU3 is now an nfet from vbp to a new port vss_startup, gated by the start-up node vsu, so one device releases core and amplifier at once. startup_pct is the larger of the two start-up rail currents over the core current (the inverter's current passes both rails and would be counted twice in their sum); both parts are printed.
-     - zero_state and startup benches, five locked corners (signoff sim before the core was listed as drawn): release 3.5 to 4.9 us against 20 us, lock 0.60 or more, overshoot_v -0.2 to -0.07 mV (no node over vdd), vsu settles at vss (0.1 to 40 mV, no swing over the last 20 us). startup_current 0.41% at ff_cold and 0.47% at ff_hot_high_supply_res_high (signoff sim of signoff/cgm_bias_cases.toml). The fault startup_gate_on_vss is caught by zero_state_lock.
+     - zero_state and startup benches, five locked corners (signoff sim before the core was listed as drawn): release 3.5 to 4.9 us against 20 us, lock 0.60 or more, overshoot_v -0.2 to -0.07 mV (no node over vdd), vsu settles at vss (0.1 to 40 mV, no swing over the last 20 us). startup_current 0.41% at ff_cold and 0.47% at ff_hot_high_supply_res_high (signoff sim of signoff/cgm_bias_cases.toml). Extracted core (signoff run in CI, 2026-12-25): release 3.7 to 5.1 us, lock 0.60 or more. The fault startup_gate_on_vss is caught by zero_state_lock in the same run.
    * - F2
      - The compensation capacitor from vbp to vss let supply ripple into every output above the loop's bandwidth: out1 moved 49 %/V at 100 kHz at tt and 196 %/V at 316 kHz at ff_cold, and a 1.98 to 1.62 V step at ss_cold dropped out1 by 54% for 4.1 us (first cut).
      - quality of every output; risked startup_time
      - The capacitor is back on vdd (four cap_mim_m3_1 units of 20 um square), and the start-up of F1 pulls vbp down while the core is off. D6 keeps the wiring of vpm and vpc off vss. New benches supply_ripple (ac from vdd, out1's change in %/V at 100 kHz and 1 MHz) and supply_step (10 ns steps 1.98 to 1.62 V and back, outputs held), with rows of the project's own at 10 %/V and 2 us.
-     - supply_ripple and supply_step benches, five locked corners on the schematic (signoff sim): 1.2 to 3.5 %/V at 100 kHz, 2.8 to 8.5 %/V at 1 MHz (worst ss_cold, out1 at 0.4 V, range 1), every output back within 1% 0.78 us after either step at most (ss_cold), with out1 at 0.4 V dipping 36% for under 0.8 us at ss_cold and ff_cold. startup_time on the 100 us ramp is now 0 us at every corner (every output is within 1% when the supply crosses 1.62 V), against 19.3 us at ff_cold before. At 10 MHz, where no row looks, out1 at 0.4 V still moves up to 55 %/V (ss_cold).
+     - supply_ripple and supply_step benches, five locked corners on the schematic (signoff sim): 1.2 to 3.5 %/V at 100 kHz, 2.8 to 8.5 %/V at 1 MHz (worst ss_cold, out1 at 0.4 V, range 1), every output back within 1% 0.78 us after either step at most (ss_cold), with out1 at 0.4 V dipping 36% for under 0.8 us at ss_cold and ff_cold. startup_time on the 100 us ramp is now 0 us at every corner (every output is within 1% when the supply crosses 1.62 V), against 19.3 us at ff_cold before. At 10 MHz, where no row looks, out1 at 0.4 V still moves up to 55 %/V (ss_cold). Extracted core (signoff run in CI): supply_ripple at most 7.6 %/V (ss_cold), supply_step at most 1.27 us (ff_cold).
    * - F3
      - At sf, 125 C, 1.62 V, resistor low, M3 needed 1.05 V of VSG at 18.7 uA, vbp sat 80 mV over the tail node, MA2 had 11 mV over Vdsat, the loop's DC gain was 8.5 dB and line read 1.20% against 1%; 14 dB at ss_hot.
      - blocked line at an allowed corner
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - R was W=1 and the compensation capacitor 40 um square, neither drawable by the kit's generators.
      - blocked layout
      - R is res_high_po_1p41, L=50.8, one strip (the gmr bench's matched resistor follows). The capacitor is four cap_mim_m3_1 units of 20 um square, in the schematic as in the layout.
-     - LVS of the drawn core in signoff run of signoff/cgm_core.toml: 21 devices and 7 ports match. iout_typical +0.11% and -0.18% at tt on the schematic after the change.
+     - LVS of the drawn core in signoff run of signoff/cgm_core.toml (CI, 2026-12-25): passed, with the fault of crossed amplifier inputs caught by LVS. iout_typical +0.11% and -0.18% at tt on the schematic after the change, +0.16% and -0.13% on the extracted core.
    * - D6
      - With the output bank's estimated wiring of vpm and vpc (300 fF each) to vss, out1 moved 15.1 %/V at 1 MHz at ss_cold, against the 10 %/V row; every femtofarad from a PMOS gate line to vss turns supply ripple into gate drive.
      - blocks supply_ripple
