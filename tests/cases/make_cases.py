@@ -9,6 +9,11 @@ RANGE_TAUS = (0.3e-6, 0.5e-6, 1e-6, 0.2e-6)
 # (depth, time constant) of each output's recovery after the supply step down, then up
 STEP_DOWN = ((0.20, 0.2e-6), (0.10, 0.4e-6), (0.05, 0.8e-6), (0.40, 0.1e-6))
 STEP_UP = ((-0.30, 0.3e-6), (0.08, 0.6e-6), (-0.02, 1.2e-6), (0.15, 0.15e-6))
+# square-law unit device and resistor of the model cases, at 27 C
+BETA = 100e-6
+THRESHOLD = 0.3
+SHEET = 320.0
+HEAD = 140.0
 
 
 def write_table(path, columns):
@@ -106,6 +111,54 @@ def supply_step_case(folder, log="step_down_us = 45\nstep_up_us = 65\n", columns
     (folder / "run.log").write_text(log)
 
 
+def unit_curves(path, beta, threshold, garbled=False, truncated=False):
+    """Unit diode current against VGS at each VSB, as the model bench's wrdata writes it: an
+    EKV curve with slope factor 1 and no body effect, so strong inversion is the square law."""
+    vgs = np.arange(0.2, 1.3 + 1e-9, 0.01)
+    vsb = np.arange(0.0, 0.5 + 1e-9, 0.05)
+    thermal = 0.02585
+    current = 2 * beta * thermal**2 * np.log1p(np.exp((vgs - threshold) / (2 * thermal))) ** 2
+    columns = {"v-sweep": np.tile(vgs, len(vsb)), "vsb": np.repeat(vsb, len(vgs)), "id": np.tile(current, len(vsb))}
+    write_table(path, columns)
+    lines = path.read_text().splitlines()
+    if garbled:
+        lines[700] = lines[700].replace("e", "x", 1)
+    if truncated:
+        del lines[-1]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def resistor(path, sheet, head):
+    current = np.array([9e-6, 10e-6, 11e-6])
+    length = lambda drawn: 2 * head + sheet * drawn / 1.41
+    write_table(path, {"i-sweep": current, "v_short": current * length(25.4), "v_long": current * length(101.6)})
+
+
+def model_cases():
+    folder = HERE / "model_square_law"
+    folder.mkdir(exist_ok=True)
+    unit_curves(folder / "unit_0.txt", BETA, THRESHOLD)
+    resistor(folder / "resistor_0.txt", SHEET, HEAD)
+
+    # -40 C and 125 C: mobility as T^-1.5, threshold -1 mV/K, resistor +1000 ppm/K; a wider
+    # device, so the hot gate voltage stays inside the curves
+    folder = HERE / "model_temperature"
+    folder.mkdir(exist_ok=True)
+    for index, celsius in enumerate((-40, 125)):
+        kelvin = celsius + 273.15
+        beta = 1.5 * BETA * (kelvin / 300.15) ** -1.5
+        unit_curves(folder / f"unit_{index}.txt", beta, THRESHOLD - 1e-3 * (celsius - 27))
+        scale = 1 + 1e-3 * (celsius - 27)
+        resistor(folder / f"resistor_{index}.txt", SHEET * scale, HEAD * scale)
+
+    folder = HERE / "model_garbled"
+    folder.mkdir(exist_ok=True)
+    unit_curves(folder / "unit_0.txt", BETA, THRESHOLD, garbled=True)
+    unit_curves(folder / "unit_1.txt", BETA, THRESHOLD, truncated=True)
+    resistor(folder / "resistor_0.txt", SHEET, HEAD)
+    (folder / "resistor_1.txt").write_text("i-sweep v_short\n9e-06 0.05\n1e-05 0.06\n")
+
+
 if __name__ == "__main__":
     startup(HERE / "startup_settling")
     startup(HERE / "startup_garbled", garbled=True)
@@ -117,3 +170,4 @@ if __name__ == "__main__":
     supply_step_case(HERE / "supply_step")
     supply_step_case(HERE / "supply_step_no_up", log="step_down_us = 45\n")
     supply_step_case(HERE / "supply_step_no_out3", columns_out=("i_out3",))
+    model_cases()

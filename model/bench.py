@@ -1,0 +1,109 @@
+import os
+import sys
+from pathlib import Path
+
+from measure.table import MeasureError, one_figure, read_figures
+
+from . import characterise, core, design
+from .characterise import Resistor, SimulationError, UnitCurves
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ("design/output_bank.spice", "design/cgm_bias.spice", "model/circuit.sp")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def characterise_corner(header, folder, temperatures):
+    """Unit curves and resistor at each temperature, from one ngspice run."""
+    deck = folder / "characterise.sp"
+    deck.write_text(characterise.dc_deck(header, temperatures))
+    characterise.run_ngspice(deck, folder)
+    return [
+        (UnitCurves.read(folder / f"unit_{index}.txt"), Resistor.read(folder / f"resistor_{index}.txt"))
+        for index in range(len(temperatures))
+    ]
+
+
+def predict(unit, resistor):
+    resistance = resistor.resistance()
+    solution = core.solve(unit, lambda branch: resistance)
+    output = solution.output(0)
+    return solution, output, core.gm_r(unit, output, resistance)
+
+
+def model_noise(header, folder, unit, solution, vdd, temperature):
+    items = characterise.noise_items(solution.branch, solution.vsb2, vdd)
+    deck = folder / "device_noise.sp"
+    deck.write_text(characterise.noise_deck(header, items, solution.branch, temperature))
+    text = characterise.run_ngspice(deck, folder)
+    noise = characterise.read_noise(text, [item[0] for item in items] + ["r"])
+    return core.output_noise(solution, unit, noise)
+
+
+def simulate_circuit(header, netlist, folder, name="circuit"):
+    deck = folder / f"{name}.sp"
+    lines = ["* model bench: the whole circuit", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    deck.write_text("\n".join(lines + [".end", ""]))
+    characterise.run_ngspice(deck, folder)
+    figures = read_figures(folder / f"{name}.log")
+    names = ("circuit_iout_ua", "circuit_op_ua", "circuit_resistance", "circuit_gm", "circuit_noise")
+    result = {name: one_figure(figures, name) for name in names}
+
+    # .noise and the ac gm run at the operating point, which must be the transient's state
+    if abs(result["circuit_op_ua"] / result["circuit_iout_ua"] - 1) > 2e-3:
+        raise BenchError(
+            f"operating point {result['circuit_op_ua']:.4f} uA differs from the transient's "
+            f"{result['circuit_iout_ua']:.4f} uA"
+        )
+    return result
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+
+    [(unit, resistor)] = characterise_corner(header, folder, [temperature])
+    solution, output, gmr = predict(unit, resistor)
+    noise, contributions = model_noise(header, folder, unit, solution, vdd, temperature)
+    circuit = simulate_circuit(header, netlist, folder)
+
+    iout = circuit["circuit_iout_ua"]
+    circuit_gmr = circuit["circuit_gm"] * circuit["circuit_resistance"]
+    lines = [
+        f"model_branch_ua = {solution.branch * 1e6:.5f}",
+        f"model_resistance = {solution.resistance:.2f}",
+        f"model_sheet_ohm = {resistor.sheet:.3f}",
+        f"model_head_ohm = {resistor.head:.3f}",
+        f"model_iout_ua = {output * 1e6:.5f}",
+        f"iout_ua = {iout:.5f}",
+        f"model_error_pct = {(output * 1e6 / iout - 1) * 100:.4f}",
+        f"model_gmr = {gmr:.5f}",
+        f"gmr = {circuit_gmr:.5f}",
+        f"model_gmr_error_pct = {(gmr / circuit_gmr - 1) * 100:.4f}",
+        f"model_noise_pa_rthz = {noise * 1e12:.4f}",
+        f"noise_pa_rthz = {circuit['circuit_noise'] * 1e12:.4f}",
+        f"noise_error_pct = {(noise / circuit['circuit_noise'] - 1) * 100:.3f}",
+    ]
+    lines += [f"model_noise_{name}_pa_rthz = {value ** 0.5 * 1e12:.4f}" for name, value in contributions.items()]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, SimulationError, core.ModelError, OSError, ValueError) as problem:
+        print(f"model bench: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,56 @@
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    width: float
+    length: float
+    fingers: int = 1
+
+    @property
+    def polarity(self):
+        return "p" if "pfet" in self.model else "n"
+
+
+NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+
+# Design constants, written here and never read back from a netlist, so that a slip in the
+# circuit (two M2 copies left out, say) shows as a disagreement with the transistors.
+
+# beta multiplier
+K = 4
+UNIT = Device(NFET, 8, 8)
+R_MODEL = "sky130_fd_pr__res_high_po_1p41"
+R_WIDTH = 1.41
+R_LENGTH = 50.8
+MIRROR = Device(PFET_LVT, 160, 16)
+
+# error amplifier: the tail copies M1 at half its width
+TAIL_RATIO = 4 / 8
+PAIR = Device(NFET_LVT, 80, 4)
+LOAD = Device(PFET_LVT, 40, 16)
+
+# cascode_bias: a quarter of the branch current into the NMOS diode, eight times that into vpm
+COPY = Device(PFET_LVT, 40, 16)
+COPY_RATIO = 40 / 160
+DIODE = Device(NFET, 32, 4, 4)
+SINK = Device(NFET, 256, 4, 32)
+SINK_RATIO = 256 / 32
+
+# output_bank: the vpm reference slice and every output slice are the same device
+SLICE = Device(PFET, 126, 4.5, 6)
+SLICE_RATIO = 1
+SLICES = {0: 1, 1: 4}
+
+# gmr replica: L of M1 and two units of width per 20 uA output slice, so at M1's density
+REPLICA_UNITS_PER_SLICE = 2
+GMR_RESISTOR_CURRENT = 10e-6
+
+
+def output_ratio(range_=0):
+    """Output current over the beta multiplier's branch current."""
+    return COPY_RATIO * SINK_RATIO * SLICE_RATIO * SLICES[range_]

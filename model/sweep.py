@@ -1,0 +1,75 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.table import MeasureError
+
+from . import core
+from .bench import BenchError, characterise_corner, environment, predict, simulate_circuit
+from .characterise import SimulationError
+from .records import write_csv
+
+TEMPERATURES = sorted(set(range(-40, 126, 5)) | {27})
+SUPPLIES = (1.62, 1.8, 1.98)
+# whole-circuit runs beside the model, at both temperature and supply ends and at 27 C
+CIRCUIT_TEMPERATURES = (-40, 27, 125)
+CIRCUIT_SUPPLIES = (1.62, 1.98)
+
+
+def retarget(header_text, temperature, vdd):
+    """The corner's header at another temperature and supply; each line must be there once."""
+    text = header_text
+    for pattern, line in ((r"^\.temp .*$", f".temp {temperature}"), (r"^\.param vdd=.*$", f".param vdd={vdd}")):
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"header has {count} lines matching {pattern}")
+    return text
+
+
+def main():
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+
+    # the model has no supply term: the loop holds both drains equal and every mirror is
+    # cascoded, so its figures repeat at each supply
+    rows = []
+    for temperature, (unit, resistor) in zip(TEMPERATURES, characterise_corner(header, folder, TEMPERATURES)):
+        solution, output, gmr = predict(unit, resistor)
+        for vdd in SUPPLIES:
+            rows.append((temperature, vdd, solution.branch * 1e6, output * 1e6, gmr))
+    write_csv(folder / "sweep.csv", ("temp", "vdd", "model_branch_ua", "model_iout_ua", "model_gmr"), rows)
+    model = {(row[0], row[1]): row for row in rows}
+
+    points = []
+    for temperature in CIRCUIT_TEMPERATURES:
+        for vdd in CIRCUIT_SUPPLIES:
+            name = f"circuit_{temperature}_{vdd}".replace("-", "m").replace(".", "p")
+            point_header = folder / f"{name}_header.spice"
+            point_header.write_text(retarget(header.read_text(), temperature, vdd))
+            circuit = simulate_circuit(point_header, netlist, folder, name)
+            gmr = circuit["circuit_gm"] * circuit["circuit_resistance"]
+            predicted = model[(temperature, vdd)]
+            points.append((temperature, vdd, circuit["circuit_iout_ua"], gmr,
+                           (predicted[3] / circuit["circuit_iout_ua"] - 1) * 100, (predicted[4] / gmr - 1) * 100))
+    write_csv(folder / "circuit.csv", ("temp", "vdd", "iout_ua", "gmr", "model_error_pct", "model_gmr_error_pct"), points)
+
+    currents = np.array([row[3] for row in rows])
+    gmrs = np.array([row[4] for row in rows])
+    print(f"model_iout_min_ua = {currents.min():.4f}")
+    print(f"model_iout_max_ua = {currents.max():.4f}")
+    print(f"model_gmr_min = {gmrs.min():.5f}")
+    print(f"model_gmr_max = {gmrs.max():.5f}")
+    for point in points:
+        print(f"sweep_error_pct = {point[4]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, SimulationError, core.ModelError, OSError, ValueError) as problem:
+        print(f"model sweep: {problem}", file=sys.stderr)
+        sys.exit(1)
