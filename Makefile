@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/spice/%.spice)
 CONFIG := signoff/cgm_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout lvs_netlist picture deps main test signoff crossings mismatch300 clean
+.PHONY: all netlists layout lvs_netlist picture deps main test signoff crossings mismatch300 sweep plots clean
 
 all: netlists layout lvs_netlist
 
@@ -93,3 +93,26 @@ MISMATCH_CORNERS := tt,ss_cold,ff_cold
 mismatch300: all deps
 	signoff sim $(CONFIG) mismatch gmr --corner $(MISMATCH_CORNERS) --samples 300 --at range=0 --at output_high=0 --out build/mismatch300 -j 3 > build/mismatch300.log 2>&1; \
 	status=$$?; grep '^row' build/mismatch300.log; exit $$status
+
+# outside CI: the model from -40 C to 125 C in 5 C steps at each locked corner, beside whole-circuit
+# runs at -40 C, 27 C and 125 C at both supply ends (doc/model_sweep.md); a corner whose run fails
+# is listed there and the target fails
+LOCKED := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+sweep: all deps
+	@mkdir -p build
+	status=0; \
+	signoff sim model/sweep.toml sweep --corner $(LOCKED) --out build/sweep -j 5 > build/sweep.log 2>&1 || status=$$?; \
+	python3 -m model.report build/sweep doc/model_sweep.md || status=1; \
+	exit $$status
+
+# the datasheet's curves (doc/*.png) from the model's long record and from start-up, range and
+# supply-ripple runs at the locked corners; needs matplotlib (doc/requirements.txt)
+plots: all deps
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check -r doc/requirements.txt \
+		|| python3 -m pip install -q --disable-pip-version-check --break-system-packages -r doc/requirements.txt
+	signoff sim $(CONFIG) startup --corner $(LOCKED) --at range=0 --out build/plots/startup -j 5 > build/plots.log 2>&1
+	signoff sim $(CONFIG) range --corner $(LOCKED) --at output_high=0 --out build/plots/range -j 5 >> build/plots.log 2>&1
+	signoff sim $(CONFIG) supply_ripple --corner $(LOCKED) --at range=0 --at output_high=0 --out build/plots/supply_ripple -j 5 >> build/plots.log 2>&1
+	python3 doc/plots.py build/plots build/sweep doc
+

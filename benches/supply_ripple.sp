@@ -45,5 +45,8 @@ echo "ripple_pct_v = $&ripple_100k_pct_v"
 echo "ripple_pct_v = $&ripple_1meg_pct_v"
 meas ac ripple_worst_pct_v max ripple from=1k to=10meg
 meas ac ripple_worst_hz max_at ripple from=1k to=10meg
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.txt ripple
 .endc
 .end

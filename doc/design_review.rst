@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed for each finding R1 to R11 below. Two later cases on the plan (C1, C2) and the changes that simulation of the first cut forced (D1 to D5) are in the same table. Every run named here is a ``signoff sim`` of the schematic at the corner given, unless the entry says it was an exploration run of the core alone, whose decks were not kept, or names the extracted core. The review of the first cut (F1 to F5) and the changes that its fixes forced (D6, D7) follow them.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed for each finding R1 to R11 below. Two later cases on the plan (C1, C2) and the changes that simulation of the first cut forced (D1 to D5) are in the same table. Every run named here is a ``signoff sim`` of the schematic at the corner given, unless the entry says it was an exploration run of the core alone, whose decks were not kept, or names the extracted core. The review of the first cut (F1 to F5) and the changes that its fixes forced (D6, D7) follow them, and D8 is a change of the plan's model.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R11
      - A model that reads M2 from the patched netlist cannot see the K = 2 fault.
      - blocks the faults check
-     - K, R's size and the mirror ratios are to be the model's own constants. The model is not built yet.
-     - pending (model bench and faults).
+     - K, R's drawn width and length, the device sizes and the mirror ratios are constants of model/design.py, and the model bench characterises only the unit nfet, R's material at two other lengths and each device's noise at the model's own operating point.
+     - [[fault]] tests/faults/beta_multiplier_k2.patch on model_agreement in signoff run of signoff/cgm_bias.toml. On a patched copy, signoff sim model at tt: transistors 7.3 uA, model 20.0 uA, model_error_pct +173%.
    * - C1
      - Amplifier offset adds to the resistor drop (about 0.1 V), so the untrimmed core spread can move gm*R by 10% at three sigma. No row held gm*R under mismatch.
      - risks gmr
@@ -137,3 +137,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - quality
      - About 100 kOhm (res_high_po_0p35, L=100) between each slice's gate switches and its cascode gate.
      - range bench, see F4.
+   * - D8
+     - The plan had the model characterise pfet_01v8 transfer curves as well. The output current needs none: the amplifier holds the drains of M3 and M4 equal, the copies of vbp are long (L = 16 um), and the NMOS sinks and output slices are cascoded, so the mirror chain stays close to its ratios. The model takes the pfets' gm and noise only, from .noise of each device at its operating point.
+     - none (plan change)
+     - The model's output is Ib times the ratios of model/design.py (2 in range 0). Where the ratios fail, model_agreement says so.
+     - model bench, five locked corners, extracted core (signoff sim model, 2026-12-25): model_error_pct -0.36% (ss_hot) to +0.07% (ff_cold).

@@ -3,6 +3,7 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from measure.table import MeasureError, read_table
 
@@ -93,6 +94,7 @@ class UnitCurves:
         self.vsb = vsb
         self.vgs = vgs
         self.current = current
+        self.splines = [CubicSpline(np.log(row), vgs) for row in current]
 
     @classmethod
     def read(cls, path):
@@ -115,32 +117,31 @@ class UnitCurves:
             raise MeasureError(f"{path}: drain current not positive and rising with VGS")
         return cls(vsb[:, 0], vgs[0], current)
 
-    def _row_vgs(self, current):
+    def _rows(self, current, derivative=0):
+        """VGS, or its slope against ln(current), at this current on every VSB row."""
         log_current = np.log(current)
-        rows = np.log(self.current)
-        if np.any(log_current < rows[:, 0]) or np.any(log_current > rows[:, -1]):
+        if not all(spline.x[0] <= log_current <= spline.x[-1] for spline in self.splines):
             raise MeasureError(f"{current:.3g} A lies outside the characterised VGS range")
-        return np.array([np.interp(log_current, row, self.vgs) for row in rows])
+        return np.array([spline(log_current, derivative) for spline in self.splines])
+
+    def _across(self, values, vsb):
+        if not self.vsb[0] <= vsb <= self.vsb[-1]:
+            raise MeasureError(f"VSB {vsb:.3g} V lies outside the characterised range")
+        return float(np.interp(vsb, self.vsb, values))
 
     def gate_voltage(self, current, vsb):
         """VGS at which the diode carries current with its source vsb above the body."""
-        if not self.vsb[0] <= vsb <= self.vsb[-1]:
-            raise MeasureError(f"VSB {vsb:.3g} V lies outside the characterised range")
-        return float(np.interp(vsb, self.vsb, self._row_vgs(current)))
+        return self._across(self._rows(current), vsb)
 
-    def conductances(self, current, vsb, step=0.002):
+    def conductances(self, current, vsb):
         """(dI/dVGS at fixed VSB, dI/dVSB at fixed VGS) of the diode at this current."""
-        vgs = self.gate_voltage(current, vsb)
-        upper = self.gate_voltage(current * (1 + step), vsb)
-        lower = self.gate_voltage(current * (1 - step), vsb)
-        drain = 2 * step * current / (upper - lower)
+        drain = current / self._across(self._rows(current, 1), vsb)
         # raising VSB at fixed current needs this much more VGS, so the current falls by
         # dI/dVGS times it
-        delta = 0.01
-        body_up = self.gate_voltage(current, min(vsb + delta, self.vsb[-1]))
-        body_down = self.gate_voltage(current, max(vsb - delta, self.vsb[0]))
-        span = min(vsb + delta, self.vsb[-1]) - max(vsb - delta, self.vsb[0])
-        body = -drain * (body_up - body_down) / span
+        lower = max(vsb - VSB_STEP, self.vsb[0])
+        upper = min(vsb + VSB_STEP, self.vsb[-1])
+        rows = self._rows(current)
+        body = -drain * (self._across(rows, upper) - self._across(rows, lower)) / (upper - lower)
         return drain, body
 
 

@@ -40,7 +40,7 @@ def main():
     for temperature, (unit, resistor) in zip(TEMPERATURES, characterise_corner(header, folder, TEMPERATURES)):
         solution, output, gmr = predict(unit, resistor)
         for vdd in SUPPLIES:
-            rows.append((temperature, vdd, solution.branch * 1e6, output * 1e6, gmr))
+            rows.append((temperature, vdd, round(solution.branch * 1e6, 5), round(output * 1e6, 5), round(gmr, 6)))
     write_csv(folder / "sweep.csv", ("temp", "vdd", "model_branch_ua", "model_iout_ua", "model_gmr"), rows)
     model = {(row[0], row[1]): row for row in rows}
 
@@ -53,8 +53,9 @@ def main():
             circuit = simulate_circuit(point_header, netlist, folder, name)
             gmr = circuit["circuit_gm"] * circuit["circuit_resistance"]
             predicted = model[(temperature, vdd)]
-            points.append((temperature, vdd, circuit["circuit_iout_ua"], gmr,
-                           (predicted[3] / circuit["circuit_iout_ua"] - 1) * 100, (predicted[4] / gmr - 1) * 100))
+            error = (predicted[3] / circuit["circuit_iout_ua"] - 1) * 100
+            gmr_error = (predicted[4] / gmr - 1) * 100
+            points.append((temperature, vdd, circuit["circuit_iout_ua"], round(gmr, 6), round(error, 4), round(gmr_error, 4)))
     write_csv(folder / "circuit.csv", ("temp", "vdd", "iout_ua", "gmr", "model_error_pct", "model_gmr_error_pct"), points)
 
     currents = np.array([row[3] for row in rows])

@@ -198,3 +198,27 @@ def test_bench_without_corner_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def sweep_folder(root, corner, error):
+    folder = root / "spec" / "sweep" / corner
+    folder.mkdir(parents=True)
+    (folder / "sweep.csv").write_text(
+        "temp,vdd,model_branch_ua,model_iout_ua,model_gmr\n"
+        "-40,1.8,7.5,15.0,1.66\n27,1.8,10.0,20.0,1.61\n125,1.8,13.0,26.0,1.56\n")
+    (folder / "circuit.csv").write_text(
+        "temp,vdd,iout_ua,gmr,model_error_pct,model_gmr_error_pct\n"
+        f"-40,1.62,15.0,1.66,{error},0.1\n125,1.98,26.0,1.56,-0.3,{-error}\n")
+
+
+def test_sweep_report_lists_a_failed_corner(tmp_path):
+    for corner, error in (("tt", 0.2), ("ss_cold", -0.7), ("ss_hot", 0.4), ("ff_cold", 0.1)):
+        sweep_folder(tmp_path, corner, error)
+    out = tmp_path / "record.md"
+    result = subprocess.run([sys.executable, "-m", "model.report", str(tmp_path), str(out)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    text = out.read_text()
+    assert "## Failed runs" in text and "- ff_hot:" in text
+    # the worst of (-0.7, -0.3) and of (0.1, 0.7), by magnitude
+    assert "| ss_cold | ss, resistor and capacitor high | 15.00 to 26.00 uA | 1.5600 to 1.6600 | -0.70% (-40 C, 1.62 V) | +0.70% (125 C, 1.98 V) |" in text

@@ -1,0 +1,154 @@
+"""Writes the electrical characteristics of doc/datasheet.md from a sign-off run:
+python3 doc/characteristics.py RUN_FOLDER LABEL
+
+RUN_FOLDER holds signoff's output folders (cgm_bias, cgm_bias_cases and cgm_core under it, as
+build/signoff/ after `make signoff`); LABEL names that run in the datasheet."""
+import csv
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.table import MeasureError, read_figures  # noqa: E402
+from model.records import spread  # noqa: E402
+
+CONFIGS = ("cgm_bias", "cgm_bias_cases", "cgm_core")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+DATASHEET = ROOT / "doc" / "datasheet.md"
+START = "<!-- characteristics: written by doc/characteristics.py -->"
+END = "<!-- end of characteristics -->"
+SOURCES = {"extracted": "extracted core", "schematic": "schematic", "layout": "extracted core"}
+
+
+def rows_of(config):
+    """[[spec]] rows of a configuration and of the file that it includes, in order."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    rows = []
+    if "include" in data:
+        with open(ROOT / data["include"], "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows + data.get("spec", [])
+
+
+def values_of(folder):
+    """row -> [(where, value, netlist)] from a run's spec/values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        for number, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise MeasureError(f"{path}:{number}: no number in the value column") from None
+            values.setdefault(record["row"], []).append((record["where"], value, record.get("netlist", "")))
+    return values
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}{unit}")
+    text = ", ".join(parts) or "reported"
+    if row.get("stretch"):
+        text += " (stretch)"
+    if row.get("corners") and list(row["corners"]) != list(CORNERS):
+        text += ", " + " and ".join(row["corners"]) + " only"
+    return text
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def row_line(config, row, entries):
+    figures = [value for _, value, _ in entries]
+    low, high = spread(figures)
+    typical = [value for where, value, _ in entries if where.split()[0] == "tt"]
+    typical_text = number(statistics.median(typical)) if typical else ""
+    sources = sorted({SOURCES.get(netlist, netlist) for _, _, netlist in entries})
+    return (f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | {number(low)} | {typical_text} | "
+            f"{number(high)} | {row.get('unit', '')} | {config}, {' and '.join(sources)} |")
+
+
+def model_lines(folder):
+    """Output current and gm*R into a replica tail, transistors and model, from the model bench."""
+    figures = {name: [] for name in ("iout_ua", "model_iout_ua", "gmr", "model_gmr")}
+    typical = {}
+    for corner in CORNERS:
+        found = read_figures(Path(folder) / "spec" / "model" / corner / "command.log")
+        for name in figures:
+            if len(found.get(name, [])) != 1:
+                raise MeasureError(f"model bench at {corner}: figure {name} missing or repeated")
+            figures[name].append(found[name][0])
+            if corner == "tt":
+                typical[name] = found[name][0]
+    lines = []
+    for name, about, source in (
+        ("iout_ua", "Output current, 20 uA range, into a replica tail", "cgm_bias model bench, extracted core"),
+        ("model_iout_ua", "Output current, 20 uA range, predicted", "cgm_bias model bench, model"),
+        ("gmr", "gm*R of the replica tail, 20 uA range, R's material at 10 uA", "cgm_bias model bench, extracted core"),
+        ("model_gmr", "gm*R of the replica, 20 uA range, predicted", "cgm_bias model bench, model"),
+    ):
+        low, high = spread(figures[name])
+        unit = "uA" if name.endswith("_ua") else ""
+        lines.append(f"| {name} | {about} | reported | {number(low)} | {number(typical[name])} | {number(high)} | "
+                     f"{unit} | {source} |")
+    return lines
+
+
+def table(run_folder, label):
+    lines = [
+        START,
+        "",
+        f"Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row "
+        f"runs (range, output level, ramp), from {label}. The last column names the configuration and "
+        "whether the figure comes from the extracted core, the schematic or the model.",
+        "",
+        "| Row | Characteristic | Limit | Min | Typ | Max | Unit | Run and source |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for config in CONFIGS:
+        folder = Path(run_folder) / config
+        values = values_of(folder)
+        for row in rows_of(config):
+            if row["name"] not in values:
+                lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | | | | "
+                             f"{row.get('unit', '')} | {config}, no value in this run |")
+                continue
+            lines.append(row_line(config, row, values[row["name"]]))
+        if config == "cgm_bias":
+            lines += model_lines(folder)
+    return "\n".join(lines + ["", END])
+
+
+def main():
+    if len(sys.argv) != 3:
+        print("usage: python3 doc/characteristics.py RUN_FOLDER LABEL", file=sys.stderr)
+        sys.exit(2)
+    try:
+        text = table(sys.argv[1], sys.argv[2])
+    except (MeasureError, OSError, KeyError) as problem:
+        print(f"characteristics: {problem}", file=sys.stderr)
+        sys.exit(1)
+    datasheet = DATASHEET.read_text()
+    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.DOTALL)
+    if len(pattern.findall(datasheet)) != 1:
+        print(f"characteristics: {DATASHEET} must hold the markers once", file=sys.stderr)
+        sys.exit(1)
+    DATASHEET.write_text(pattern.sub(lambda _: text, datasheet))
+
+
+if __name__ == "__main__":
+    main()

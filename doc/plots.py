@@ -1,0 +1,133 @@
+"""Draws the datasheet's curves: python3 doc/plots.py RUNS SWEEP OUT (make plots).
+
+RUNS holds the startup, range and supply_ripple runs of `make plots`, one folder each, SWEEP the model's long
+record of `make sweep`. Each picture names the script and the run that it was drawn from."""
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.table import MeasureError, one_figure, read_figures, read_table  # noqa: E402
+from model.records import read_csv  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+COLOURS = dict(zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:cyan", "tab:orange")))
+PLOTS_RUN = "make plots (range 0, outputs at 0.4 V, extracted core)"
+SWEEP_RUN = "make sweep (model from unit-device runs, transistors with the extracted core)"
+
+
+def run_folder(runs, bench, corner, parameters):
+    """The one run folder of bench at corner with these parameters; --at writes 0 as 0.0."""
+    base = Path(runs) / bench / "spec" / bench
+    pattern = re.compile("_".join([re.escape(corner)] + [f"{key}_{value}(\\.0)?" for key, value in parameters]))
+    matches = [folder for folder in base.glob(f"{corner}_*") if pattern.fullmatch(folder.name)]
+    if len(matches) != 1:
+        raise MeasureError(f"{base}: {len(matches)} run folders for {pattern.pattern}")
+    return matches[0]
+
+
+def footer(figure, text):
+    figure.text(0.01, 0.01, f"drawn by doc/plots.py from {text}", fontsize=6, color="gray")
+
+
+def save(figure, path):
+    figure.savefig(path, dpi=110, metadata={"Software": "doc/plots.py"})
+    plt.close(figure)
+
+
+def temperature(sweep, out):
+    figure, (current_axis, gmr_axis) = plt.subplots(1, 2, figsize=(8, 3.4))
+    for corner in CORNERS:
+        folder = Path(sweep) / "spec" / "sweep" / corner
+        model = read_csv(folder / "sweep.csv", ("temp", "vdd", "model_iout_ua", "model_gmr"))
+        circuit = read_csv(folder / "circuit.csv", ("temp", "vdd", "iout_ua", "gmr"))
+        nominal = model["vdd"] == 1.8
+        colour = COLOURS[corner]
+        current_axis.plot(model["temp"][nominal], model["model_iout_ua"][nominal], color=colour, label=corner)
+        gmr_axis.plot(model["temp"][nominal], model["model_gmr"][nominal], color=colour, label=corner)
+        for vdd, marker in ((1.62, "v"), (1.98, "^")):
+            points = circuit["vdd"] == vdd
+            current_axis.plot(circuit["temp"][points], circuit["iout_ua"][points], marker, color=colour, markersize=4)
+            gmr_axis.plot(circuit["temp"][points], circuit["gmr"][points], marker, color=colour, markersize=4)
+    current_axis.set(xlabel="temperature (C)", ylabel="output current, 20 uA range (uA)")
+    gmr_axis.set(xlabel="temperature (C)", ylabel="gm*R of the replica, 20 uA range")
+    current_axis.legend(fontsize=7)
+    for axis in (current_axis, gmr_axis):
+        axis.grid(alpha=0.3)
+    gmr_axis.set_title("lines: model; triangles: transistors at 1.62 V and 1.98 V", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(figure, SWEEP_RUN)
+    save(figure, Path(out) / "output_vs_temperature.png")
+
+
+def startup(runs, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for axis, ramp in zip(axes, (1, 100)):
+        for corner in CORNERS:
+            folder = run_folder(runs, "startup", corner, (("ramp_us", ramp), ("range", 0)))
+            table = read_table(folder / "startup.txt")
+            start = one_figure(read_figures(folder / "run.log"), "t_ref_us")
+            axis.plot(table["time"] * 1e6 - start, table["i_out1"] * 1e6, color=COLOURS[corner], label=corner)
+        axis.set(xlabel="time from the supply crossing 1.62 V (us)", ylabel="out1 (uA)",
+                 title=f"{ramp} us supply ramp", xlim=(-ramp - 2, 25))
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(figure, PLOTS_RUN)
+    save(figure, Path(out) / "startup.png")
+
+
+def range_step(runs, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    windows = (("step_up_us", "range low to high"), ("step_down_us", "range high to low"))
+    for corner in CORNERS:
+        folder = run_folder(runs, "range", corner, (("output_high", 0),))
+        table = read_table(folder / "range.txt")
+        figures = read_figures(folder / "run.log")
+        for axis, (name, title) in zip(axes, windows):
+            step = one_figure(figures, name)
+            axis.plot(table["time"] * 1e6 - step, table["i_out1"] * 1e6, color=COLOURS[corner], label=corner)
+            axis.set(xlabel="time from the range edge (us)", ylabel="out1 (uA)", title=title, xlim=(-0.5, 3))
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[1].legend(fontsize=7, loc="upper right")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(figure, PLOTS_RUN)
+    save(figure, Path(out) / "range_step.png")
+
+
+def supply_rejection(runs, out):
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    for corner in CORNERS:
+        folder = run_folder(runs, "supply_ripple", corner, (("output_high", 0), ("range", 0)))
+        table = read_table(folder / "ripple.txt")
+        axis.loglog(table["frequency"], table["ripple"], color=COLOURS[corner], label=corner)
+    axis.axhline(10, color="gray", linestyle="--", linewidth=1)
+    axis.set(xlabel="supply ripple frequency (Hz)", ylabel="out1 change over its current (%/V)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="upper left")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    footer(figure, PLOTS_RUN)
+    save(figure, Path(out) / "supply_rejection.png")
+
+
+def main():
+    if len(sys.argv) != 4:
+        print("usage: python3 doc/plots.py RUNS SWEEP OUT", file=sys.stderr)
+        sys.exit(2)
+    runs, sweep, out = sys.argv[1:]
+    temperature(sweep, out)
+    startup(runs, out)
+    range_step(runs, out)
+    supply_rejection(runs, out)
+
+
+if __name__ == "__main__":
+    main()

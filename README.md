@@ -59,6 +59,17 @@ The noise figure includes the thermal noise of the core resistor. signoff/cgm_bi
 
 The ten crossings of the specification's ranges outside the locked corners are in doc/crossings.md, and 300-sample mismatch runs in doc/design_notes.md. doc/cgm_core_layout.png shows the drawn core.
 
+## Model
+
+model/ holds a Python model of the bias generator (numpy, scipy). model/design.py writes K, R's drawn width and length, the device sizes and every mirror ratio once, and none of them is read from a netlist, so a slip in the circuit shows as a disagreement with the transistors. What the corner changes is taken from runs of the kit's devices at that corner. The model bench, `python3 -m model.bench`, is a command bench of signoff/cgm_bias.toml and runs at each corner:
+
+1. One ngspice run sweeps the unit nfet (M1's size) as a diode against VGS at VSB from 0 V to 0.5 V, and R's material at half and at twice R's length, which gives its sheet and head resistance.
+2. The loop equation VGS1(Ib, 0) = VGS2(Ib/K, Ib R) + Ib R is solved on the unit curves. The output current is Ib times the mirror ratios, and gm*R of the replica is the slope of the unit curve at M1's density times R.
+3. A second run takes each device's drain noise current and conductance from .noise of that device alone at the model's operating point. The output noise at 100 kHz sums them through the small-signal loop (the amplifier's gain taken as infinite) and the mirror chain.
+4. The whole circuit, with the core extracted, is simulated into replica tails. The bench prints model_error_pct (model against transistors on the 20 uA output), model_iout_ua, model_gmr and noise_error_pct against the same .noise analysis as the noise bench. It exits non-zero when a simulation fails or a figure cannot be read.
+
+`make sweep` runs the model over -40 C to 125 C in 5 C steps at each locked corner, beside whole-circuit runs at -40 C, 27 C and 125 C at both supply ends, and writes doc/model_sweep.md. The model has no supply term. The tests in tests/test_model.py check it against the square-law closed form, the sign of its temperature slope and its noise transfer on cases in tests/cases/.
+
 ## Blocks
 
 | Block | View | Ports |
@@ -77,7 +88,7 @@ range high selects 80 uA. cgm_bias joins vbp_loop to vbp, vdd_startup to vdd and
 
 ## Tools
 
-The project needs GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), xschem, ngspice, Magic and netgen, the sky130A kit under $PDK_ROOT (/opt/pdk unless set), and `signoff`, the sign-off command installed on the machine, which the project needs for its sign-off. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `make picture` also needs KLayout's Python module ($PYTHON_EXE). `signoff run` builds nothing, so run `make` first.
+The project needs GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), xschem, ngspice, Magic and netgen, the sky130A kit under $PDK_ROOT (/opt/pdk unless set), and `signoff`, the sign-off command installed on the machine, which the project needs for its sign-off. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `make picture` also needs KLayout's Python module ($PYTHON_EXE), and `make plots` needs matplotlib. `signoff run` builds nothing, so run `make` first.
 
 ## Use
 
@@ -88,6 +99,8 @@ The project needs GNU make, Python 3 with numpy, scipy and pytest (requirements.
 | `make test` | runs the tests of the project's own measurement code (installs numpy, scipy and pytest if one is missing) |
 | `make picture` | draws doc/cgm_core_layout.png from the GDS |
 | `make crossings` | outside CI: every bench once at the crossings of the specification's ranges, and the schematic's device margins (doc/crossings.md) |
+| `make sweep` | outside CI: the model's long record over temperature at each locked corner (doc/model_sweep.md) |
+| `make plots` | the datasheet's curves in doc/ from the long record and from start-up, range and supply-ripple runs (needs matplotlib, doc/requirements.txt) |
 | `make mismatch300` | outside CI: the mismatch and gmr benches with 300 fixed-seed samples at tt and at the worst corners (doc/design_notes.md) |
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
 | `.ci/run` | what CI runs: installs, builds, signs off every configuration in signoff/, prints signoff/pending and runs the tests |

@@ -117,3 +117,23 @@ With MSU3's gate on vss (tests/faults/startup_gate_on_vss.patch), the zero_state
 | ff_cold | 0.53% | 4.84%, 1.02% | 1.79%, 7.89% | 8.31% |
 
 Both rows are met at 300 samples: mismatch at most 0.53% against 1%, gmr_mismatch at most 7.90% against 9.8%. The 300-sample 3-sigma figure at ss_cold is 0.46 points above the 30-sample figure of the locked run, so the 30-sample row is not far off. The run also printed gmr_typical as missed at ss_cold and ff_cold (4.77% and 4.81%): that row binds tt only and `--corner` put it at the other corners, so it is not a miss of the design.
+
+## Model
+
+These came while the model and its bench were built (signoff sim model at tt, then at the five locked corners, extracted core).
+
+### Loop solution outside the curves
+
+The first bench run stopped with "0.0002 A lies outside the characterised VGS range": the solver bracketed the loop equation between 0.05 uA and 200 uA, and the unit curves end at VGS = 1.3 V and VSB = 0.5 V. The solver now steps a log grid of branch currents, skips the points outside the curves and brackets the first sign change inside them.
+
+### Later analyses left empty by the transient's save list
+
+The whole-circuit deck saved only the transient's vectors, and the ac and .noise runs after it came out empty ("no data saved for Noise analysis"). The deck clears the save list after the transient. The .op that .noise uses must also be the transient's state, so the bench fails when the two currents differ by more than 0.2%; at the five corners they agree to the printed digits.
+
+### Model agreement, first run
+
+With only the unit nfet and R's material characterised and the mirror ratios as constants, the model agreed with the whole circuit within -0.36% (ss_hot) to +0.07% (ff_cold) on the 20 uA output, gm*R within -0.61% to -0.05%, and the noise estimate within +1.4% to +6.0% (signoff sim model at the five corners, 2026-12-25). The K = 2 fault on a patched copy gave +173% at tt.
+
+### Supply-ripple peak between the judged frequencies
+
+The datasheet's supply-rejection curve (`make plots`, range 0, out1 at 0.4 V, extracted core) shows a peak near 300 kHz that the supply_ripple row, judged at 100 kHz and 1 MHz, does not see: 11.8 %/V at 355 kHz at ss_cold and 10.3 %/V at 282 kHz at ff_cold, against the row's 10 %/V. The peak sits between the loop's crossover and the pole of vpm. It is not mended in this cut and stands as a known limitation of the datasheet; the row itself is the project's own and is met where it is judged.
