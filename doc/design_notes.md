@@ -136,4 +136,4 @@ With only the unit nfet and R's material characterised and the mirror ratios as 
 
 ### Supply-ripple peak between the judged frequencies
 
-The datasheet's supply-rejection curve (`make plots`, range 0, out1 at 0.4 V, extracted core) shows a peak near 300 kHz that the supply_ripple row, judged at 100 kHz and 1 MHz, does not see: 11.8 %/V at 355 kHz at ss_cold and 10.3 %/V at 282 kHz at ff_cold, against the row's 10 %/V. The peak sits between the loop's crossover and the pole of vpm. It is not mended in this cut and stands as a known limitation of the datasheet; the row itself is the project's own and is met where it is judged.
+The datasheet's supply-rejection curve (`make plots`, range 0, out1 at 0.4 V, extracted core) shows a peak near 300 kHz that the supply_ripple row, judged at 100 kHz and 1 MHz, does not see: 11.8 %/V at 355 kHz at ss_cold and 10.3 %/V at 282 kHz at ff_cold, against the row's 10 %/V. Its cause has not been analysed. It is not mended in this cut and stands as a known limitation of the datasheet; the row itself is the project's own and is met where it is judged.
