@@ -46,7 +46,7 @@ def run_ngspice(deck, folder):
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
     for line in text.splitlines():
-        if re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line:
+        if re.search(r"\berror\b|aborted", line, re.IGNORECASE):
             raise SimulationError(f"{deck}: {line.strip()} (see {log})")
     return text
 
@@ -61,7 +61,7 @@ def dc_deck(header, temperatures):
         "vsb source 0 0",
         f"xshort short 0 0 {design.R_MODEL} L={R_SHORT} mult=1 m=1",
         f"xlong long 0 0 {design.R_MODEL} L={R_LONG} mult=1 m=1",
-        # one swept source, copied into the second length
+        # one swept source, copied into both lengths
         "vsense feed 0 0",
         "iresistor 0 feed 0",
         "fshort 0 short vsense 1",

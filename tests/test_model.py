@@ -7,7 +7,7 @@ import pytest
 
 from measure.table import MeasureError
 from model import core, design
-from model.characterise import Resistor, UnitCurves, read_noise
+from model.characterise import Resistor, SimulationError, UnitCurves, read_noise, run_ngspice
 from model.records import read_csv, spread, worst
 from model.sweep import retarget
 from postrun import CASES, ROOT
@@ -222,3 +222,16 @@ def test_sweep_report_lists_a_failed_corner(tmp_path):
     assert "## Failed runs" in text and "- ff_hot:" in text
     # the worst of (-0.7, -0.3) and of (0.1, 0.7), by magnitude
     assert "| ss_cold | ss, resistor and capacitor high | 15.00 to 26.00 uA | 1.5600 to 1.6600 | -0.70% (-40 C, 1.62 V) | +0.70% (125 C, 1.98 V) |" in text
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(nosuchnode)\n.endc\n.end\n")
+    with pytest.raises(SimulationError):
+        run_ngspice(deck, tmp_path)
+
+
+def test_ngspice_clean_run(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n")
+    assert "vb = 0.75" in run_ngspice(deck, tmp_path)
