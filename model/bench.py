@@ -101,9 +101,14 @@ def main():
     print("\n".join(lines))
 
 
-if __name__ == "__main__":
+def run_command(entry, label):
+    """Runs a command bench's main; any failure is reported and exits 1, so signoff sees it."""
     try:
-        main()
+        entry()
     except (BenchError, MeasureError, SimulationError, core.ModelError, OSError, ValueError) as problem:
-        print(f"model bench: {problem}", file=sys.stderr)
+        print(f"{label}: {problem}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_command(main, "model bench")

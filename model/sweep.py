@@ -1,15 +1,9 @@
-import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.table import MeasureError
-
-from . import core
-from .bench import BenchError, characterise_corner, environment, predict, simulate_circuit
-from .characterise import SimulationError
+from .bench import BenchError, characterise_corner, environment, predict, run_command, simulate_circuit
 from .records import write_csv
 
 TEMPERATURES = sorted(set(range(-40, 126, 5)) | {27})
@@ -69,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasureError, SimulationError, core.ModelError, OSError, ValueError) as problem:
-        print(f"model sweep: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "model sweep")

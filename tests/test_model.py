@@ -129,19 +129,11 @@ def test_worst_of_nothing_fails(values):
         worst(values)
 
 
-def test_missing_unit_file_fails():
-    with pytest.raises(MeasureError, match="no such file"):
-        UnitCurves.read(CASES / "model_garbled" / "unit_9.txt")
-
-
-def test_garbled_unit_file_fails():
-    with pytest.raises(MeasureError, match="not a number"):
-        UnitCurves.read(CASES / "model_garbled" / "unit_0.txt")
-
-
-def test_truncated_unit_file_fails():
-    with pytest.raises(MeasureError, match="grid"):
-        UnitCurves.read(CASES / "model_garbled" / "unit_1.txt")
+@pytest.mark.parametrize("name, message", [("unit_9.txt", "no such file"), ("unit_0.txt", "not a number"),
+                                           ("unit_1.txt", "grid")])
+def test_missing_garbled_or_truncated_unit_file_fails(name, message):
+    with pytest.raises(MeasureError, match=message):
+        UnitCurves.read(CASES / "model_garbled" / name)
 
 
 def test_resistor_without_long_column_fails():
