@@ -4,7 +4,7 @@ from pathlib import Path
 
 from measure.table import MeasureError, one_figure, read_figures
 
-from . import characterise, core, design
+from . import characterise, core
 from .characterise import Resistor, SimulationError, UnitCurves
 
 ROOT = Path(__file__).resolve().parent.parent
