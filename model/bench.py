@@ -6,6 +6,7 @@ from measure.table import MeasureError, one_figure, read_figures
 
 from . import characterise, core
 from .characterise import Resistor, SimulationError, UnitCurves
+from .records import worst
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("design/output_bank.spice", "design/cgm_bias.spice", "model/circuit.sp")
@@ -57,15 +58,16 @@ def simulate_circuit(header, netlist, folder, name="circuit"):
     characterise.run_ngspice(deck, folder)
     figures = read_figures(folder / f"{name}.log")
     names = ("circuit_iout_ua", "circuit_op_ua", "circuit_resistance", "circuit_gm", "circuit_noise")
-    result = {name: one_figure(figures, name) for name in names}
+    return {name: one_figure(figures, name) for name in names}
 
-    # .noise and the ac gm run at the operating point, which must be the transient's state
-    if abs(result["circuit_op_ua"] / result["circuit_iout_ua"] - 1) > 2e-3:
-        raise BenchError(
-            f"operating point {result['circuit_op_ua']:.4f} uA differs from the transient's "
-            f"{result['circuit_iout_ua']:.4f} uA"
-        )
-    return result
+
+def model_error(model_ua, transient_ua, operating_ua):
+    """Model against the transistors in percent. The transient's end and the operating point
+    should be one state; where a circuit has not settled or the .op found another state, the
+    model must agree with both, so the larger error in magnitude is the figure."""
+    if not (transient_ua > 0 and operating_ua > 0):
+        raise MeasureError(f"output current not positive: {transient_ua:g} uA, {operating_ua:g} uA at the .op")
+    return worst([(model_ua / transient_ua - 1) * 100, (model_ua / operating_ua - 1) * 100])[1]
 
 
 def main():
@@ -81,6 +83,7 @@ def main():
     circuit = simulate_circuit(header, netlist, folder)
 
     iout = circuit["circuit_iout_ua"]
+    error = model_error(output * 1e6, iout, circuit["circuit_op_ua"])
     circuit_gmr = circuit["circuit_gm"] * circuit["circuit_resistance"]
     lines = [
         f"model_branch_ua = {solution.branch * 1e6:.5f}",
@@ -89,7 +92,8 @@ def main():
         f"model_head_ohm = {resistor.head:.3f}",
         f"model_iout_ua = {output * 1e6:.5f}",
         f"iout_ua = {iout:.5f}",
-        f"model_error_pct = {(output * 1e6 / iout - 1) * 100:.4f}",
+        f"iout_op_ua = {circuit['circuit_op_ua']:.5f}",
+        f"model_error_pct = {error:.4f}",
         f"model_gmr = {gmr:.5f}",
         f"gmr = {circuit_gmr:.5f}",
         f"model_gmr_error_pct = {(gmr / circuit_gmr - 1) * 100:.4f}",

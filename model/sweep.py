@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import BenchError, characterise_corner, environment, predict, run_command, simulate_circuit
+from .bench import BenchError, characterise_corner, environment, model_error, predict, run_command, simulate_circuit
 from .records import write_csv
 
 TEMPERATURES = sorted(set(range(-40, 126, 5)) | {27})
@@ -47,7 +47,7 @@ def main():
             circuit = simulate_circuit(point_header, netlist, folder, name)
             gmr = circuit["circuit_gm"] * circuit["circuit_resistance"]
             predicted = model[(temperature, vdd)]
-            error = (predicted[3] / circuit["circuit_iout_ua"] - 1) * 100
+            error = model_error(predicted[3], circuit["circuit_iout_ua"], circuit["circuit_op_ua"])
             gmr_error = (predicted[4] / gmr - 1) * 100
             points.append((temperature, vdd, circuit["circuit_iout_ua"], round(gmr, 6), round(error, 4), round(gmr_error, 4)))
     write_csv(folder / "circuit.csv", ("temp", "vdd", "iout_ua", "gmr", "model_error_pct", "model_gmr_error_pct"), points)

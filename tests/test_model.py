@@ -9,6 +9,7 @@ from measure.table import MeasureError
 from model import core, design
 from model.characterise import Resistor, SimulationError, UnitCurves, read_noise, run_ngspice
 from model.records import read_csv, spread, worst
+from model.bench import model_error
 from model.sweep import retarget
 from postrun import CASES, ROOT
 
@@ -227,3 +228,18 @@ def test_ngspice_clean_run(tmp_path):
     deck = tmp_path / "divider.sp"
     deck.write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n")
     assert "vb = 0.75" in run_ngspice(deck, tmp_path)
+
+
+@pytest.mark.parametrize("transient, operating", [(20.1, 19.0), (19.0, 20.1)])
+def test_model_error_takes_the_worse_state(transient, operating):
+    assert model_error(20.0, transient, operating) == pytest.approx((20.0 / 19.0 - 1) * 100, rel=1e-9)
+
+
+def test_model_error_of_one_state():
+    assert model_error(20.0, 10.0, 10.0) == pytest.approx(100.0)
+    assert model_error(5.0, 10.0, 10.0) == pytest.approx(-50.0)
+
+
+def test_model_error_without_current_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        model_error(20.0, 20.0, 0.0)
