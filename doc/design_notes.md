@@ -137,3 +137,7 @@ With only the unit nfet and R's material characterised and the mirror ratios as 
 ### Supply-ripple peak between the judged frequencies
 
 The datasheet's supply-rejection curve (`make plots`, range 0, out1 at 0.4 V, extracted core) shows a peak near 300 kHz that the supply_ripple row, judged at 100 kHz and 1 MHz, does not see: 11.8 %/V at 355 kHz at ss_cold and 10.3 %/V at 282 kHz at ff_cold, against the row's 10 %/V. Its cause has not been analysed. It is not mended in this cut and stands as a known limitation of the datasheet; the row itself is the project's own and is met where it is judged.
+
+### The K = 2 fault at ff_cold
+
+The first CI run counted the K = 2 fault as not caught: at ff_cold the faulted circuit's model bench stopped, because its .op (6.48 uA) differed from the transient's end (8.42 uA), and a run that stops gives no value. A longer transient of the faulted circuit at ff_cold showed the output still creeping, 6.45 uA at 30 us, 7.09 uA at 100 us and 8.0 uA at 195 us, where the sound design settles within its 30 us and its .op agrees with the transient to five digits at every corner. The bench no longer stops on the disagreement: model_error_pct is the larger in magnitude of the model's error against the transient's end and against the .op, so the model must agree with both. On a patched copy the fault now fails model_agreement at all five corners, by +85% to +217% (signoff sim model), and the sound design's figures did not change.
