@@ -4,6 +4,7 @@ python3 doc/characteristics.py RUN_FOLDER LABEL
 RUN_FOLDER holds signoff's output folders (cgm_bias, cgm_bias_cases and cgm_core under it, as
 build/signoff/ after `make signoff`); LABEL names that run in the datasheet."""
 import csv
+import json
 import re
 import statistics
 import sys
@@ -21,7 +22,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 DATASHEET = ROOT / "doc" / "datasheet.md"
 START = "<!-- characteristics: written by doc/characteristics.py -->"
 END = "<!-- end of characteristics -->"
-SOURCES = {"extracted": "extracted core", "schematic": "schematic", "layout": "extracted core"}
+EXTRACTED = "* cgm_core, extracted by Magic"
 
 
 def rows_of(config):
@@ -34,6 +35,19 @@ def rows_of(config):
         with open(ROOT / data["include"], "rb") as handle:
             rows += tomllib.load(handle).get("spec", [])
     return rows + data.get("spec", [])
+
+
+def core_source(folder, bench):
+    """Whether every run of a bench simulated the extracted core or its schematic."""
+    headers = [path.read_text().splitlines()[1:2] for path in (Path(folder) / "spec" / bench).glob("*/cells.spice")]
+    if not headers:
+        raise MeasureError(f"{folder}: no runs of bench {bench}")
+    extracted = [header == [EXTRACTED] for header in headers]
+    if all(extracted):
+        return "extracted core"
+    if not any(extracted):
+        return "schematic core"
+    return "extracted and schematic core"
 
 
 def values_of(folder):
@@ -72,14 +86,16 @@ def number(value):
     return f"{value:.4g}"
 
 
-def row_line(config, row, entries):
+def row_line(config, folder, row, entries):
     figures = [value for _, value, _ in entries]
     low, high = spread(figures)
     typical = [value for where, value, _ in entries if where.split()[0] == "tt"]
     typical_text = number(statistics.median(typical)) if typical else ""
-    sources = sorted({SOURCES.get(netlist, netlist) for _, _, netlist in entries})
+    source = core_source(folder, row["figure"].split(".")[0])
+    if row["figure"].startswith("model."):
+        source = f"model against the {source}"
     return (f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | {number(low)} | {typical_text} | "
-            f"{number(high)} | {row.get('unit', '')} | {config}, {' and '.join(sources)} |")
+            f"{number(high)} | {row.get('unit', '')} | {config}, {source} |")
 
 
 def model_lines(folder):
@@ -96,15 +112,28 @@ def model_lines(folder):
                 typical[name] = found[name][0]
     lines = []
     for name, about, source in (
-        ("iout_ua", "Output current, 20 uA range, into a replica tail", "cgm_bias model bench, extracted core"),
-        ("model_iout_ua", "Output current, 20 uA range, predicted", "cgm_bias model bench, model"),
-        ("gmr", "gm*R of the replica tail, 20 uA range, R's material at 10 uA", "cgm_bias model bench, extracted core"),
-        ("model_gmr", "gm*R of the replica, 20 uA range, predicted", "cgm_bias model bench, model"),
+        ("iout_ua", "Output current, 20 uA range, into a replica tail", "extracted core"),
+        ("model_iout_ua", "Output current, 20 uA range, predicted", "model"),
+        ("gmr", "gm*R of the replica tail, 20 uA range, R's material at 10 uA", "extracted core"),
+        ("model_gmr", "gm*R of the replica, 20 uA range, predicted", "model"),
     ):
         low, high = spread(figures[name])
         unit = "uA" if name.endswith("_ua") else ""
-        lines.append(f"| {name} | {about} | reported | {number(low)} | {number(typical[name])} | {number(high)} | "
-                     f"{unit} | {source} |")
+        lines.append(f"| model.{name} | {about} | reported | {number(low)} | {number(typical[name])} | {number(high)} | "
+                     f"{unit} | cgm_bias model bench, {source} |")
+    return lines
+
+
+def area_lines(folder):
+    """The drawn core's area and extracted wiring, as signoff's report gives them."""
+    with open(Path(folder) / "report.json") as handle:
+        figures = json.load(handle)["figures"]
+    lines = []
+    for name, about, unit in (("cgm_core.area_um2", "Area of the drawn core", "um2"),
+                              ("cgm_core.wiring_fF", "Extracted wiring capacitance of the core", "fF")):
+        if name not in figures:
+            raise MeasureError(f"{folder}/report.json: figure {name} missing")
+        lines.append(f"| {name} | {about} | reported | | {figures[name]:.0f} | | {unit} | cgm_core, extracted core |")
     return lines
 
 
@@ -127,9 +156,10 @@ def table(run_folder, label):
                 lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | | | | "
                              f"{row.get('unit', '')} | {config}, no value in this run |")
                 continue
-            lines.append(row_line(config, row, values[row["name"]]))
+            lines.append(row_line(config, folder, row, values[row["name"]]))
         if config == "cgm_bias":
             lines += model_lines(folder)
+    lines += area_lines(Path(run_folder) / "cgm_core")
     return "\n".join(lines + ["", END])
 
 

@@ -23,39 +23,40 @@ domainbias is a supply-independent constant-gm bias generator for the CML driver
 
 ## Results
 
-Every row of signoff/cgm_bias.toml (the specification's locked rows and the project's own), with the core simulated from its schematic and from its drawn and extracted layout; cascode_bias, output_slice and range_driver are not drawn yet and are simulated from their schematics in both columns. Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off; cgm_bias ends in `SIGNOFF OPEN` while model_agreement and the other items of signoff/pending are open.
+Every row of signoff/cgm_bias.toml (the specification's locked rows and the project's own), with the core simulated from its schematic and from its drawn and extracted layout, and the model's figure where it predicts one; cascode_bias, output_slice and range_driver are not drawn yet and are simulated from their schematics in every column. Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off.
 
-- Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone, 2026-12-25 (SIGNOFF OPEN: 18 of 19 rows passed, model_agreement open; the start-up fault caught).
+- Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone with an empty HOME, 2026-12-25 (19 of 19 rows passed, the start-up and K = 2 faults caught).
 - Schematic core: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state supply_ripple supply_step --schematic -j 2`, 2026-12-25, the same design.
+- Model: `signoff sim signoff/cgm_bias.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5`, 2026-12-25, the same design. The model predicts the 20 uA output into a replica tail, gm*R and the noise, and its range 1 current is four times its range 0 current by its own ratios. model_agreement and noise_model compare it with the extracted core, so their figures stand in the extracted columns.
 
-"Worst" is the worst value over the five locked corners, both ranges and both output levels, with its corner; tt is the range over those cases at tt.
+"Worst" is the worst value over the five locked corners, both ranges and both output levels, with its corner; tt is the range over those cases at tt. The model's gm*R is compared with the gmr bench's typical value, 1.6158.
 
-| Row | Limit | Schematic: tt | Schematic: worst | Extracted: tt | Extracted: worst | Status (extracted) |
-|---|---|---|---|---|---|---|
-| iout_typical: output current against 20 uA and 80 uA | -3% to 3%, tt only | -0.30% to -0.02% | | -0.13% to 0.16% | | met |
-| range_ratio: range 1 over range 0 | 3.92 to 4.08 | 4.000 | 4.000 | 4.000 | 4.000 | met |
-| gmr_typical: gm*R against the bench's typical value | -0.2% to 0.2%, tt only | -0.15% to -0.01% | | -0.07% to 0.07% | | met |
-| gmr: gm*R change from its typical 27 C value | -9.8% to 9.8% | | 4.78% (ff_cold) | | 4.87% (ss_cold) | met |
-| line: output current change from 1.62 V to 1.98 V | at most 1% | 0.06% to 0.13% | 0.50% (ss_cold) | 0.06% to 0.13% | 0.50% (ss_cold) | met |
-| line_stretch (stretch) | at most 0.3% | 0.06% to 0.13% | 0.50% (ss_cold) | 0.06% to 0.13% | 0.50% (ss_cold) | missed at ss_cold and ff_cold, out1 at 0.4 V |
-| mismatch: sigma of (out1 - out2)/mean, 30 samples | at most 1% | 0.19% to 0.36% | 0.51% (ff_cold) | 0.22% to 0.41% | 0.55% (ff_cold) | met |
-| supply_current: supply less the outputs | at most 100 uA, tt only | 58.3 uA | | 58.4 uA | | met |
-| startup_time: 1 us and 100 us ramps | at most 20 us | 0 to 3.9 us | 5.1 us (ff_cold, 1 us ramp) | 0 to 4.1 us | 4.8 us (ss_cold, 1 us ramp) | met |
-| startup_lock: final over nominal current | at least 0.25 | 1.00 | 0.60 (ff_cold) | 1.00 | 0.60 (ff_cold) | met |
-| startup_current: start-up over core current | at most 1% | 0.043% | 0.41% (ff_cold) | 0.043% | 0.41% (ff_cold) | met |
-| phase_margin | at least 60 deg | 68.2 deg | 67.9 deg (ff_hot) | 67.5 deg | 67.1 deg (ss_hot) | met |
-| range_settling: every output within 1% | at most 2 us | 1.02 to 1.14 us | 1.77 us (ff_cold) | 1.02 to 1.14 us | 1.77 us (ff_cold) | met |
-| model_agreement: model against transistors | -2% to 2% | | | | | pending, no model yet |
-| noise (stretch): out1 noise at 100 kHz, 20 uA | reported | 19.3 pA/rtHz | 13.4 to 29.7 pA/rtHz | 19.4 pA/rtHz | 13.5 to 29.8 pA/rtHz | measured |
-| noise_model (stretch) | reported | | | | | no model yet |
-| gmr_mismatch (own): gm*R at mean +- 3 sigma, 30 samples | -9.8% to 9.8% | -1.97% to 1.94% | 7.44% (ff_cold) | -2.15% to 2.30% | 8.21% (ss_cold) | met |
-| zero_state_release (own): start from the zero-current state | at most 20 us | 4.0 us | 4.7 us (ss_cold) | 4.1 to 4.2 us | 5.1 us (ss_cold) | met |
-| zero_state_lock (own): final over nominal current | at least 0.25 | 1.00 | 0.60 (ff_cold) | 1.00 | 0.60 (ff_cold) | met |
-| loop_gain (own): DC gain of the regulation loop | at least 30 dB | 40.4 dB | 39.2 dB (ff_hot) | 40.4 dB | 39.2 dB (ff_hot) | met |
-| supply_ripple (own): out1 change per volt at 100 kHz and 1 MHz | at most 10 %/V | 1.8 to 5.0 %/V | 8.5 %/V (ss_cold) | 2.5 to 4.5 %/V | 7.6 %/V (ss_cold) | met |
-| supply_step (own): outputs within 1% after 10 ns steps 1.98 V to 1.62 V and back | at most 2 us | 0.29 to 0.41 us | 0.82 us (ss_cold) | 0.81 to 0.88 us | 1.27 us (ff_cold) | met |
+| Row | Limit | Schematic: tt | Schematic: worst | Extracted: tt | Extracted: worst | Model | Status (extracted) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| iout_typical: output current against 20 uA and 80 uA | -3% to 3%, tt only | -0.30% to -0.02% |  | -0.13% to 0.16% |  | -0.08% (19.985 uA) | met |
+| range_ratio: range 1 over range 0 | 3.92 to 4.08 | 4.000 | 4.000 | 4.000 | 4.000 | 4 (its own ratio) | met |
+| gmr_typical: gm*R against the bench's typical value | -0.2% to 0.2%, tt only | -0.15% to -0.01% |  | -0.07% to 0.07% |  | -0.19% (1.6128) | met |
+| gmr: gm*R change from its typical 27 C value | -9.8% to 9.8% |  | 4.78% (ff_cold) |  | 4.87% (ss_cold) | -4.53% (ss_hot) to +4.77% (ff_cold) | met |
+| line: output current change from 1.62 V to 1.98 V | at most 1% | 0.06% to 0.13% | 0.50% (ss_cold) | 0.06% to 0.13% | 0.50% (ss_cold) |  | met |
+| line_stretch (stretch) | at most 0.3% | 0.06% to 0.13% | 0.50% (ss_cold) | 0.06% to 0.13% | 0.50% (ss_cold) |  | missed at ss_cold and ff_cold, out1 at 0.4 V |
+| mismatch: sigma of (out1 - out2)/mean, 30 samples | at most 1% | 0.19% to 0.36% | 0.51% (ff_cold) | 0.22% to 0.41% | 0.55% (ff_cold) |  | met |
+| supply_current: supply less the outputs | at most 100 uA, tt only | 58.3 uA |  | 58.4 uA |  |  | met |
+| startup_time: 1 us and 100 us ramps | at most 20 us | 0 to 3.9 us | 5.1 us (ff_cold, 1 us ramp) | 0 to 4.1 us | 4.8 us (ss_cold, 1 us ramp) |  | met |
+| startup_lock: final over nominal current | at least 0.25 | 1.00 | 0.60 (ff_cold) | 1.00 | 0.60 (ff_cold) |  | met |
+| startup_current: start-up over core current | at most 1% | 0.043% | 0.41% (ff_cold) | 0.043% | 0.41% (ff_cold) |  | met |
+| phase_margin | at least 60 deg | 68.2 deg | 67.9 deg (ff_hot) | 67.5 deg | 67.1 deg (ss_hot) |  | met |
+| range_settling: every output within 1% | at most 2 us | 1.02 to 1.14 us | 1.77 us (ff_cold) | 1.02 to 1.14 us | 1.77 us (ff_cold) |  | met |
+| model_agreement: model against transistors | -2% to 2% |  |  | -0.14% | -0.36% (ss_hot) |  | met |
+| noise (stretch): out1 noise at 100 kHz, 20 uA | reported | 19.3 pA/rtHz | 13.4 to 29.7 pA/rtHz | 19.4 pA/rtHz | 13.5 to 29.8 pA/rtHz | 20.0 pA/rtHz at tt, 14.3 to 30.1 pA/rtHz | measured |
+| noise_model (stretch) | reported |  |  | +3.3% | +1.2% to +5.9% |  | measured |
+| gmr_mismatch (own): gm*R at mean +- 3 sigma, 30 samples | -9.8% to 9.8% | -1.97% to 1.94% | 7.44% (ff_cold) | -2.15% to 2.30% | 8.21% (ss_cold) |  | met |
+| zero_state_release (own): start from the zero-current state | at most 20 us | 4.0 us | 4.7 us (ss_cold) | 4.1 to 4.2 us | 5.1 us (ss_cold) |  | met |
+| zero_state_lock (own): final over nominal current | at least 0.25 | 1.00 | 0.60 (ff_cold) | 1.00 | 0.60 (ff_cold) |  | met |
+| loop_gain (own): DC gain of the regulation loop | at least 30 dB | 40.4 dB | 39.2 dB (ff_hot) | 40.4 dB | 39.2 dB (ff_hot) |  | met |
+| supply_ripple (own): out1 change per volt at 100 kHz and 1 MHz | at most 10 %/V | 1.8 to 5.0 %/V | 8.5 %/V (ss_cold) | 2.5 to 4.5 %/V | 7.6 %/V (ss_cold) |  | met |
+| supply_step (own): outputs within 1% after 10 ns steps 1.98 V to 1.62 V and back | at most 2 us | 0.29 to 0.41 us | 0.82 us (ss_cold) | 0.81 to 0.88 us | 1.27 us (ff_cold) |  | met |
 
-The noise figure includes the thermal noise of the core resistor. signoff/cgm_bias_cases.toml runs the start-up at ff, 125 C and 1.98 V with the resistor high and low, a corner that the locked five leave out: startup_current_hot 0.47% (resistor high) and 0.13% (resistor low) against 1%, startup_time_hot at most 4.8 us against 20 us (extracted core, same CI run, SIGNOFF PASS). signoff/cgm_core.toml signs off the drawn core alone (same CI run, SIGNOFF PASS): DRC clean in KLayout and Magic, LVS matched, 25,515 um2 (126 by 203 um), 2,154 fF of extracted wiring, and core_phase_margin, the core's loop loaded by the input devices of cascode_bias, 67.1 deg (ss_hot) to 68.2 deg (ff_cold) against 60 deg. Both faults are caught in the same run: the start-up pull-down's gate on vss fails zero_state_lock, and the amplifier's inputs crossed in the layout fail LVS.
+The noise figure includes the thermal noise of the core resistor. signoff/cgm_bias_cases.toml runs the start-up at ff, 125 C and 1.98 V with the resistor high and low, a corner that the locked five leave out: startup_current_hot 0.47% (resistor high) and 0.13% (resistor low) against 1%, startup_time_hot at most 4.8 us against 20 us (extracted core, same CI run, SIGNOFF PASS). signoff/cgm_core.toml signs off the drawn core alone (same CI run, SIGNOFF PASS): DRC clean in KLayout and Magic, LVS matched, 25,515 um2 (126 by 203 um), 2,154 fF of extracted wiring, and core_phase_margin, the core's loop loaded by the input devices of cascode_bias, 67.1 deg (ss_hot) to 68.2 deg (ff_cold) against 60 deg. The three faults are caught in the same run: the start-up pull-down's gate on vss fails zero_state_lock, two of the four M2 copies left out (K = 2) fail model_agreement, and the amplifier's inputs crossed in the layout fail LVS.
 
 The ten crossings of the specification's ranges outside the locked corners are in doc/crossings.md, and 300-sample mismatch runs in doc/design_notes.md. doc/cgm_core_layout.png shows the drawn core.
 

@@ -33,11 +33,48 @@ The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passiv
 ## Electrical characteristics
 
 <!-- characteristics: written by doc/characteristics.py -->
+
+Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-25 (`signoff run` of signoff/cgm_bias.toml, signoff/cgm_bias_cases.toml and signoff/cgm_core.toml). The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
+
+| Row | Characteristic | Limit | Min | Typ | Max | Unit | Run and source |
+|---|---|---|---|---|---|---|---|
+| iout_typical | Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | -0.1263 | 0.01529 | 0.1569 | % | cgm_bias, extracted core |
+| range_ratio | Output current at range 1 over range 0, every output | at least 3.92, at most 4.08 | 4 | 4 | 4 |  | cgm_bias, extracted core |
+| gmr_typical | gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | -0.06598 | -0.0002344 | 0.06533 | % | cgm_bias, extracted core |
+| gmr | gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | -4.441 | -0.0002344 | 4.871 | % | cgm_bias, extracted core |
+| line | Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | 0.01346 | 0.09632 | 0.5012 | % | cgm_bias, extracted core |
+| line_stretch | Line regulation, stretch goal | at most 0.3 % (stretch) | 0.01346 | 0.09632 | 0.5012 | % | cgm_bias, extracted core |
+| mismatch | Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | 0.1478 | 0.3137 | 0.5536 | % | cgm_bias, extracted core |
+| supply_current | Supply current less the output currents | at most 100 uA, tt only | 58.4 | 58.4 | 58.4 | uA | cgm_bias, extracted core |
+| startup_time | Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | 0 | 2.033 | 4.795 | us | cgm_bias, extracted core |
+| startup_lock | Final output current over its nominal value, so no zero-current lock | at least 0.25 | 0.5985 | 1.001 | 1.971 |  | cgm_bias, extracted core |
+| startup_current | Start-up current after start over the core current | at most 1 % | 0.0006398 | 0.04258 | 0.4117 | % | cgm_bias, extracted core |
+| phase_margin | Phase margin of the regulation loop | at least 60 deg | 67.08 | 67.47 | 68.19 | deg | cgm_bias, extracted core |
+| range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.7231 | 1.076 | 1.771 | us | cgm_bias, extracted core |
+| model_agreement | Model against transistors on the 20 uA output | at least -2 %, at most 2 % | -0.3585 | -0.1427 | 0.0691 | % | cgm_bias, model against the extracted core |
+| noise | Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | 13.47 | 19.37 | 29.79 | pA/rtHz | cgm_bias, extracted core |
+| noise_model | Model noise estimate against .noise at 100 kHz | reported (stretch) | 1.179 | 3.331 | 5.872 | % | cgm_bias, model against the extracted core |
+| gmr_mismatch | gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | -5.845 | 0.06996 | 8.211 | % | cgm_bias, extracted core |
+| zero_state_release | Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | 3.707 | 4.163 | 5.102 | us | cgm_bias, extracted core |
+| zero_state_lock | Final output current over its nominal value after a start from the zero-current state | at least 0.25 | 0.5985 | 1.001 | 1.971 |  | cgm_bias, extracted core |
+| loop_gain | DC gain of the regulation loop, so the amplifier holds both drains equal at hot and low supply | at least 30 dB | 39.22 | 40.41 | 40.41 | dB | cgm_bias, extracted core |
+| supply_ripple | out1 current change per volt of supply ripple at 100 kHz and at 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | 1.583 | 3.298 | 7.552 | %/V | cgm_bias, extracted core |
+| supply_step | Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | 0.4312 | 0.8466 | 1.274 | us | cgm_bias, extracted core |
+| model.iout_ua | Output current, 20 uA range, into a replica tail | reported | 11.97 | 20.01 | 39.42 | uA | cgm_bias model bench, extracted core |
+| model.model_iout_ua | Output current, 20 uA range, predicted | reported | 11.98 | 19.98 | 39.28 | uA | cgm_bias model bench, model |
+| model.gmr | gm*R of the replica tail, 20 uA range, R's material at 10 uA | reported | 1.548 | 1.617 | 1.693 |  | cgm_bias model bench, extracted core |
+| model.model_gmr | gm*R of the replica, 20 uA range, predicted | reported | 1.543 | 1.613 | 1.693 |  | cgm_bias model bench, model |
+| startup_current_hot | Start-up current after start over the core current at 125 C and 1.98 V, where the start-up pfet is strongest | at most 1 % | 0.1263 |  | 0.4721 | % | cgm_bias_cases, extracted core |
+| startup_time_hot | Start-up time at 125 C and 1.98 V | at most 20 us | 0 |  | 4.809 | us | cgm_bias_cases, extracted core |
+| core_phase_margin | Phase margin of the regulation loop of the core alone, loaded on vbp by the input devices of cascode_bias | at least 60 deg | 67.08 | 67.47 | 68.19 | deg | cgm_core, extracted core |
+| cgm_core.area_um2 | Area of the drawn core | reported | | 25515 | | um2 | cgm_core, extracted core |
+| cgm_core.wiring_fF | Extracted wiring capacitance of the core | reported | | 2154 | | fF | cgm_core, extracted core |
+
 <!-- end of characteristics -->
 
-The rows above the last four are the sign-off rows of signoff/cgm_bias.toml (the specification's and the project's own), signoff/cgm_bias_cases.toml (ff, 125 C, 1.98 V with either resistor corner) and signoff/cgm_core.toml (the drawn core alone). The output current, gm*R and noise of the model come from the model bench, which characterises unit devices and R at each corner and compares its prediction with the whole circuit; the model is described in README.md and its long record in doc/model_sweep.md.
+The rows come from signoff/cgm_bias.toml (the specification's rows and the project's own), signoff/cgm_bias_cases.toml (ff, 125 C, 1.98 V with either resistor corner) and signoff/cgm_core.toml (the drawn core alone). The rows named model.* are figures that the model bench prints beside its rows: the output current and gm*R of the whole circuit into replica tails, and the model's prediction of each. The model is described in README.md and its long record over temperature is in doc/model_sweep.md.
 
-The drawn core (beta multiplier, amplifier, start-up, R and the compensation capacitor) measures 126 um by 203 um, 25,515 um2, as signoff/cgm_core.toml reports it with DRC clean and LVS matched. cascode_bias, the output bank and range_driver are not drawn.
+The drawn core holds the beta multiplier, the amplifier, the start-up, R and the compensation capacitor; its area (cgm_core.area_um2) is as signoff/cgm_core.toml reports it with DRC clean and LVS matched. cascode_bias, the output bank and range_driver are not drawn.
 
 ## Curves
 
@@ -63,7 +100,7 @@ The drawn core (`make picture`):
 
 ## Known limitations
 
-signoff/pending is empty: every row of the specification and of the project's own is met at the five locked corners with the extracted core. What the sign-off does not cover is listed here.
+signoff/pending is empty: every binding row of the specification and of the project's own is met at the five locked corners with the extracted core. What the sign-off does not cover is listed here.
 
 - line_stretch, the 0.3% stretch goal for line regulation, is missed with out1 at 0.4 V at ss_cold and ff_cold (0.50% at ss_cold in the table). The 1% row is met.
 - cascode_bias, the output bank and range_driver are simulated from their schematics with estimated wiring loads. The supply rejection relies on vpm and vpc running over a vdd shield when they are drawn (270 fF of each to vdd and 30 fF to vss in the estimate).
