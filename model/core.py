@@ -5,6 +5,7 @@ from scipy.optimize import brentq
 
 from . import design
 
+
 class ModelError(ValueError):
     pass
 

@@ -51,7 +51,7 @@ Minimum, typical (median at tt) and maximum over the five locked corners and eve
 | startup_current | Start-up current after start over the core current | at most 1 % | 0.0006398 | 0.04258 | 0.4117 | % | cgm_bias, extracted core |
 | phase_margin | Phase margin of the regulation loop | at least 60 deg | 67.08 | 67.47 | 68.19 | deg | cgm_bias, extracted core |
 | range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.7231 | 1.076 | 1.771 | us | cgm_bias, extracted core |
-| model_agreement | Model against transistors on the 20 uA output | at least -2 %, at most 2 % | -0.3585 | -0.1427 | 0.0691 | % | cgm_bias, model against the extracted core |
+| model_agreement | Model against transistors on the 20 uA output | at least -2 %, at most 2 % | -0.3585 | -0.1427 | 0.0699 | % | cgm_bias, model against the extracted core |
 | noise | Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | 13.47 | 19.37 | 29.79 | pA/rtHz | cgm_bias, extracted core |
 | noise_model | Model noise estimate against .noise at 100 kHz | reported (stretch) | 1.179 | 3.331 | 5.872 | % | cgm_bias, model against the extracted core |
 | gmr_mismatch | gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | -5.845 | 0.06996 | 8.211 | % | cgm_bias, extracted core |
