@@ -34,7 +34,7 @@ The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passiv
 
 <!-- characteristics: written by doc/characteristics.py -->
 
-Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-25 (`signoff run` of signoff/cgm_bias.toml, signoff/cgm_bias_cases.toml and signoff/cgm_core.toml). The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
+Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-25, at commit 91fd2b4 (`signoff run` of signoff/cgm_bias.toml, signoff/cgm_bias_cases.toml and signoff/cgm_core.toml, each SIGNOFF PASS). The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
 
 | Row | Characteristic | Limit | Min | Typ | Max | Unit | Run and source |
 |---|---|---|---|---|---|---|---|
