@@ -24,6 +24,12 @@ def square_law_case():
     return UnitCurves.read(folder / "unit_0.txt"), Resistor.read(folder / "resistor_0.txt")
 
 
+def square_law_solution():
+    unit, resistor = square_law_case()
+    resistance = resistor.resistance()
+    return unit, resistance, core.solve(unit, lambda branch: resistance)
+
+
 def noise_of(**densities):
     """Every device silent except those named, which get their density; the second entry is
     the conductance, which only M3's and the pair's enter."""
@@ -40,9 +46,7 @@ def test_resistor_sheet_and_head():
 
 
 def test_square_law_closed_form():
-    unit, resistor = square_law_case()
-    resistance = resistor.resistance()
-    solution = core.solve(unit, lambda branch: resistance)
+    unit, resistance, solution = square_law_solution()
     expected = 2 * (1 - 1 / np.sqrt(4)) ** 2 / (BETA * resistance**2)
     assert solution.branch == pytest.approx(expected, rel=2e-3)
     assert core.square_law_branch(BETA, resistance) == pytest.approx(expected, rel=1e-12)
@@ -52,9 +56,7 @@ def test_square_law_closed_form():
 
 def test_square_law_gm_r():
     # gm1 R = 2 (1 - 1/sqrt(K)) = 1, and the replica holds two unit widths at M1's density
-    unit, resistor = square_law_case()
-    resistance = resistor.resistance()
-    solution = core.solve(unit, lambda branch: resistance)
+    unit, resistance, solution = square_law_solution()
     assert core.gm_r(unit, solution.output(0), resistance, 0) == pytest.approx(2.0, rel=5e-3)
     assert core.gm_r(unit, solution.output(1), resistance, 1) == pytest.approx(8.0, rel=5e-3)
 
@@ -86,26 +88,20 @@ def test_temperature_slope_is_positive():
 
 def test_output_noise_of_the_resistor():
     # square law, K = 4, gm1 R = 1: the branch carries twice R's noise current, the output four times
-    unit, resistor = square_law_case()
-    resistance = resistor.resistance()
-    solution = core.solve(unit, lambda branch: resistance)
+    unit, resistance, solution = square_law_solution()
     total, _ = core.output_noise(solution, unit, noise_of(r=1e-12))
     assert total == pytest.approx(4e-12, rel=1e-2)
 
 
 def test_output_noise_of_m1():
-    unit, resistor = square_law_case()
-    resistance = resistor.resistance()
-    solution = core.solve(unit, lambda branch: resistance)
+    unit, resistance, solution = square_law_solution()
     total, parts = core.output_noise(solution, unit, noise_of(m1=1e-12))
     assert total == pytest.approx(4e-12, rel=1e-2)
     assert parts["r"] == 0
 
 
 def test_output_noise_of_the_mirror_chain():
-    unit, resistor = square_law_case()
-    resistance = resistor.resistance()
-    solution = core.solve(unit, lambda branch: resistance)
+    unit, resistance, solution = square_law_solution()
     total, _ = core.output_noise(solution, unit, noise_of(copy=1e-12))
     assert total == pytest.approx(8e-12, rel=1e-9)
     total, _ = core.output_noise(solution, unit, noise_of(sink=3e-12, slice=4e-12))
