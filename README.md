@@ -102,6 +102,7 @@ The project needs GNU make, Python 3 with numpy, scipy and pytest (requirements.
 | `make crossings` | outside CI: every bench once at the crossings of the specification's ranges, and the schematic's device margins (doc/crossings.md) |
 | `make sweep` | outside CI: the model's long record over temperature at each locked corner (doc/model_sweep.md) |
 | `make plots` | the datasheet's curves in doc/ from the long record and from start-up, range and supply-ripple runs (needs matplotlib, doc/requirements.txt) |
+| `python3 doc/characteristics.py build/signoff "LABEL"` | after `make signoff`, writes the electrical characteristics of doc/datasheet.md from that run, LABEL naming it |
 | `make mismatch300` | outside CI: the mismatch and gmr benches with 300 fixed-seed samples at tt and at the worst corners (doc/design_notes.md) |
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
 | `.ci/run` | what CI runs: installs, builds, signs off every configuration in signoff/, prints signoff/pending and runs the tests |
