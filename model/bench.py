@@ -36,7 +36,7 @@ def characterise_corner(header, folder, temperatures):
 
 def predict(unit, resistor):
     resistance = resistor.resistance()
-    solution = core.solve(unit, lambda branch: resistance)
+    solution = core.solve(unit, resistance)
     output = solution.output(0)
     return solution, output, core.gm_r(unit, output, resistance)
 

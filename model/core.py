@@ -22,20 +22,19 @@ class Solution:
         return design.output_ratio(range_) * self.branch
 
 
-def loop_error(branch, unit, resistor_at, k=design.K):
+def loop_error(branch, unit, resistance, k=design.K):
     """VGS of M1 less VGS of one M2 copy and the drop across R, for a branch current.
 
     The amplifier holds vbn and vreg equal, and M3 and M4 carry the same current, so this is
     zero at the operating point."""
-    resistance = resistor_at(branch)
     drop = branch * resistance
     return unit.gate_voltage(branch, 0.0) - unit.gate_voltage(branch / k, drop) - drop
 
 
-def solve(unit, resistor_at, k=design.K, low=0.05e-6, high=200e-6):
+def solve(unit, resistance, k=design.K, low=0.05e-6, high=200e-6):
     """The beta multiplier's non-zero operating point, bracketed on a log grid of branch
     currents within the characterised range."""
-    error = lambda branch: loop_error(branch, unit, resistor_at, k)
+    error = lambda branch: loop_error(branch, unit, resistance, k)
     previous = None
     for branch in np.geomspace(low, high, 80):
         try:
@@ -46,7 +45,6 @@ def solve(unit, resistor_at, k=design.K, low=0.05e-6, high=200e-6):
             break
         if previous is not None and previous[1] > 0 >= value:
             branch = brentq(error, previous[0], branch, xtol=1e-13, rtol=1e-10)
-            resistance = resistor_at(branch)
             drop = branch * resistance
             return Solution(branch, resistance, unit.gate_voltage(branch, 0.0),
                             unit.gate_voltage(branch / k, drop), drop)

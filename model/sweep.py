@@ -1,10 +1,8 @@
 import re
 from pathlib import Path
 
-import numpy as np
-
 from .bench import BenchError, characterise_corner, environment, model_error, predict, run_command, simulate_circuit
-from .records import write_csv
+from .records import spread, write_csv
 
 TEMPERATURES = sorted(set(range(-40, 126, 5)) | {27})
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -52,12 +50,12 @@ def main():
             points.append((temperature, vdd, circuit["circuit_iout_ua"], round(gmr, 6), round(error, 4), round(gmr_error, 4)))
     write_csv(folder / "circuit.csv", ("temp", "vdd", "iout_ua", "gmr", "model_error_pct", "model_gmr_error_pct"), points)
 
-    currents = np.array([row[3] for row in rows])
-    gmrs = np.array([row[4] for row in rows])
-    print(f"model_iout_min_ua = {currents.min():.4f}")
-    print(f"model_iout_max_ua = {currents.max():.4f}")
-    print(f"model_gmr_min = {gmrs.min():.5f}")
-    print(f"model_gmr_max = {gmrs.max():.5f}")
+    current_low, current_high = spread([row[3] for row in rows])
+    gmr_low, gmr_high = spread([row[4] for row in rows])
+    print(f"model_iout_min_ua = {current_low:.4f}")
+    print(f"model_iout_max_ua = {current_high:.4f}")
+    print(f"model_gmr_min = {gmr_low:.5f}")
+    print(f"model_gmr_max = {gmr_high:.5f}")
     for point in points:
         print(f"sweep_error_pct = {point[4]:.4f}")
 

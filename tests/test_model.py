@@ -27,7 +27,7 @@ def square_law_case():
 def square_law_solution():
     unit, resistor = square_law_case()
     resistance = resistor.resistance()
-    return unit, resistance, core.solve(unit, lambda branch: resistance)
+    return unit, resistance, core.solve(unit, resistance)
 
 
 def noise_of(**densities):
@@ -64,8 +64,8 @@ def test_square_law_gm_r():
 def test_k_enters_the_loop():
     unit, resistor = square_law_case()
     resistance = resistor.resistance()
-    four = core.solve(unit, lambda branch: resistance, k=4).branch
-    two = core.solve(unit, lambda branch: resistance, k=2).branch
+    four = core.solve(unit, resistance, k=4).branch
+    two = core.solve(unit, resistance, k=2).branch
     assert four / two == pytest.approx(0.25 / (1 - 1 / np.sqrt(2)) ** 2, rel=5e-3)
 
 
@@ -77,7 +77,7 @@ def test_temperature_slope_is_positive():
     for index in (0, 1):
         unit = UnitCurves.read(folder / f"unit_{index}.txt")
         resistance = Resistor.read(folder / f"resistor_{index}.txt").resistance()
-        solution = core.solve(unit, lambda branch: resistance)
+        solution = core.solve(unit, resistance)
         results.append((solution.output(0), core.gm_r(unit, solution.output(0), resistance), resistance))
     (cold, cold_gmr, cold_r), (hot, hot_gmr, hot_r) = results
     assert hot > cold
