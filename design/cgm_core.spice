@@ -1,16 +1,23 @@
 * constant-gm core
 
-.subckt cgm_core vdd vdd_startup vss vss_startup vbn vbp vbp_loop
+.subckt cgm_core vdd vdd_startup vss vss_startup enable_on enable_off vbn vbp vbp_loop
 
 * beta multiplier and loop
 xbeta vdd vss vbp_loop vbn vreg beta_multiplier
 xamp vdd vss vreg vbn vbp error_amp
-xstartup vdd_startup vss vss_startup vbn vbp startup
+xstartup vdd_startup vss vss_startup enable_on vbn vbp startup
 
 * compensation to vdd, so vbp follows supply steps and ripple
 xcc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 xcc2 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 xcc3 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 xcc4 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+
+* power-down shunts, L = 0.5 for leakage; the vbp one lifts the gate line of M3, M4 and the
+* cascode_bias copies (tens of pF) to vdd in well under a microsecond
+xmpd1 vbp enable_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xmnd1 vbn enable_off vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 .ends cgm_core

@@ -11,8 +11,9 @@ T {conducts only while the core carries no current} 260 -30 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd_startup}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vss_startup}
-C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vbn}
-C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vbp}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=enable_on}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vbn}
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSU2
 W=0.42
 L=20
@@ -65,5 +66,25 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l10 lab=vsu}
-C {devices/lab_pin.sym} 320 -70 0 1 {name=l11 lab=vss_startup}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l11 lab=pull}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l12 lab=vss}
+T {wider than msu3, so the pull keeps its strength} 260 150 0 0 0.2 0.2 {}
+T {opens the pull while the ip is off, so it cannot fight the vbp shunt} 260 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MSU4
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l13 lab=pull}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l14 lab=enable_on}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l15 lab=vss_startup}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
