@@ -11,8 +11,11 @@ vgnd vss 0 0
 erange rdrv 0 vdd 0 {range}
 rrange rdrv range 1k
 
-xcore vdd vdd vss vss vbn vbp vbp_loop cgm_core
-xbias vdd vss vbp vpm vpc cascode_bias
+renable vdd enable 1k
+xmode vdd vss enable enable_on enable_off mode_driver
+
+xcore vdd vdd vss vss enable_on enable_off vbn vbp vbp_loop cgm_core
+xbias vdd vss enable_on enable_off vbp vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
 
 * probe: series source from the amplifier side, shunt source into it

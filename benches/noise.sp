@@ -6,8 +6,11 @@ vsup vdd 0 {vdd} ac 1
 vgnd vss 0 0
 vrange range 0 0
 
-xcore vdd vdd vss vss vbn vbp vbp cgm_core
-xbias vdd vss vbp vpm vpc cascode_bias
+renable vdd enable 1k
+xmode vdd vss enable enable_on enable_off mode_driver
+
+xcore vdd vdd vss vss enable_on enable_off vbn vbp vbp cgm_core
+xbias vdd vss enable_on enable_off vbp vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
 
 vload1 out1 tail1 0

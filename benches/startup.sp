@@ -12,12 +12,15 @@ vgnd vss 0 0
 erange rdrv 0 vdd 0 {range}
 rrange rdrv range 1k
 
+renable vdd enable 1k
+xmode vdd vss enable enable_on enable_off mode_driver
+
 * core supply and both start-up rails apart, to read the start-up current
 vcore vdd core_vdd 0
 vleg vdd leg_vdd 0
 vleg_return leg_vss vss 0
-xcore core_vdd leg_vdd vss leg_vss vbn vbp vbp cgm_core
-xbias vdd vss vbp vpm vpc cascode_bias
+xcore core_vdd leg_vdd vss leg_vss enable_on enable_off vbn vbp vbp cgm_core
+xbias vdd vss enable_on enable_off vbp vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
 
 * replica tails: nfet_01v8 at M1's L and current density, 100 fF of wiring

@@ -13,7 +13,8 @@ vout2 out2 0 0.4
 vout3 out3 0 0.4
 vout4 out4 0 0.4
 
-xdut vdd vss range out1 out2 out3 out4 cgm_bias
+renable vdd enable 1k
+xdut vdd vss enable range out1 out2 out3 out4 cgm_bias
 
 .control
 set num_threads=1

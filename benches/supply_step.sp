@@ -18,7 +18,8 @@ vout2 out2 top {hold}
 vout3 out3 top {hold}
 vout4 out4 top {hold}
 
-xdut vdd vss range out1 out2 out3 out4 cgm_bias
+renable vdd enable 1k
+xdut vdd vss enable range out1 out2 out3 out4 cgm_bias
 
 .control
 set num_threads=1

@@ -6,9 +6,11 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vbp}
-C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vpm}
-C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vpc}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=enable_on}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=enable_off}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vbp}
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vpm}
+C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vpc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
 W=40
 L=16
@@ -241,3 +243,79 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=3
 C {devices/lab_pin.sym} 0 870 0 1 {name=l49 lab=vpc}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l50 lab=vdd}
 T {33 pf holds vpc on range change} -60 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MPD2
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 870 0 1 {name=mpd2_1 lab=vdd}
+C {devices/lab_pin.sym} 380 900 0 0 {name=mpd2_2 lab=enable_on}
+C {devices/lab_pin.sym} 420 930 0 1 {name=mpd2_3 lab=vpm}
+C {devices/lab_pin.sym} 420 900 0 1 {name=mpd2_4 lab=vdd}
+T {vpm shunt, lifts 16 slice gates in well under 1 us} 340 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MPD3
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 870 0 1 {name=mpd3_1 lab=vdd}
+C {devices/lab_pin.sym} 780 900 0 0 {name=mpd3_2 lab=enable_on}
+C {devices/lab_pin.sym} 820 930 0 1 {name=mpd3_3 lab=vpc}
+C {devices/lab_pin.sym} 820 900 0 1 {name=mpd3_4 lab=vdd}
+T {vpc shunt, C1 is to vdd so it moves little charge} 740 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MND2
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=mnd2_1 lab=gn}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=mnd2_2 lab=enable_off}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=mnd2_3 lab=vss}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=mnd2_4 lab=vss}
+T {diode gate shunt, L = 0.5 for leakage} 1140 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MND3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=mnd3_1 lab=cn}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=mnd3_2 lab=enable_off}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=mnd3_3 lab=vss}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=mnd3_4 lab=vss}
+T {cascode gate shunt} -60 1250 0 0 0.2 0.2 {}

@@ -9,9 +9,10 @@ C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=range}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=on}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=on_n}
+T {L = 0.5 throughout, because L = 0.15 pfets leak about 135 nA each at ff, 125 C and would fill the power-down budget} -40 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
 W=0.65
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -27,10 +28,10 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=range_n}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=range}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {minimum inverter} -60 50 0 0 0.2 0.2 {}
+T {minimum width inverter} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1
 W=1.3
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -46,10 +47,10 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l5 lab=range_n}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=range}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-T {minimum inverter} 340 50 0 0 0.2 0.2 {}
+T {minimum width inverter} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2
 W=0.65
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -65,10 +66,10 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=range_buf}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 lab=range_n}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-T {minimum inverter} 740 50 0 0 0.2 0.2 {}
+T {minimum width inverter} 740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP2
 W=1.3
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -84,10 +85,10 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l13 lab=range_buf}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 lab=range_n}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vdd}
-T {minimum inverter} 1140 50 0 0 0.2 0.2 {}
+T {minimum width inverter} 1140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN3A
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,7 +107,7 @@ C {devices/lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
 T {nand, non-overlap latch} -60 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN3B
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,7 +126,7 @@ C {devices/lab_pin.sym} 420 300 0 1 {name=l24 lab=vss}
 T {nand, non-overlap latch} 340 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP3A
 W=1.3
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +145,7 @@ C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=vdd}
 T {nand, non-overlap latch} 740 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MP3B
 W=1.3
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,7 +164,7 @@ C {devices/lab_pin.sym} 1220 300 0 1 {name=l32 lab=vdd}
 T {nand, non-overlap latch} 1140 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN4
 W=0.65
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -179,10 +180,10 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l33 lab=set_n}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l35 lab=set}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
-T {minimum inverter} -60 650 0 0 0.2 0.2 {}
+T {minimum width inverter} -60 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP4
 W=1.3
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -198,10 +199,10 @@ C {devices/lab_pin.sym} 420 630 0 1 {name=l37 lab=set_n}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l39 lab=set}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l40 lab=vdd}
-T {minimum inverter} 340 650 0 0 0.2 0.2 {}
+T {minimum width inverter} 340 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN5
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -220,7 +221,7 @@ C {devices/lab_pin.sym} 820 600 0 1 {name=l44 lab=vss}
 T {drives 24 switch gates} 740 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP5
 W=2
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -239,7 +240,7 @@ C {devices/lab_pin.sym} 1220 600 0 1 {name=l48 lab=vdd}
 T {drives 24 switch gates} 1140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MN6A
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -258,7 +259,7 @@ C {devices/lab_pin.sym} 20 900 0 1 {name=l52 lab=vss}
 T {nand, non-overlap latch} -60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN6B
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -277,7 +278,7 @@ C {devices/lab_pin.sym} 420 900 0 1 {name=l56 lab=vss}
 T {nand, non-overlap latch} 340 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MP6A
 W=1.3
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -296,7 +297,7 @@ C {devices/lab_pin.sym} 820 900 0 1 {name=l60 lab=vdd}
 T {nand, non-overlap latch} 740 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP6B
 W=1.3
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -315,7 +316,7 @@ C {devices/lab_pin.sym} 1220 900 0 1 {name=l64 lab=vdd}
 T {nand, non-overlap latch} 1140 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MN7
 W=0.65
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -331,10 +332,10 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l65 lab=clear_n}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l67 lab=clear}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l68 lab=vss}
-T {minimum inverter} -60 1250 0 0 0.2 0.2 {}
+T {minimum width inverter} -60 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MP7
 W=1.3
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -350,10 +351,10 @@ C {devices/lab_pin.sym} 420 1230 0 1 {name=l69 lab=clear_n}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l71 lab=clear}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l72 lab=vdd}
-T {minimum inverter} 340 1250 0 0 0.2 0.2 {}
+T {minimum width inverter} 340 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MN8
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -372,7 +373,7 @@ C {devices/lab_pin.sym} 820 1200 0 1 {name=l76 lab=vss}
 T {drives 12 switch gates} 740 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MP8
 W=2
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

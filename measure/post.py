@@ -113,7 +113,44 @@ def supply_step(folder):
     return lines
 
 
-KINDS = {"startup": startup, "range": range_change, "loop": loop_gain, "guard": guard, "supply_step": supply_step}
+def powerdown(folder):
+    figures = read_figures(folder / "run.log")
+    nominal = one_figure(figures, "nominal_ua") * 1e-6
+    edges = [one_figure(figures, f"edge_{name}_us") * 1e-6 for name in ("on", "off", "on_again", "pulse", "pulse_end")]
+    on, off, on_again, pulse, pulse_end = edges
+    table = read_table(folder / "powerdown.txt")
+    time = table["time"]
+    if not (time[0] < on and np.all(np.diff(edges) > 0) and pulse_end < time[-1]):
+        raise MeasureError("enable edges lie outside the trace or out of order")
+
+    # an output that stays locked at zero, or never turns off, has no time: nan is no value, so
+    # its row cannot pass, while the deck's own figures (idd_off_na, final_fraction) are still judged
+    lines = []
+    for number, current in enumerate(output_columns(table), start=1):
+        for start, stop in ((on, off), (on_again, pulse), (pulse_end, time[-1])):
+            span = time <= stop
+            if abs(current[span][-1]) < 0.01 * nominal:
+                lines += [f"locked = {number}", "wake_us = nan"]
+                continue
+            try:
+                lines.append(f"wake_us = {settle.settle_time(time[span], current[span], start) * 1e6:.4f}")
+            except settle.NotSettled:
+                lines += [f"not_settled = {number}", "wake_us = nan"]
+
+        span = time <= on_again
+        level = np.interp(off, time, current)
+        if abs(level) < 0.01 * nominal:
+            lines += [f"not_on = {number}", "off_us = nan"]
+            continue
+        try:
+            lines.append(f"off_us = {settle.fall_time(time[span], current[span], off, level) * 1e6:.4f}")
+        except settle.NotSettled:
+            lines += [f"still_on = {number}", "off_us = nan"]
+    return lines
+
+
+KINDS = {"startup": startup, "range": range_change, "loop": loop_gain, "guard": guard, "supply_step": supply_step,
+         "powerdown": powerdown}
 
 
 def main(argv=None):

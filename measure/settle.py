@@ -56,6 +56,34 @@ def settle_time(time, signal, start, tolerance=0.01, final=None, hold=None):
     return max(entry - start, 0.0)
 
 
+def fall_time(time, signal, start, level, tolerance=0.01, hold=None):
+    """Time after start at which the magnitude of signal last falls under tolerance times level.
+
+    The signal must then stay under it for hold (a tenth of the trace after start by default),
+    or it is taken as still on and NotSettled is raised.
+    """
+    time, signal = check_trace(time, signal)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} outside the trace")
+    if hold is None:
+        hold = 0.1 * (time[-1] - start)
+    threshold = tolerance * abs(level)
+    if threshold == 0:
+        raise MeasureError("level is zero, so the threshold is empty")
+
+    above = (np.abs(signal) > threshold) & (time >= start)
+    if not above.any():
+        return 0.0
+    last = np.flatnonzero(above)[-1]
+    if last == time.size - 1 or time[last + 1] > time[-1] - hold:
+        raise NotSettled("signal not under its threshold long enough before the end of the trace")
+
+    error_out = abs(signal[last]) - threshold
+    error_in = abs(signal[last + 1]) - threshold
+    fraction = error_out / (error_out - error_in) if error_out != error_in else 1.0
+    return max(time[last] + fraction * (time[last + 1] - time[last]) - start, 0.0)
+
+
 def peak_step(time, signal, start, stop):
     """Largest departure of signal from its value at start, within [start, stop]."""
     time, signal = check_trace(time, signal)

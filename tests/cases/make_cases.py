@@ -9,6 +9,11 @@ RANGE_TAUS = (0.3e-6, 0.5e-6, 1e-6, 0.2e-6)
 # (depth, time constant) of each output's recovery after the supply step down, then up
 STEP_DOWN = ((0.20, 0.2e-6), (0.10, 0.4e-6), (0.05, 0.8e-6), (0.40, 0.1e-6))
 STEP_UP = ((-0.30, 0.3e-6), (0.08, 0.6e-6), (-0.02, 1.2e-6), (0.15, 0.15e-6))
+# wake and off time constants of each output in the power-down cases
+WAKE_TAUS = (1e-6, 2e-6, 0.5e-6, 1.5e-6)
+OFF_TAUS = (0.1e-6, 0.05e-6, 0.2e-6, 0.3e-6)
+POWERDOWN_LOG = ("nominal_ua = 20\nedge_on_us = 30\nedge_off_us = 60\nedge_on_again_us = 90\n"
+                 "edge_pulse_us = 120\nedge_pulse_end_us = 120.1\n")
 # square-law unit device and resistor of the model cases, at 27 C
 BETA = 100e-6
 THRESHOLD = 0.3
@@ -111,6 +116,30 @@ def supply_step_case(folder, log="step_down_us = 45\nstep_up_us = 65\n", columns
     (folder / "run.log").write_text(log)
 
 
+def powerdown_case(folder, log=POWERDOWN_LOG, locked=None, stuck=None):
+    """Outputs that wake at 30 us, fall at 60 us, wake at 90 us and dip for 100 ns at 120 us;
+    output `locked` stays at zero after 90 us, output `stuck` never falls."""
+    folder.mkdir(exist_ok=True)
+    time = np.linspace(0, 150e-6, 3001)
+    columns = {"time": time}
+    for k, (wake, fall) in enumerate(zip(WAKE_TAUS, OFF_TAUS), start=1):
+        rise = lambda start: 20e-6 * (1 - np.exp(-np.clip(time - start, 0, None) / wake))
+        current = np.where(time < 60e-6, rise(30e-6), 0.0)
+        if k == stuck:
+            current = np.where(time >= 60e-6, 20e-6, current)
+        else:
+            current += np.where(time >= 60e-6, 20e-6 * np.exp(-np.clip(time - 60e-6, 0, None) / fall), 0.0)
+        current = np.where(time >= 90e-6, 0.0 if k == locked else rise(90e-6), current)
+        if k != locked:
+            dip = 20e-6 * np.exp(-0.1e-6 / fall)
+            during = 20e-6 * np.exp(-np.clip(time - 120e-6, 0, None) / fall)
+            after = 20e-6 - (20e-6 - dip) * np.exp(-np.clip(time - 120.1e-6, 0, None) / wake)
+            current = np.where(time >= 120e-6, np.where(time < 120.1e-6, during, after), current)
+        columns[f"i_out{k}"] = current + 0.3e-9
+    write_table(folder / "powerdown.txt", columns)
+    (folder / "run.log").write_text(log)
+
+
 def unit_curves(path, beta, threshold, garbled=False, truncated=False):
     """Unit diode current against VGS at each VSB, as the model bench's wrdata writes it: an
     EKV curve with slope factor 1 and no body effect, so strong inversion is the square law."""
@@ -170,4 +199,7 @@ if __name__ == "__main__":
     supply_step_case(HERE / "supply_step")
     supply_step_case(HERE / "supply_step_no_up", log="step_down_us = 45\n")
     supply_step_case(HERE / "supply_step_no_out3", columns_out=("i_out3",))
+    powerdown_case(HERE / "powerdown_edges")
+    powerdown_case(HERE / "powerdown_locked", locked=2, stuck=3)
+    powerdown_case(HERE / "powerdown_no_pulse", log=POWERDOWN_LOG.replace("edge_pulse_us = 120\n", ""))
     model_cases()

@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from measure.settle import NotSettled, fall_time
+from measure.table import MeasureError
+from postrun import run_post
+
+WAKE_TAUS = (1e-6, 2e-6, 0.5e-6, 1.5e-6)
+OFF_TAUS = (0.1e-6, 0.05e-6, 0.2e-6, 0.3e-6)
+
+
+def wake_times(wake, fall):
+    """Wake after the edges at 30 us and 90 us, then after the 100 ns pulse, in us."""
+    depth = 1 - np.exp(-0.1e-6 / fall)
+    return [wake * np.log(100) * 1e6, wake * np.log(100) * 1e6, wake * np.log(100 * depth) * 1e6]
+
+
+def test_powerdown_edges(tmp_path):
+    code, figures, _ = run_post("powerdown", "powerdown_edges", tmp_path)
+    assert code == 0
+    expected = [time for wake, fall in zip(WAKE_TAUS, OFF_TAUS) for time in wake_times(wake, fall)]
+    assert figures["wake_us"] == pytest.approx(expected, rel=0.03)
+    assert figures["off_us"] == pytest.approx([fall * np.log(100) * 1e6 for fall in OFF_TAUS], rel=0.03)
+
+
+def test_powerdown_locked_and_stuck_outputs_have_no_value(tmp_path):
+    code, figures, _ = run_post("powerdown", "powerdown_locked", tmp_path)
+    assert code == 0
+    assert figures["locked"] == [2, 2]
+    assert figures["still_on"] == [3]
+    wake = figures["wake_us"]
+    assert np.isnan(wake[4]) and np.isnan(wake[5])
+    assert wake[3] == pytest.approx(WAKE_TAUS[1] * np.log(100) * 1e6, rel=0.03)
+    off = figures["off_us"]
+    assert np.isnan(off[2])
+    assert [off[0], off[1], off[3]] == pytest.approx([fall * np.log(100) * 1e6 for k, fall in enumerate(OFF_TAUS) if k != 2], rel=0.03)
+
+
+def test_powerdown_missing_edge_fails(tmp_path):
+    code, figures, error = run_post("powerdown", "powerdown_no_pulse", tmp_path)
+    assert code != 0 and not figures
+    assert "edge_pulse_us" in error
+
+
+def test_fall_time_of_a_decay():
+    time = np.linspace(0, 20e-6, 4001)
+    for sign in (1, -1):
+        signal = sign * 5e-6 * np.exp(-np.clip(time - 2e-6, 0, None) / 0.4e-6)
+        assert fall_time(time, signal, 2e-6, 5e-6) == pytest.approx(0.4e-6 * np.log(100), rel=0.01)
+
+
+def test_fall_time_never_falling():
+    time = np.linspace(0, 20e-6, 401)
+    with pytest.raises(NotSettled):
+        fall_time(time, np.full_like(time, 5e-6), 2e-6, 5e-6)
+
+
+def test_fall_time_zero_level_fails():
+    time = np.linspace(0, 20e-6, 401)
+    with pytest.raises(MeasureError):
+        fall_time(time, np.zeros_like(time), 2e-6, 0.0)
