@@ -8,7 +8,9 @@ vcore vdd_core 0 {vdd}
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-xcore vdd_core vdd_core vss vss vbn vbp vbp_loop cgm_core
+xcore vdd_core vdd_core vss vss enable_on enable_off vbn vbp vbp_loop cgm_core
+renable_on vdd_core enable_on 1k
+renable_off enable_off vss 1k
 
 * the input devices of cascode_bias on vbp (MP1, MP3) into their diodes (MN1, MN3), sized as in design/cascode_bias.sch
 xmp1 gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -10,12 +10,15 @@ array set size {
     msu1_w 0.42 msu1_l 15
     msu2_w 0.42 msu2_l 20
     msu3_w 1    msu3_l 1
+    msu4_w 2    msu4_l 0.5
+    mpd1_w 4    mpd1_l 0.5
+    mnd1_w 2    mnd1_l 0.5
     cc_w 20     cc_l 20     cc_units 4   cc_columns 2
 }
 
 # one vertical m3 trunk a net on the left, every device band to its right
-set nets {vdd vss vbp vbp_loop vbn vreg va vt vr vsu vdd_startup vss_startup}
-set ports {vdd vdd_startup vss vss_startup vbn vbp vbp_loop}
+set nets {vdd vss vbp vbp_loop vbn vreg va vt vr vsu pull vdd_startup vss_startup enable_on enable_off}
+set ports {vdd vdd_startup vss vss_startup enable_on enable_off vbn vbp vbp_loop}
 foreach net $nets {
     set trunk($net) [expr {0.8 + 1.6 * [lsearch $nets $net]}]
 }
@@ -205,8 +208,15 @@ proc capacitor {x y} {
 load cgm_core
 set y 0.0
 
-# start-up
-set y [single xmsu3 sky130_fd_pr__nfet_01v8 $size(msu3_w) $size(msu3_l) $x0 $y vss_startup vsu vbp vss]
+# power-down shunts
+set y [single xmnd1 sky130_fd_pr__nfet_01v8 $size(mnd1_w) $size(mnd1_l) $x0 $y vss enable_off vbn vss]
+set y [expr {$y + 1.0}]
+set y [single xmpd1 sky130_fd_pr__pfet_01v8 $size(mpd1_w) $size(mpd1_l) $x0 $y vdd enable_on vbp vdd]
+set y [expr {$y + 1.0}]
+
+# start-up, the enable switch under the pull-down
+set y [single xmsu4 sky130_fd_pr__nfet_01v8 $size(msu4_w) $size(msu4_l) $x0 $y vss_startup enable_on pull vss]
+set y [single xmsu3 sky130_fd_pr__nfet_01v8 $size(msu3_w) $size(msu3_l) $x0 $y pull vsu vbp vss]
 set y [single xmsu1 sky130_fd_pr__nfet_01v8 $size(msu1_w) $size(msu1_l) $x0 $y vss_startup vbn vsu vss]
 set y [expr {$y + 1.0}]
 set y [single xmsu2 sky130_fd_pr__pfet_01v8 $size(msu2_w) $size(msu2_l) $x0 $y vdd_startup vbn vsu vdd_startup]
