@@ -136,6 +136,33 @@ proc row {type w l x_left yc units sd gates} {
     return [expr {$cx - $half_width}]
 }
 
+# one row between a gate bus below its frames (none if low is empty) and one above, its source and drain
+# buses at offsets from the row centre, the ring tapped on its own net; returns the row end and the band top
+proc band {type w l y ring units offsets low high} {
+    global x0
+    set half_height [lindex [frame $type [mos $w $l]] 1]
+    set gates [dict create]
+    if {$low ne ""} {
+        set y [expr {$y + 0.5}]
+        dict set gates $low $y
+    }
+    set yc [expr {$y + 1.0 + $half_height}]
+    set y_high [expr {$yc + $half_height + 1.0}]
+    dict set gates $high $y_high
+    set sd [dict create]
+    dict for {net offset} $offsets {
+        dict set sd $net [expr {$yc + $offset}]
+    }
+    tap $x0 [dict get $sd $ring]
+    set x [row $type $w $l $x0 $yc $units $sd $gates]
+    foreach buses [list $sd $gates] {
+        dict for {net y_bus} $buses {
+            bus $net $y_bus [expr {$x + 0.5}]
+        }
+    }
+    return [list $x [expr {$y_high + 1.5}]]
+}
+
 # one device with its strips led out to its ring sides at yc, the left one to the trunks, the right one
 # round below the ring, and its gate above the ring
 proc single {name type w l x_left y left gate right ring} {
@@ -275,50 +302,25 @@ bus vreg $y_vreg [expr {$x + 0.5}]
 set y [expr {$y_vreg + 1.5}]
 
 # amplifier pair, two units each of half width in common centroid, the compensation capacitor beside it
-set y_band $y
-set w [expr {$size(ma1_w) / 2.0}]
-set half_height [lindex [frame sky130_fd_pr__nfet_01v8_lvt [mos $w $size(ma1_l)]] 1]
-set y_vbn [expr {$y + 0.5}]
-set yc [expr {$y_vbn + 1.0 + $half_height}]
-set y_vreg [expr {$yc + $half_height + 1.0}]
-set sd [dict create vss [expr {$yc - 2.25}] vt [expr {$yc - 0.75}] va [expr {$yc + 0.75}] vbp [expr {$yc + 2.25}]]
-set gates [dict create vbn $y_vbn vreg $y_vreg]
-tap $x0 [dict get $sd vss]
-set x [row sky130_fd_pr__nfet_01v8_lvt $w $size(ma1_l) $x0 $yc {
+lassign [band sky130_fd_pr__nfet_01v8_lvt [expr {$size(ma1_w) / 2.0}] $size(ma1_l) $y vss {
     {xma_dummy_left dummy vss}
     {xma1a vreg vt va}
     {xma2a vbn vt vbp}
     {xma2b vbn vbp vt}
     {xma1b vreg va vt}
     {xma_dummy_right dummy vss}
-} $sd $gates]
-dict for {net y_bus} $sd {
-    bus $net $y_bus [expr {$x + 0.5}]
-}
-bus vbn $y_vbn [expr {$x + 0.5}]
-bus vreg $y_vreg [expr {$x + 0.5}]
-set y [expr {max($y_vreg + 1.5, [capacitor [expr {$x + 5.0}] $y_band])}]
+} {vss -2.25 vt -0.75 va 0.75 vbp 2.25} vbn vreg] x y_top
+set y [expr {max($y_top, [capacitor [expr {$x + 5.0}] $y])}]
 
 # amplifier load, two units each of half width in common centroid
-set w [expr {$size(ma3_w) / 2.0}]
-set half_height [lindex [frame sky130_fd_pr__pfet_01v8_lvt [mos $w $size(ma3_l)]] 1]
-set yc [expr {$y + 1.0 + $half_height}]
-set y_va [expr {$yc + $half_height + 1.0}]
-set sd [dict create vdd [expr {$yc - 1.5}] va $yc vbp [expr {$yc + 1.5}]]
-tap $x0 [dict get $sd vdd]
-set x [row sky130_fd_pr__pfet_01v8_lvt $w $size(ma3_l) $x0 $yc {
+lassign [band sky130_fd_pr__pfet_01v8_lvt [expr {$size(ma3_w) / 2.0}] $size(ma3_l) $y vdd {
     {xmal_dummy_left dummy vdd}
     {xma3a va vdd va}
     {xma4a va vdd vbp}
     {xma4b va vbp vdd}
     {xma3b va va vdd}
     {xmal_dummy_right dummy vdd}
-} $sd [dict create va $y_va]]
-dict for {net y_bus} $sd {
-    bus $net $y_bus [expr {$x + 0.5}]
-}
-bus va $y_va [expr {$x + 0.5}]
-set y [expr {$y_va + 1.5}]
+} {vdd -1.5 va 0 vbp 1.5} {} va] x y
 
 # M3 and M4, four units each of a quarter width, ABBA over BAAB
 set w [expr {$size(m3_w) / 4.0}]
