@@ -44,8 +44,6 @@ vtref tref_node 0 {t_ref}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 save i(vload1) i(vload2) i(vload3) i(vload4) i(vcore) i(vleg) i(vleg_return) v(nominal_node) v(tref_node)
 + v(xcore.xstartup.vsu)
 tran 10n 145u
@@ -53,46 +51,8 @@ meas tran nominal find v(nominal_node) at=0
 meas tran t_ref find v(tref_node) at=0
 let t_ref_us = t_ref * 1e6
 echo "t_ref_us = $&t_ref_us"
-
-* start-up current after start
-meas tran core avg i(vcore) from=140u to=144.9u
-meas tran leg_vdd avg i(vleg) from=140u to=144.9u
-meas tran leg_vss avg i(vleg_return) from=140u to=144.9u
-let startup_vdd = abs(leg_vdd) / core * 100
-let startup_vss = abs(leg_vss) / core * 100
-echo "startup_vdd_pct = $&startup_vdd"
-echo "startup_vss_pct = $&startup_vss"
-* the inverter's current passes both rails and the pull on vbp only vss_startup, so the larger rail counts it all once
-let rails = vector(2)
-let rails[0] = startup_vdd
-let rails[1] = startup_vss
-let startup = vecmax(rails)
-echo "startup_pct = $&startup"
-
-* start-up node at a rail, not hunting
-meas tran vsu_final find v(xcore.xstartup.vsu) at=144.9u
-meas tran vsu_top max v(xcore.xstartup.vsu) from=125u to=145u
-meas tran vsu_bottom min v(xcore.xstartup.vsu) from=125u to=145u
-let vsu_swing = (vsu_top - vsu_bottom) * 1e3
-echo "vsu_final_v = $&vsu_final"
-echo "vsu_swing_mv = $&vsu_swing"
-
-let i_out1 = i(vload1)
-let i_out2 = i(vload2)
-let i_out3 = i(vload3)
-let i_out4 = i(vload4)
-meas tran final1 find i_out1 at=144.9u
-meas tran final2 find i_out2 at=144.9u
-meas tran final3 find i_out3 at=144.9u
-meas tran final4 find i_out4 at=144.9u
-let fraction = final1 / nominal
-echo "final_fraction = $&fraction"
-let fraction = final2 / nominal
-echo "final_fraction = $&fraction"
-let fraction = final3 / nominal
-echo "final_fraction = $&fraction"
-let fraction = final4 / nominal
-echo "final_fraction = $&fraction"
-wrdata startup.txt i_out1 i_out2 i_out3 i_out4
 .endc
+
+* start-up current, start-up node, final fractions and the trace
+.include benches/startup_figures.inc
 .end
