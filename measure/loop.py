@@ -17,7 +17,7 @@ def tian_gain(v_voltage, i_voltage, v_current, i_current):
 
 
 def margins(frequency, gain):
-    """Unity-gain frequency, phase margin and gain margin of a loop gain."""
+    """Phase margin at the worst unity-gain crossing, that crossing's frequency, and the gain margin."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
@@ -34,13 +34,17 @@ def margins(frequency, gain):
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
 
-    crossing = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
-    if crossing.size == 0:
+    # a gain that peaks back above one crosses again, and the worst crossing sets the margin
+    falling = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if falling.size == 0:
         raise MeasureError("loop gain never falls below one")
-    k = crossing[0]
-    x = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
-    ugf = float(np.exp(np.log(frequency[k]) + x * np.log(frequency[k + 1] / frequency[k])))
-    pm = float(180 + phase[k] + x * (phase[k + 1] - phase[k]))
+    crossings = []
+    for k in falling:
+        x = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+        ugf = float(np.exp(np.log(frequency[k]) + x * np.log(frequency[k + 1] / frequency[k])))
+        pm = float(180 + phase[k] + x * (phase[k + 1] - phase[k]))
+        crossings.append((pm, ugf))
+    pm, ugf = min(crossings)
 
     result = {"ugf_hz": ugf, "pm_deg": pm}
     below = np.flatnonzero((phase[:-1] > -180) & (phase[1:] <= -180))

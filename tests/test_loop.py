@@ -78,3 +78,32 @@ def test_bad_loop_gain_fails(gain):
 def test_frequency_must_rise():
     with pytest.raises(MeasureError):
         margins(FREQUENCY[::-1], two_pole(1000, 1e3, 2e6))
+
+
+# the magnitude falls through one at 10^3.9012 Hz, rises back above it at 10^5.0988 Hz
+# and falls through it again at 10^5.9012 Hz; the phase is piecewise linear in log frequency
+CROSSINGS = (3.9012, 5.9012)
+
+
+def peaking_gain(phase_knots, phase_values):
+    decade = np.log10(FREQUENCY)
+    magnitude = np.interp(decade, [2, 4.5, 5.5, 9], [1.9012, -0.5988, 0.4012, -3.0988])
+    phase = np.interp(decade, phase_knots, phase_values)
+    return 10**magnitude * np.exp(1j * np.radians(phase)), lambda u: np.interp(u, phase_knots, phase_values)
+
+
+@pytest.mark.parametrize(
+    "phase_knots, phase_values, worst",
+    [
+        ([2, 4, 9], [-45, -145, -45], 0),
+        ([2, 9], [-45, -185], 1),
+    ],
+    ids=["worse_first", "worse_last"],
+)
+def test_lowest_margin_over_every_crossing(phase_knots, phase_values, worst):
+    gain, phase_at = peaking_gain(phase_knots, phase_values)
+    margin = [180 + phase_at(u) for u in CROSSINGS]
+    assert abs(margin[0] - margin[1]) > 20
+    result = margins(FREQUENCY, gain)
+    assert result["pm_deg"] == pytest.approx(min(margin), abs=0.01)
+    assert result["ugf_hz"] == pytest.approx(10 ** CROSSINGS[worst], rel=1e-4)
