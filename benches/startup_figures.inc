@@ -11,10 +11,8 @@ let startup_vss = abs(leg_vss) / core * 100
 echo "startup_vdd_pct = $&startup_vdd"
 echo "startup_vss_pct = $&startup_vss"
 * the inverter's current passes both rails and the pull on vbp only vss_startup, so the larger rail counts it all once
-let rails = vector(2)
-let rails[0] = startup_vdd
-let rails[1] = startup_vss
-let startup = vecmax(rails)
+* vecmax over vector(2) is not used: that vector starts as 0 and 1, and a rail whose measure failed left the 1 in it
+let startup = (startup_vdd + startup_vss + abs(startup_vdd - startup_vss)) / 2
 echo "startup_pct = $&startup"
 
 * start-up node at a rail, not hunting
