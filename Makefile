@@ -14,9 +14,12 @@ NETLISTS := $(LEAVES:%=build/spice/%.spice)
 CONFIG := signoff/cgm_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout lvs_netlist picture deps main test signoff crossings mismatch300 sweep plots clean
+.PHONY: all kit netlists layout lvs_netlist picture deps main test signoff crossings mismatch300 sweep sweep_record plots clean
 
 all: netlists layout lvs_netlist
+
+kit:
+	@test -d $(PDK_ROOT)/sky130A || { echo "the sky130A kit is not in PDK_ROOT=$(PDK_ROOT); install it there or set PDK_ROOT" >&2; exit 1; }
 
 netlists: $(NETLISTS)
 
@@ -25,13 +28,13 @@ layout: build/gds/cgm_core.gds
 lvs_netlist: build/spice/cgm_core.spice
 
 # parallel xschem runs need a private undo store
-build/spice/%.spice: design/%.sch
+build/spice/%.spice: design/%.sch | kit
 	@mkdir -p build/spice $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/spice $<
 	@test -s $@
 
 # real .subckt lines for LVS, without the junction areas that the simulated netlists keep
-build/lvs/%.spice: design/%.sch
+build/lvs/%.spice: design/%.sch | kit
 	@mkdir -p build/lvs $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1' -o build/lvs $<
 	@test -s $@
@@ -40,7 +43,7 @@ build/spice/cgm_core.spice: design/cgm_core.spice $(CORE_LEAVES:%=build/lvs/%.sp
 	@mkdir -p build/spice
 	cat $^ > $@
 
-build/gds/cgm_core.gds: layout/cgm_core.tcl
+build/gds/cgm_core.gds: layout/cgm_core.tcl | kit
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 
@@ -106,9 +109,12 @@ sweep: all deps
 	python3 -m model.report build/sweep doc/model_sweep.md || status=1; \
 	exit $$status
 
+sweep_record:
+	@test -d build/sweep/spec/sweep || { echo "make plots reads the model's long record in build/sweep; run make sweep first" >&2; exit 1; }
+
 # the datasheet's curves (doc/*.png) from the model's long record and from start-up, range and
 # supply-ripple runs at the locked corners; needs matplotlib (doc/requirements.txt)
-plots: all deps
+plots: sweep_record all deps
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check -r doc/requirements.txt \
 		|| python3 -m pip install -q --disable-pip-version-check --break-system-packages -r doc/requirements.txt
 	signoff sim $(CONFIG) startup --corner $(LOCKED) --at range=0 --out build/plots/startup -j 5 > build/plots.log 2>&1
