@@ -1,7 +1,7 @@
 """Draws the datasheet's curves: python3 doc/plots.py RUNS SWEEP OUT (make plots).
 
 RUNS holds the startup, range and supply_ripple runs of `make plots`, one folder each, SWEEP the model's long
-record of `make sweep`. Each picture names the script and the run that it was drawn from."""
+record of `make sweep`. Each picture names the script, the run that it was drawn from and its commit."""
 import re
 import sys
 from pathlib import Path
@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.table import MeasureError, one_figure, read_figures, read_table  # noqa: E402
-from model.records import read_csv  # noqa: E402
+from model.records import read_csv, source_commit  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 COLOURS = dict(zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:cyan", "tab:orange")))
@@ -33,8 +33,8 @@ def run_folder(runs, bench, corner, parameters):
     return matches[0]
 
 
-def footer(figure, text):
-    figure.text(0.01, 0.01, f"drawn by doc/plots.py from {text}", fontsize=6, color="gray")
+def footer(figure, text, commit):
+    figure.text(0.01, 0.01, f"drawn by doc/plots.py from {text} at commit {commit}", fontsize=6, color="gray")
 
 
 def save(figure, path):
@@ -42,7 +42,7 @@ def save(figure, path):
     plt.close(figure)
 
 
-def temperature(sweep, out):
+def temperature(sweep, out, commit):
     figure, (current_axis, gmr_axis) = plt.subplots(1, 2, figsize=(8, 3.4))
     for corner in CORNERS:
         folder = Path(sweep) / "spec" / "sweep" / corner
@@ -63,11 +63,11 @@ def temperature(sweep, out):
         axis.grid(alpha=0.3)
     gmr_axis.set_title("lines: model; triangles: transistors at 1.62 V and 1.98 V", fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, SWEEP_RUN)
+    footer(figure, SWEEP_RUN, commit)
     save(figure, Path(out) / "output_vs_temperature.png")
 
 
-def startup(runs, out):
+def startup(runs, out, commit):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for axis, ramp in zip(axes, (1, 100)):
         for corner in CORNERS:
@@ -80,11 +80,11 @@ def startup(runs, out):
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, PLOTS_RUN)
+    footer(figure, PLOTS_RUN, commit)
     save(figure, Path(out) / "startup.png")
 
 
-def range_step(runs, out):
+def range_step(runs, out, commit):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     windows = (("step_up_us", "range low to high"), ("step_down_us", "range high to low"))
     for corner in CORNERS:
@@ -99,11 +99,11 @@ def range_step(runs, out):
         axis.grid(alpha=0.3)
     axes[1].legend(fontsize=7, loc="upper right")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, PLOTS_RUN)
+    footer(figure, PLOTS_RUN, commit)
     save(figure, Path(out) / "range_step.png")
 
 
-def supply_rejection(runs, out):
+def supply_rejection(runs, out, commit):
     figure, axis = plt.subplots(figsize=(5.5, 3.4))
     for corner in CORNERS:
         folder = run_folder(runs, "supply_ripple", corner, (("output_high", 0), ("range", 0)))
@@ -114,7 +114,7 @@ def supply_rejection(runs, out):
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper left")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    footer(figure, PLOTS_RUN)
+    footer(figure, PLOTS_RUN, commit)
     save(figure, Path(out) / "supply_rejection.png")
 
 
@@ -123,10 +123,11 @@ def main():
         print("usage: python3 doc/plots.py RUNS SWEEP OUT", file=sys.stderr)
         sys.exit(2)
     runs, sweep, out = sys.argv[1:]
-    temperature(sweep, out)
-    startup(runs, out)
-    range_step(runs, out)
-    supply_rejection(runs, out)
+    commit = source_commit()
+    temperature(sweep, out, commit)
+    startup(runs, out, commit)
+    range_step(runs, out, commit)
+    supply_rejection(runs, out, commit)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,16 @@
 import csv
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from measure.table import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# what the record generators write, left out of the dirty check so that writing one record does
+# not mark the next one of the same run
+GENERATED = ("doc/model_sweep.md", "doc/*.png")
 
 
 def worst(values):
@@ -53,3 +60,19 @@ def read_csv(path, names):
             except ValueError:
                 raise MeasureError(f"{path}:{number}: {name} is not a number") from None
     return {name: np.array(values) for name, values in columns.items()}
+
+
+def source_commit(folder=ROOT):
+    """Short hash of HEAD in folder, marked when the tree holds uncommitted changes."""
+    def git(*arguments):
+        try:
+            result = subprocess.run(["git", "-C", str(folder), *arguments], capture_output=True, text=True)
+        except FileNotFoundError:
+            raise MeasureError("git is not on PATH, so the record cannot name its commit") from None
+        if result.returncode != 0:
+            raise MeasureError(f"git {arguments[0]} in {folder}: {result.stderr.strip()}")
+        return result.stdout
+
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    changes = git("status", "--porcelain", "--", ".", *(f":(exclude){path}" for path in GENERATED))
+    return f"{commit} with uncommitted changes" if changes.strip() else commit
