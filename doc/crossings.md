@@ -45,7 +45,7 @@ Figures that no row bounds at these corners:
 
 - Output current: -39.6% (sf_cold_low) to +92.8% (fs_hot_low) against 20 uA and 80 uA. The locked row iout_typical binds tt only, because the current follows mobility and the resistor; the runs print it against the typical row's limits all the same, so the log shows it as missed. gmr_typical is a tt row for the same reason.
 - Supply current less the outputs: 35.4 uA (sf_cold_low) to 112.9 uA (fs_hot_high). The specification bounds it at typical only (58.4 uA at tt); at 125 C with the mixed processes the core and mirror currents are 1.9 times nominal, and so is the supply current.
-- line_stretch (0.3%, stretch) is missed at ss_cold_res_low (0.38%), as it is at three locked corners.
+- line_stretch (0.3%, stretch) is missed at ss_cold_res_low (0.38%), as it is at ss_cold and ff_cold, two of the five locked corners, in the CI run of the README's results.
 - Noise of out1 at 100 kHz, 13.7 to 29.1 pA/rtHz.
 - Range kick (F4 of doc/design_review.rst): peak_ratio at most 1.43 (sf_hot_high) and floor_ratio at least 0.58 (ss_cold_res_low); no reverse current.
 - Supply step, out1 at 0.4 V: the largest dip is 38% of the final current (sf_cold_low), back within 1% in 1.15 us.

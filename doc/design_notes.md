@@ -130,9 +130,9 @@ The first bench run stopped with "0.0002 A lies outside the characterised VGS ra
 
 The whole-circuit deck saved only the transient's vectors, and the ac and .noise runs after it came out empty ("no data saved for Noise analysis"). The deck clears the save list after the transient. The .op that .noise uses must also be the transient's state, so the bench fails when the two currents differ by more than 0.2%; at the five corners they agree to the printed digits.
 
-### Model agreement, first run
+### Model agreement
 
-With only the unit nfet and R's material characterised and the mirror ratios as constants, the model agreed with the whole circuit within -0.36% (ss_hot) to +0.07% (ff_cold) on the 20 uA output, gm*R within -0.61% to -0.05%, and the noise estimate within +1.4% to +6.0% (signoff sim model at the five corners, 2026-12-25). The K = 2 fault on a patched copy gave +173% at tt.
+With only the unit nfet and R's material characterised and the mirror ratios as constants, the model agrees with the whole circuit within -0.36% (ss_hot) to +0.07% (ff_cold) on the 20 uA output, gm*R within -0.53% (ss_hot) to -0.002% (ff_cold), and the noise estimate within +1.2% (ss_hot) to +5.9% (ff_cold). These are the model bench's figures against the extracted core in `signoff sim signoff/cgm_bias.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit bf84338, whose output and noise figures equal those of the CI run in the README's results. The K = 2 fault on a patched copy gave +173% at tt.
 
 ### Supply-ripple peak between the judged frequencies
 
