@@ -25,6 +25,8 @@ domainbias is a supply-independent constant-gm bias generator for the CML driver
 
 Every row of signoff/cgm_bias.toml (the specification's locked rows and the project's own), with the core simulated from its schematic and from its drawn and extracted layout, and the model's figure where it predicts one; cascode_bias, output_slice and range_driver are not drawn yet and are simulated from their schematics in every column. Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off.
 
+signoff labels the rows of a models configuration "met on the schematic" while any listed cell is still a schematic, as cascode_bias, output_slice and range_driver are, even though cgm_core is simulated from its extraction. After a run the extracted core's netlist is build/signoff/cgm_bias/netlists/cgm_core.spice, and a schematic cell's is CELL.schematic.spice in the same folder.
+
 - Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone with an empty HOME, 2026-12-25, at commit 91fd2b4 (SIGNOFF PASS: 19 of 19 rows passed, the start-up and K = 2 faults caught).
 - Schematic core: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state supply_ripple supply_step --schematic -j 2`, 2026-12-25, the same design.
 - Model: `signoff sim signoff/cgm_bias.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5`, 2026-12-25, the same design. The model predicts the 20 uA output into a replica tail, gm*R and the noise, and its range 1 current is four times its range 0 current by its own ratios. model_agreement and noise_model compare it with the extracted core, so their figures stand in the extracted columns.
