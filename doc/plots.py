@@ -1,6 +1,6 @@
 """Draws the datasheet's curves: python3 doc/plots.py RUNS SWEEP OUT (make plots).
 
-RUNS holds the startup, range and supply_ripple runs of `make plots`, one folder each, SWEEP the model's long
+RUNS holds the startup, range, supply_ripple and powerdown runs of `make plots`, one folder each, SWEEP the model's long
 record of `make sweep`. Each picture names the script, the run that it was drawn from and its commit."""
 import re
 import sys
@@ -118,6 +118,28 @@ def supply_rejection(runs, out, commit):
     save(figure, Path(out) / "supply_rejection.png")
 
 
+def powerdown(runs, out, commit):
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3.2))
+    windows = (("edge_on_us", "enable rising after the ramp", (-1, 12)),
+               ("edge_off_us", "enable falling", (-0.2, 2)),
+               ("edge_pulse_end_us", "enable rising after a 100 ns low pulse", (-0.3, 8)))
+    for corner in CORNERS:
+        folder = run_folder(runs, "powerdown", corner, (("range", 0),))
+        table = read_table(folder / "powerdown.txt")
+        figures = read_figures(folder / "run.log")
+        for axis, (name, title, window) in zip(axes, windows):
+            edge = one_figure(figures, name)
+            axis.plot(table["time"] * 1e6 - edge, table["i_out1"] * 1e6, color=COLOURS[corner], label=corner)
+            axis.set(xlabel="time from the enable edge (us)", ylabel="out1 (uA)", title=title, xlim=window)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+        axis.title.set_fontsize(8)
+    axes[1].legend(fontsize=7, loc="upper right")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(figure, PLOTS_RUN.replace("outputs at 0.4 V", "outputs into replica tails"), commit)
+    save(figure, Path(out) / "powerdown.png")
+
+
 def main():
     if len(sys.argv) != 4:
         print("usage: python3 doc/plots.py RUNS SWEEP OUT", file=sys.stderr)
@@ -128,6 +150,7 @@ def main():
     startup(runs, out, commit)
     range_step(runs, out, commit)
     supply_rejection(runs, out, commit)
+    powerdown(runs, out, commit)
 
 
 if __name__ == "__main__":

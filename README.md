@@ -77,17 +77,20 @@ model/ holds a Python model of the bias generator (numpy, scipy). model/design.p
 
 | Block | View | Ports |
 |---|---|---|
-| cgm_bias | SPICE, design/cgm_bias.spice | vdd vss range out1 out2 out3 out4 |
-| cgm_core | SPICE, design/cgm_core.spice; drawn by layout/cgm_core.tcl | vdd vdd_startup vss vss_startup vbn vbp vbp_loop |
+| cgm_bias | SPICE, design/cgm_bias.spice | vdd vss enable range out1 out2 out3 out4 |
+| cgm_core | SPICE, design/cgm_core.spice; drawn by layout/cgm_core.tcl | vdd vdd_startup vss vss_startup enable_on enable_off vbn vbp vbp_loop |
 | beta_multiplier | xschem, design/beta_multiplier.sch | vdd vss vbp_loop vbn vreg |
 | error_amp | xschem, design/error_amp.sch | vdd vss vreg vbn vbp |
-| startup | xschem, design/startup.sch | vdd_startup vss vss_startup vbn vbp |
-| cascode_bias | xschem, design/cascode_bias.sch | vdd vss vbp vpm vpc |
+| startup | xschem, design/startup.sch | vdd_startup vss vss_startup enable_on vbn vbp |
+| cascode_bias | xschem, design/cascode_bias.sch | vdd vss enable_on enable_off vbp vpm vpc |
 | output_bank | SPICE, design/output_bank.spice | vdd vss vpm vpc range out1 out2 out3 out4 |
 | output_slice | xschem, design/output_slice.sch | vdd vss vpm vpc on on_n out |
 | range_driver | xschem, design/range_driver.sch | vdd vss range on on_n |
+| mode_driver | xschem, design/mode_driver.sch | vdd vss enable enable_on enable_off |
 
-range high selects 80 uA. cgm_bias joins vbp_loop to vbp, vdd_startup to vdd and vss_startup to vss; the start-up's own rails are ports so that its current reads apart on the extracted core. The reasons for the sizes are written beside each device in the schematics. doc/design_review.rst holds the review of the plan and the changes that simulation forced, and doc/design_notes.md the failures met on the way.
+range high selects 80 uA, and enable high turns the IP on. While enable is low, mode_driver holds enable_on low and enable_off high, and shunts hold vbp, vpm and vpc at vdd and vbn and cascode_bias's NMOS diode gates at vss, so every current stops. An nfet in series with the start-up's pull-down (MSU4) opens while enable is low, so the start-up cannot fight the vbp shunt. When enable rises, the core is in its zero-current state and the start-up releases it. mode_driver and range_driver are static CMOS at L = 0.5 um, because L = 0.15 um pfets leak about 135 nA each at ff, 125 C. Every locked row is judged with enable tied to vdd through 1 kOhm.
+
+cgm_bias joins vbp_loop to vbp, vdd_startup to vdd and vss_startup to vss; the start-up's own rails are ports so that its current reads apart on the extracted core. The reasons for the sizes are written beside each device in the schematics. doc/design_review.rst holds the review of the plan and the changes that simulation forced, and doc/design_notes.md the failures met on the way.
 
 ## Tools
 
