@@ -181,9 +181,9 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l35 lab=cn}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
 T {four cascode units} -60 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP4
-W=126
-L=4.5
-nf=6
+W=300
+L=2.2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -200,9 +200,9 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l39 lab=vpm}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l40 lab=vdd}
 T {replica of slice mirror} 340 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP5
-W=80
-L=0.5
-nf=4
+W=100
+L=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -219,8 +219,8 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l43 lab=vpc}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l44 lab=vdd}
 T {replica of slice cascode} 740 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP6
-W=2
-L=0.5
+W=32
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 1220 630 0 1 {name=l45 lab=vpc}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l47 lab=vpc}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l48 lab=vdd}
-T {narrow diode sets mirror vsd} 1140 650 0 0 0.2 0.2 {}
+T {long low-density diode sets mirror vsd and follows the cascode over temperature} 1140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=18 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l49 lab=vpc}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l50 lab=vdd}

@@ -12,9 +12,9 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=on}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=on_n}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
-W=126
-L=4.5
-nf=6
+W=300
+L=2.2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=src}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vpm}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {area for 1% pair match} -60 50 0 0 0.2 0.2 {}
+T {area for 1% pair match, wide for low vdsat at 125 c} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2
-W=80
-L=0.5
-nf=4
+W=100
+L=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l5 lab=out}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l6 lab=src}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=cg}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-T {short for gate charge, regular vt for off leakage} 340 50 0 0 0.2 0.2 {}
+T {l = 1 keeps impact ionisation off the output, regular vt for off leakage} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN1
 W=1
 L=0.5

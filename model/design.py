@@ -42,7 +42,7 @@ SINK = Device(NFET, 256, 4, 32)
 SINK_RATIO = 256 / 32
 
 # output_bank: the vpm reference slice and every output slice are the same device
-SLICE = Device(PFET, 126, 4.5, 6)
+SLICE = Device(PFET, 300, 2.2, 10)
 SLICE_RATIO = 1
 SLICES = {0: 1, 1: 4}
 
