@@ -10,7 +10,7 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vbp}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vpm}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vpc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
-W=40
+W=160
 L=16
 nf=1
 mult=1
@@ -27,11 +27,11 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=gn}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {ib/4 copy at the length of m3} -60 50 0 0 0.2 0.2 {}
+T {ib copy, the size of m3, so its noise is not multiplied} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1
-W=32
+W=128
 L=4
-nf=4
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,11 +46,11 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=dn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=gn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {wide sink unit, low overdrive, long to match the sinks} 340 50 0 0 0.2 0.2 {}
+T {wide diode at ib, low overdrive, long to match the sinks} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2
-W=8
+W=32
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=gn}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l10 lab=dn}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 lab=cn}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-T {cascode unit, sets diode vds} 740 50 0 0 0.2 0.2 {}
+T {diode cascode, sets its vds} 740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP3
 W=20
 L=16
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l21 lab=sm}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l23 lab=gn}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l24 lab=vss}
-T {eight units, 2 ib for vpm} 340 350 0 0 0.2 0.2 {}
+T {twice the diode, 2 ib for vpm} 340 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN5
 W=64
 L=1
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l25 lab=vpm}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l26 lab=sm}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l27 lab=cn}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=vss}
-T {eight cascode units} 740 350 0 0 0.2 0.2 {}
+T {twice the diode cascode} 740 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN6
 W=128
 L=4
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1220 270 0 1 {name=l29 lab=sp}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l31 lab=gn}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l32 lab=vss}
-T {four units, ib for vpc} 1140 350 0 0 0.2 0.2 {}
+T {the diode's size, ib for vpc} 1140 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN7
 W=32
 L=1
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l33 lab=vpc}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l34 lab=sp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l35 lab=cn}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
-T {four cascode units} -60 650 0 0 0.2 0.2 {}
+T {the diode cascode's size} -60 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP4
 W=300
 L=2.2

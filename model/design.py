@@ -34,12 +34,12 @@ TAIL_RATIO = 4 / 8
 PAIR = Device(NFET_LVT, 80, 4)
 LOAD = Device(PFET_LVT, 40, 16)
 
-# cascode_bias: a quarter of the branch current into the NMOS diode, eight times that into vpm
-COPY = Device(PFET_LVT, 40, 16)
-COPY_RATIO = 40 / 160
-DIODE = Device(NFET, 32, 4, 4)
+# cascode_bias: the branch current into the NMOS diode, twice that into vpm
+COPY = Device(PFET_LVT, 160, 16)
+COPY_RATIO = 160 / 160
+DIODE = Device(NFET, 128, 4, 16)
 SINK = Device(NFET, 256, 4, 32)
-SINK_RATIO = 256 / 32
+SINK_RATIO = 256 / 128
 
 # output_bank: the vpm reference slice and every output slice are the same device
 SLICE = Device(PFET, 300, 2.2, 10)
