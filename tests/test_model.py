@@ -102,8 +102,9 @@ def test_output_noise_of_m1():
 
 def test_output_noise_of_the_mirror_chain():
     unit, resistance, solution = square_law_solution()
+    # the copy runs at Ib and reaches the output through the sinks' ratio of 2
     total, _ = core.output_noise(solution, unit, noise_of(copy=1e-12))
-    assert total == pytest.approx(8e-12, rel=1e-9)
+    assert total == pytest.approx(2e-12, rel=1e-9)
     total, _ = core.output_noise(solution, unit, noise_of(sink=3e-12, slice=4e-12))
     # the slice density stands for the vpm reference slice too
     assert total == pytest.approx(np.sqrt(9 + 16 + 16) * 1e-12, rel=1e-9)
