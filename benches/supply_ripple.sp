@@ -37,14 +37,8 @@ let branch = idc / (2 * v(units_node)) * 1e6
 echo "op_branch_ua = $&branch"
 echo "op_branch_min_ua = 5"
 
-ac dec 20 1k 10meg
+ac dec 100 1k 20meg
 let ripple = abs(i(vout1)) / abs(op1.idc) * 100
-meas ac ripple_100k_pct_v find ripple at=100k
-meas ac ripple_1meg_pct_v find ripple at=1meg
-echo "ripple_pct_v = $&ripple_100k_pct_v"
-echo "ripple_pct_v = $&ripple_1meg_pct_v"
-meas ac ripple_worst_pct_v max ripple from=1k to=10meg
-meas ac ripple_worst_hz max_at ripple from=1k to=10meg
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt ripple

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, settle, supply
+from . import loop, output, settle, supply
 from .table import MeasureError, one_figure, read_figures, read_table
 
 OUTPUTS = ("out1", "out2", "out3", "out4")
@@ -113,7 +113,30 @@ def supply_step(folder):
     return lines
 
 
-KINDS = {"startup": startup, "range": range_change, "loop": loop_gain, "guard": guard, "supply_step": supply_step}
+def output_resistance(folder):
+    figures = read_figures(folder / "run.log")
+    names = ("hold_current_a", "step_change_a", "hold_v", "step_v")
+    result = output.current_times_resistance(*(one_figure(figures, name) for name in names))
+    return [f"rout_v = {result:.4g}"]
+
+
+RIPPLE_BAND_HZ = (10e3, 1e6)
+RIPPLE_HIGH_HZ = 10e6
+
+
+def supply_ripple(folder):
+    lines = working_point(read_figures(folder / "run.log"))
+    table = read_table(folder / "ripple.txt")
+    if "ripple" not in table:
+        raise MeasureError("column ripple missing")
+    peak, where = supply.ripple_peak(table["frequency"], table["ripple"], *RIPPLE_BAND_HZ)
+    high = supply.ripple_at(table["frequency"], table["ripple"], RIPPLE_HIGH_HZ)
+    lines += [f"ripple_pct_v = {peak:.4f}", f"ripple_peak_hz = {where:.4g}", f"ripple_10meg_pct_v = {high:.4f}"]
+    return lines
+
+
+KINDS = {"startup": startup, "range": range_change, "loop": loop_gain, "guard": guard, "supply_step": supply_step,
+         "output_resistance": output_resistance, "ripple": supply_ripple}
 
 
 def main(argv=None):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.supply import largest_departure
+from measure.supply import largest_departure, ripple_at, ripple_peak
 from measure.table import MeasureError
 from postrun import run_post
 
@@ -78,3 +78,50 @@ def test_departure_is_relative_to_the_final_value():
 def test_departure_bad_trace_fails(time, signal, start, stop):
     with pytest.raises(MeasureError):
         largest_departure(time, signal, start, stop)
+
+
+def two_peaks(first, second):
+    frequency = np.logspace(3, 7.3, 431)
+    ripple = 2 + first * np.exp(-np.log(frequency / 30e3) ** 2) + second * np.exp(-np.log(frequency / 300e3) ** 2)
+    return frequency, ripple
+
+
+@pytest.mark.parametrize("first, second, where", [(9.0, 5.0, 30e3), (5.0, 9.0, 300e3)])
+def test_ripple_peak_takes_the_larger_in_either_order(first, second, where):
+    peak, frequency = ripple_peak(*two_peaks(first, second), 10e3, 1e6)
+    assert peak == pytest.approx(11.0, rel=0.01)
+    assert frequency == pytest.approx(where, rel=0.03)
+
+
+def test_ripple_peak_ignores_what_lies_outside_the_band():
+    frequency = np.logspace(3, 7.3, 431)
+    ripple = np.where(frequency > 2e6, 50.0, 1.0) + np.where(frequency < 5e3, 40.0, 0.0)
+    ripple[np.argmin(abs(frequency - 100e3))] = 7.0
+    assert ripple_peak(frequency, ripple, 10e3, 1e6) == pytest.approx((7.0, 100e3), rel=0.01)
+
+
+def test_ripple_at_interpolates_on_a_log_axis():
+    frequency = np.array([1e6, 1e8])
+    assert ripple_at(frequency, np.array([2.0, 6.0]), 1e7) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("low, high", [(100.0, 1e6), (10e3, 1e9)])
+def test_ripple_band_outside_the_sweep_fails(low, high):
+    with pytest.raises(MeasureError):
+        ripple_peak(*two_peaks(1, 1), low, high)
+
+
+def test_ripple_post_reads_the_sweep(tmp_path):
+    code, figures, _ = run_post("ripple", "supply_ripple", tmp_path)
+    assert code == 0
+    assert figures["op_branch_checked_ua"] == [10.0]
+    assert figures["ripple_pct_v"] == pytest.approx([11.0], rel=0.01)
+    assert figures["ripple_peak_hz"] == pytest.approx([300e3], rel=0.03)
+    assert figures["ripple_10meg_pct_v"] == pytest.approx([2.0], rel=0.01)
+
+
+@pytest.mark.parametrize("case, word", [("supply_ripple_garbled", "ripple.txt"), ("loop_zero_state", "working state")])
+def test_ripple_post_bad_input_fails(tmp_path, case, word):
+    code, figures, error = run_post("ripple", case, tmp_path)
+    assert code != 0 and not figures
+    assert word in error

@@ -111,6 +111,24 @@ def supply_step_case(folder, log="step_down_us = 45\nstep_up_us = 65\n", columns
     (folder / "run.log").write_text(log)
 
 
+def output_resistance_case(folder, log):
+    folder.mkdir(exist_ok=True)
+    (folder / "run.log").write_text(log)
+
+
+def supply_ripple_case(folder, garbled=False):
+    folder.mkdir(exist_ok=True)
+    # a 9 %/V peak at 300 kHz and a 5 %/V one at 30 kHz over a 2 %/V floor
+    frequency = np.logspace(3, 7.3, 431)
+    ripple = 2 + 5 * np.exp(-np.log(frequency / 30e3) ** 2) + 9 * np.exp(-np.log(frequency / 300e3) ** 2)
+    write_table(folder / "ripple.txt", {"frequency": frequency, "ripple": ripple})
+    if garbled:
+        text = (folder / "ripple.txt").read_text().splitlines()
+        text[200] = text[200].replace("e", "x", 1)
+        (folder / "ripple.txt").write_text("\n".join(text) + "\n")
+    (folder / "run.log").write_text("op_branch_ua = 10\nop_branch_min_ua = 5\n")
+
+
 def unit_curves(path, beta, threshold, garbled=False, truncated=False):
     """Unit diode current against VGS at each VSB, as the model bench's wrdata writes it: an
     EKV curve with slope factor 1 and no body effect, so strong inversion is the square law."""
@@ -171,3 +189,8 @@ if __name__ == "__main__":
     supply_step_case(HERE / "supply_step_no_up", log="step_down_us = 45\n")
     supply_step_case(HERE / "supply_step_no_out3", columns_out=("i_out3",))
     model_cases()
+    output_resistance_case(HERE / "output_resistance",
+                           "hold_current_a = 2e-05\nhold_v = 0.4\nstep_v = 0.45\nstep_change_a = -2e-09\n")
+    output_resistance_case(HERE / "output_resistance_no_change", "hold_current_a = 2e-05\nhold_v = 0.4\nstep_v = 0.45\n")
+    supply_ripple_case(HERE / "supply_ripple")
+    supply_ripple_case(HERE / "supply_ripple_garbled", garbled=True)
