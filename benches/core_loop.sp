@@ -13,8 +13,8 @@ xcore vdd_core vdd_core vss vss vbn vbp vbp_loop cgm_core
 * the input devices of cascode_bias on vbp (MP1, MP3) into their diodes (MN1, MN3), sized as in design/cascode_bias.sch
 xmp1 gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 + nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 mult=1 m=1
-xmn1 gn gn vss vss sky130_fd_pr__nfet_01v8 L=4 W=128 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-+ nrd=0.002265625 nrs=0.002265625 sa=0 sb=0 sd=0 mult=1 m=1
+xmn1 gn gn vss vss sky130_fd_pr__nfet_01v8 L=8 W=256 nf=1 ad=74.24 as=74.24 pd=512.58 ps=512.58
++ nrd=0.00113281 nrs=0.00113281 sa=0 sb=0 sd=0 mult=1 m=1
 xmp3 cn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xmn3 cn cn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

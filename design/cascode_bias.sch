@@ -29,9 +29,9 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {ib copy, the size of m3, so its noise is not multiplied} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1
-W=128
-L=4
-nf=16
+W=256
+L=8
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=dn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=gn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {wide diode at ib, low overdrive, long to match the sinks} 340 50 0 0 0.2 0.2 {}
+T {wide diode at ib, low overdrive, long so its gate area filters supply ripple near 500 khz} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2
 W=32
 L=1
@@ -105,9 +105,9 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l19 lab=cn}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
 T {narrow long diode, sink vds margin} -60 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN4
-W=256
-L=4
-nf=32
+W=512
+L=8
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,9 +143,9 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l27 lab=cn}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=vss}
 T {twice the diode cascode} 740 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN6
-W=128
-L=4
-nf=16
+W=256
+L=8
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -202,7 +202,7 @@ T {replica of slice mirror} 340 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP5
 W=100
 L=1
-nf=5
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

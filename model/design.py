@@ -37,9 +37,9 @@ LOAD = Device(PFET_LVT, 40, 16)
 # cascode_bias: the branch current into the NMOS diode, twice that into vpm
 COPY = Device(PFET_LVT, 160, 16)
 COPY_RATIO = 160 / 160
-DIODE = Device(NFET, 128, 4, 16)
-SINK = Device(NFET, 256, 4, 32)
-SINK_RATIO = 256 / 128
+DIODE = Device(NFET, 256, 8, 32)
+SINK = Device(NFET, 512, 8, 64)
+SINK_RATIO = 512 / 256
 
 # output_bank: the vpm reference slice and every output slice are the same device
 SLICE = Device(PFET, 300, 2.2, 10)
