@@ -8,9 +8,9 @@
 .param delta = 0.02
 
 * typical 27 C gm*R of this replica with the extracted core, the mean of output_high 0 and 1 in
-* signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 0 (1.6168 and 1.6147, 6.4746 and 6.4662)
-.param gmr_typical_range0 = 1.6158
-.param gmr_typical_range1 = 6.4704
+* signoff sim signoff/cgm_bias.toml gmr --corner tt --samples 0 (1.6182 and 1.6175, 6.4800 and 6.4771)
+.param gmr_typical_range0 = 1.6178
+.param gmr_typical_range1 = 6.4786
 .param gmr_typical = {range > 0.5 ? gmr_typical_range1 : gmr_typical_range0}
 
 vsup vdd 0 pwl(0 0 10u {vdd})
