@@ -12,7 +12,7 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vbp}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vpm}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vpc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
-W=40
+W=160
 L=16
 nf=1
 mult=1
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=gn}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {ib/4 copy at the length of m3} -60 50 0 0 0.2 0.2 {}
+T {ib copy, the size of m3, so its noise is not multiplied} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1
-W=32
-L=4
-nf=4
+W=256
+L=8
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,11 +48,11 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=dn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=gn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {wide sink unit, low overdrive, long to match the sinks} 340 50 0 0 0.2 0.2 {}
+T {wide diode at ib, low overdrive, long so its gate area filters supply ripple near 500 khz} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2
-W=8
+W=32
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=gn}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l10 lab=dn}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 lab=cn}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-T {cascode unit, sets diode vds} 740 50 0 0 0.2 0.2 {}
+T {diode cascode, sets its vds} 740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP3
 W=20
 L=16
@@ -107,9 +107,9 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l19 lab=cn}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
 T {narrow long diode, sink vds margin} -60 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN4
-W=256
-L=4
-nf=32
+W=512
+L=8
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l21 lab=sm}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l23 lab=gn}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l24 lab=vss}
-T {eight units, 2 ib for vpm} 340 350 0 0 0.2 0.2 {}
+T {twice the diode, 2 ib for vpm} 340 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN5
 W=64
 L=1
@@ -143,11 +143,11 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l25 lab=vpm}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l26 lab=sm}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l27 lab=cn}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l28 lab=vss}
-T {eight cascode units} 740 350 0 0 0.2 0.2 {}
+T {twice the diode cascode} 740 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN6
-W=128
-L=4
-nf=16
+W=256
+L=8
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1220 270 0 1 {name=l29 lab=sp}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l31 lab=gn}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l32 lab=vss}
-T {four units, ib for vpc} 1140 350 0 0 0.2 0.2 {}
+T {the diode's size, ib for vpc} 1140 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN7
 W=32
 L=1
@@ -181,11 +181,11 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l33 lab=vpc}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l34 lab=sp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l35 lab=cn}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
-T {four cascode units} -60 650 0 0 0.2 0.2 {}
+T {the diode cascode's size} -60 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP4
-W=126
-L=4.5
-nf=6
+W=300
+L=2.2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -202,8 +202,8 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l39 lab=vpm}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l40 lab=vdd}
 T {replica of slice mirror} 340 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP5
-W=80
-L=0.5
+W=100
+L=1
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -221,8 +221,8 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l43 lab=vpc}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l44 lab=vdd}
 T {replica of slice cascode} 740 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP6
-W=2
-L=0.5
+W=32
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 1220 630 0 1 {name=l45 lab=vpc}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l47 lab=vpc}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l48 lab=vdd}
-T {narrow diode sets mirror vsd} 1140 650 0 0 0.2 0.2 {}
+T {long low-density diode sets mirror vsd and follows the cascode over temperature} 1140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=18 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l49 lab=vpc}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l50 lab=vdd}
