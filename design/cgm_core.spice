@@ -7,11 +7,21 @@ xbeta vdd vss vbp_loop vbn vreg beta_multiplier
 xamp vdd vss vreg vbn vbp error_amp
 xstartup vdd_startup vss vss_startup enable_on vbn vbp startup
 
-* compensation to vdd, so vbp follows supply steps and ripple
+* compensation to vdd, so vbp follows supply steps and ripple; twelve units because vbp's
+* parasitics to vss (pfet overlaps onto the diode nodes, wiring) set the ripple near the loop's
+* crossover, and the share that vdd holds sets how far vbp lags
 xcc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 xcc2 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 xcc3 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 xcc4 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xcc5 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xcc6 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xcc7 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xcc8 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xcc9 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xcc10 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xcc11 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xcc12 vbp vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 
 * power-down shunts, L = 0.5 for leakage; the vbp one lifts the gate line of M3, M4 and the
 * cascode_bias copies (tens of pF) to vdd in well under a microsecond

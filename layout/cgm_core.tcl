@@ -13,7 +13,7 @@ array set size {
     msu4_w 2    msu4_l 0.5
     mpd1_w 4    mpd1_l 0.5
     mnd1_w 2    mnd1_l 0.5
-    cc_w 20     cc_l 20     cc_units 4   cc_columns 2
+    cc_w 20     cc_l 20     cc_units 12  cc_columns 3
 }
 
 # one vertical m3 trunk a net on the left, every device band to its right
