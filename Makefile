@@ -73,18 +73,19 @@ signoff: all
 
 # outside CI: every bench once at the crossings of the specification's ranges, and the
 # schematic's device margins there
+JOBS ?= 3
 CROSSINGS := ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high
-CROSSING_BENCHES := iout gmr line supply startup zero_state loop range noise supply_ripple supply_step
+CROSSING_BENCHES := iout gmr line supply startup zero_state loop range noise supply_ripple supply_step output_resistance powerdown
 
 # signoff sim exits non-zero when a row misses or a run fails; the report is written all the
 # same, shows each failed run, and the target then fails with signoff's status
 crossings: all deps
 	@mkdir -p build
 	status=0; \
-	echo "signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3" > build/crossings.log; \
-	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j 3 >> build/crossings.log 2>&1 || status=$$?; \
-	echo "signoff sim crossings/crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) --at range=0 --at output_high=0 -j 3" > build/crossings_margins.log; \
-	signoff sim crossings/crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) --at range=0 --at output_high=0 --out build/crossings_margins -j 3 >> build/crossings_margins.log 2>&1 || status=$$?; \
+	echo "signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)" > build/crossings.log; \
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j $(JOBS) >> build/crossings.log 2>&1 || status=$$?; \
+	echo "signoff sim crossings/crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) --at range=0 --at output_high=0 -j $(JOBS)" > build/crossings_margins.log; \
+	signoff sim crossings/crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) --at range=0 --at output_high=0 --out build/crossings_margins -j $(JOBS) >> build/crossings_margins.log 2>&1 || status=$$?; \
 	python3 crossings/report.py build/crossings.log build/crossings_margins.log > build/crossings_runs.md && cp build/crossings_runs.md doc/crossings_runs.md || status=1; \
 	exit $$status
 
@@ -94,7 +95,7 @@ crossings: all deps
 MISMATCH_CORNERS := tt,ss_cold,ff_cold
 
 mismatch300: all deps
-	signoff sim $(CONFIG) mismatch gmr --corner $(MISMATCH_CORNERS) --samples 300 --at range=0 --at output_high=0 --out build/mismatch300 -j 3 > build/mismatch300.log 2>&1; \
+	signoff sim $(CONFIG) mismatch gmr --corner $(MISMATCH_CORNERS) --samples 300 --at range=0 --at output_high=0 --out build/mismatch300 -j $(JOBS) > build/mismatch300.log 2>&1; \
 	status=$$?; grep '^row' build/mismatch300.log; exit $$status
 
 # outside CI: the model from -40 C to 125 C in 5 C steps at each locked corner, beside whole-circuit

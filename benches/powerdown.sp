@@ -54,79 +54,12 @@ echo "edge_on_again_us = 90"
 echo "edge_pulse_us = 120"
 echo "edge_pulse_end_us = 120.1"
 
-* supply and output currents while off, after the ramp and after enable falls
-meas tran ramp_supply avg i(vsup) from=25u to=29.9u
-meas tran off_supply avg i(vsup) from=85u to=89.9u
-let idd_ramp = -ramp_supply * 1e9
-let idd_off = -off_supply * 1e9
-echo "idd_ramp_off_na = $&idd_ramp"
-echo "idd_off_na = $&idd_off"
+* the post step reads the currents while off, the finals and the edge times from the trace
+let i_vdd = -i(vsup)
 let i_out1 = i(vload1)
 let i_out2 = i(vload2)
 let i_out3 = i(vload3)
 let i_out4 = i(vload4)
-meas tran ramp1 avg i_out1 from=25u to=29.9u
-meas tran ramp2 avg i_out2 from=25u to=29.9u
-meas tran ramp3 avg i_out3 from=25u to=29.9u
-meas tran ramp4 avg i_out4 from=25u to=29.9u
-meas tran off1 avg i_out1 from=85u to=89.9u
-meas tran off2 avg i_out2 from=85u to=89.9u
-meas tran off3 avg i_out3 from=85u to=89.9u
-meas tran off4 avg i_out4 from=85u to=89.9u
-let out_off = ramp1 * 1e9
-echo "out_off_na = $&out_off"
-let out_off = ramp2 * 1e9
-echo "out_off_na = $&out_off"
-let out_off = ramp3 * 1e9
-echo "out_off_na = $&out_off"
-let out_off = ramp4 * 1e9
-echo "out_off_na = $&out_off"
-let out_off = off1 * 1e9
-echo "out_off_na = $&out_off"
-let out_off = off2 * 1e9
-echo "out_off_na = $&out_off"
-let out_off = off3 * 1e9
-echo "out_off_na = $&out_off"
-let out_off = off4 * 1e9
-echo "out_off_na = $&out_off"
-
-* final over nominal at the end of each time on
-meas tran first1 find i_out1 at=59.9u
-meas tran first2 find i_out2 at=59.9u
-meas tran first3 find i_out3 at=59.9u
-meas tran first4 find i_out4 at=59.9u
-meas tran again1 find i_out1 at=119.9u
-meas tran again2 find i_out2 at=119.9u
-meas tran again3 find i_out3 at=119.9u
-meas tran again4 find i_out4 at=119.9u
-meas tran last1 find i_out1 at=149.9u
-meas tran last2 find i_out2 at=149.9u
-meas tran last3 find i_out3 at=149.9u
-meas tran last4 find i_out4 at=149.9u
-let fraction = first1 / nominal
-echo "final_fraction = $&fraction"
-let fraction = first2 / nominal
-echo "final_fraction = $&fraction"
-let fraction = first3 / nominal
-echo "final_fraction = $&fraction"
-let fraction = first4 / nominal
-echo "final_fraction = $&fraction"
-let fraction = again1 / nominal
-echo "final_fraction = $&fraction"
-let fraction = again2 / nominal
-echo "final_fraction = $&fraction"
-let fraction = again3 / nominal
-echo "final_fraction = $&fraction"
-let fraction = again4 / nominal
-echo "final_fraction = $&fraction"
-let fraction = last1 / nominal
-echo "final_fraction = $&fraction"
-let fraction = last2 / nominal
-echo "final_fraction = $&fraction"
-let fraction = last3 / nominal
-echo "final_fraction = $&fraction"
-let fraction = last4 / nominal
-echo "final_fraction = $&fraction"
-wrdata powerdown.txt i_out1 i_out2 i_out3 i_out4
+wrdata powerdown.txt i_vdd i_out1 i_out2 i_out3 i_out4
 .endc
 .end

@@ -27,7 +27,9 @@ SHOW = {
     "loop": ["pm_deg", "dc_gain_db", "ugf_hz", "tail_vds_v", "pair_vds_v"],
     "range": ["settle_us", "peak_ratio", "floor_ratio", "vpm_step_mv"],
     "noise": ["noise_pa_rthz"],
-    "supply_ripple": ["ripple_100k_pct_v", "ripple_1meg_pct_v"],
+    "supply_ripple": ["ripple_pct_v", "ripple_peak_hz", "ripple_10meg_pct_v"],
+    "output_resistance": ["rout_v", "mirror_margin_v", "cascode_margin_v"],
+    "powerdown": ["idd_off_na", "idd_ramp_off_na", "out_off_na", "off_us", "wake_us", "final_fraction"],
     "supply_step": ["settle_us", "departure_pct"],
     "margins": ["tail_margin_v", "pair_margin_v", "pair_diode_side_margin_v", "m3_margin_v", "m4_margin_v"],
 }

@@ -113,21 +113,51 @@ def supply_step(folder):
     return lines
 
 
+def window_mean(time, signal, start, stop):
+    """Time average of signal over [start, stop], which must lie inside the trace."""
+    time, signal = settle.check_trace(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("window outside the trace")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+POWERDOWN_EDGES = ("on", "off", "on_again", "pulse", "pulse_end")
+# while off, the 5 us before the next rising edge; finals 100 ns before each falling edge and the end
+OFF_WINDOW = (5.1e-6, 0.1e-6)
+FINAL_BEFORE = 0.1e-6
+
+
 def powerdown(folder):
     figures = read_figures(folder / "run.log")
     nominal = one_figure(figures, "nominal_ua") * 1e-6
-    edges = [one_figure(figures, f"edge_{name}_us") * 1e-6 for name in ("on", "off", "on_again", "pulse", "pulse_end")]
+    edges = [one_figure(figures, f"edge_{name}_us") * 1e-6 for name in POWERDOWN_EDGES]
     on, off, on_again, pulse, pulse_end = edges
     table = read_table(folder / "powerdown.txt")
     time = table["time"]
-    if not (time[0] < on and np.all(np.diff(edges) > 0) and pulse_end < time[-1]):
+    if not (time[0] <= on - OFF_WINDOW[0] and np.all(np.diff(edges) > 0) and pulse_end < time[-1]):
         raise MeasureError("enable edges lie outside the trace or out of order")
+    if "i_vdd" not in table:
+        raise MeasureError("column i_vdd missing")
+    outputs = output_columns(table)
+
+    lines = []
+    windows = [(edge - OFF_WINDOW[0], edge - OFF_WINDOW[1]) for edge in (on, on_again)]
+    for name, (start, stop) in zip(("idd_ramp_off_na", "idd_off_na"), windows):
+        lines.append(f"{name} = {window_mean(time, table['i_vdd'], start, stop) * 1e9:.5g}")
+    for current in outputs:
+        for start, stop in windows:
+            lines.append(f"out_off_na = {window_mean(time, current, start, stop) * 1e9:.5g}")
 
     # an output that stays locked at zero, or never turns off, has no time: nan is no value, so
-    # its row cannot pass, while the deck's own figures (idd_off_na, final_fraction) are still judged
-    lines = []
-    for number, current in enumerate(output_columns(table), start=1):
-        for start, stop in ((on, off), (on_again, pulse), (pulse_end, time[-1])):
+    # its row cannot pass, while the figures of the currents are still judged
+    ends = (off, pulse, time[-1])
+    for number, current in enumerate(outputs, start=1):
+        for end in ends:
+            lines.append(f"final_fraction = {np.interp(end - FINAL_BEFORE, time, current) / nominal:.5g}")
+        for start, stop in zip((on, on_again, pulse_end), ends):
             span = time <= stop
             if abs(current[span][-1]) < 0.01 * nominal:
                 lines += [f"locked = {number}", "wake_us = nan"]

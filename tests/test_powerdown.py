@@ -21,6 +21,11 @@ def test_powerdown_edges(tmp_path):
     expected = [time for wake, fall in zip(WAKE_TAUS, OFF_TAUS) for time in wake_times(wake, fall)]
     assert figures["wake_us"] == pytest.approx(expected, rel=0.03)
     assert figures["off_us"] == pytest.approx([fall * np.log(100) * 1e6 for fall in OFF_TAUS], rel=0.03)
+    assert figures["idd_ramp_off_na"] == pytest.approx([3], rel=1e-3)
+    assert figures["idd_off_na"] == pytest.approx([5], rel=1e-3)
+    # each output's own leakage after the ramp and after enable falls, outputs in order
+    assert figures["out_off_na"] == pytest.approx([0.3, 0.3, 0.6, 0.6, 0.9, 0.9, 1.2, 1.2], rel=1e-3)
+    assert figures["final_fraction"] == pytest.approx([1.0] * 12, abs=2e-3)
 
 
 def test_powerdown_locked_and_stuck_outputs_have_no_value(tmp_path):
@@ -34,6 +39,19 @@ def test_powerdown_locked_and_stuck_outputs_have_no_value(tmp_path):
     off = figures["off_us"]
     assert np.isnan(off[2])
     assert [off[0], off[1], off[3]] == pytest.approx([fall * np.log(100) * 1e6 for k, fall in enumerate(OFF_TAUS) if k != 2], rel=0.03)
+
+
+def test_powerdown_locked_output_reads_its_final(tmp_path):
+    code, figures, _ = run_post("powerdown", "powerdown_locked", tmp_path)
+    assert code == 0
+    # output 2 ends its second and third time on at its leakage alone
+    assert figures["final_fraction"][3:6] == pytest.approx([1.0, 0.6e-9 / 20e-6, 0.6e-9 / 20e-6], rel=2e-3)
+
+
+def test_powerdown_without_supply_column_fails(tmp_path):
+    code, figures, error = run_post("powerdown", "powerdown_no_supply", tmp_path)
+    assert code != 0 and not figures
+    assert "i_vdd" in error
 
 
 def test_powerdown_missing_edge_fails(tmp_path):

@@ -116,12 +116,16 @@ def supply_step_case(folder, log="step_down_us = 45\nstep_up_us = 65\n", columns
     (folder / "run.log").write_text(log)
 
 
-def powerdown_case(folder, log=POWERDOWN_LOG, locked=None, stuck=None):
-    """Outputs that wake at 30 us, fall at 60 us, wake at 90 us and dip for 100 ns at 120 us;
-    output `locked` stays at zero after 90 us, output `stuck` never falls."""
+def powerdown_case(folder, log=POWERDOWN_LOG, locked=None, stuck=None, supply=True):
+    """Outputs that wake at 30 us, fall at 60 us, wake at 90 us and dip for 100 ns at 120 us, each
+    with k times 0.3 nA of leakage; output `locked` stays at zero after 90 us, output `stuck` never
+    falls. The supply draws 3 nA through the ramp, 100 uA while on and 5 nA once off again."""
     folder.mkdir(exist_ok=True)
     time = np.linspace(0, 150e-6, 3001)
+    on = ((time >= 30e-6) & (time < 60e-6)) | (time >= 90e-6)
     columns = {"time": time}
+    if supply:
+        columns["i_vdd"] = np.where(time < 30e-6, 3e-9, np.where(on, 100e-6, 5e-9))
     for k, (wake, fall) in enumerate(zip(WAKE_TAUS, OFF_TAUS), start=1):
         rise = lambda start: 20e-6 * (1 - np.exp(-np.clip(time - start, 0, None) / wake))
         current = np.where(time < 60e-6, rise(30e-6), 0.0)
@@ -135,7 +139,7 @@ def powerdown_case(folder, log=POWERDOWN_LOG, locked=None, stuck=None):
             during = 20e-6 * np.exp(-np.clip(time - 120e-6, 0, None) / fall)
             after = 20e-6 - (20e-6 - dip) * np.exp(-np.clip(time - 120.1e-6, 0, None) / wake)
             current = np.where(time >= 120e-6, np.where(time < 120.1e-6, during, after), current)
-        columns[f"i_out{k}"] = current + 0.3e-9
+        columns[f"i_out{k}"] = current + 0.3e-9 * k
     write_table(folder / "powerdown.txt", columns)
     (folder / "run.log").write_text(log)
 
@@ -220,6 +224,7 @@ if __name__ == "__main__":
     powerdown_case(HERE / "powerdown_edges")
     powerdown_case(HERE / "powerdown_locked", locked=2, stuck=3)
     powerdown_case(HERE / "powerdown_no_pulse", log=POWERDOWN_LOG.replace("edge_pulse_us = 120\n", ""))
+    powerdown_case(HERE / "powerdown_no_supply", supply=False)
     model_cases()
     output_resistance_case(HERE / "output_resistance",
                            "hold_current_a = 2e-05\nhold_v = 0.4\nstep_v = 0.45\nstep_change_a = -2e-09\n")
