@@ -142,3 +142,83 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - none (plan change)
      - The model's output is Ib times the ratios of model/design.py (2 in range 0). Where the ratios fail, model_agreement says so.
      - model bench, five locked corners, extracted core (signoff sim model, 2026-12-25): model_error_pct -0.36% (ss_hot) to +0.07% (ff_cold).
+
+Review of the second cut and of the modes plan
+----------------------------------------------
+
+The second cut, with the core drawn and extracted, was reviewed for what its rows did not show (G1 to G5), and the plan of the two modes beyond the specification was reviewed before design work (S1 to S4). The third cut fixes G1 to G5 and S4 and adds the power-down mode. The temperature slope (S1 to S3) is not built yet and stands in signoff/pending. D9 to D12 are changes that simulation of the third cut forced. Unless an entry says otherwise, its run is ``signoff sim signoff/cgm_bias.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` of 2026-12-25 at commit 14c3d22, with the core extracted from layout/cgm_core.tcl and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - G1
+     - With out1 at vdd - 0.4 V at ss_hot the slice cascode left saturation (VSD - Vdsat = -2.2 mV), and the output resistance fell to 0.85 to 1.1 MOhm at range 0 and 0.21 MOhm at range 1, because the mirror's Vdsat (0.214 V at 39 uA) and the cascode's filled the 0.4 V window.
+     - quality
+     - The slice mirror is pfet_01v8 W=300, L=2.2 (660 um2, W/L 136 instead of 28), so its Vdsat is about 0.116 V at ss_hot. The cascode is W=100, L=1. The reference slice in cascode_bias follows the slice, and the vpc diode is a long low-density pfet_01v8 (W=32, L=4, was W=2, L=0.5), whose VSG falls with temperature as the cascode's does, so both devices keep margin at both temperature ends.
+     - New bench output_resistance and its row (I times Rout at least 100 V): 262 V at ss_hot with out1 at vdd - 0.4 V (68.9 V with the second cut's sizes in the same bench), 475 V or more at the other corners there, 1101 V or more at 0.4 V. At ss_hot and vdd - 0.4 V the mirror keeps 69 mV and the cascode 77 mV over Vdsat (mirror_margin_v, cascode_margin_v).
+   * - G2
+     - The 0.50% line figure at ss_cold came from impact ionisation in the L = 0.5 cascode and a mirror 33 mV from triode, and the line bench held its outputs, which missed the larger figure into real loads (0.34% at ff_cold).
+     - misses line_stretch; the bench missed its worst case
+     - Cascode L = 1 with G1's re-centring. The line bench drives a second copy of the circuit into replica tails beside the held outputs, and both copies print line_pct for the locked rows. The kit's model reports no substrate current for the L = 1 cascode at ss_cold, ff_cold and tt, so the 0.05% goal is met by the model, not by a measured small figure.
+     - line bench: at most 0.168% (ff_cold), held outputs and replica tails alike; line_stretch (0.3%) is met at every corner.
+   * - G3
+     - The quarter-current copy into cascode_bias's NMOS diode carried 29% of out1's noise power at tt.
+     - quality
+     - MP1 is an Ib copy the size of M3 (pfet_01v8_lvt W=160, L=16), the NMOS diode MN1 is W=256, L=8 with its cascode MN2 W=32, L=1, and the sinks are two diodes' worth for vpm (MN4, 2 Ib) and one for vpc (MN6, Ib). model/design.py follows (COPY_RATIO 1, SINK_RATIO 2).
+     - noise bench: 15.3 pA/rtHz at tt (19.4 before), 10.1 to 24.6 over the corners. supply bench: 66.0 uA at tt (58.4 before). noise_model (stretch) reads +4.5% to +18.1% (D10).
+   * - G4
+     - The supply_ripple row judged 100 kHz and 1 MHz only, and the response peaked between them at 11.8 %/V at ss_cold.
+     - the row missed the worst frequency
+     - The bench sweeps 1 kHz to 20 MHz at 100 points a decade, the post step prints the peak from 10 kHz to 1 MHz (ripple_pct_v, judged at 10 %/V) with its frequency and the value at 10 MHz (not judged). The NMOS diode and sinks went to L = 8, whose gate area filters the copy's ripple, and the core's compensation to twelve units (D10).
+     - supply_ripple: at most 8.96 %/V (ss_cold, out1 at 0.4 V, range 0, at 339 kHz). At 10 MHz out1 at 0.4 V still moves up to 61 %/V (ss_cold, range 0).
+   * - G5
+     - Records lagged the code: a stale model record, a plot target that failed on a fresh clone, a bare error without the kit, a loop measure that read only the first crossing, no known-answer test of the deck-side measurements, and stale sentences.
+     - record quality
+     - measure/loop.py takes the lowest margin over every unity-gain crossing. tests/test_deck_figures.py runs the start-up figures (benches/startup_figures.inc, shared by the startup and zero_state benches) and the gmr bench's control block on decks of known sources; it found that the larger of the two start-up rails was read through ``vecmax`` of a ``vector(2)`` that starts as 0 and 1, so a failed rail measure printed 1, and the figure is now taken by arithmetic. ``make`` names a missing kit and ``make plots`` names ``make sweep``. doc/model_sweep.md and the plots name their commit.
+     - ``make test``. doc/model_sweep.md and doc/*.png regenerated on the final design.
+   * - S1
+     - slope_ref's loop has a second high-impedance node at the top of Rt.
+     - blocks slope_ref's phase margin
+     - Not built yet: the fix of the plan (small pair, about 30 pF on vbt) stands for the slope mode.
+     - signoff/pending (slope_ref, slope_benches).
+   * - S2
+     - slope_ref's amplifier tail leaves saturation when hot.
+     - risks the slope rows at 125 C
+     - Not built yet: the tail takes its gate from slope_ref's own wide diode, as planned.
+     - signoff/pending (slope_ref).
+   * - S3
+     - The flat code misses 6% at the low-resistor corners with one vbt unit equal to one vbp unit.
+     - blocks the flat-code row
+     - Not built yet: a vbt unit carries about 1.2 vbp units at 27 C, tt, as planned.
+     - signoff/pending (slope_steering, slope_benches).
+   * - S4
+     - L = 0.15 pfets in range_driver leak 0.73 uA at ff, 125 C, 1.62 V, about the whole power-down budget.
+     - risks the power-down rows
+     - range_driver and the new mode_driver are static CMOS at L = 0.5 throughout.
+     - powerdown bench: idd_off_na 3.5 nA at tt (limit 20) and at most 86.9 nA at ff_hot (limit 2000); range_settling unchanged at 1.77 us at ff_cold with the L = 0.5 driver (schematic core, before the G1 sizes).
+   * - D9
+     - The plan's power-down mode needs shunts that lift tens of pF of gate line in well under the 2 us off budget and must not leak while the IP is on.
+     - design of the mode
+     - mode_driver buffers enable into enable_on and enable_off. pfet_01v8 shunts, L = 0.5, hold vbp (W=4), vpm (W=4) and vpc (W=2) at vdd, and nfet_01v8 shunts hold vbn (W=2), cascode_bias's diode gate gn (W=2) and cascode gate cn (W=1) at vss. MSU4 (nfet W=2, L=0.5, gate enable_on) sits under MSU3, so the start-up cannot pull vbp against its shunt. The [[fault]] tests/faults/startup_enable_on_enable_off.patch gates MSU4 by enable_off in the schematic and the layout alike.
+     - powerdown bench and its rows: off_us at most 0.26 us, wake_us at most 5.9 us after the ramp, after enable low and after a 100 ns low pulse (ss_cold), final_fraction at least 0.60, out_off_na at most 0.65 nA. On a patched copy the fault reads 101 uA with enable low at tt.
+   * - D10
+     - With the G1 and G3 sizes and the power-down devices drawn, the extracted core's supply-ripple peak at ss_cold was 10.07 %/V (339 kHz) against 9.89 %/V for the schematic core. Near the loop's crossover vbp lags vdd by the share of its capacitance that goes to vss (pfet gate overlaps onto the diode nodes, the amplifier's output junction and the extracted wiring, about 45 fF of it to vss and vbn).
+     - blocks supply_ripple
+     - Twelve cap_mim_m3_1 units of 20 um square on vbp (9.6 pF, was four), which dilute that share. The loop's crossover falls to 97 to 170 kHz, so the model's noise estimate, which takes the amplifier's gain as infinite, now overstates the noise at 100 kHz. The core grows to 35,457 um2.
+     - supply_ripple at ss_cold, range 0, out1 at 0.4 V: 9.41 %/V with four more units and 8.89 %/V with eight more, added in a copy of the bench; 8.96 %/V in the drawn core. loop: 73.9 to 75.8 degrees. startup_time at most 6.9 us (ss_cold, 1 us ramp, 4.8 us before).
+   * - D11
+     - The W=100, L=1 cascodes move more gate charge onto vpc on a range change: 85 to 96 mV against the plan's 60 mV budget.
+     - budget (no row)
+     - Kept: vpc comes back by slewing on its Ib sink, so a larger C1 (MF=27 in a trial) cut the step to 89 mV without shortening the settling, and a W=160 cascode settled in 1.97 us at ff_cold.
+     - range bench: range_settling at most 1.78 us (ss_cold), vpc_step_mv at most 95.7 mV (ss_hot), peak_ratio at most 1.20.
+   * - D12
+     - The wider slice mirror (W/L 136 at 660 um2) raises the pair mismatch, because its gm/Id is higher.
+     - risks mismatch
+     - Kept, with the gate area at 660 um2 rather than 560 um2.
+     - mismatch: sigma at most 0.652% (ff_cold, range 0) against 1% and the plan's 0.85%, 0.55% in the second cut.
