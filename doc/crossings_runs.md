@@ -5,456 +5,480 @@ lowest and highest of a figure that a run prints more than once (one value per o
 
 ## build/crossings.log
 
-`signoff sim crossings/crossings.toml iout gmr line supply startup zero_state loop range noise supply_ripple supply_step --corner ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high --samples 0 --out build/crossings -j 3`
+`signoff sim crossings/crossings.toml iout gmr line supply startup zero_state loop range noise supply_ripple supply_step output_resistance powerdown --corner ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high --samples 0 -j 6`
 
-Schematic of cascode_bias, range_driver, output_slice; runs in build/crossings/spec
+Schematic of mode_driver, cascode_bias, range_driver, output_slice; runs in build/crossings/spec
 
 ### iout
 
 | corner | parameters | iout_error_pct | iout_ua | range_ratio |
 |---|---|---|---|---|
-| ss_cold_res_low | output_high=0 | 4.7698..4.7698 | 20.954..83.816 | 4 |
-| ss_cold_res_low | output_high=1 | 4.4637..4.4637 | 20.893..83.571 | 4 |
-| ff_hot_res_high | output_high=0 | -1.7601..-1.7598 | 19.648..78.592 | 4 |
-| ff_hot_res_high | output_high=1 | -1.9788..-1.9786 | 19.604..78.417 | 4 |
-| sf_cold_low | output_high=0 | -39.418..-39.418 | 12.117..48.466 | 4 |
-| sf_cold_low | output_high=1 | -39.646 | 12.071..48.283 | 4 |
-| sf_cold_high | output_high=0 | -39.239..-39.239 | 12.152..48.609 | 4 |
-| sf_cold_high | output_high=1 | -39.539 | 12.092..48.369 | 4 |
-| sf_hot_low | output_high=0 | 88.657..88.657 | 37.731..150.93 | 4 |
-| sf_hot_low | output_high=1 | 88.284..88.284 | 37.657..150.63 | 4 |
-| sf_hot_high | output_high=0 | 88.72..88.721 | 37.744..150.98 | 4 |
-| sf_hot_high | output_high=1 | 88.285..88.285 | 37.657..150.63 | 4 |
-| fs_cold_low | output_high=0 | -38.248 | 12.351..49.402 | 4 |
-| fs_cold_low | output_high=1 | -38.558 | 12.289..49.154 | 4 |
-| fs_cold_high | output_high=0 | -38.095..-38.094 | 12.381..49.524 | 4 |
-| fs_cold_high | output_high=1 | -38.502 | 12.3..49.198 | 4 |
-| fs_hot_low | output_high=0 | 92.782..92.782 | 38.556..154.22 | 4 |
-| fs_hot_low | output_high=1 | 92.36..92.36 | 38.472..153.89 | 4 |
-| fs_hot_high | output_high=0 | 92.728..92.728 | 38.546..154.18 | 4 |
-| fs_hot_high | output_high=1 | 92.229..92.23 | 38.446..153.78 | 4 |
+| ss_cold_res_low | output_high=0 | 4.9863 | 20.997..83.989 | 4 |
+| ss_cold_res_low | output_high=1 | 4.8872 | 20.977..83.91 | 4 |
+| ff_hot_res_high | output_high=0 | -1.562..-1.5618 | 19.688..78.75 | 4 |
+| ff_hot_res_high | output_high=1 | -1.6537..-1.6535 | 19.669..78.677 | 4 |
+| sf_cold_low | output_high=0 | -38.752 | 12.25..48.998 | 4 |
+| sf_cold_low | output_high=1 | -38.822..-38.822 | 12.236..48.942 | 4 |
+| sf_cold_high | output_high=0 | -38.642 | 12.272..49.087 | 4 |
+| sf_cold_high | output_high=1 | -38.732 | 12.254..49.014 | 4 |
+| sf_hot_low | output_high=0 | 89.662..89.663 | 37.932..151.73 | 4 |
+| sf_hot_low | output_high=1 | 89.471..89.472 | 37.894..151.58 | 4 |
+| sf_hot_high | output_high=0 | 89.665..89.666 | 37.933..151.73 | 4 |
+| sf_hot_high | output_high=1 | 89.436..89.436 | 37.887..151.55 | 4 |
+| fs_cold_low | output_high=0 | -38.489 | 12.302..49.209 | 4 |
+| fs_cold_low | output_high=1 | -38.544 | 12.291..49.164 | 4 |
+| fs_cold_high | output_high=0 | -38.429 | 12.314..49.257 | 4 |
+| fs_cold_high | output_high=1 | -38.501 | 12.3..49.2 | 4 |
+| fs_hot_low | output_high=0 | 92.335..92.335 | 38.467..153.87 | 4 |
+| fs_hot_low | output_high=1 | 92.161..92.161 | 38.432..153.73 | 4 |
+| fs_hot_high | output_high=0 | 92.212..92.213 | 38.443..153.77 | 4 |
+| fs_hot_high | output_high=1 | 92.005..92.005 | 38.401..153.6 | 4 |
 
 ### gmr
 
 | corner | parameters | gmr_error_pct | gmr | iout1_ua |
 |---|---|---|---|---|
-| ss_cold_res_low | output_high=0 range=0 | 1.7624 | 1.6443 | 20.954 |
-| ss_cold_res_low | output_high=0 range=1 | 1.8723 | 6.5915 | 83.816 |
-| ss_cold_res_low | output_high=1 range=0 | 1.6167 | 1.6419 | 20.893 |
-| ss_cold_res_low | output_high=1 range=1 | 1.7248 | 6.582 | 83.571 |
-| ff_hot_res_high | output_high=0 range=0 | -1.2541 | 1.5955 | 19.648 |
-| ff_hot_res_high | output_high=0 range=1 | -1.3684 | 6.3819 | 78.592 |
-| ff_hot_res_high | output_high=1 range=0 | -1.3461 | 1.594 | 19.604 |
-| ff_hot_res_high | output_high=1 range=1 | -1.4616 | 6.3758 | 78.417 |
-| sf_cold_low | output_high=0 range=0 | 4.5181 | 1.6888 | 12.117 |
-| sf_cold_low | output_high=0 range=1 | 4.5034 | 6.7618 | 48.466 |
-| sf_cold_low | output_high=1 range=0 | 4.3099 | 1.6854 | 12.071 |
-| sf_cold_low | output_high=1 range=1 | 4.2927 | 6.7482 | 48.283 |
-| sf_cold_high | output_high=0 range=0 | 4.6813 | 1.6914 | 12.152 |
-| sf_cold_high | output_high=0 range=1 | 4.6636 | 6.7721 | 48.609 |
-| sf_cold_high | output_high=1 range=0 | 4.4098 | 1.687 | 12.092 |
-| sf_cold_high | output_high=1 range=1 | 4.3898 | 6.7544 | 48.369 |
-| sf_hot_low | output_high=0 range=0 | -4.1091 | 1.5494 | 37.731 |
-| sf_hot_low | output_high=0 range=1 | -4.1041 | 6.2049 | 150.93 |
-| sf_hot_low | output_high=1 range=0 | -4.1877 | 1.5481 | 37.657 |
-| sf_hot_low | output_high=1 range=1 | -4.1817 | 6.1998 | 150.63 |
-| sf_hot_high | output_high=0 range=0 | -4.0959 | 1.5496 | 37.744 |
-| sf_hot_high | output_high=0 range=1 | -4.0901 | 6.2058 | 150.98 |
-| sf_hot_high | output_high=1 range=0 | -4.1875 | 1.5481 | 37.657 |
-| sf_hot_high | output_high=1 range=1 | -4.1823 | 6.1998 | 150.63 |
-| fs_cold_low | output_high=0 range=0 | 4.8709 | 1.6945 | 12.351 |
-| fs_cold_low | output_high=0 range=1 | 4.8627 | 6.785 | 49.402 |
-| fs_cold_low | output_high=1 range=0 | 4.5935 | 1.69 | 12.289 |
-| fs_cold_low | output_high=1 range=1 | 4.5884 | 6.7673 | 49.154 |
-| fs_cold_high | output_high=0 range=0 | 5.006 | 1.6967 | 12.381 |
-| fs_cold_high | output_high=0 range=1 | 4.9977 | 6.7938 | 49.524 |
-| fs_cold_high | output_high=1 range=0 | 4.6444 | 1.6908 | 12.3 |
-| fs_cold_high | output_high=1 range=1 | 4.6365 | 6.7704 | 49.198 |
-| fs_hot_low | output_high=0 range=0 | -4.1906 | 1.5481 | 38.556 |
-| fs_hot_low | output_high=0 range=1 | -4.173 | 6.2004 | 154.22 |
-| fs_hot_low | output_high=1 range=0 | -4.2778 | 1.5467 | 38.472 |
-| fs_hot_low | output_high=1 range=1 | -4.2591 | 6.1948 | 153.89 |
-| fs_hot_high | output_high=0 range=0 | -4.2014 | 1.5479 | 38.546 |
-| fs_hot_high | output_high=0 range=1 | -4.1829 | 6.1997 | 154.18 |
-| fs_hot_high | output_high=1 range=0 | -4.3044 | 1.5462 | 38.446 |
-| fs_hot_high | output_high=1 range=1 | -4.2858 | 6.1931 | 153.78 |
+| ss_cold_res_low | output_high=0 range=0 | 1.7392 | 1.6459 | 20.997 |
+| ss_cold_res_low | output_high=0 range=1 | 1.8458 | 6.5982 | 83.989 |
+| ss_cold_res_low | output_high=1 range=0 | 1.6917 | 1.6452 | 20.977 |
+| ss_cold_res_low | output_high=1 range=1 | 1.7985 | 6.5951 | 83.91 |
+| ff_hot_res_high | output_high=0 range=0 | -1.293 | 1.5969 | 19.688 |
+| ff_hot_res_high | output_high=0 range=1 | -1.41 | 6.3872 | 78.75 |
+| ff_hot_res_high | output_high=1 range=0 | -1.3313 | 1.5963 | 19.669 |
+| ff_hot_res_high | output_high=1 range=1 | -1.4483 | 6.3848 | 78.677 |
+| sf_cold_low | output_high=0 range=0 | 4.995 | 1.6986 | 12.25 |
+| sf_cold_low | output_high=0 range=1 | 4.9739 | 6.8008 | 48.998 |
+| sf_cold_low | output_high=1 range=0 | 4.9295 | 1.6975 | 12.236 |
+| sf_cold_low | output_high=1 range=1 | 4.9085 | 6.7966 | 48.942 |
+| sf_cold_high | output_high=0 range=0 | 5.0956 | 1.7002 | 12.272 |
+| sf_cold_high | output_high=0 range=1 | 5.0744 | 6.8073 | 49.087 |
+| sf_cold_high | output_high=1 range=0 | 5.0122 | 1.6989 | 12.254 |
+| sf_cold_high | output_high=1 range=1 | 4.9911 | 6.8019 | 49.014 |
+| sf_hot_low | output_high=0 range=0 | -4.0156 | 1.5528 | 37.932 |
+| sf_hot_low | output_high=0 range=1 | -4.0129 | 6.2186 | 151.73 |
+| sf_hot_low | output_high=1 range=0 | -4.0561 | 1.5522 | 37.894 |
+| sf_hot_low | output_high=1 range=1 | -4.0524 | 6.2161 | 151.58 |
+| sf_hot_high | output_high=0 range=0 | -4.0151 | 1.5528 | 37.933 |
+| sf_hot_high | output_high=0 range=1 | -4.0123 | 6.2187 | 151.73 |
+| sf_hot_high | output_high=1 range=0 | -4.063 | 1.5521 | 37.887 |
+| sf_hot_high | output_high=1 range=1 | -4.0602 | 6.2156 | 151.55 |
+| fs_cold_low | output_high=0 range=0 | 4.5272 | 1.691 | 12.302 |
+| fs_cold_low | output_high=0 range=1 | 4.5162 | 6.7712 | 49.209 |
+| fs_cold_low | output_high=1 range=0 | 4.4788 | 1.6903 | 12.291 |
+| fs_cold_low | output_high=1 range=1 | 4.4652 | 6.7679 | 49.164 |
+| fs_cold_high | output_high=0 range=0 | 4.5796 | 1.6919 | 12.314 |
+| fs_cold_high | output_high=0 range=1 | 4.5686 | 6.7746 | 49.257 |
+| fs_cold_high | output_high=1 range=0 | 4.5178 | 1.6909 | 12.3 |
+| fs_cold_high | output_high=1 range=1 | 4.5042 | 6.7704 | 49.2 |
+| fs_hot_low | output_high=0 range=0 | -4.4014 | 1.5466 | 38.467 |
+| fs_hot_low | output_high=0 range=1 | -4.3847 | 6.1945 | 153.87 |
+| fs_hot_low | output_high=1 range=0 | -4.4364 | 1.546 | 38.432 |
+| fs_hot_low | output_high=1 range=1 | -4.4205 | 6.1922 | 153.73 |
+| fs_hot_high | output_high=0 range=0 | -4.426 | 1.5462 | 38.443 |
+| fs_hot_high | output_high=0 range=1 | -4.4101 | 6.1929 | 153.77 |
+| fs_hot_high | output_high=1 range=0 | -4.4688 | 1.5455 | 38.401 |
+| fs_hot_high | output_high=1 range=1 | -4.4528 | 6.1901 | 153.6 |
 
 ### line
 
 | corner | parameters | line_pct | sink_margin_mn6_v | sink_margin_mn7_v |
 |---|---|---|---|---|
-| ss_cold_res_low | output_high=0 range=0 | 0.37931 | 0.083697 | 0.10203 |
-| ss_cold_res_low | output_high=0 range=1 | 0.37928 | 0.083697 | 0.10203 |
-| ss_cold_res_low | output_high=1 range=0 | 0.068876 | 0.083697 | 0.10203 |
-| ss_cold_res_low | output_high=1 range=1 | 0.068864 | 0.083697 | 0.10203 |
-| ff_hot_res_high | output_high=0 range=0 | 0.11446 | 0.068454 | 0.33618 |
-| ff_hot_res_high | output_high=0 range=1 | 0.11448 | 0.068454 | 0.33619 |
-| ff_hot_res_high | output_high=1 range=0 | 0.05759 | 0.068454 | 0.33618 |
-| ff_hot_res_high | output_high=1 range=1 | 0.057577 | 0.068454 | 0.33619 |
-| sf_cold_low | output_high=0 range=0 | 0.29571 | 0.047015 | 0.1845 |
-| sf_cold_low | output_high=0 range=1 | 0.29567 | 0.047015 | 0.1845 |
-| sf_cold_low | output_high=1 range=0 | 0.17745 | 0.047015 | 0.1845 |
-| sf_cold_low | output_high=1 range=1 | 0.1775 | 0.047015 | 0.1845 |
-| sf_cold_high | output_high=0 range=0 | 0.29571 | 0.047015 | 0.1845 |
-| sf_cold_high | output_high=0 range=1 | 0.29567 | 0.047015 | 0.1845 |
-| sf_cold_high | output_high=1 range=0 | 0.17745 | 0.047015 | 0.1845 |
-| sf_cold_high | output_high=1 range=1 | 0.1775 | 0.047015 | 0.1845 |
-| sf_hot_low | output_high=0 range=0 | 0.033606 | 0.097479 | 0.060872 |
-| sf_hot_low | output_high=0 range=1 | 0.033593 | 0.097479 | 0.060873 |
-| sf_hot_low | output_high=1 range=0 | 0.000239 | 0.097479 | 0.060872 |
-| sf_hot_low | output_high=1 range=1 | 0.00026556 | 0.097479 | 0.060873 |
-| sf_hot_high | output_high=0 range=0 | 0.033606 | 0.097479 | 0.060872 |
-| sf_hot_high | output_high=0 range=1 | 0.033593 | 0.097479 | 0.060873 |
-| sf_hot_high | output_high=1 range=0 | 0.000239 | 0.097479 | 0.060872 |
-| sf_hot_high | output_high=1 range=1 | 0.00026556 | 0.097479 | 0.060873 |
-| fs_cold_low | output_high=0 range=0 | 0.24809 | 0.071604 | 0.26619 |
-| fs_cold_low | output_high=0 range=1 | 0.24801 | 0.071604 | 0.26619 |
-| fs_cold_low | output_high=1 range=0 | 0.090166 | 0.071604 | 0.26619 |
-| fs_cold_low | output_high=1 range=1 | 0.090186 | 0.071604 | 0.26619 |
-| fs_cold_high | output_high=0 range=0 | 0.24809 | 0.071604 | 0.26619 |
-| fs_cold_high | output_high=0 range=1 | 0.24801 | 0.071604 | 0.26619 |
-| fs_cold_high | output_high=1 range=0 | 0.090166 | 0.071604 | 0.26619 |
-| fs_cold_high | output_high=1 range=1 | 0.090186 | 0.071604 | 0.26619 |
-| fs_hot_low | output_high=0 range=0 | 0.027985 | 0.12397 | 0.14065 |
-| fs_hot_low | output_high=0 range=1 | 0.028011 | 0.12397 | 0.14066 |
-| fs_hot_low | output_high=1 range=0 | 0.067738 | 0.12397 | 0.14065 |
-| fs_hot_low | output_high=1 range=1 | 0.067777 | 0.12397 | 0.14066 |
-| fs_hot_high | output_high=0 range=0 | 0.027985 | 0.12397 | 0.14065 |
-| fs_hot_high | output_high=0 range=1 | 0.028011 | 0.12397 | 0.14066 |
-| fs_hot_high | output_high=1 range=0 | 0.067738 | 0.12397 | 0.14065 |
-| fs_hot_high | output_high=1 range=1 | 0.067777 | 0.12397 | 0.14066 |
+| ss_cold_res_low | output_high=0 range=0 | 0.073486..0.08109 | 0.084431 | 0.10402 |
+| ss_cold_res_low | output_high=0 range=1 | 0.073462..0.081055 | 0.084431 | 0.10402 |
+| ss_cold_res_low | output_high=1 range=0 | 0.047861..0.08109 | 0.084431 | 0.10402 |
+| ss_cold_res_low | output_high=1 range=1 | 0.047873..0.081055 | 0.084431 | 0.10402 |
+| ff_hot_res_high | output_high=0 range=0 | 0.061511..0.067982 | 0.069189 | 0.30596 |
+| ff_hot_res_high | output_high=0 range=1 | 0.061473..0.067995 | 0.069189 | 0.30596 |
+| ff_hot_res_high | output_high=1 range=0 | 0.039452..0.067982 | 0.069189 | 0.30596 |
+| ff_hot_res_high | output_high=1 range=1 | 0.039452..0.067995 | 0.069189 | 0.30596 |
+| sf_cold_low | output_high=0 range=0 | 0.1796..0.18579 | 0.047282 | 0.17294 |
+| sf_cold_low | output_high=0 range=1 | 0.17964..0.18575 | 0.047282 | 0.17294 |
+| sf_cold_low | output_high=1 range=0 | 0.14687..0.18579 | 0.047282 | 0.17294 |
+| sf_cold_low | output_high=1 range=1 | 0.14689..0.18575 | 0.047282 | 0.17294 |
+| sf_cold_high | output_high=0 range=0 | 0.1796..0.18579 | 0.047282 | 0.17294 |
+| sf_cold_high | output_high=0 range=1 | 0.17964..0.18575 | 0.047282 | 0.17294 |
+| sf_cold_high | output_high=1 range=0 | 0.14687..0.18579 | 0.047282 | 0.17294 |
+| sf_cold_high | output_high=1 range=1 | 0.14689..0.18575 | 0.047282 | 0.17294 |
+| sf_hot_low | output_high=0 range=0 | 0.0015027..0.012607 | 0.098786 | 0.096468 |
+| sf_hot_low | output_high=0 range=1 | 0.0015159..0.012593 | 0.098786 | 0.096469 |
+| sf_hot_low | output_high=1 range=0 | 0.012607..0.018525 | 0.098786 | 0.096468 |
+| sf_hot_low | output_high=1 range=1 | 0.012593..0.018472 | 0.098786 | 0.096469 |
+| sf_hot_high | output_high=0 range=0 | 0.0015027..0.012607 | 0.098786 | 0.096468 |
+| sf_hot_high | output_high=0 range=1 | 0.0015159..0.012593 | 0.098786 | 0.096469 |
+| sf_hot_high | output_high=1 range=0 | 0.012607..0.018525 | 0.098786 | 0.096468 |
+| sf_hot_high | output_high=1 range=1 | 0.012593..0.018472 | 0.098786 | 0.096469 |
+| fs_cold_low | output_high=0 range=0 | 0.096893..0.1027 | 0.072236 | 0.22275 |
+| fs_cold_low | output_high=0 range=1 | 0.096893..0.10272 | 0.072236 | 0.22275 |
+| fs_cold_low | output_high=1 range=0 | 0.071108..0.1027 | 0.072236 | 0.22275 |
+| fs_cold_low | output_high=1 range=1 | 0.071108..0.10272 | 0.072236 | 0.22275 |
+| fs_cold_high | output_high=0 range=0 | 0.096893..0.1027 | 0.072236 | 0.22275 |
+| fs_cold_high | output_high=0 range=1 | 0.096893..0.10272 | 0.072236 | 0.22275 |
+| fs_cold_high | output_high=1 range=0 | 0.071108..0.1027 | 0.072236 | 0.22275 |
+| fs_cold_high | output_high=1 range=1 | 0.071108..0.10272 | 0.072236 | 0.22275 |
+| fs_hot_low | output_high=0 range=0 | 0.051599..0.063769 | 0.12511 | 0.14437 |
+| fs_hot_low | output_high=0 range=1 | 0.05169..0.063756 | 0.12511 | 0.14437 |
+| fs_hot_low | output_high=1 range=0 | 0.051599..0.08126 | 0.12511 | 0.14437 |
+| fs_hot_low | output_high=1 range=1 | 0.05169..0.081247 | 0.12511 | 0.14437 |
+| fs_hot_high | output_high=0 range=0 | 0.051599..0.063769 | 0.12511 | 0.14437 |
+| fs_hot_high | output_high=0 range=1 | 0.05169..0.063756 | 0.12511 | 0.14437 |
+| fs_hot_high | output_high=1 range=0 | 0.051599..0.08126 | 0.12511 | 0.14437 |
+| fs_hot_high | output_high=1 range=1 | 0.05169..0.081247 | 0.12511 | 0.14437 |
 
 ### supply
 
 | corner | parameters | idd_ua |
 |---|---|---|
-| ss_cold_res_low | range=0 | 60.932 |
-| ss_cold_res_low | range=1 | 60.932 |
-| ff_hot_res_high | range=0 | 58.151 |
-| ff_hot_res_high | range=1 | 58.151 |
-| sf_cold_low | range=0 | 35.411 |
-| sf_cold_low | range=1 | 35.411 |
-| sf_cold_high | range=0 | 35.49 |
-| sf_cold_high | range=1 | 35.49 |
-| sf_hot_low | range=0 | 110.33 |
-| sf_hot_low | range=1 | 110.33 |
-| sf_hot_high | range=0 | 110.41 |
-| sf_hot_high | range=1 | 110.41 |
-| fs_cold_low | range=0 | 35.834 |
-| fs_cold_low | range=1 | 35.834 |
-| fs_cold_high | range=0 | 35.914 |
-| fs_cold_high | range=1 | 35.914 |
-| fs_hot_low | range=0 | 112.67 |
-| fs_hot_low | range=1 | 112.67 |
-| fs_hot_high | range=0 | 112.93 |
-| fs_hot_high | range=1 | 112.93 |
+| ss_cold_res_low | range=0 | 68.873 |
+| ss_cold_res_low | range=1 | 68.873 |
+| ff_hot_res_high | range=0 | 64.867 |
+| ff_hot_res_high | range=1 | 64.867 |
+| sf_cold_low | range=0 | 40.207 |
+| sf_cold_low | range=1 | 40.207 |
+| sf_cold_high | range=0 | 40.281 |
+| sf_cold_high | range=1 | 40.281 |
+| sf_hot_low | range=0 | 124.81 |
+| sf_hot_low | range=1 | 124.81 |
+| sf_hot_high | range=0 | 124.84 |
+| sf_hot_high | range=1 | 124.84 |
+| fs_cold_low | range=0 | 40.375 |
+| fs_cold_low | range=1 | 40.375 |
+| fs_cold_high | range=0 | 40.453 |
+| fs_cold_high | range=1 | 40.453 |
+| fs_hot_low | range=0 | 126.56 |
+| fs_hot_low | range=1 | 126.56 |
+| fs_hot_high | range=0 | 126.55 |
+| fs_hot_high | range=1 | 126.55 |
 
 ### startup
 
 | corner | parameters | settle_us | final_fraction | startup_pct | vsu_final_v |
 |---|---|---|---|---|---|
-| ss_cold_res_low | ramp_us=1 range=0 | 3.7731 | 1.0463 | 0.00019186 | 2.7685e-05 |
-| ss_cold_res_low | ramp_us=1 range=1 | 3.7192 | 1.0463 | 0.00019186 | 2.7685e-05 |
-| ss_cold_res_low | ramp_us=100 range=0 | 0 | 1.0463 | 0.00019186 | 2.7685e-05 |
-| ss_cold_res_low | ramp_us=100 range=1 | 0 | 1.0463 | 0.00019186 | 2.7685e-05 |
-| ff_hot_res_high | ramp_us=1 range=0 | 4.9849 | 0.98166 | 0.036876 | 0.0058566 |
-| ff_hot_res_high | ramp_us=1 range=1 | 4.929 | 0.98166 | 0.036876 | 0.0058566 |
-| ff_hot_res_high | ramp_us=100 range=0 | 0 | 0.98166 | 0.036876 | 0.0058566 |
-| ff_hot_res_high | ramp_us=100 range=1 | 0 | 0.98166 | 0.036876 | 0.0058566 |
-| sf_cold_low | ramp_us=1 range=0 | 4.9325 | 0.60504 | 0.00064318 | 5.8638e-05 |
-| sf_cold_low | ramp_us=1 range=1 | 4.8494 | 0.60504 | 0.00064318 | 5.8638e-05 |
-| sf_cold_low | ramp_us=100 range=0 | 0 | 0.60504 | 0.00064318 | 5.8638e-05 |
-| sf_cold_low | ramp_us=100 range=1 | 0 | 0.60504 | 0.00064318 | 5.8638e-05 |
-| sf_cold_high | ramp_us=1 range=0 | 4.2106 | 0.60694 | 0.29084 | 0.028976 |
-| sf_cold_high | ramp_us=1 range=1 | 3.7308 | 0.60694 | 0.29084 | 0.028976 |
-| sf_cold_high | ramp_us=100 range=0 | 0 | 0.60694 | 0.29084 | 0.028976 |
-| sf_cold_high | ramp_us=100 range=1 | 0 | 0.60694 | 0.29084 | 0.028976 |
-| sf_hot_low | ramp_us=1 range=0 | 3.7969 | 1.8853 | 0.0011878 | 0.00026609 |
-| sf_hot_low | ramp_us=1 range=1 | 3.7672 | 1.8853 | 0.0011878 | 0.00026609 |
-| sf_hot_low | ramp_us=100 range=0 | 0 | 1.8853 | 0.0011878 | 0.00026609 |
-| sf_hot_low | ramp_us=100 range=1 | 0 | 1.8853 | 0.0011878 | 0.00026609 |
-| sf_hot_high | ramp_us=1 range=0 | 3.3666 | 1.8863 | 0.07193 | 0.016821 |
-| sf_hot_high | ramp_us=1 range=1 | 3.3205 | 1.8863 | 0.07193 | 0.016821 |
-| sf_hot_high | ramp_us=100 range=0 | 0 | 1.8863 | 0.07193 | 0.016821 |
-| sf_hot_high | ramp_us=100 range=1 | 0 | 1.8863 | 0.07193 | 0.016821 |
-| fs_cold_low | ramp_us=1 range=0 | 4.8904 | 0.61627 | 0.0018178 | 0.00019441 |
-| fs_cold_low | ramp_us=1 range=1 | 4.7637 | 0.61627 | 0.0018178 | 0.00019441 |
-| fs_cold_low | ramp_us=100 range=0 | 0 | 0.61627 | 0.0018178 | 0.00019441 |
-| fs_cold_low | ramp_us=100 range=1 | 0 | 0.61627 | 0.0018178 | 0.00019441 |
-| fs_cold_high | ramp_us=1 range=0 | 4.7088 | 0.61798 | 0.40944 | 0.053233 |
-| fs_cold_high | ramp_us=1 range=1 | 4.6381 | 0.61798 | 0.40944 | 0.053233 |
-| fs_cold_high | ramp_us=100 range=0 | 0 | 0.61798 | 0.40944 | 0.053233 |
-| fs_cold_high | ramp_us=100 range=1 | 0 | 0.61798 | 0.40944 | 0.053233 |
-| fs_hot_low | ramp_us=1 range=0 | 3.6534 | 1.9261 | 0.0021858 | 0.00053861 |
-| fs_hot_low | ramp_us=1 range=1 | 3.6218 | 1.9261 | 0.0021858 | 0.00053861 |
-| fs_hot_low | ramp_us=100 range=0 | 0 | 1.9261 | 0.0021858 | 0.00053861 |
-| fs_hot_low | ramp_us=100 range=1 | 0 | 1.9261 | 0.0021858 | 0.00053861 |
-| fs_hot_high | ramp_us=1 range=0 | 3.3904 | 1.926 | 0.095786 | 0.024356 |
-| fs_hot_high | ramp_us=1 range=1 | 3.3475 | 1.926 | 0.095786 | 0.024356 |
-| fs_hot_high | ramp_us=100 range=0 | 0 | 1.926 | 0.095786 | 0.024356 |
-| fs_hot_high | ramp_us=100 range=1 | 0 | 1.926 | 0.095786 | 0.024356 |
+| ss_cold_res_low | ramp_us=1 range=0 | 3.6469 | 1.0494 | 0.00019186 | 2.7685e-05 |
+| ss_cold_res_low | ramp_us=1 range=1 | 4.0497 | 1.0494 | 0.00019186 | 2.7685e-05 |
+| ss_cold_res_low | ramp_us=100 range=0 | 0 | 1.0494 | 0.00019186 | 2.7685e-05 |
+| ss_cold_res_low | ramp_us=100 range=1 | 0 | 1.0494 | 0.00019186 | 2.7685e-05 |
+| ff_hot_res_high | ramp_us=1 range=0 | 5.1767 | 0.98408 | 0.036879 | 0.005857 |
+| ff_hot_res_high | ramp_us=1 range=1 | 5.3305 | 0.98408 | 0.036879 | 0.005857 |
+| ff_hot_res_high | ramp_us=100 range=0 | 0 | 0.98408 | 0.036879 | 0.005857 |
+| ff_hot_res_high | ramp_us=100 range=1 | 0 | 0.98408 | 0.036879 | 0.005857 |
+| sf_cold_low | ramp_us=1 range=0 | 6.5365 | 0.61225 | 0.00064318 | 5.8638e-05 |
+| sf_cold_low | ramp_us=1 range=1 | 7.1984 | 0.61225 | 0.00064318 | 5.8638e-05 |
+| sf_cold_low | ramp_us=100 range=0 | 0 | 0.61225 | 0.00064318 | 5.8638e-05 |
+| sf_cold_low | ramp_us=100 range=1 | 0 | 0.61225 | 0.00064318 | 5.8638e-05 |
+| sf_cold_high | ramp_us=1 range=0 | 4.9746 | 0.61339 | 0.29084 | 0.028976 |
+| sf_cold_high | ramp_us=1 range=1 | 5.6291 | 0.61339 | 0.29084 | 0.028976 |
+| sf_cold_high | ramp_us=100 range=0 | 0 | 0.61339 | 0.29084 | 0.028976 |
+| sf_cold_high | ramp_us=100 range=1 | 0 | 0.61339 | 0.29084 | 0.028976 |
+| sf_hot_low | ramp_us=1 range=0 | 3.0672 | 1.8958 | 0.0011879 | 0.00026611 |
+| sf_hot_low | ramp_us=1 range=1 | 3.2264 | 1.8958 | 0.0011879 | 0.00026611 |
+| sf_hot_low | ramp_us=100 range=0 | 0 | 1.8958 | 0.0011879 | 0.00026611 |
+| sf_hot_low | ramp_us=100 range=1 | 0 | 1.8958 | 0.0011879 | 0.00026611 |
+| sf_hot_high | ramp_us=1 range=0 | 2.6383 | 1.8961 | 0.071934 | 0.016821 |
+| sf_hot_high | ramp_us=1 range=1 | 2.8111 | 1.8961 | 0.071934 | 0.016821 |
+| sf_hot_high | ramp_us=100 range=0 | 0 | 1.8961 | 0.071934 | 0.016821 |
+| sf_hot_high | ramp_us=100 range=1 | 0 | 1.8961 | 0.071934 | 0.016821 |
+| fs_cold_low | ramp_us=1 range=0 | 5.895 | 0.6149 | 0.0018178 | 0.00019441 |
+| fs_cold_low | ramp_us=1 range=1 | 6.3335 | 0.6149 | 0.0018178 | 0.00019441 |
+| fs_cold_low | ramp_us=100 range=0 | 0 | 0.6149 | 0.0018178 | 0.00019441 |
+| fs_cold_low | ramp_us=100 range=1 | 0 | 0.6149 | 0.0018178 | 0.00019441 |
+| fs_cold_high | ramp_us=1 range=0 | 5.4628 | 0.61553 | 0.40944 | 0.053233 |
+| fs_cold_high | ramp_us=1 range=1 | 5.4028 | 0.61553 | 0.40944 | 0.053233 |
+| fs_cold_high | ramp_us=100 range=0 | 0 | 0.61553 | 0.40944 | 0.053233 |
+| fs_cold_high | ramp_us=100 range=1 | 0 | 0.61553 | 0.40944 | 0.053233 |
+| fs_hot_low | ramp_us=1 range=0 | 3.208 | 1.9225 | 0.0021859 | 0.00053863 |
+| fs_hot_low | ramp_us=1 range=1 | 3.2691 | 1.9225 | 0.0021859 | 0.00053863 |
+| fs_hot_low | ramp_us=100 range=0 | 0 | 1.9225 | 0.0021859 | 0.00053863 |
+| fs_hot_low | ramp_us=100 range=1 | 0 | 1.9225 | 0.0021859 | 0.00053863 |
+| fs_hot_high | ramp_us=1 range=0 | 2.9015 | 1.9215 | 0.095789 | 0.024356 |
+| fs_hot_high | ramp_us=1 range=1 | 2.9214 | 1.9215 | 0.095789 | 0.024356 |
+| fs_hot_high | ramp_us=100 range=0 | 0 | 1.9215 | 0.095789 | 0.024356 |
+| fs_hot_high | ramp_us=100 range=1 | 0 | 1.9215 | 0.095789 | 0.024356 |
 
 ### loop
 
 | corner | parameters | pm_deg | dc_gain_db | ugf_hz | tail_vds_v | pair_vds_v |
 |---|---|---|---|---|---|---|
-| ss_cold_res_low | range=0 | 66.903 | 40.143 | 2.4475e+05 | 0.31385 | 0.45167 |
-| ss_cold_res_low | range=1 | 66.903 | 40.143 | 2.4475e+05 | 0.31385 | 0.45167 |
-| ff_hot_res_high | range=0 | 68.233 | 38.977 | 1.3422e+05 | 0.40159 | 0.75762 |
-| ff_hot_res_high | range=1 | 68.233 | 38.977 | 1.3422e+05 | 0.40159 | 0.75762 |
-| sf_cold_low | range=0 | 67.985 | 40.441 | 1.8751e+05 | 0.28216 | 0.47846 |
-| sf_cold_low | range=1 | 67.985 | 40.441 | 1.8751e+05 | 0.28216 | 0.47846 |
-| sf_cold_high | range=0 | 68.034 | 40.994 | 1.8765e+05 | 0.28407 | 0.83714 |
-| sf_cold_high | range=1 | 68.034 | 40.994 | 1.8765e+05 | 0.28407 | 0.83714 |
-| sf_hot_low | range=0 | 67.076 | 40.334 | 2.457e+05 | 0.49087 | 0.3792 |
-| sf_hot_low | range=1 | 67.076 | 40.334 | 2.457e+05 | 0.49087 | 0.3792 |
-| sf_hot_high | range=0 | 67.094 | 41.273 | 2.4652e+05 | 0.49244 | 0.73825 |
-| sf_hot_high | range=1 | 67.094 | 41.273 | 2.4652e+05 | 0.49244 | 0.73825 |
-| fs_cold_low | range=0 | 68.366 | 39.466 | 1.3605e+05 | 0.28493 | 0.73067 |
-| fs_cold_low | range=1 | 68.366 | 39.466 | 1.3605e+05 | 0.28493 | 0.73067 |
-| fs_cold_high | range=0 | 68.383 | 39.929 | 1.3623e+05 | 0.28676 | 1.0894 |
-| fs_cold_high | range=1 | 68.383 | 39.929 | 1.3623e+05 | 0.28676 | 1.0894 |
-| fs_hot_low | range=0 | 67.314 | 38.199 | 2.0398e+05 | 0.49587 | 0.60412 |
-| fs_hot_low | range=1 | 67.314 | 38.199 | 2.0398e+05 | 0.49587 | 0.60412 |
-| fs_hot_high | range=0 | 67.266 | 38.548 | 2.0519e+05 | 0.49737 | 0.96335 |
-| fs_hot_high | range=1 | 67.266 | 38.548 | 2.0519e+05 | 0.49737 | 0.96335 |
+| ss_cold_res_low | range=0 | 74.142 | 40.143 | 1.6802e+05 | 0.31385 | 0.45167 |
+| ss_cold_res_low | range=1 | 74.142 | 40.143 | 1.6802e+05 | 0.31385 | 0.45167 |
+| ff_hot_res_high | range=0 | 75.368 | 38.977 | 90654 | 0.40158 | 0.75762 |
+| ff_hot_res_high | range=1 | 75.368 | 38.977 | 90654 | 0.40158 | 0.75762 |
+| sf_cold_low | range=0 | 75.712 | 40.441 | 1.2214e+05 | 0.28216 | 0.47846 |
+| sf_cold_low | range=1 | 75.712 | 40.441 | 1.2214e+05 | 0.28216 | 0.47846 |
+| sf_cold_high | range=0 | 75.737 | 40.994 | 1.222e+05 | 0.28407 | 0.83714 |
+| sf_cold_high | range=1 | 75.737 | 40.994 | 1.222e+05 | 0.28407 | 0.83714 |
+| sf_hot_low | range=0 | 73.882 | 40.334 | 1.7214e+05 | 0.49086 | 0.37921 |
+| sf_hot_low | range=1 | 73.883 | 40.334 | 1.7214e+05 | 0.49086 | 0.37921 |
+| sf_hot_high | range=0 | 73.883 | 41.272 | 1.7265e+05 | 0.49244 | 0.73826 |
+| sf_hot_high | range=1 | 73.883 | 41.272 | 1.7265e+05 | 0.49244 | 0.73826 |
+| fs_cold_low | range=0 | 75.715 | 39.465 | 90352 | 0.28493 | 0.73066 |
+| fs_cold_low | range=1 | 75.715 | 39.465 | 90352 | 0.28493 | 0.73066 |
+| fs_cold_high | range=0 | 75.715 | 39.928 | 90474 | 0.28676 | 1.0894 |
+| fs_cold_high | range=1 | 75.715 | 39.928 | 90470 | 0.28676 | 1.0894 |
+| fs_hot_low | range=0 | 74.038 | 38.198 | 1.4356e+05 | 0.49587 | 0.60412 |
+| fs_hot_low | range=1 | 74.038 | 38.198 | 1.4356e+05 | 0.49587 | 0.60412 |
+| fs_hot_high | range=0 | 73.997 | 38.548 | 1.4438e+05 | 0.49737 | 0.96336 |
+| fs_hot_high | range=1 | 73.997 | 38.548 | 1.4438e+05 | 0.49737 | 0.96336 |
 
 ### range
 
 | corner | parameters | settle_us | peak_ratio | floor_ratio | vpm_step_mv |
 |---|---|---|---|---|---|
-| ss_cold_res_low | output_high=0 | 0.9017..1.1187 | 1.0303..1.2724 | 0.5805..0.8308 | 28.156..35.045 |
-| ss_cold_res_low | output_high=1 | 0.8993..1.1253 | 1.0317..1.2439 | 0.589..0.8217 | 27.185..34.492 |
-| ff_hot_res_high | output_high=0 | 1.1433..1.1534 | 1.0227..1.4155 | 0.6083..0.8905 | 43.503..46.978 |
-| ff_hot_res_high | output_high=1 | 1.1411..1.1575 | 1.0284..1.3923 | 0.6127..0.8863 | 42.428..46.636 |
-| sf_cold_low | output_high=0 | 1.276..1.6948 | 1.0633..1.2634 | 0.5874..0.8163 | 22.831..29.71 |
-| sf_cold_low | output_high=1 | 1.2712..1.7008 | 1.0665..1.2361 | 0.5964..0.8097 | 22.248..29.17 |
-| sf_cold_high | output_high=0 | 1.2741..1.6905 | 1.0828..1.2748 | 0.5844..0.8099 | 23.179..29.83 |
-| sf_cold_high | output_high=1 | 1.2679..1.6988 | 1.0887..1.2368 | 0.595..0.8006 | 22.3..29.153 |
-| sf_hot_low | output_high=0 | 0.7494..0.7794 | 1.0105..1.4271 | 0.6082..0.9025 | 55.674..56.928 |
-| sf_hot_low | output_high=1 | 0.7527..0.7782 | 1.0167..1.3989 | 0.6189..0.9048 | 54.26..56.57 |
-| sf_hot_high | output_high=0 | 0.7485..0.7787 | 1.0139..1.4318 | 0.6059..0.896 | 55.85..56.931 |
-| sf_hot_high | output_high=1 | 0.753..0.7771 | 1.035..1.3999 | 0.6202..0.8983 | 54.272..56.445 |
-| fs_cold_low | output_high=0 | 1.2675..1.7367 | 1.051..1.2369 | 0.5977..0.8259 | 22.342..28.877 |
-| fs_cold_low | output_high=1 | 1.261..1.7342 | 1.0527..1.2054 | 0.6077..0.8196 | 21.345..28.229 |
-| fs_cold_high | output_high=0 | 1.2669..1.7349 | 1.079..1.2474 | 0.5948..0.8292 | 22.639..29.028 |
-| fs_cold_high | output_high=1 | 1.2584..1.7327 | 1.0829..1.2056 | 0.6081..0.8212 | 21.355..28.2 |
-| fs_hot_low | output_high=0 | 0.746..0.7657 | 1.0091..1.4075 | 0.6076..0.9057 | 54.61..56.681 |
-| fs_hot_low | output_high=1 | 0.7492..0.7642 | 1.0156..1.3836 | 0.6186..0.9063 | 53.284..56.356 |
-| fs_hot_high | output_high=0 | 0.7453..0.7658 | 1.0153..1.4133 | 0.6067..0.9076 | 54.858..56.827 |
-| fs_hot_high | output_high=1 | 0.7492..0.7642 | 1.0263..1.3833 | 0.6201..0.9086 | 53.206..56.339 |
+| ss_cold_res_low | output_high=0 | 0.6346..1.1639 | 1.0318..1.2039 | 0.5765..0.8003 | 17.52..25.906 |
+| ss_cold_res_low | output_high=1 | 0.6341..1.1698 | 1.0344..1.1957 | 0.5867..0.7979 | 17.37..25.779 |
+| ff_hot_res_high | output_high=0 | 0.8259..1.1433 | 1.0163..1.2138 | 0.6535..0.9037 | 22.145..34.565 |
+| ff_hot_res_high | output_high=1 | 0.8253..1.148 | 1.0218..1.2016 | 0.6578..0.9025 | 21.76..34.445 |
+| sf_cold_low | output_high=0 | 0.9588..1.8655 | 1.0717..1.1708 | 0.6201..0.7894 | 15.006..22.897 |
+| sf_cold_low | output_high=1 | 0.9578..1.8731 | 1.0754..1.1628 | 0.6245..0.7856 | 14.868..22.79 |
+| sf_cold_high | output_high=0 | 0.9552..1.8587 | 1.0993..1.1732 | 0.6171..0.7944 | 15.046..22.916 |
+| sf_cold_high | output_high=1 | 0.9542..1.8685 | 1.1042..1.1628 | 0.6232..0.7879 | 14.865..22.721 |
+| sf_hot_low | output_high=0 | 0.5179..0.7469 | 1.0038..1.1837 | 0.6356..0.9149 | 24.456..38.976 |
+| sf_hot_low | output_high=1 | 0.5174..0.7511 | 1.0098..1.1718 | 0.6449..0.9156 | 24.005..38.718 |
+| sf_hot_high | output_high=0 | 0.5153..0.7453 | 1.013..1.1861 | 0.6324..0.9152 | 24.467..39.155 |
+| sf_hot_high | output_high=1 | 0.5142..0.7504 | 1.0218..1.1715 | 0.6438..0.9149 | 23.935..38.78 |
+| fs_cold_low | output_high=0 | 0.9503..1.6812 | 1.0674..1.1603 | 0.608..0.8221 | 13.112..23.507 |
+| fs_cold_low | output_high=1 | 0.9495..1.6896 | 1.071..1.1528 | 0.6121..0.8185 | 12.933..23.42 |
+| fs_cold_high | output_high=0 | 0.9491..1.6763 | 1.0922..1.1626 | 0.6061..0.8248 | 13.169..23.554 |
+| fs_cold_high | output_high=1 | 0.948..1.6871 | 1.0968..1.1529 | 0.6105..0.82 | 12.935..23.343 |
+| fs_hot_low | output_high=0 | 0.5091..0.691 | 1.004..1.2087 | 0.6407..0.9206 | 24.541..38.941 |
+| fs_hot_low | output_high=1 | 0.5089..0.6952 | 1.0097..1.1961 | 0.6491..0.9213 | 24.077..38.804 |
+| fs_hot_high | output_high=0 | 0.5076..0.6898 | 1.0108..1.2114 | 0.6395..0.9233 | 24.594..38.87 |
+| fs_hot_high | output_high=1 | 0.5071..0.6949 | 1.0175..1.1961 | 0.6482..0.9238 | 24.02..38.659 |
 
 ### noise
 
 | corner | parameters | noise_pa_rthz |
 |---|---|---|
-| ss_cold_res_low |  | 19.06 |
-| ff_hot_res_high |  | 19.779 |
-| sf_cold_low |  | 13.816 |
-| sf_cold_high |  | 13.852 |
-| sf_hot_low |  | 28.985 |
-| sf_hot_high |  | 29.019 |
-| fs_cold_low |  | 13.734 |
-| fs_cold_high |  | 13.763 |
-| fs_hot_low |  | 29.095 |
-| fs_hot_high |  | 29.08 |
+| ss_cold_res_low |  | 15.378 |
+| ff_hot_res_high |  | 14.963 |
+| sf_cold_low |  | 10.902 |
+| sf_cold_high |  | 10.906 |
+| sf_hot_low |  | 24.122 |
+| sf_hot_high |  | 24.139 |
+| fs_cold_low |  | 10.034 |
+| fs_cold_high |  | 10.036 |
+| fs_hot_low |  | 23.595 |
+| fs_hot_high |  | 23.575 |
 
 ### zero_state
 
 | corner | parameters | settle_us | final_fraction | startup_pct | overshoot_v | vsu_final_v |
 |---|---|---|---|---|---|---|
-| ss_cold_res_low | range=0 | 4.0487 | 1.0463 | 0.00019186 | -0.000109 | 2.7685e-05 |
-| ss_cold_res_low | range=1 | 3.9969 | 1.0463 | 0.00019186 | -0.000109 | 2.7685e-05 |
-| ff_hot_res_high | range=0 | 5.1461 | 0.98166 | 0.036876 | -8.2e-05 | 0.0058566 |
-| ff_hot_res_high | range=1 | 5.0975 | 0.98166 | 0.036876 | -8.2e-05 | 0.0058566 |
-| sf_cold_low | range=0 | 5.3354 | 0.60504 | 0.00064318 | -0.000129 | 5.8638e-05 |
-| sf_cold_low | range=1 | 5.2745 | 0.60504 | 0.00064318 | -0.000129 | 5.8638e-05 |
-| sf_cold_high | range=0 | 4.5143 | 0.60694 | 0.29084 | -0.000205 | 0.028976 |
-| sf_cold_high | range=1 | 4.4463 | 0.60694 | 0.29084 | -0.000205 | 0.028976 |
-| sf_hot_low | range=0 | 4.0284 | 1.8853 | 0.0011878 | -7.9e-05 | 0.00026609 |
-| sf_hot_low | range=1 | 3.9979 | 1.8853 | 0.0011878 | -7.9e-05 | 0.00026609 |
-| sf_hot_high | range=0 | 3.4606 | 1.8863 | 0.07193 | -0.000121 | 0.016821 |
-| sf_hot_high | range=1 | 3.4158 | 1.8863 | 0.07193 | -0.000121 | 0.016821 |
-| fs_cold_low | range=0 | 5.0132 | 0.61627 | 0.0018178 | -0.000112 | 0.00019441 |
-| fs_cold_low | range=1 | 4.972 | 0.61627 | 0.0018178 | -0.000112 | 0.00019441 |
-| fs_cold_high | range=0 | 4.7132 | 0.61798 | 0.40944 | -0.000184 | 0.053233 |
-| fs_cold_high | range=1 | 4.6757 | 0.61798 | 0.40944 | -0.000184 | 0.053233 |
-| fs_hot_low | range=0 | 3.8 | 1.9261 | 0.0021859 | -7e-05 | 0.00053861 |
-| fs_hot_low | range=1 | 3.7698 | 1.9261 | 0.0021859 | -7e-05 | 0.00053861 |
-| fs_hot_high | range=0 | 3.4656 | 1.926 | 0.095786 | -0.000109 | 0.024356 |
-| fs_hot_high | range=1 | 3.4245 | 1.926 | 0.095786 | -0.000109 | 0.024356 |
+| ss_cold_res_low | range=0 | 2.9805 | 1.0494 | 0.00019186 | -9e-05 | 2.7686e-05 |
+| ss_cold_res_low | range=1 | 2.9045 | 1.0494 | 0.00019186 | -9e-05 | 2.7686e-05 |
+| ff_hot_res_high | range=0 | 5.1739 | 0.98408 | 0.036879 | -6.6e-05 | 0.005857 |
+| ff_hot_res_high | range=1 | 5.1228 | 0.98408 | 0.036879 | -6.6e-05 | 0.005857 |
+| sf_cold_low | range=0 | 4.5588 | 0.61225 | 0.00064318 | -0.000106 | 5.8638e-05 |
+| sf_cold_low | range=1 | 4.4445 | 0.61225 | 0.00064318 | -0.000106 | 5.8638e-05 |
+| sf_cold_high | range=0 | 4.1778 | 0.61339 | 0.29084 | -0.000172 | 0.028976 |
+| sf_cold_high | range=1 | 4.0754 | 0.61339 | 0.29084 | -0.000172 | 0.028976 |
+| sf_hot_low | range=0 | 3.086 | 1.8958 | 0.0011879 | -6.4e-05 | 0.00026611 |
+| sf_hot_low | range=1 | 3.0473 | 1.8958 | 0.0011879 | -6.4e-05 | 0.00026611 |
+| sf_hot_high | range=0 | 2.4562 | 1.8961 | 0.071934 | -9.9e-05 | 0.016821 |
+| sf_hot_high | range=1 | 2.4139 | 1.8961 | 0.071934 | -9.9e-05 | 0.016821 |
+| fs_cold_low | range=0 | 5.508 | 0.6149 | 0.0018178 | -9.2e-05 | 0.00019441 |
+| fs_cold_low | range=1 | 5.4455 | 0.6149 | 0.0018178 | -9.2e-05 | 0.00019441 |
+| fs_cold_high | range=0 | 5.4056 | 0.61553 | 0.40944 | -0.000153 | 0.053233 |
+| fs_cold_high | range=1 | 5.3436 | 0.61553 | 0.40944 | -0.000153 | 0.053233 |
+| fs_hot_low | range=0 | 3.3012 | 1.9225 | 0.0021859 | -5.6e-05 | 0.00053863 |
+| fs_hot_low | range=1 | 3.2683 | 1.9225 | 0.0021859 | -5.6e-05 | 0.00053863 |
+| fs_hot_high | range=0 | 2.8739 | 1.9215 | 0.095789 | -9e-05 | 0.024356 |
+| fs_hot_high | range=1 | 2.8383 | 1.9215 | 0.095789 | -9e-05 | 0.024356 |
+
+### output_resistance
+
+| corner | parameters | rout_v | mirror_margin_v | cascode_margin_v |
+|---|---|---|---|---|
+| ss_cold_res_low | output_high=0 range=0 | 1280 | 0.051937 | 1.0258 |
+| ss_cold_res_low | output_high=0 range=1 | 1273 | 0.051937 | 1.0258 |
+| ss_cold_res_low | output_high=1 range=0 | 494.8 | 0.050279 | 0.20647 |
+| ss_cold_res_low | output_high=1 range=1 | 495.3 | 0.050279 | 0.20647 |
+| ff_hot_res_high | output_high=0 range=0 | 1469 | 0.066577 | 0.95554 |
+| ff_hot_res_high | output_high=0 range=1 | 1453 | 0.066576 | 0.95554 |
+| ff_hot_res_high | output_high=1 range=0 | 401.4 | 0.063879 | 0.13691 |
+| ff_hot_res_high | output_high=1 range=1 | 401 | 0.063878 | 0.13691 |
+| sf_cold_low | output_high=0 range=0 | 987.9 | 0.046491 | 1.0549 |
+| sf_cold_low | output_high=0 range=1 | 1004 | 0.046491 | 1.0549 |
+| sf_cold_low | output_high=1 range=0 | 440.1 | 0.044932 | 0.23572 |
+| sf_cold_low | output_high=1 range=1 | 438.6 | 0.044932 | 0.23572 |
+| sf_cold_high | output_high=0 range=0 | 1180 | 0.046971 | 1.4145 |
+| sf_cold_high | output_high=0 range=1 | 1169 | 0.046971 | 1.4145 |
+| sf_cold_high | output_high=1 range=0 | 437.6 | 0.04495 | 0.23564 |
+| sf_cold_high | output_high=1 range=1 | 438.4 | 0.044949 | 0.23564 |
+| sf_hot_low | output_high=0 range=0 | 1581 | 0.070227 | 0.90176 |
+| sf_hot_low | output_high=0 range=1 | 1581 | 0.070226 | 0.90176 |
+| sf_hot_low | output_high=1 range=0 | 269.1 | 0.066798 | 0.082956 |
+| sf_hot_low | output_high=1 range=1 | 268.8 | 0.066797 | 0.082957 |
+| sf_hot_high | output_high=0 range=0 | 1955 | 0.070958 | 1.2615 |
+| sf_hot_high | output_high=0 range=1 | 1945 | 0.070957 | 1.2615 |
+| sf_hot_high | output_high=1 range=0 | 269.1 | 0.066815 | 0.082956 |
+| sf_hot_high | output_high=1 range=1 | 269.7 | 0.066814 | 0.082957 |
+| fs_cold_low | output_high=0 range=0 | 1255 | 0.054174 | 1.0475 |
+| fs_cold_low | output_high=0 range=1 | 1275 | 0.054173 | 1.0475 |
+| fs_cold_low | output_high=1 range=0 | 548.7 | 0.05258 | 0.22832 |
+| fs_cold_low | output_high=1 range=1 | 551.2 | 0.052579 | 0.22832 |
+| fs_cold_high | output_high=0 range=0 | 1502 | 0.054651 | 1.4071 |
+| fs_cold_high | output_high=0 range=1 | 1484 | 0.05465 | 1.4071 |
+| fs_cold_high | output_high=1 range=0 | 549.1 | 0.052587 | 0.22828 |
+| fs_cold_high | output_high=1 range=1 | 550.3 | 0.052586 | 0.22828 |
+| fs_hot_low | output_high=0 range=0 | 1798 | 0.077148 | 0.89498 |
+| fs_hot_low | output_high=0 range=1 | 1789 | 0.077148 | 0.89498 |
+| fs_hot_low | output_high=1 range=0 | 285.1 | 0.073588 | 0.07622 |
+| fs_hot_low | output_high=1 range=1 | 284.7 | 0.073587 | 0.076221 |
+| fs_hot_high | output_high=0 range=0 | 2235 | 0.077864 | 1.2548 |
+| fs_hot_high | output_high=0 range=1 | 2261 | 0.077863 | 1.2548 |
+| fs_hot_high | output_high=1 range=0 | 285.3 | 0.073583 | 0.076299 |
+| fs_hot_high | output_high=1 range=1 | 284.5 | 0.073582 | 0.0763 |
 
 ### supply_ripple
 
-| corner | parameters | ripple_100k_pct_v | ripple_1meg_pct_v |
-|---|---|---|---|
-| ss_cold_res_low | output_high=0 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/ss_cold_res_low_output_high_0_range_0/run.log |  |
-| ss_cold_res_low | output_high=0 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/ss_cold_res_low_output_high_0_range_1/run.log |  |
-| ss_cold_res_low | output_high=1 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/ss_cold_res_low_output_high_1_range_0/run.log |  |
-| ss_cold_res_low | output_high=1 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/ss_cold_res_low_output_high_1_range_1/run.log |  |
-| ff_hot_res_high | output_high=0 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/ff_hot_res_high_output_high_0_range_0/run.log |  |
-| ff_hot_res_high | output_high=0 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/ff_hot_res_high_output_high_0_range_1/run.log |  |
-| ff_hot_res_high | output_high=1 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/ff_hot_res_high_output_high_1_range_0/run.log |  |
-| ff_hot_res_high | output_high=1 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/ff_hot_res_high_output_high_1_range_1/run.log |  |
-| sf_cold_low | output_high=0 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_cold_low_output_high_0_range_0/run.log |  |
-| sf_cold_low | output_high=0 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_cold_low_output_high_0_range_1/run.log |  |
-| sf_cold_low | output_high=1 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_cold_low_output_high_1_range_0/run.log |  |
-| sf_cold_low | output_high=1 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_cold_low_output_high_1_range_1/run.log |  |
-| sf_cold_high | output_high=0 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_cold_high_output_high_0_range_0/run.log |  |
-| sf_cold_high | output_high=0 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_cold_high_output_high_0_range_1/run.log |  |
-| sf_cold_high | output_high=1 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_cold_high_output_high_1_range_0/run.log |  |
-| sf_cold_high | output_high=1 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_cold_high_output_high_1_range_1/run.log |  |
-| sf_hot_low | output_high=0 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_hot_low_output_high_0_range_0/run.log |  |
-| sf_hot_low | output_high=0 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_hot_low_output_high_0_range_1/run.log |  |
-| sf_hot_low | output_high=1 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_hot_low_output_high_1_range_0/run.log |  |
-| sf_hot_low | output_high=1 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_hot_low_output_high_1_range_1/run.log |  |
-| sf_hot_high | output_high=0 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_hot_high_output_high_0_range_0/run.log |  |
-| sf_hot_high | output_high=0 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_hot_high_output_high_0_range_1/run.log |  |
-| sf_hot_high | output_high=1 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_hot_high_output_high_1_range_0/run.log |  |
-| sf_hot_high | output_high=1 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/sf_hot_high_output_high_1_range_1/run.log |  |
-| fs_cold_low | output_high=0 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_cold_low_output_high_0_range_0/run.log |  |
-| fs_cold_low | output_high=0 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_cold_low_output_high_0_range_1/run.log |  |
-| fs_cold_low | output_high=1 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_cold_low_output_high_1_range_0/run.log |  |
-| fs_cold_low | output_high=1 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_cold_low_output_high_1_range_1/run.log |  |
-| fs_cold_high | output_high=0 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_cold_high_output_high_0_range_0/run.log |  |
-| fs_cold_high | output_high=0 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_cold_high_output_high_0_range_1/run.log |  |
-| fs_cold_high | output_high=1 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_cold_high_output_high_1_range_0/run.log |  |
-| fs_cold_high | output_high=1 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_cold_high_output_high_1_range_1/run.log |  |
-| fs_hot_low | output_high=0 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_hot_low_output_high_0_range_0/run.log |  |
-| fs_hot_low | output_high=0 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_hot_low_output_high_0_range_1/run.log |  |
-| fs_hot_low | output_high=1 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_hot_low_output_high_1_range_0/run.log |  |
-| fs_hot_low | output_high=1 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_hot_low_output_high_1_range_1/run.log |  |
-| fs_hot_high | output_high=0 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_hot_high_output_high_0_range_0/run.log |  |
-| fs_hot_high | output_high=0 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_hot_high_output_high_0_range_1/run.log |  |
-| fs_hot_high | output_high=1 range=0 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_hot_high_output_high_1_range_0/run.log |  |
-| fs_hot_high | output_high=1 range=1 | run failed: ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    1.280000000000000e+00     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    1.280000000000000e+, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/fs_hot_high_output_high_1_range_1/run.log |  |
+| corner | parameters | ripple_pct_v | ripple_peak_hz | ripple_10meg_pct_v |
+|---|---|---|---|---|
+| ss_cold_res_low | output_high=0 range=0 | 7.9962 | 4.905e+05 | 37.024 |
+| ss_cold_res_low | output_high=0 range=1 | 7.7557 | 5.256e+05 | 16.308 |
+| ss_cold_res_low | output_high=1 range=0 | 7.1762 | 5.019e+05 | 9.228 |
+| ss_cold_res_low | output_high=1 range=1 | 7.4579 | 5.256e+05 | 10.084 |
+| ff_hot_res_high | output_high=0 range=0 | 5.8682 | 9.789e+05 | 35.453 |
+| ff_hot_res_high | output_high=0 range=1 | 4.8804 | 9.789e+05 | 11.919 |
+| ff_hot_res_high | output_high=1 range=0 | 4.4023 | 2.955e+05 | 6.1801 |
+| ff_hot_res_high | output_high=1 range=1 | 4.4972 | 3.024e+05 | 6.7125 |
+| sf_cold_low | output_high=0 range=0 | 10.807 | 9.789e+05 | 63.073 |
+| sf_cold_low | output_high=0 range=1 | 9.8047 | 9.789e+05 | 20.131 |
+| sf_cold_low | output_high=1 range=0 | 8.6784 | 3.721e+05 | 8.3786 |
+| sf_cold_low | output_high=1 range=1 | 9.0492 | 3.987e+05 | 9.0341 |
+| sf_cold_high | output_high=0 range=0 | 9.3014 | 9.789e+05 | 59.022 |
+| sf_cold_high | output_high=0 range=1 | 8.6533 | 3.393e+05 | 19.255 |
+| sf_cold_high | output_high=1 range=0 | 8.0949 | 3.316e+05 | 7.3501 |
+| sf_cold_high | output_high=1 range=1 | 8.3682 | 3.393e+05 | 8.0685 |
+| sf_hot_low | output_high=0 range=0 | 4.7305 | 5.019e+05 | 21.914 |
+| sf_hot_low | output_high=0 range=1 | 4.5066 | 5.136e+05 | 10.062 |
+| sf_hot_low | output_high=1 range=0 | 4.1899 | 5.019e+05 | 5.9127 |
+| sf_hot_low | output_high=1 range=1 | 4.3047 | 5.136e+05 | 6.5885 |
+| sf_hot_high | output_high=0 range=0 | 4.1274 | 4.473e+05 | 20.387 |
+| sf_hot_high | output_high=0 range=1 | 3.9498 | 4.684e+05 | 8.9477 |
+| sf_hot_high | output_high=1 range=0 | 3.7332 | 4.684e+05 | 4.5321 |
+| sf_hot_high | output_high=1 range=1 | 3.8182 | 4.793e+05 | 5.1139 |
+| fs_cold_low | output_high=0 range=0 | 7.9677 | 9.789e+05 | 55.619 |
+| fs_cold_low | output_high=0 range=1 | 7.4477 | 3.095e+05 | 19.356 |
+| fs_cold_low | output_high=1 range=0 | 7.0246 | 3.095e+05 | 7.8493 |
+| fs_cold_low | output_high=1 range=1 | 7.2218 | 3.167e+05 | 8.7608 |
+| fs_cold_high | output_high=0 range=0 | 7.2842 | 2.695e+05 | 52.026 |
+| fs_cold_high | output_high=0 range=1 | 7.09 | 2.822e+05 | 18.352 |
+| fs_cold_high | output_high=1 range=0 | 6.7796 | 2.822e+05 | 7.1612 |
+| fs_cold_high | output_high=1 range=1 | 6.9378 | 2.888e+05 | 8.0951 |
+| fs_hot_low | output_high=0 range=0 | 4.248 | 3.896e+05 | 19.395 |
+| fs_hot_low | output_high=0 range=1 | 4.0886 | 4.08e+05 | 9.1621 |
+| fs_hot_low | output_high=1 range=0 | 3.888 | 4.08e+05 | 4.6518 |
+| fs_hot_low | output_high=1 range=1 | 3.9547 | 4.175e+05 | 5.2796 |
+| fs_hot_high | output_high=0 range=0 | 3.6467 | 3.987e+05 | 18.045 |
+| fs_hot_high | output_high=0 range=1 | 3.5155 | 4.175e+05 | 8.4104 |
+| fs_hot_high | output_high=1 range=0 | 3.3686 | 4.175e+05 | 3.9833 |
+| fs_hot_high | output_high=1 range=1 | 3.4239 | 4.272e+05 | 4.584 |
 
 ### supply_step
 
 | corner | parameters | settle_us | departure_pct |
 |---|---|---|---|
-| ss_cold_res_low | output_high=0 range=0 | 0.7179..0.7728 | 19.253..20.731 |
-| ss_cold_res_low | output_high=0 range=1 | 0.6946..0.7479 | 8.2002..9.3498 |
-| ss_cold_res_low | output_high=1 range=0 | 0.7207..0.775 | 1.8747..1.8885 |
-| ss_cold_res_low | output_high=1 range=1 | 0.7027..0.7556 | 1.9663..1.9935 |
-| ff_hot_res_high | output_high=0 range=0 | 0.9081..0.9379 | 18.65..20.147 |
-| ff_hot_res_high | output_high=0 range=1 | 0.8879..0.9171 | 7.4766..8.6135 |
-| ff_hot_res_high | output_high=1 range=0 | 0.9104..0.9395 | 1.2492..1.2514 |
-| ff_hot_res_high | output_high=1 range=1 | 0.8965..0.926 | 1.2949..1.4568 |
-| sf_cold_low | output_high=0 range=0 | 1.0466..1.1479 | 34.861..37.962 |
-| sf_cold_low | output_high=0 range=1 | 1.014..1.1122 | 15.057..16.837 |
-| sf_cold_low | output_high=1 range=0 | 1.0503..1.1512 | 2.2916..2.3077 |
-| sf_cold_low | output_high=1 range=1 | 1.0258..1.1238 | 2.4519..2.5782 |
-| sf_cold_high | output_high=0 range=0 | 1.0466..1.1479 | 34.861..37.962 |
-| sf_cold_high | output_high=0 range=1 | 1.014..1.1122 | 15.057..16.837 |
-| sf_cold_high | output_high=1 range=0 | 1.0503..1.1512 | 2.2916..2.3077 |
-| sf_cold_high | output_high=1 range=1 | 1.0258..1.1238 | 2.4519..2.5782 |
-| sf_hot_low | output_high=0 range=0 | 0.4367..0.4405 | 10.507..10.865 |
-| sf_hot_low | output_high=0 range=1 | 0.444..0.445 | 3.8377..4.3214 |
-| sf_hot_low | output_high=1 range=0 | 0.4349..0.4387 | 1.0449..1.0799 |
-| sf_hot_low | output_high=1 range=1 | 0.4456..0.4486 | 1.1272..1.2011 |
-| sf_hot_high | output_high=0 range=0 | 0.4367..0.4405 | 10.507..10.865 |
-| sf_hot_high | output_high=0 range=1 | 0.444..0.445 | 3.8377..4.3214 |
-| sf_hot_high | output_high=1 range=0 | 0.4349..0.4387 | 1.0449..1.0799 |
-| sf_hot_high | output_high=1 range=1 | 0.4456..0.4486 | 1.1272..1.2011 |
-| fs_cold_low | output_high=0 range=0 | 1.2118..1.3093 | 31.473..34.645 |
-| fs_cold_low | output_high=0 range=1 | 1.1741..1.2704 | 14.964..16.589 |
-| fs_cold_low | output_high=1 range=0 | 1.218..1.3146 | 2.6762..2.7614 |
-| fs_cold_low | output_high=1 range=1 | 1.1916..1.2868 | 2.685..2.6927 |
-| fs_cold_high | output_high=0 range=0 | 1.2118..1.3093 | 31.473..34.645 |
-| fs_cold_high | output_high=0 range=1 | 1.1741..1.2704 | 14.964..16.589 |
-| fs_cold_high | output_high=1 range=0 | 1.218..1.3146 | 2.6762..2.7614 |
-| fs_cold_high | output_high=1 range=1 | 1.1916..1.2868 | 2.685..2.6927 |
-| fs_hot_low | output_high=0 range=0 | 0.4994..0.5153 | 9.1733..9.6703 |
-| fs_hot_low | output_high=0 range=1 | 0.5..0.5137 | 3.6962..4.2169 |
-| fs_hot_low | output_high=1 range=0 | 0.4988..0.5144 | 1.0629..1.0739 |
-| fs_hot_low | output_high=1 range=1 | 0.5038..0.5193 | 1.0937..1.112 |
-| fs_hot_high | output_high=0 range=0 | 0.4994..0.5153 | 9.1733..9.6703 |
-| fs_hot_high | output_high=0 range=1 | 0.5..0.5137 | 3.6962..4.2169 |
-| fs_hot_high | output_high=1 range=0 | 0.4988..0.5144 | 1.0629..1.0739 |
-| fs_hot_high | output_high=1 range=1 | 0.5038..0.5193 | 1.0937..1.112 |
+| ss_cold_res_low | output_high=0 range=0 | 0.7233..0.7769 | 22.031..23.726 |
+| ss_cold_res_low | output_high=0 range=1 | 0.6981..0.7517 | 8.8868..9.4189 |
+| ss_cold_res_low | output_high=1 range=0 | 0.7249..0.7784 | 2.3313..2.6085 |
+| ss_cold_res_low | output_high=1 range=1 | 0.7083..0.7617 | 2.6122..2.8905 |
+| ff_hot_res_high | output_high=0 range=0 | 0.6304..0.7049 | 21.121..22.768 |
+| ff_hot_res_high | output_high=0 range=1 | 0.2991..0.6738 | 7.8008..8.3726 |
+| ff_hot_res_high | output_high=1 range=0 | 0.642..0.7094 | 1.9496..2.1182 |
+| ff_hot_res_high | output_high=1 range=1 | 0.6172..0.7 | 2.1925..2.3686 |
+| sf_cold_low | output_high=0 range=0 | 1.1384..1.248 | 37.56..40.552 |
+| sf_cold_low | output_high=0 range=1 | 1.0976..1.2067 | 13.855..14.79 |
+| sf_cold_low | output_high=1 range=0 | 1.1411..1.2503 | 3.0841..3.3623 |
+| sf_cold_low | output_high=1 range=1 | 1.1128..1.2213 | 3.4037..3.6736 |
+| sf_cold_high | output_high=0 range=0 | 1.1384..1.248 | 37.56..40.552 |
+| sf_cold_high | output_high=0 range=1 | 1.0976..1.2067 | 13.855..14.79 |
+| sf_cold_high | output_high=1 range=0 | 1.1411..1.2503 | 3.0841..3.3623 |
+| sf_cold_high | output_high=1 range=1 | 1.1128..1.2213 | 3.4037..3.6736 |
+| sf_hot_low | output_high=0 range=0 | 0.0999..0.1048 | 12.701..13.635 |
+| sf_hot_low | output_high=0 range=1 | 0.123..0.1492 | 5.118..5.4395 |
+| sf_hot_low | output_high=1 range=0 | 0.1028..0.1069 | 1.5219..1.7137 |
+| sf_hot_low | output_high=1 range=1 | 0.1282..0.1847 | 1.7066..1.9163 |
+| sf_hot_high | output_high=0 range=0 | 0.0999..0.1048 | 12.701..13.635 |
+| sf_hot_high | output_high=0 range=1 | 0.123..0.1492 | 5.118..5.4395 |
+| sf_hot_high | output_high=1 range=0 | 0.1028..0.1069 | 1.5219..1.7137 |
+| sf_hot_high | output_high=1 range=1 | 0.1282..0.1847 | 1.7066..1.9163 |
+| fs_cold_low | output_high=0 range=0 | 1.2513..1.3521 | 32.731..35.285 |
+| fs_cold_low | output_high=0 range=1 | 1.2128..1.3138 | 12.271..13.133 |
+| fs_cold_low | output_high=1 range=0 | 1.2534..1.3539 | 2.5048..2.7803 |
+| fs_cold_low | output_high=1 range=1 | 1.225..1.3254 | 2.8575..3.1068 |
+| fs_cold_high | output_high=0 range=0 | 1.2513..1.3521 | 32.731..35.285 |
+| fs_cold_high | output_high=0 range=1 | 1.2128..1.3138 | 12.271..13.133 |
+| fs_cold_high | output_high=1 range=0 | 1.2534..1.3539 | 2.5048..2.7803 |
+| fs_cold_high | output_high=1 range=1 | 1.225..1.3254 | 2.8575..3.1068 |
+| fs_hot_low | output_high=0 range=0 | 0.0533..0.0651 | 11.087..11.862 |
+| fs_hot_low | output_high=0 range=1 | 0.0798..0.0841 | 4.6368..4.9259 |
+| fs_hot_low | output_high=1 range=0 | 0.0549..0.0665 | 1.4071..1.5208 |
+| fs_hot_low | output_high=1 range=1 | 0.0803..0.0857 | 1.5704..1.7305 |
+| fs_hot_high | output_high=0 range=0 | 0.0533..0.0651 | 11.087..11.862 |
+| fs_hot_high | output_high=0 range=1 | 0.0798..0.0841 | 4.6368..4.9259 |
+| fs_hot_high | output_high=1 range=0 | 0.0549..0.0665 | 1.4071..1.5208 |
+| fs_hot_high | output_high=1 range=1 | 0.0803..0.0857 | 1.5704..1.7305 |
+
+### powerdown
+
+| corner | parameters | idd_off_na | idd_ramp_off_na | out_off_na | off_us | wake_us | final_fraction |
+|---|---|---|---|---|---|---|---|
+| ss_cold_res_low | range=0 | 2.739 | 0.73933 | 0.26476..0.29144 | 0.2264 | 2.9729..3.0953 | 1.0494 |
+| ss_cold_res_low | range=1 | 2.6662 | 0.13068 | 0.0051762..0.24996 | 0.2011 | 2.8981..3.389 | 1.0494 |
+| ff_hot_res_high | range=0 | 86.89 | 87.149 | 0.46983..0.6224 | 0.2114 | 4.9544..5.2053 | 0.98408 |
+| ff_hot_res_high | range=1 | 86.831 | 86.732 | 0.41666..0.462 | 0.1865 | 4.9031..5.2231 | 0.98408 |
+| sf_cold_low | range=0 | 2.6908 | 0.87542 | 0.25415..0.35035 | 0.282 | 4.6232..5.1918 | 0.61225 |
+| sf_cold_low | range=1 | 2.6811 | 0.13598 | 0.0059482..0.2537 | 0.2451 | 4.5115..5.8156 | 0.61225 |
+| sf_cold_high | range=0 | 3.5418 | 0.9092 | 0.35865..0.43996 | 0.1637 | 4.1386..4.435 | 0.61339 |
+| sf_cold_high | range=1 | 2.7245 | 0.19396 | 0.01177..0.24364 | 0.1389 | 4.0389..4.979 | 0.61339 |
+| sf_hot_low | range=0 | 9.4046 | 9.8789 | 0.48694..0.65968 | 0.201 | 2.5756..3.1198 | 1.8958 |
+| sf_hot_low | range=1 | 9.3705 | 9.5159 | 0.48465..0.4902 | 0.1794 | 2.5352..3.1406 | 1.8958 |
+| sf_hot_high | range=0 | 9.5171 | 9.8804 | 0.47732..0.65191 | 0.1378 | 2.3065..2.5112 | 1.8961 |
+| sf_hot_high | range=1 | 9.4905 | 9.6381 | 0.47719..0.53337 | 0.1228 | 2.2614..2.6002 | 1.8961 |
+| fs_cold_low | range=0 | 3.8579 | 0.44073 | 0.15638..0.53532 | 0.2237 | 5.3822..5.5869 | 0.6149 |
+| fs_cold_low | range=1 | 2.6077 | 0.13821 | 0.0052..0.23543 | 0.1984 | 5.3195..5.8297 | 0.6149 |
+| fs_cold_high | range=0 | 4.457 | 0.74288 | 0.29781..0.68056 | 0.1417 | 5.3567..5.4065 | 0.61553 |
+| fs_cold_high | range=1 | 2.6612 | 0.19175 | 0.0099698..0.22771 | 0.1225 | 5.2946..5.3351 | 0.61553 |
+| fs_hot_low | range=0 | 229.09 | 228.96 | 0.47434..0.61253 | 0.1724 | 2.94..3.3131 | 1.9225 |
+| fs_hot_low | range=1 | 229.01 | 228.38 | 0.32578..0.4637 | 0.156 | 2.9079..3.2973 | 1.9225 |
+| fs_hot_high | range=0 | 232.58 | 232.4 | 0.46625..0.61282 | 0.1251 | 2.7401..2.8821 | 1.9215 |
+| fs_hot_high | range=1 | 232.51 | 231.96 | 0.38183..0.45875 | 0.1145 | 2.705..2.8613 | 1.9215 |
 
 ### Rows at these corners
 
-- iout_typical: missed on the schematic: 92.7819 % (at least -3, at most 3) at fs_hot_low output_high=0; 35 values from -39.646 to 92.782, 31 outside
+- iout_typical: missed on the schematic: 92.3351 % (at least -3, at most 3) at fs_hot_low output_high=0; 31 values from -38.822 to 92.335, 27 outside
 - range_ratio: met on the schematic: 3.99999 (at least 3.92, at most 4.08) at ff_hot_res_high output_high=0; 20 values from 4 to 4
-- gmr_typical: missed on the schematic: 5.00602 % (at least -0.2, at most 0.2) at fs_cold_high output_high=0 range=0; 40 values from -4.3044 to 5.006, 40 outside
-- gmr: met on the schematic: 5.00602 % (at least -9.8, at most 9.8) at fs_cold_high output_high=0 range=0; 40 values from -4.3044 to 5.006
-- line: met on the schematic: 0.379308 % (at most 1) at ss_cold_res_low output_high=0 range=0; 40 values from 0.000239 to 0.37931
-- line_stretch: missed on the schematic: 0.379308 % (at most 0.3) at ss_cold_res_low output_high=0 range=0; 40 values from 0.000239 to 0.37931, 2 outside
-- supply_current: missed on the schematic: 112.929 uA (at most 100) at fs_hot_high range=0; 20 values from 35.411 to 112.93, 8 outside
-- startup_time: met on the schematic: 4.9849 us (at most 20) at ff_hot_res_high ramp_us=1 range=0; 40 values from 0 to 4.9849
-- startup_lock: met on the schematic: 0.605042 (at least 0.25) at sf_cold_low ramp_us=1 range=0; 40 values from 0.60504 to 1.9261
-- startup_current: met on the schematic: 0.409437 % (at most 1) at fs_cold_high ramp_us=1 range=0; 40 values from 0.00019186 to 0.40944
-- phase_margin: met on the schematic: 66.903 deg (at least 60) at ss_cold_res_low range=0; 20 values from 66.903 to 68.383
-- range_settling: met on the schematic: 1.7367 us (at most 2) at fs_cold_low output_high=0; 40 values from 0.7453 to 1.7367
-- noise: measured on the schematic: 19.0598 pA/rtHz (no limit) at ss_cold_res_low; 10 values from 13.734 to 29.095
-- zero_state_release: met on the schematic: 5.3354 us (at most 20) at sf_cold_low range=0; 20 values from 3.4158 to 5.3354
-- zero_state_lock: met on the schematic: 0.605042 (at least 0.25) at sf_cold_low range=0; 20 values from 0.60504 to 1.9261
-- loop_gain: met on the schematic: 38.199 dB (at least 30) at fs_hot_low range=0; 20 values from 38.199 to 41.273
-- supply_ripple: not measured: 40 of 40 runs gave no value: at ss_cold_res_low output_high=0 range=0, ngspice: Error: Error: .nodeset syntax error.: .nodeset v(xdut.vbn)=0.8 v(xdut.xcore.vreg)=0.8 v(xdut.vbp)=    9.200000000000002e-01     v(xdut.xcore.xamp.vt)=0.33 v(xdut.xcore.xamp.va)=    9.200000000000002e-, Simulation interrupted due to error! and 1 more; see build/crossings/spec/supply_ripple/ss_cold_res_low_output_high_0_range_0/run.log
-- supply_step: met on the schematic: 1.3146 us (at most 2) at fs_cold_low output_high=1 range=0; 80 values from 0.4349 to 1.3146
-
-## build/crossings_ripple.log
-
-`signoff sim crossings/crossings.toml supply_ripple --corner ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high --samples 0 -j 3`
-
-Schematic of cascode_bias, range_driver, output_slice; runs in build/crossings_ripple/spec
-
-### supply_ripple
-
-| corner | parameters | ripple_100k_pct_v | ripple_1meg_pct_v |
-|---|---|---|---|
-| ss_cold_res_low | output_high=0 range=0 | 2.7793 | 6.8365 |
-| ss_cold_res_low | output_high=0 range=1 | 2.648 | 7.9206 |
-| ss_cold_res_low | output_high=1 range=0 | 2.3553 | 6.4251 |
-| ss_cold_res_low | output_high=1 range=1 | 2.3737 | 7.2159 |
-| ff_hot_res_high | output_high=0 range=0 | 3.1151 | 4.1915 |
-| ff_hot_res_high | output_high=0 range=1 | 2.9861 | 4.1093 |
-| ff_hot_res_high | output_high=1 range=0 | 2.7644 | 3.062 |
-| ff_hot_res_high | output_high=1 range=1 | 2.7872 | 3.5091 |
-| sf_cold_low | output_high=0 range=0 | 4.7814 | 8.3096 |
-| sf_cold_low | output_high=0 range=1 | 4.6093 | 9.0769 |
-| sf_cold_low | output_high=1 range=0 | 4.1237 | 6.9779 |
-| sf_cold_low | output_high=1 range=1 | 4.18 | 7.8822 |
-| sf_cold_high | output_high=0 range=0 | 4.8338 | 6.7231 |
-| sf_cold_high | output_high=0 range=1 | 4.6715 | 7.335 |
-| sf_cold_high | output_high=1 range=0 | 4.2384 | 5.6569 |
-| sf_cold_high | output_high=1 range=1 | 4.2943 | 6.3849 |
-| sf_hot_low | output_high=0 range=0 | 1.6669 | 4.1872 |
-| sf_hot_low | output_high=0 range=1 | 1.5688 | 4.5924 |
-| sf_hot_low | output_high=1 range=0 | 1.4775 | 3.9038 |
-| sf_hot_low | output_high=1 range=1 | 1.4848 | 4.3543 |
-| sf_hot_high | output_high=0 range=0 | 1.5011 | 2.85 |
-| sf_hot_high | output_high=0 range=1 | 1.4103 | 3.3261 |
-| sf_hot_high | output_high=1 range=0 | 1.3214 | 2.9832 |
-| sf_hot_high | output_high=1 range=1 | 1.3262 | 3.3065 |
-| fs_cold_low | output_high=0 range=0 | 4.8665 | 6.2076 |
-| fs_cold_low | output_high=0 range=1 | 4.7614 | 6.76 |
-| fs_cold_low | output_high=1 range=0 | 4.2128 | 4.4382 |
-| fs_cold_low | output_high=1 range=1 | 4.2759 | 5.108 |
-| fs_cold_high | output_high=0 range=0 | 4.98 | 5.2836 |
-| fs_cold_high | output_high=0 range=1 | 4.8801 | 5.7136 |
-| fs_cold_high | output_high=1 range=0 | 4.3873 | 3.6996 |
-| fs_cold_high | output_high=1 range=1 | 4.4503 | 4.2705 |
-| fs_hot_low | output_high=0 range=0 | 1.9635 | 2.8384 |
-| fs_hot_low | output_high=0 range=1 | 1.8837 | 3.3125 |
-| fs_hot_low | output_high=1 range=0 | 1.818 | 2.9178 |
-| fs_hot_low | output_high=1 range=1 | 1.8258 | 3.2288 |
-| fs_hot_high | output_high=0 range=0 | 1.552 | 2.2523 |
-| fs_hot_high | output_high=0 range=1 | 1.4778 | 2.7075 |
-| fs_hot_high | output_high=1 range=0 | 1.3887 | 2.4627 |
-| fs_hot_high | output_high=1 range=1 | 1.3941 | 2.7149 |
-
-### Rows at these corners
-
-- supply_ripple: met on the schematic: 9.07689 %/V (at most 10) at sf_cold_low output_high=0 range=1; 80 values from 1.3214 to 9.0769
+- gmr_typical: missed on the schematic: 5.09564 % (at least -0.2, at most 0.2) at sf_cold_high output_high=0 range=0; 40 values from -4.4688 to 5.0956, 40 outside
+- gmr: met on the schematic: 5.09564 % (at least -9.8, at most 9.8) at sf_cold_high output_high=0 range=0; 40 values from -4.4688 to 5.0956
+- line: met on the schematic: 0.185789 % (at most 1) at sf_cold_low output_high=0 range=0; 80 values from 0.0015027 to 0.18579
+- line_stretch: met on the schematic: 0.185789 % (at most 0.3) at sf_cold_low output_high=0 range=0; 80 values from 0.0015027 to 0.18579
+- supply_current: missed on the schematic: 126.562 uA (at most 100) at fs_hot_low range=0; 20 values from 40.207 to 126.56, 8 outside
+- startup_time: met on the schematic: 7.1984 us (at most 20) at sf_cold_low ramp_us=1 range=1; 40 values from 0 to 7.1984
+- startup_lock: met on the schematic: 0.612255 (at least 0.25) at sf_cold_low ramp_us=1 range=0; 40 values from 0.61225 to 1.9225
+- startup_current: met on the schematic: 0.409438 % (at most 1) at fs_cold_high ramp_us=1 range=0; 40 values from 0.00019186 to 0.40944
+- phase_margin: met on the schematic: 73.882 deg (at least 60) at sf_hot_low range=0; 20 values from 73.882 to 75.737
+- range_settling: met on the schematic: 1.8731 us (at most 2) at sf_cold_low output_high=1; 40 values from 0.5071 to 1.8731
+- noise: measured on the schematic: 15.3777 pA/rtHz (no limit) at ss_cold_res_low; 10 values from 10.034 to 24.139
+- zero_state_release: met on the schematic: 5.508 us (at most 20) at fs_cold_low range=0; 20 values from 2.4139 to 5.508
+- zero_state_lock: met on the schematic: 0.612255 (at least 0.25) at sf_cold_low range=0; 20 values from 0.61225 to 1.9225
+- loop_gain: met on the schematic: 38.198 dB (at least 30) at fs_hot_low range=0; 20 values from 38.198 to 41.272
+- output_resistance: met on the schematic: 268.8 V (at least 100) at sf_hot_low output_high=1 range=1; 40 values from 268.8 to 2261
+- supply_ripple: missed on the schematic: 10.8067 %/V (at most 10) at sf_cold_low output_high=0 range=0; 40 values from 3.3686 to 10.807, 1 outside
+- supply_step: met on the schematic: 1.3539 us (at most 2) at fs_cold_low output_high=1 range=0; 80 values from 0.0533 to 1.3539
+- powerdown_current: met on the schematic: 232.58 nA (at most 2000) at fs_hot_high range=0; 20 values from 2.6077 to 232.58
+- powerdown_current_typical: missed on the schematic: 232.58 nA (at most 20) at fs_hot_high range=0; 20 values from 2.6077 to 232.58, 6 outside
+- powerdown_ramp_current: met on the schematic: 232.4 nA (at most 2000) at fs_hot_high range=0; 20 values from 0.13068 to 232.4
+- powerdown_ramp_current_typical: missed on the schematic: 232.4 nA (at most 20) at fs_hot_high range=0; 20 values from 0.13068 to 232.4, 6 outside
+- powerdown_output: met on the schematic: 0.68056 nA (at most 20) at fs_cold_high range=0; 41 values from 0.0051762 to 0.68056
+- powerdown_off_time: met on the schematic: 0.282 us (at most 2) at sf_cold_low range=0; 20 values from 0.1145 to 0.282
+- powerdown_wake: met on the schematic: 5.8297 us (at most 20) at fs_cold_low range=1; 60 values from 2.2614 to 5.8297
+- powerdown_lock: met on the schematic: 0.61225 (at least 0.25) at sf_cold_low range=0; 20 values from 0.61225 to 1.9225
 
 ## build/crossings_margins.log
 
-`signoff sim crossings/crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high --at range=0 --at output_high=0 -j 3`
+`signoff sim crossings/crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high --at range=0 --at output_high=0 -j 6`
 
-Schematic of cgm_core, cascode_bias, range_driver, output_slice; runs in build/crossings_margins/spec
+Schematic of mode_driver, cgm_core, cascode_bias, range_driver, output_slice; runs in build/crossings_margins/spec
 
 ### margins
 
@@ -462,16 +486,16 @@ Schematic of cgm_core, cascode_bias, range_driver, output_slice; runs in build/c
 |---|---|---|---|---|---|---|
 | tt | output_high=0.0 range=0.0 | 0.10462 | 0.72029 | 0.72738 | 0.80291 | 0.80295 |
 | ss_cold | output_high=0.0 range=0.0 | 0.1269 | 0.49225 | 0.49993 | 0.7183 | 0.71836 |
-| ss_hot | output_high=0.0 range=0.0 | 0.051397 | 0.33623 | 0.34708 | 0.35762 | 0.35768 |
+| ss_hot | output_high=0.0 range=0.0 | 0.051398 | 0.33624 | 0.34708 | 0.35762 | 0.35769 |
 | ff_cold | output_high=0.0 range=0.0 | 0.13562 | 1.0026 | 1.0084 | 1.0993 | 1.0994 |
-| ff_hot | output_high=0.0 range=0.0 | 0.059529 | 0.49507 | 0.50333 | 0.38827 | 0.38832 |
+| ff_hot | output_high=0.0 range=0.0 | 0.059529 | 0.49507 | 0.50334 | 0.38828 | 0.38833 |
 | ss_cold_res_low | output_high=0.0 range=0.0 | 0.11619 | 0.41263 | 0.42077 | 0.6333 | 0.63335 |
-| ff_hot_res_high | output_high=0.0 range=0.0 | 0.082441 | 0.69269 | 0.69878 | 0.59606 | 0.5961 |
+| ff_hot_res_high | output_high=0.0 range=0.0 | 0.082442 | 0.6927 | 0.69878 | 0.59607 | 0.59611 |
 | sf_cold_low | output_high=0.0 range=0.0 | 0.12885 | 0.44304 | 0.44891 | 0.76953 | 0.76958 |
 | sf_cold_high | output_high=0.0 range=0.0 | 0.13075 | 0.80205 | 0.8073 | 1.1299 | 1.1299 |
-| sf_hot_low | output_high=0.0 range=0.0 | 0.054752 | 0.3039 | 0.31246 | 0.42694 | 0.42699 |
-| sf_hot_high | output_high=0.0 range=0.0 | 0.056311 | 0.66357 | 0.67145 | 0.78737 | 0.78741 |
+| sf_hot_low | output_high=0.0 range=0.0 | 0.054753 | 0.3039 | 0.31247 | 0.42695 | 0.427 |
+| sf_hot_high | output_high=0.0 range=0.0 | 0.056311 | 0.66358 | 0.67146 | 0.78737 | 0.78742 |
 | fs_cold_low | output_high=0.0 range=0.0 | 0.13181 | 0.6952 | 0.70379 | 0.68514 | 0.6852 |
 | fs_cold_high | output_high=0.0 range=0.0 | 0.13363 | 1.0542 | 1.0622 | 1.0455 | 1.0456 |
-| fs_hot_low | output_high=0.0 range=0.0 | 0.056111 | 0.5285 | 0.53913 | 0.3152 | 0.31527 |
-| fs_hot_high | output_high=0.0 range=0.0 | 0.057598 | 0.88833 | 0.89816 | 0.67572 | 0.67578 |
+| fs_hot_low | output_high=0.0 range=0.0 | 0.056111 | 0.5285 | 0.53914 | 0.3152 | 0.31528 |
+| fs_hot_high | output_high=0.0 range=0.0 | 0.057598 | 0.88833 | 0.89816 | 0.67572 | 0.67579 |
