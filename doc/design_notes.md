@@ -108,7 +108,7 @@ With MSU3's gate on vss (tests/faults/startup_gate_on_vss.patch), the zero_state
 
 ### Mismatch at 300 samples
 
-`make mismatch300` ran `signoff sim signoff/cgm_bias.toml mismatch gmr --corner tt,ss_cold,ff_cold --samples 300 --at range=0 --at output_high=0 -j 3` on 2026-12-25, with the core extracted and the other blocks from their schematics, fixed seeds (signoff's default draw). ff_cold was the worst corner of both rows at 30 samples (mismatch 0.51%, gmr_mismatch 7.44%, schematic sign-off run); ss_cold was added because gmr_mismatch was worst there in the first cut. Range 0 and out1 at 0.4 V only, which were the worst cases at 30 samples.
+On the second cut, `make mismatch300` ran `signoff sim signoff/cgm_bias.toml mismatch gmr --corner tt,ss_cold,ff_cold --samples 300 --at range=0 --at output_high=0 -j 3` on 2026-12-25, with the core extracted and the other blocks from their schematics, fixed seeds (signoff's default draw). ff_cold was the worst corner of both rows at 30 samples (mismatch 0.51%, gmr_mismatch 7.44%, schematic sign-off run); ss_cold was added because gmr_mismatch was worst there in the first cut. Range 0 and out1 at 0.4 V only, which were the worst cases at 30 samples.
 
 | Corner | mismatch: sigma of (out1 - out2)/mean | gmr: mean and sigma | gmr_mismatch: mean - 3 sigma, mean + 3 sigma | gmr, single worst sample |
 |---|---|---|---|---|
@@ -132,12 +132,74 @@ The whole-circuit deck saved only the transient's vectors, and the ac and .noise
 
 ### Model agreement
 
-With only the unit nfet and R's material characterised and the mirror ratios as constants, the model agrees with the whole circuit within -0.36% (ss_hot) to +0.07% (ff_cold) on the 20 uA output, gm*R within -0.53% (ss_hot) to -0.002% (ff_cold), and the noise estimate within +1.2% (ss_hot) to +5.9% (ff_cold). These are the model bench's figures against the extracted core in `signoff sim signoff/cgm_bias.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit bf84338, whose output and noise figures equal those of the CI run in the README's results. The K = 2 fault on a patched copy gave +173% at tt.
+With only the unit nfet and R's material characterised and the mirror ratios as constants, the model agreed with the second cut within -0.36% (ss_hot) to +0.07% (ff_cold) on the 20 uA output, gm*R within -0.53% (ss_hot) to -0.002% (ff_cold), and the noise estimate within +1.2% (ss_hot) to +5.9% (ff_cold). These are the model bench's figures against the extracted core in `signoff sim signoff/cgm_bias.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit bf84338, whose output and noise figures equal those of the second cut's CI run at commit 91fd2b4. The K = 2 fault on a patched copy gave +173% at tt.
 
 ### Supply-ripple peak between the judged frequencies
 
-The datasheet's supply-rejection curve (`make plots`, range 0, out1 at 0.4 V, extracted core) shows a peak near 300 kHz that the supply_ripple row, judged at 100 kHz and 1 MHz, does not see: 11.8 %/V at 355 kHz at ss_cold and 10.3 %/V at 282 kHz at ff_cold, against the row's 10 %/V. Its cause has not been analysed. It is not mended in this cut and stands as a known limitation of the datasheet; the row itself is the project's own and is met where it is judged.
+The datasheet's supply-rejection curve (`make plots`, range 0, out1 at 0.4 V, extracted core) shows a peak near 300 kHz that the supply_ripple row, judged at 100 kHz and 1 MHz, does not see: 11.8 %/V at 355 kHz at ss_cold and 10.3 %/V at 282 kHz at ff_cold, against the row's 10 %/V. Its cause has not been analysed. It was not mended in the second cut. The third cut judges the peak over the band and mends it (G4 and D10 in doc/design_review.rst, and "Supply-ripple peak of the extracted core" below).
 
 ### The K = 2 fault at ff_cold
 
 The first CI run counted the K = 2 fault as not caught: at ff_cold the faulted circuit's model bench stopped, because its .op (6.48 uA) differed from the transient's end (8.42 uA), and a run that stops gives no value. A longer transient of the faulted circuit at ff_cold showed the output still creeping, 6.45 uA at 30 us, 7.09 uA at 100 us and 8.0 uA at 195 us, where the sound design settles within its 30 us and its .op agrees with the transient to five digits at every corner. The bench no longer stops on the disagreement: model_error_pct is the larger in magnitude of the model's error against the transient's end and against the .op, so the model must agree with both. On a patched copy the fault now fails model_agreement at all five corners, by +85% to +217% (signoff sim model), and the sound design's figures did not change.
+
+## Third cut: output stage, noise copy, supply rejection and power-down
+
+These came while G1 to G5 and S4 of doc/design_review.rst were worked off and the power-down mode was added. Unless an entry says otherwise, a figure comes from `signoff sim signoff/cgm_bias.toml` of the bench named, with the core extracted and the other blocks from their schematics; "bench copy" means a copy of the deck in a scratch tree with one element added, not kept.
+
+### Cascode out of saturation at the top of the window
+
+The mirror's Vdsat (0.214 V at 39 uA at ss_hot) and the cascode's (0.121 V) left 64 mV for both margins inside the 0.4 V window. The mirror went from W/L 28 to 136 at about the same gate area (W=300, L=2.2), which brings its Vdsat to 0.116 V, and rout_v at ss_hot with out1 at vdd - 0.4 V rose from 69 V to 262 V.
+
+### vpc diode that did not follow the cascode over temperature
+
+A strongly inverted W=2, L=0.5 vpc diode keeps its VSG almost flat over temperature, while the cascode's VSG falls about 170 mV from cold to hot, so the mirror had 20 to 30 mV of margin at cold against about 90 mV at hot. W=2, L=1 put the cascode 124 mV into triode at ss_hot, and W=8, L=2 left it 30 mV in. A long low-density diode (W=32, L=4) follows the cascode, with 49 to 53 mV of mirror margin at cold and 70 to 80 mV on both devices at hot.
+
+### Impact ionisation of the L = 0.5 cascode
+
+The substrate current of the L = 0.5 cascode was 0.30% of the output at ss_cold, 1.98 V, out1 at 0.4 V. The cascode is now L = 1, for which the kit's model gives no substrate current at ss_cold, ff_cold and tt, so the 0.05% goal rests on the model and not on a measured small figure.
+
+### Range settling with a larger cascode
+
+A W=160, L=1 cascode moved a 122 mV step onto vpc and settled in 1.97 us at ff_cold. C1 at MF=27 cut the step to 89 mV but settled in 1.91 us, because vpc comes back by slewing on its Ib sink and the gate charge over Ib sets the time, not C1. W=100 with the wider mirror settles in 1.77 us with an 85 mV step, over the plan's 60 mV budget, which no row judges (D11 of doc/design_review.rst).
+
+### Supply ripple near 500 kHz from the Ib copy
+
+With the copy at Ib and the new slice, the peak of out1's ripple at ss_cold (range 0, out1 at 0.4 V) was 11.71 %/V (probe deck of the output stage work, schematic core). The copy's current already carried 11.4 %/V at 500 kHz from the core loop, and the held output's capacitance to vdd added about 7 %/V at 1 MHz. The NMOS diode and sinks at twice L and W gave 10.00 %/V, two and a half times 10.12 %/V (the 1 MHz value rose), and twice L and W with the cascode at four fingers 9.94 %/V, which was kept.
+
+### Supply-ripple peak of the extracted core
+
+With the power-down devices drawn, the extracted core gave 10.07 %/V at 339 kHz at ss_cold, range 0, out1 at 0.4 V, where the schematic core gave 9.89 %/V at 979 kHz. Near the loop's crossover vbp lags vdd by the share of its capacitance that goes to vss, and the extracted wiring adds about 45 fF of it (34 fF to vss and 11 fF to vbn, from the extracted netlist). Four and eight more 20 um units on vbp in a bench copy gave 9.41 and 8.89 %/V, and the drawn core now has twelve units in all: 8.96 %/V at ss_cold, the worst of the locked corners.
+
+### Supply ripple at sf_cold_low, a crossing
+
+At sf_cold_low (sf, -40 C, 1.62 V, passives high, outside CI) the peak with out1 at 0.4 V and range 0 sits at the 1 MHz end of the band, 10.81 %/V against 10 %/V (`make crossings`). Its parts at 1 MHz, from node probes in a bench copy: vpm lags vdd by 3.6 mV/V, which alone moves the slice current about 6 %/V, and the displacement current of out1's capacitance to vdd (the four cascodes' drain junctions and gate overlaps) adds about 5 %/V because the bench holds out1 at a fixed 0.4 V. Attempts, each in a bench copy at sf_cold_low:
+
+1. Eight more units on vbp (6.4 pF): 11.05 %/V, worse, because the loop's crossover falls.
+2. 9.6 pF of cap_mim_m3_1 from the NMOS diode gate gn to vss: 10.33 %/V; 19.2 pF: 10.12 %/V.
+3. 9.6 pF from gn to vss and 3.2 pF from vpm to vdd: 10.01 %/V. 9.6 pF from vpm to vdd alone: 9.81 %/V, but range_settling at sf_cold_low then reads 1.986 us against 2 us (1.873 us without it), so it was not kept.
+
+The best figure that keeps range_settling is 10.01 %/V. The miss stands in signoff/pending (supply_ripple_sf_cold_low) until the output bank is drawn, when vpm's real capacitance to vss and the cascode drains replace the estimates.
+
+### Wider mirror and matching
+
+The W/L 136 mirror raised the pair sigma at ss_cold and ff_cold, range 0, from 0.55% to about 0.77% at 560 um2 and to 0.65 to 0.70% at 660 um2, which was kept (budget 0.85%, row 1%).
+
+### Model noise with a slower loop
+
+With twelve compensation units the loop crosses unity at 97 to 170 kHz, and the model's noise estimate, which takes the amplifier's gain as infinite and so passes the core's noise to the output unfiltered, reads +4.5% (ss_hot) to +18.1% (ff_cold) against .noise at 100 kHz, where it read +1.2% to +5.9% on the second cut. noise_model is a stretch row and gates nothing. The model's output current and gm*R are unaffected (model_agreement -0.63% to -0.20%).
+
+### Start-up figures through vecmax
+
+The known-answer test of the start-up figures found that the larger of the two start-up rail currents was taken with `vecmax` of a `vector(2)`, which ngspice fills with 0 and 1, so a rail whose measure failed printed startup_pct = 1. The figure is now (a + b + |a - b|) / 2, and a failed rail leaves no figure (tests/test_deck_figures.py). The same bench figures came out at tt and ff_cold before and after.
+
+### Include order of the shared start-up figures
+
+ngspice runs .control blocks in the order in which they stand in the deck, included or not. With the shared fragment included above the deck's own .control block it ran before the transient and found nothing, so both decks include benches/startup_figures.inc after their own .endc.
+
+### Too many figures in one run line
+
+The first powerdown bench measured each output's current while off and each final value with its own `meas`, about 30 lines whose results signoff prints with the figures. signoff shortens such a run line ("and 5 more"), which hid the post step's figures from crossings/report.py. The deck now writes the supply and output currents to its trace and the post step reads every figure from it (measure/post.py powerdown, tests/test_powerdown.py).
+
+### Layout of the power-down devices
+
+MSU4 and the two core shunts sit in the start-up stack below MSU3, because two devices side by side in one band would need their buses on the same metal2 levels; this costs about 24 um of height and 4.8 um of trunks. The first band procedure merged the source-drain and gate bus dictionaries, and the load band has va in both, so the va bus at the row centre was lost; a layer-by-layer XOR of the GDS against the earlier script showed it, and the two sets of buses are now drawn one after the other (XOR clean).
