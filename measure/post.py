@@ -159,24 +159,24 @@ def powerdown(folder):
             lines.append(f"final_fraction = {np.interp(end - FINAL_BEFORE, time, current) / nominal:.5g}")
         for start, stop in zip((on, on_again, pulse_end), ends):
             span = time <= stop
-            if abs(current[span][-1]) < 0.01 * nominal:
-                lines += [f"locked = {number}", "wake_us = nan"]
-                continue
-            try:
-                lines.append(f"wake_us = {settle.settle_time(time[span], current[span], start) * 1e6:.4f}")
-            except settle.NotSettled:
-                lines += [f"not_settled = {number}", "wake_us = nan"]
-
+            lines += timed("wake_us", number, current[span][-1], nominal, "locked", "not_settled",
+                           settle.settle_time, time[span], current[span], start)
         span = time <= on_again
         level = np.interp(off, time, current)
-        if abs(level) < 0.01 * nominal:
-            lines += [f"not_on = {number}", "off_us = nan"]
-            continue
-        try:
-            lines.append(f"off_us = {settle.fall_time(time[span], current[span], off, level) * 1e6:.4f}")
-        except settle.NotSettled:
-            lines += [f"still_on = {number}", "off_us = nan"]
+        lines += timed("off_us", number, level, nominal, "not_on", "still_on",
+                       settle.fall_time, time[span], current[span], off, level)
     return lines
+
+
+def timed(name, number, level, nominal, idle, late, measure, *arguments):
+    """A time in us from measure, or nan and a line naming the output where its level is under 1%
+    of nominal (idle) or the measure finds it still moving at the end (late)."""
+    if abs(level) < 0.01 * nominal:
+        return [f"{idle} = {number}", f"{name} = nan"]
+    try:
+        return [f"{name} = {measure(*arguments) * 1e6:.4f}"]
+    except settle.NotSettled:
+        return [f"{late} = {number}", f"{name} = nan"]
 
 
 def output_resistance(folder):

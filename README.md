@@ -1,6 +1,6 @@
 # domainbias: constant-gm bias generator for SKY130
 
-domainbias is a supply-independent constant-gm bias generator for the CML drivers and the TIA of a SKY130 optical-link transceiver. A beta multiplier with K = 4 and a res_high_po resistor sets gm*R of its loads. An error amplifier with an nfet_01v8_lvt input pair forces the two branch drains to the same voltage, so neither channel-length modulation nor the supply moves the current. A three-device start-up releases the zero-current state, and a wide-swing cascode bias generator drives a PMOS cascode bank of four outputs that source 20 uA (range low) or 80 uA (range high) into diode-connected replica CML tails. The supply is 1.62 V to 1.98 V over -40 C to 125 C, with no trim. The output current follows mobility and the resistor over corners, and it is reported rather than bound.
+domainbias is a supply-independent constant-gm bias generator for the CML drivers and the TIA of a SKY130 optical-link transceiver. A beta multiplier with K = 4 and a res_high_po resistor sets gm*R of its loads. An error amplifier with an nfet_01v8_lvt input pair forces the two branch drains to the same voltage, so neither channel-length modulation nor the supply moves the current. A three-device start-up, with an enable switch under its pull-down, releases the zero-current state, and a wide-swing cascode bias generator drives a PMOS cascode bank of four outputs that source 20 uA (range low) or 80 uA (range high) into diode-connected replica CML tails. The supply is 1.62 V to 1.98 V over -40 C to 125 C, with no trim. The output current follows mobility and the resistor over corners, and it is reported rather than bound. An enable pin powers the IP down: shunts hold every bias line at the rail that turns it off, and the start-up brings the core back when enable rises.
 
 ```
                  vdd
@@ -15,9 +15,12 @@ domainbias is a supply-independent constant-gm bias generator for the CML driver
    |  M1   4 x M2                 |    vpm reference slice ---> vpm
    |        |                     |    vpc diode + 33 pF -----> vpc
    |        R (res_high_po)       |                             |  range_driver
-   |  startup (MSU1-3) -> vbp     |                             |  (non-overlap)
+   |  startup (MSU1-4) -> vbp     |                             |  (non-overlap)
+   |  shunts on vbp, vbn          |    shunts on vpm, vpc, gn   |
    +------------------------------+-----------------------------+--> out1..out4
-                  |                                                  range
+   |  mode_driver: enable -> enable_on, enable_off (every shunt) |     range
+   +-------------------------------------------------------------+
+                  |
                  vss
 ```
 
@@ -25,7 +28,7 @@ domainbias is a supply-independent constant-gm bias generator for the CML driver
 
 Every row of signoff/cgm_bias.toml (the specification's locked rows and the project's own), with the core simulated from its schematic and from its drawn and extracted layout, and the model's figure where it predicts one; cascode_bias, output_slice and range_driver are not drawn yet and are simulated from their schematics in every column. Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off.
 
-signoff labels the rows of a models configuration "met on the schematic" while any listed cell is still a schematic, as cascode_bias, output_slice and range_driver are, even though cgm_core is simulated from its extraction. After a run the extracted core's netlist is build/signoff/cgm_bias/netlists/cgm_core.spice, and a schematic cell's is CELL.schematic.spice in the same folder.
+signoff labels the rows of a models configuration "met on the schematic" while any listed cell is still a schematic, as cascode_bias, output_slice, range_driver and mode_driver are, even though cgm_core is simulated from its extraction. After a run the extracted core's netlist is build/signoff/cgm_bias/netlists/cgm_core.spice, and a schematic cell's is CELL.schematic.spice in the same folder.
 
 - Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone with an empty HOME, 2026-12-25, at commit 91fd2b4 (SIGNOFF PASS: 19 of 19 rows passed, the start-up and K = 2 faults caught).
 - Schematic core: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state supply_ripple supply_step --schematic -j 2`, 2026-12-25, the same design.
@@ -104,12 +107,12 @@ The project needs GNU make, Python 3 with numpy, scipy and pytest (requirements.
 | `make main` | builds, then simulates the whole circuit at tt with the extracted core and prints the four output currents at both ranges and gm*R (installs the Python packages if one is missing) |
 | `make test` | runs the tests of the project's own measurement code (installs numpy, scipy and pytest if one is missing) |
 | `make picture` | draws doc/cgm_core_layout.png from the GDS |
-| `make crossings` | outside CI: every bench once at the crossings of the specification's ranges, and the schematic's device margins (doc/crossings.md) |
+| `make crossings` | outside CI: every bench once at the crossings of the specification's ranges, and the schematic's device margins (doc/crossings.md); `JOBS=N` sets its cores, 3 by default, as for `make mismatch300` |
 | `make sweep` | outside CI: the model's long record over temperature at each locked corner (doc/model_sweep.md) |
-| `make plots` | the datasheet's curves in doc/ from the long record and from start-up, range and supply-ripple runs (needs matplotlib, doc/requirements.txt) |
+| `make plots` | the datasheet's curves in doc/ from the long record and from start-up, range, supply-ripple and power-down runs (needs matplotlib, doc/requirements.txt, and `make sweep` first) |
 | `python3 doc/characteristics.py build/signoff "LABEL"` | after `make signoff`, writes the electrical characteristics of doc/datasheet.md from that run, LABEL naming it |
 | `make mismatch300` | outside CI: the mismatch and gmr benches with 300 fixed-seed samples at tt and at the worst corners (doc/design_notes.md) |
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
 | `.ci/run` | what CI runs: installs, builds, signs off every configuration in signoff/, prints signoff/pending and runs the tests |
 
-The benches are plain ngspice decks in benches/. Figures that ngspice cannot compute itself (settling times, the phase margin from the Tian probe's two runs) come from `python3 -m measure.post`, which signoff runs after each deck.
+The benches are plain ngspice decks in benches/. Figures that ngspice cannot compute itself (settling times, the phase margin from the Tian probe's two runs, the supply-ripple peak, the output resistance and the power-down figures) come from `python3 -m measure.post`, which signoff runs after each deck.

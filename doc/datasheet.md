@@ -6,7 +6,7 @@ A beta multiplier with K = 4 sets the bias. Its branch current is
 
     Ib = 2 (1 - 1/sqrt(K))^2 / (beta1 R^2)
 
-in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v8, W = 8 um, L = 8 um) and R is one res_high_po_1p41 strip of L = 50.8 um. The gm of a device at M1's current density is then 2 (1 - 1/sqrt(K)) / R, independent of mobility. An error amplifier with an nfet_01v8_lvt input pair holds the drains of the two branches at the same voltage, so channel-length modulation and the supply do not move Ib. A three-device start-up pulls the amplifier's output down while the core carries no current. The cascode bias generator copies Ib into a wide-swing NMOS reference and sets the mirror (vpm) and cascode (vpc) gates of the output bank, where each output is four equal slices, one always on and three switched by range. Each output carries 2 Ib in range 0 and 8 Ib in range 1.
+in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v8, W = 8 um, L = 8 um) and R is one res_high_po_1p41 strip of L = 50.8 um. The gm of a device at M1's current density is then 2 (1 - 1/sqrt(K)) / R, independent of mobility. An error amplifier with an nfet_01v8_lvt input pair holds the drains of the two branches at the same voltage, so channel-length modulation and the supply do not move Ib. A three-device start-up pulls the amplifier's output down while the core carries no current. The cascode bias generator copies Ib into a wide-swing NMOS reference and sets the mirror (vpm) and cascode (vpc) gates of the output bank, where each output is four equal slices, one always on and three switched by range. Each output carries 2 Ib in range 0 and 8 Ib in range 1. The enable pin turns the whole IP off: shunts hold every bias line at the rail that turns its devices off, and when enable rises the start-up releases the core from its zero-current state.
 
 ## Pins
 
@@ -14,6 +14,7 @@ in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v
 |---|---|---|---|
 | vdd | supply | 1.62 V to 1.98 V | supply of every block |
 | vss | ground | 0 V | ground |
+| enable | input | 0 V or vdd, CMOS levels | high turns the IP on; low stops every current, outputs included |
 | range | input | 0 V or vdd, CMOS levels | low selects 20 uA, high selects 80 uA on every output |
 | out1 to out4 | output | 0.4 V to vdd - 0.4 V | cascoded PMOS current source into a replica CML tail |
 
@@ -25,7 +26,7 @@ in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v
 | Temperature | -40 C to 125 C |
 | Output voltage | 0.4 V to vdd - 0.4 V on each output |
 | Load | a diode-connected nfet_01v8 tail, L = 8 um and W = 16 um per 20 uA (M1's current density), and about 100 fF of wiring |
-| Range input | driven through about 1 kOhm with 1 ns edges in the benches; it may change while the supply is up |
+| Range and enable inputs | driven through about 1 kOhm with 1 ns edges in the benches; range may change while the supply is up, and enable may be low through the supply ramp |
 | Supply ramp | 1 us to 100 us from 0 V |
 
 The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives low), ff_cold (1.98 V, -40 C, passives high) and ff_hot (1.62 V, 125 C, passives low).
@@ -76,6 +77,10 @@ The rows come from signoff/cgm_bias.toml (the specification's rows and the proje
 
 The drawn core holds the beta multiplier, the amplifier, the start-up, R and the compensation capacitor; its area (cgm_core.area_um2) is as signoff/cgm_core.toml reports it with DRC clean and LVS matched. cascode_bias, the output bank and range_driver are not drawn.
 
+## Power-down
+
+While enable is low, mode_driver holds enable_on low and enable_off high. pfet shunts hold vbp, vpm and vpc at vdd, nfet shunts hold vbn and the NMOS diode and cascode gates of cascode_bias at vss, and the switch MSU4 opens the start-up's pull on vbp, so the start-up cannot fight the vbp shunt. Every output then sources only leakage into its load. When enable rises, the core sits in its zero-current state and the start-up releases it as it does after a supply ramp. The powerdown rows in the table above (idd_off_na, idd_ramp_off_na, out_off_na, off_us, wake_us and the final fractions) come from one bench that ramps the supply with enable low, raises enable, lowers it, raises it again and then pulses it low for 100 ns, with every output into a replica tail. Every other row is judged with enable tied to vdd through 1 kOhm.
+
 ## Curves
 
 The model's output current and gm*R against temperature at the five corners, with transistor runs of the whole circuit at -40 C, 27 C and 125 C at both supply ends (`make sweep`, doc/model_sweep.md):
@@ -90,9 +95,13 @@ out1 after the range pin goes high and then low, outputs at 0.4 V (`make plots`)
 
 ![Range step](range_step.png)
 
-Change of out1 per volt of supply ripple against frequency, range 0, outputs at 0.4 V; the dashed line is the project's own 10 %/V row, which is judged at 100 kHz and 1 MHz (`make plots`):
+Change of out1 per volt of supply ripple against frequency, range 0, outputs at 0.4 V; the dashed line is the project's own 10 %/V row, which judges the peak from 10 kHz to 1 MHz (`make plots`):
 
 ![Supply rejection](supply_rejection.png)
+
+out1 around the enable edges, range 0, outputs into replica tails (`make plots`):
+
+![Power-down and wake](powerdown.png)
 
 The drawn core (`make picture`):
 
