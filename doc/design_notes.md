@@ -184,6 +184,18 @@ The best figure that keeps range_settling is 10.01 %/V. The miss stands in signo
 
 The W/L 136 mirror raised the pair sigma at ss_cold and ff_cold, range 0, from 0.55% to about 0.77% at 560 um2 and to 0.65 to 0.70% at 660 um2, which was kept (budget 0.85%, row 1%).
 
+### Mismatch at 300 samples, third cut
+
+`make mismatch300 JOBS=7` ran `signoff sim signoff/cgm_bias.toml mismatch gmr --corner tt,ss_cold,ff_cold --samples 300 --at range=0 --at output_high=0 -j 7` on 2026-12-25 at commit edf5f58, with the core extracted and the other blocks from their schematics, fixed seeds (signoff's default draw).
+
+| Corner | mismatch: sigma of (out1 - out2)/mean | gmr: mean and sigma | gmr_mismatch: mean - 3 sigma, mean + 3 sigma | gmr, single worst sample |
+|---|---|---|---|---|
+| tt | 0.50% | 0.06%, 0.65% | -1.88%, 2.00% | 1.78% |
+| ss_cold | 0.65% | 4.83%, 0.92% | 2.07%, 7.60% | 7.38% |
+| ff_cold | 0.65% | 4.89%, 0.91% | 2.15%, 7.62% | 7.37% |
+
+Both rows are met at 300 samples, mismatch at most 0.65% against 1% and gmr_mismatch at most 7.62% against 9.8%. The wider slice mirror (D12 of doc/design_review.rst) raised the mismatch sigma from 0.53% to 0.65% at the cold corners. As before, the command exits 1 only because `--corner` puts the tt-only row gmr_typical at ss_cold and ff_cold.
+
 ### Model noise with a slower loop
 
 With twelve compensation units the loop crosses unity at 97 to 170 kHz, and the model's noise estimate, which takes the amplifier's gain as infinite and so passes the core's noise to the output unfiltered, reads +4.5% (ss_hot) to +18.1% (ff_cold) against .noise at 100 kHz, where it read +1.2% to +5.9% on the second cut. noise_model is a stretch row and gates nothing. The model's output current and gm*R are unaffected (model_agreement -0.63% to -0.20%).
