@@ -35,47 +35,59 @@ The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passiv
 
 <!-- characteristics: written by doc/characteristics.py -->
 
-Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-25, at commit 91fd2b4 (`signoff run` of signoff/cgm_bias.toml, signoff/cgm_bias_cases.toml and signoff/cgm_core.toml, each SIGNOFF PASS). The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
+Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-25, at commit cfcd023. The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
 
 | Row | Characteristic | Limit | Min | Typ | Max | Unit | Run and source |
 |---|---|---|---|---|---|---|---|
-| iout_typical | Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | -0.1263 | 0.01529 | 0.1569 | % | cgm_bias, extracted core |
+| iout_typical | Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | 0.2406 | 0.2902 | 0.3398 | % | cgm_bias, extracted core |
 | range_ratio | Output current at range 1 over range 0, every output | at least 3.92, at most 4.08 | 4 | 4 | 4 |  | cgm_bias, extracted core |
-| gmr_typical | gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | -0.06598 | -0.0002344 | 0.06533 | % | cgm_bias, extracted core |
-| gmr | gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | -4.441 | -0.0002344 | 4.871 | % | cgm_bias, extracted core |
-| line | Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | 0.01346 | 0.09632 | 0.5012 | % | cgm_bias, extracted core |
-| line_stretch | Line regulation, stretch goal | at most 0.3 % (stretch) | 0.01346 | 0.09632 | 0.5012 | % | cgm_bias, extracted core |
-| mismatch | Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | 0.1478 | 0.3137 | 0.5536 | % | cgm_bias, extracted core |
-| supply_current | Supply current less the output currents | at most 100 uA, tt only | 58.4 | 58.4 | 58.4 | uA | cgm_bias, extracted core |
-| startup_time | Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | 0 | 2.033 | 4.795 | us | cgm_bias, extracted core |
-| startup_lock | Final output current over its nominal value, so no zero-current lock | at least 0.25 | 0.5985 | 1.001 | 1.971 |  | cgm_bias, extracted core |
+| gmr_typical | gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | -0.02329 | 0.0007633 | 0.02486 | % | cgm_bias, extracted core |
+| gmr | gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | -4.446 | 0.0007633 | 4.875 | % | cgm_bias, extracted core |
+| line | Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | 0.001463 | 0.06889 | 0.168 | % | cgm_bias, extracted core |
+| line_stretch | Line regulation, stretch goal | at most 0.3 % (stretch) | 0.001463 | 0.06889 | 0.168 | % | cgm_bias, extracted core |
+| mismatch | Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | 0.2161 | 0.3957 | 0.6518 | % | cgm_bias, extracted core |
+| supply_current | Supply current less the output currents | at most 100 uA, tt only | 65.98 | 65.98 | 65.98 | uA | cgm_bias, extracted core |
+| startup_time | Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | 0 | 1.966 | 6.863 | us | cgm_bias, extracted core |
+| startup_lock | Final output current over its nominal value, so no zero-current lock | at least 0.25 | 0.6008 | 1.003 | 1.974 |  | cgm_bias, extracted core |
 | startup_current | Start-up current after start over the core current | at most 1 % | 0.0006398 | 0.04258 | 0.4117 | % | cgm_bias, extracted core |
-| phase_margin | Phase margin of the regulation loop | at least 60 deg | 67.08 | 67.47 | 68.19 | deg | cgm_bias, extracted core |
-| range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.7231 | 1.076 | 1.771 | us | cgm_bias, extracted core |
-| model_agreement | Model against transistors on the 20 uA output | at least -2 %, at most 2 % | -0.3585 | -0.1427 | 0.0699 | % | cgm_bias, model against the extracted core |
-| noise | Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | 13.47 | 19.37 | 29.79 | pA/rtHz | cgm_bias, extracted core |
-| noise_model | Model noise estimate against .noise at 100 kHz | reported (stretch) | 1.179 | 3.331 | 5.872 | % | cgm_bias, model against the extracted core |
-| gmr_mismatch | gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | -5.845 | 0.06996 | 8.211 | % | cgm_bias, extracted core |
-| zero_state_release | Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | 3.707 | 4.163 | 5.102 | us | cgm_bias, extracted core |
-| zero_state_lock | Final output current over its nominal value after a start from the zero-current state | at least 0.25 | 0.5985 | 1.001 | 1.971 |  | cgm_bias, extracted core |
+| phase_margin | Phase margin of the regulation loop | at least 60 deg | 73.85 | 74.64 | 75.76 | deg | cgm_bias, extracted core |
+| range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.5029 | 0.9502 | 1.78 | us | cgm_bias, extracted core |
+| model_agreement | Model against transistors on the 20 uA output | at least -2 %, at most 2 % | -0.631 | -0.3846 | -0.197 | % | cgm_bias, model against the extracted core |
+| noise | Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | 10.1 | 15.28 | 24.62 | pA/rtHz | cgm_bias, extracted core |
+| noise_model | Model noise estimate against .noise at 100 kHz | reported (stretch) | 4.506 | 10.75 | 18.08 | % | cgm_bias, model against the extracted core |
+| gmr_mismatch | gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | -6.013 | 0.01197 | 7.99 | % | cgm_bias, extracted core |
+| zero_state_release | Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | 3.004 | 3.731 | 5.049 | us | cgm_bias, extracted core |
+| zero_state_lock | Final output current over its nominal value after a start from the zero-current state | at least 0.25 | 0.6008 | 1.003 | 1.974 |  | cgm_bias, extracted core |
 | loop_gain | DC gain of the regulation loop, so the amplifier holds both drains equal at hot and low supply | at least 30 dB | 39.22 | 40.41 | 40.41 | dB | cgm_bias, extracted core |
-| supply_ripple | out1 current change per volt of supply ripple at 100 kHz and at 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | 1.583 | 3.298 | 7.552 | %/V | cgm_bias, extracted core |
-| supply_step | Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | 0.4312 | 0.8466 | 1.274 | us | cgm_bias, extracted core |
-| model.iout_ua | Output current, 20 uA range, into a replica tail | reported | 11.97 | 20.01 | 39.42 | uA | cgm_bias model bench, extracted core |
+| output_resistance | out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | 262.2 | 1035 | 1703 | V | cgm_bias, extracted core |
+| supply_ripple | Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | 3.829 | 5.659 | 8.965 | %/V | cgm_bias, extracted core |
+| supply_step | Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | 0.0651 | 0.7916 | 1.327 | us | cgm_bias, extracted core |
+| powerdown_current | Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | 2.667 | 3.382 | 86.85 | nA | cgm_bias, extracted core |
+| powerdown_current_typical | Supply current with enable low at the typical corner | at most 20 nA, tt only | 3.224 | 3.382 | 3.539 | nA | cgm_bias, extracted core |
+| powerdown_ramp_current | Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | 0.1307 | 0.9034 | 87.15 | nA | cgm_bias, extracted core |
+| powerdown_ramp_current_typical | Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | 0.4969 | 0.9034 | 1.31 | nA | cgm_bias, extracted core |
+| powerdown_output | Each output current with enable low, after the ramp and after enable falls | at most 20 nA | 0.005176 | 0.3439 | 0.6537 | nA | cgm_bias, extracted core |
+| powerdown_off_time | Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | 0.128 | 0.1544 | 0.2629 | us | cgm_bias, extracted core |
+| powerdown_wake | Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after a 100 ns low pulse | at most 20 us | 2.498 | 3.784 | 5.924 | us | cgm_bias, extracted core |
+| powerdown_lock | Final output current over its nominal value after each wake, so no zero-current lock | at least 0.25 | 0.6008 | 1.003 | 1.974 |  | cgm_bias, extracted core |
+| model.iout_ua | Output current, 20 uA range, into a replica tail | reported | 12.02 | 20.06 | 39.48 | uA | cgm_bias model bench, extracted core |
 | model.model_iout_ua | Output current, 20 uA range, predicted | reported | 11.98 | 19.98 | 39.28 | uA | cgm_bias model bench, model |
-| model.gmr | gm*R of the replica tail, 20 uA range, R's material at 10 uA | reported | 1.548 | 1.617 | 1.693 |  | cgm_bias model bench, extracted core |
+| model.gmr | gm*R of the replica tail, 20 uA range, R's material at 10 uA | reported | 1.548 | 1.618 | 1.696 |  | cgm_bias model bench, extracted core |
 | model.model_gmr | gm*R of the replica, 20 uA range, predicted | reported | 1.543 | 1.613 | 1.693 |  | cgm_bias model bench, model |
 | startup_current_hot | Start-up current after start over the core current at 125 C and 1.98 V, where the start-up pfet is strongest | at most 1 % | 0.1263 |  | 0.4721 | % | cgm_bias_cases, extracted core |
-| startup_time_hot | Start-up time at 125 C and 1.98 V | at most 20 us | 0 |  | 4.809 | us | cgm_bias_cases, extracted core |
-| core_phase_margin | Phase margin of the regulation loop of the core alone, loaded on vbp by the input devices of cascode_bias | at least 60 deg | 67.08 | 67.47 | 68.19 | deg | cgm_core, extracted core |
-| cgm_core.area_um2 | Area of the drawn core | reported | | 25515 | | um2 | cgm_core, extracted core |
-| cgm_core.wiring_fF | Extracted wiring capacitance of the core | reported | | 2154 | | fF | cgm_core, extracted core |
+| startup_time_hot | Start-up time at 125 C and 1.98 V | at most 20 us | 0 |  | 5.127 | us | cgm_bias_cases, extracted core |
+| powerdown_current_hot | Supply current with enable low at 125 C and 1.98 V | at most 2000 nA | 88.23 |  | 88.31 | nA | cgm_bias_cases, extracted core |
+| powerdown_output_hot | Each output current with enable low at 125 C and 1.98 V | at most 20 nA | 0.4565 |  | 0.6191 | nA | cgm_bias_cases, extracted core |
+| powerdown_wake_hot | Wake-up time at 125 C and 1.98 V | at most 20 us | 2.63 |  | 5.138 | us | cgm_bias_cases, extracted core |
+| core_phase_margin | Phase margin of the regulation loop of the core alone, loaded on vbp by the input devices of cascode_bias | at least 60 deg | 73.85 | 74.64 | 75.76 | deg | cgm_core, extracted core |
+| cgm_core.area_um2 | Area of the drawn core | reported | | 35457 | | um2 | cgm_core, extracted core |
+| cgm_core.wiring_fF | Extracted wiring capacitance of the core | reported | | 2571 | | fF | cgm_core, extracted core |
 
 <!-- end of characteristics -->
 
 The rows come from signoff/cgm_bias.toml (the specification's rows and the project's own), signoff/cgm_bias_cases.toml (ff, 125 C, 1.98 V with either resistor corner) and signoff/cgm_core.toml (the drawn core alone). The rows named model.* are figures that the model bench prints beside its rows: the output current and gm*R of the whole circuit into replica tails, and the model's prediction of each. The model is described in README.md and its long record over temperature is in doc/model_sweep.md.
 
-The drawn core holds the beta multiplier, the amplifier, the start-up, R and the compensation capacitor; its area (cgm_core.area_um2) is as signoff/cgm_core.toml reports it with DRC clean and LVS matched. cascode_bias, the output bank and range_driver are not drawn.
+The drawn core holds the beta multiplier, the amplifier, the start-up with its enable switch, R, the compensation capacitor (twelve cap_mim_m3_1 units of 20 um square) and the vbp and vbn shunts. Its area (cgm_core.area_um2) is as signoff/cgm_core.toml reports it with DRC clean and LVS matched. cascode_bias, the output bank, range_driver and mode_driver are not drawn.
 
 ## Power-down
 
@@ -109,11 +121,13 @@ The drawn core (`make picture`):
 
 ## Known limitations
 
-signoff/pending is empty: every binding row of the specification and of the project's own is met at the five locked corners with the extracted core. What the sign-off does not cover is listed here.
+Every binding row of the specification and of the project's own is met at the five locked corners with the extracted core. signoff/pending lists what is not met or not built, and what the sign-off does not cover is listed here.
 
-- line_stretch, the 0.3% stretch goal for line regulation, is missed with out1 at 0.4 V at ss_cold and ff_cold (0.50% at ss_cold in the table). The 1% row is met.
-- cascode_bias, the output bank and range_driver are simulated from their schematics with estimated wiring loads. The supply rejection relies on vpm and vpc running over a vdd shield when they are drawn (270 fF of each to vdd and 30 fF to vss in the estimate).
-- A range change kicks the outputs for some tens of nanoseconds. In the `make plots` run (outputs at 0.4 V, extracted core) the highest current after a step is up to 1.44 times the final value (ss_hot, range going high) and the lowest after a step down 0.59 times it (ss_cold). No row bounds the kick, and every output settles within 1% in under 2 us.
-- The supply_ripple row judges out1 at 100 kHz and at 1 MHz. Between them the response peaks near 300 kHz, at 11.8 %/V at ss_cold and 10.3 %/V at ff_cold (range 0, out1 at 0.4 V, `make plots` run), above the row's 10 %/V, and it rises to about 50 %/V at 10 MHz. The specification sets no limit on supply rejection.
-- The noise is an estimate from .noise at the operating point; the model's estimate is printed beside it (noise_model) and gates nothing.
-- The model has no supply term and takes the amplifier's gain as infinite, so it does not predict line regulation.
+- supply_ripple, a row of the project's own, misses at the crossing sf_cold_low (sf, -40 C, 1.62 V, passives high, outside CI): 10.81 %/V at the 1 MHz end of the band with out1 held at 0.4 V in range 0 (doc/crossings.md). The schematic core reads 10.02 %/V at ss_cold at the same end of the band, against 8.96 %/V for the extracted core. Above 1 MHz the response rises further, to about 61 %/V at 10 MHz at ss_cold with out1 at 0.4 V, because the bench holds out1 at a fixed voltage while vdd ripples and the output's capacitance to vdd carries the difference.
+- At start-up and on every wake the outputs overshoot before they settle, because the start-up pulls vbp down hard until the amplifier takes over. In the `make plots` runs (range 0, out1 into a replica tail, extracted core) out1 peaks at up to 5.6 times its final current at ff_cold on the 1 us ramp, and up to 10.7 times after a 100 ns enable pulse at ff_cold (4.2 to 4.8 times at tt), for about a microsecond. No row bounds the overshoot.
+- A range change kicks the outputs for some tens of nanoseconds. In the `make plots` run (outputs at 0.4 V, extracted core) the highest current after a step is up to 1.20 times the final value (ff_hot) and the lowest after a step down 0.61 times it (ss_cold). vpc moves up to 96 mV on a range change (ss_hot), over the 60 mV that the plan budgeted. No row bounds either, and every output settles within 1% in under 2 us.
+- cascode_bias, the output bank, range_driver and mode_driver are simulated from their schematics with estimated wiring loads. The supply rejection relies on vpm and vpc running over a vdd shield when they are drawn (270 fF of each to vdd and 30 fF to vss in the estimate).
+- The temperature-slope mode is not built yet: the IP has no slope1 and slope0 pins, and its output follows the constant-gm current (about +3400 ppm/K at tt).
+- The noise is an estimate from .noise at the operating point. The model's estimate is printed beside it (noise_model) and gates nothing. It reads 4.5% to 18.1% high, because the model takes the amplifier's gain as infinite while the loop now crosses unity at 97 to 170 kHz, close to the 100 kHz of the figure.
+- The model has no supply term and takes the amplifier's gain as infinite, so it does not predict line regulation or supply rejection.
+- The kit's model reports no substrate current for the L = 1 output cascode, so the impact-ionisation part of line regulation is taken from the model as zero.
