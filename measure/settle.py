@@ -28,32 +28,13 @@ def settle_time(time, signal, start, tolerance=0.01, final=None, hold=None):
     default), or the trace is too short to tell and the measurement fails.
     """
     time, signal = check_trace(time, signal)
-    if not time[0] <= start < time[-1]:
-        raise MeasureError(f"start {start:g} outside the trace")
-    if hold is None:
-        hold = 0.1 * (time[-1] - start)
     if final is None:
         final = signal[-1]
     band = tolerance * abs(final)
     if band == 0:
         raise MeasureError("final value is zero, so the band is empty")
-
-    after = time >= start
-    outside = np.abs(signal - final) > band
-    outside &= after
-    if not outside.any():
-        return 0.0
-
-    last = np.flatnonzero(outside)[-1]
-    if last == time.size - 1 or time[last + 1] > time[-1] - hold:
-        raise NotSettled("signal not settled long enough before the end of the trace")
-
-    # interpolate the re-entry between the last outside sample and the next one
-    error_out = abs(signal[last] - final) - band
-    error_in = abs(signal[last + 1] - final) - band
-    fraction = error_out / (error_out - error_in) if error_out != error_in else 1.0
-    entry = time[last] + fraction * (time[last + 1] - time[last])
-    return max(entry - start, 0.0)
+    return last_entry(time, np.abs(signal - final), band, start, hold,
+                      "signal not settled long enough before the end of the trace")
 
 
 def fall_time(time, signal, start, level, tolerance=0.01, hold=None):
@@ -63,25 +44,33 @@ def fall_time(time, signal, start, level, tolerance=0.01, hold=None):
     or it is taken as still on and NotSettled is raised.
     """
     time, signal = check_trace(time, signal)
+    threshold = tolerance * abs(level)
+    if threshold == 0:
+        raise MeasureError("level is zero, so the threshold is empty")
+    return last_entry(time, np.abs(signal), threshold, start, hold,
+                      "signal not under its threshold long enough before the end of the trace")
+
+
+def last_entry(time, distance, band, start, hold, late):
+    """Time after start at which distance last comes within band, held there for hold."""
     if not time[0] <= start < time[-1]:
         raise MeasureError(f"start {start:g} outside the trace")
     if hold is None:
         hold = 0.1 * (time[-1] - start)
-    threshold = tolerance * abs(level)
-    if threshold == 0:
-        raise MeasureError("level is zero, so the threshold is empty")
 
-    above = (np.abs(signal) > threshold) & (time >= start)
-    if not above.any():
+    outside = (distance > band) & (time >= start)
+    if not outside.any():
         return 0.0
-    last = np.flatnonzero(above)[-1]
+    last = np.flatnonzero(outside)[-1]
     if last == time.size - 1 or time[last + 1] > time[-1] - hold:
-        raise NotSettled("signal not under its threshold long enough before the end of the trace")
+        raise NotSettled(late)
 
-    error_out = abs(signal[last]) - threshold
-    error_in = abs(signal[last + 1]) - threshold
+    # interpolate the entry between the last sample outside and the next one
+    error_out = distance[last] - band
+    error_in = distance[last + 1] - band
     fraction = error_out / (error_out - error_in) if error_out != error_in else 1.0
-    return max(time[last] + fraction * (time[last + 1] - time[last]) - start, 0.0)
+    entry = time[last] + fraction * (time[last + 1] - time[last])
+    return max(entry - start, 0.0)
 
 
 def peak_step(time, signal, start, stop):
