@@ -30,7 +30,7 @@ Every row of signoff/cgm_bias.toml (the specification's locked rows and the proj
 
 signoff labels the rows of a models configuration "met on the schematic" while any listed cell is still a schematic, as cascode_bias, output_slice, range_driver and mode_driver are, even though cgm_core is simulated from its extraction. After a run the extracted core's netlist is build/signoff/cgm_bias/netlists/cgm_core.spice, and a schematic cell's is CELL.schematic.spice in the same folder.
 
-- Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone with an empty HOME, 2026-12-25, at commit cfcd023 (SIGNOFF PASS: every row met, the start-up, K = 2 and enable-switch faults caught).
+- Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone with an empty HOME, 2026-12-25, at commit cfcd023 (SIGNOFF PASS: every row met, the start-up, K = 2 and enable-switch faults caught), and again at commit 59f8343 after a refactor of the settling measure, with the same figures.
 - Schematic core: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state output_resistance supply_ripple supply_step powerdown --schematic -j 7`, 2026-12-25, at commit 5aceeb5, the same design.
 - Model: the model bench in the same CI run. It predicts the 20 uA output into a replica tail, gm*R and the noise, and its range 1 current is four times its range 0 current by its own ratios. model_agreement and noise_model compare it with the extracted core, so their figures stand in the extracted columns.
 
