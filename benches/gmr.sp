@@ -28,8 +28,10 @@ vout4 out4 top {hold}
 vtypical typical 0 {gmr_typical}
 vdelta deltanode 0 {delta}
 
+rslope1 vss slope1 1k
+rslope0 vss slope0 1k
 renable vdd enable 1k
-xdut vdd vss enable range out1 out2 out3 out4 cgm_bias
+xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 
 * replica input device, L of M1, W per unit at M1's density at 20 uA, fed with out1's
 * current scaled by 1 - delta and then 1 + delta, so one device gives both points of gm

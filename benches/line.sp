@@ -19,12 +19,14 @@ vout2 out2 top {hold}
 vout3 out3 top {hold}
 vout4 out4 top {hold}
 
+rslope1 vss slope1 1k
+rslope0 vss slope0 1k
 renable vdd enable 1k
-xdut vdd vss enable range out1 out2 out3 out4 cgm_bias
+xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 
 * a second copy into replica tails at M1's L and current density with 100 fF of wiring, because
 * the tail's own voltage moves with the current and the held outputs miss that case
-xload vdd vss enable range load1 load2 load3 load4 cgm_bias
+xload vdd vss enable range slope1 slope0 load1 load2 load3 load4 cgm_bias
 vload1 load1 tail1 0
 vload2 load2 tail2 0
 vload3 load3 tail3 0

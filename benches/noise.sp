@@ -6,12 +6,24 @@ vsup vdd 0 {vdd} ac 1
 vgnd vss 0 0
 vrange range 0 0
 
+rslope1 vss slope1 1k
+rslope0 vss slope0 1k
 renable vdd enable 1k
-xmode vdd vss enable enable_on enable_off mode_driver
+xmode vdd vss enable slope1 slope0 enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n mode_driver
 
 xcore vdd vdd vss vss enable_on enable_off vbn vbp vbp cgm_core
-xbias vdd vss enable_on enable_off vbp vpm vpc cascode_bias
+xslope vdd vss enable_on enable_off vbp vbt vbt slope_ref
+xbias vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
+
+* estimated routing load between slope_ref, mode_driver and cascode_bias, as in cgm_bias
+cwire_vbt vbt vdd 100f
+cwire_mix1 mix1 vss 20f
+cwire_mix2 mix2 vss 20f
+cwire_mix3 mix3 vss 20f
+cwire_mix1_n mix1_n vss 20f
+cwire_mix2_n mix2_n vss 20f
+cwire_mix3_n mix3_n vss 20f
 
 vload1 out1 tail1 0
 vload2 out2 tail2 0

@@ -3,6 +3,7 @@
 .include design/output_bank.spice
 .include design/cgm_bias.spice
 
+.param code = 0
 .param units = {1 + 3*range}
 .param nominal = {20u*units}
 
@@ -17,7 +18,13 @@ venable edrv 0 pwl(0 0 30u 0 30.001u {vdd} 60u {vdd} 60.001u 0 90u 0 90.001u {vd
 + 120u {vdd} 120.001u 0 120.1u 0 120.101u {vdd})
 renable edrv enable 1k
 
-xdut vdd vss enable range out1 out2 out3 out4 cgm_bias
+* slope code, pins through 1 kohm from the supply
+eslope1 slope1_drive 0 vdd 0 {floor(code/2)}
+eslope0 slope0_drive 0 vdd 0 {code - 2*floor(code/2)}
+rslope1 slope1_drive slope1 1k
+rslope0 slope0_drive slope0 1k
+
+xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 
 * replica tails: nfet_01v8 at M1's L and current density, 100 fF of wiring
 vload1 out1 tail1 0

@@ -2,6 +2,7 @@
 
 .include design/output_bank.spice
 
+.param code = 0
 .param units = {1 + 3*range}
 .param nominal = {20u*units}
 .param ramp = {ramp_us*1u}
@@ -12,16 +13,31 @@ vgnd vss 0 0
 erange rdrv 0 vdd 0 {range}
 rrange rdrv range 1k
 
+* slope code, pins through 1 kohm from the supply
+eslope1 slope1_drive 0 vdd 0 {floor(code/2)}
+eslope0 slope0_drive 0 vdd 0 {code - 2*floor(code/2)}
+rslope1 slope1_drive slope1 1k
+rslope0 slope0_drive slope0 1k
 renable vdd enable 1k
-xmode vdd vss enable enable_on enable_off mode_driver
+xmode vdd vss enable slope1 slope0 enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n mode_driver
 
 * core supply and both start-up rails apart, to read the start-up current
 vcore vdd core_vdd 0
 vleg vdd leg_vdd 0
 vleg_return leg_vss vss 0
 xcore core_vdd leg_vdd vss leg_vss enable_on enable_off vbn vbp vbp cgm_core
-xbias vdd vss enable_on enable_off vbp vpm vpc cascode_bias
+xslope vdd vss enable_on enable_off vbp vbt vbt slope_ref
+xbias vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
+
+* estimated routing load between slope_ref, mode_driver and cascode_bias, as in cgm_bias
+cwire_vbt vbt vdd 100f
+cwire_mix1 mix1 vss 20f
+cwire_mix2 mix2 vss 20f
+cwire_mix3 mix3 vss 20f
+cwire_mix1_n mix1_n vss 20f
+cwire_mix2_n mix2_n vss 20f
+cwire_mix3_n mix3_n vss 20f
 
 * replica tails: nfet_01v8 at M1's L and current density, 100 fF of wiring
 vload1 out1 tail1 0

@@ -18,8 +18,10 @@ vout2 out2 top {hold}
 vout3 out3 top {hold}
 vout4 out4 top {hold}
 
+rslope1 vss slope1 1k
+rslope0 vss slope0 1k
 renable vdd enable 1k
-xdut vdd vss enable range out1 out2 out3 out4 cgm_bias
+xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 
 .control
 set num_threads=1

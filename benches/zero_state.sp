@@ -11,22 +11,35 @@ vgnd vss 0 0
 erange rdrv 0 vdd 0 {range}
 rrange rdrv range 1k
 
+rslope1 vss slope1 1k
+rslope0 vss slope0 1k
 renable vdd enable 1k
-xmode vdd vss enable enable_on enable_off mode_driver
+xmode vdd vss enable slope1 slope0 enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n mode_driver
 
 * core supply and both start-up rails apart, to read the start-up current
 vcore vdd core_vdd 0
 vleg vdd leg_vdd 0
 vleg_return leg_vss vss 0
 xcore core_vdd leg_vdd vss leg_vss enable_on enable_off vbn vbp vbp cgm_core
-xbias vdd vss enable_on enable_off vbp vpm vpc cascode_bias
+xslope vdd vss enable_on enable_off vbp vbt vbt slope_ref
+xbias vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
 
-* bench holds on vbn and vbp, closed through the operating point and opened at the release
+* estimated routing load between slope_ref, mode_driver and cascode_bias, as in cgm_bias
+cwire_vbt vbt vdd 100f
+cwire_mix1 mix1 vss 20f
+cwire_mix2 mix2 vss 20f
+cwire_mix3 mix3 vss 20f
+cwire_mix1_n mix1_n vss 20f
+cwire_mix2_n mix2_n vss 20f
+cwire_mix3_n mix3_n vss 20f
+
+* bench holds on vbn, vbp and vbt, closed through the operating point and opened at the release
 * so that every other node starts from a solved zero-current state and none leaves the rails
 vhold hold 0 pwl(0 1 {release} 1 {release + 10n} 0)
 shold_vbn vbn vss hold 0 hold_switch
 shold_vbp vbp vdd hold 0 hold_switch
+shold_vbt vbt vdd hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
 * replica tails: nfet_01v8 at M1's L and current density, 100 fF of wiring
@@ -54,7 +67,7 @@ vrelease release_node 0 {release}
 .control
 set num_threads=1
 save i(vload1) i(vload2) i(vload3) i(vload4) i(vcore) i(vleg) i(vleg_return) v(nominal_node) v(release_node)
-+ v(vdd) v(vbp) v(vpm) v(vpc) v(xcore.xamp.va) v(vbn) v(xcore.vreg) v(xcore.xstartup.vsu)
++ v(vdd) v(vbp) v(vbt) v(vpm) v(vpc) v(xcore.xamp.va) v(vbn) v(xcore.vreg) v(xcore.xstartup.vsu)
 tran 10n 145u
 meas tran nominal find v(nominal_node) at=0
 meas tran release find v(release_node) at=0
@@ -64,18 +77,20 @@ echo "t_ref_us = $&t_ref_us"
 * highest bias node over vdd while held
 meas tran supply find v(vdd) at=0
 meas tran top_vbp max v(vbp) from=0 to=release
+meas tran top_vbt max v(vbt) from=0 to=release
 meas tran top_vpm max v(vpm) from=0 to=release
 meas tran top_vpc max v(vpc) from=0 to=release
 meas tran top_va max v(xcore.xamp.va) from=0 to=release
 meas tran top_vbn max v(vbn) from=0 to=release
 meas tran top_vreg max v(xcore.vreg) from=0 to=release
-let tops = vector(6)
+let tops = vector(7)
 let tops[0] = top_vbp
 let tops[1] = top_vpm
 let tops[2] = top_vpc
 let tops[3] = top_va
 let tops[4] = top_vbn
 let tops[5] = top_vreg
+let tops[6] = top_vbt
 let overshoot = vecmax(tops) - supply
 echo "overshoot_v = $&overshoot"
 .endc

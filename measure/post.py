@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, output, settle, supply
+from . import loop, output, settle, slope, supply
 from .table import MeasureError, one_figure, read_figures, read_table
 
 OUTPUTS = ("out1", "out2", "out3", "out4")
@@ -52,9 +52,7 @@ def range_change(folder):
 
     lines = []
     for current in output_columns(table):
-        rising = time <= down
-        lines.append(f"settle_us = {settle.settle_time(time[rising], current[rising], up) * 1e6:.4f}")
-        lines.append(f"settle_us = {settle.settle_time(time, current, down) * 1e6:.4f}")
+        lines += settling_both_ways(time, current, up, down)
         for start, stop in ((up, down), (down, time[-1])):
             peak, floor = settle.step_extremes(time, current, start, stop)
             lines.append(f"peak_ratio = {peak:.4f}")
@@ -65,6 +63,43 @@ def range_change(folder):
         for start, stop in ((up, down), (down, time[-1])):
             step = settle.peak_step(time, table[f"v_{node}"], start, stop)
             lines.append(f"{node}_step_mv = {step * 1e3:.3f}")
+    return lines
+
+
+def settling_both_ways(time, current, up, down):
+    """Settling after the step up, judged on the trace before the step down, and after the step down."""
+    rising = time <= down
+    return [f"settle_us = {settle.settle_time(time[rising], current[rising], up) * 1e6:.4f}",
+            f"settle_us = {settle.settle_time(time, current, down) * 1e6:.4f}"]
+
+
+def code_step(folder):
+    table, (up, down) = two_steps(folder, "code_step.txt", "step_up", "step_down", "code")
+    lines = []
+    for current in output_columns(table):
+        lines += settling_both_ways(table["time"], current, up, down)
+    return lines
+
+
+SLOPE_CODES = 4
+
+
+def temperature_slope(folder):
+    figures = read_figures(folder / "run.log")
+    temperatures = figures.get("slope_temp_c")
+    if not temperatures:
+        raise MeasureError("figure slope_temp_c missing from the log")
+    lines = []
+    slopes = []
+    for code in range(SLOPE_CODES):
+        name = f"slope_code{code}_ua"
+        if name not in figures:
+            raise MeasureError(f"figure {name} missing from the log")
+        current, rate, spread = slope.code_figures(temperatures, figures[name])
+        slopes.append(rate)
+        lines += [f"iout_27_code{code}_ua = {current:.5g}", f"slope_code{code}_ppm_c = {rate:.5g}",
+                  f"spread_code{code}_pct = {spread:.4f}"]
+    lines.append(f"step_ppm_c = {slope.least_step(slopes):.5g}")
     return lines
 
 
@@ -202,7 +237,8 @@ def supply_ripple(folder):
 
 
 KINDS = {"startup": startup, "range": range_change, "loop": loop_gain, "guard": guard, "supply_step": supply_step,
-         "output_resistance": output_resistance, "ripple": supply_ripple, "powerdown": powerdown}
+         "output_resistance": output_resistance, "ripple": supply_ripple, "powerdown": powerdown,
+         "code_step": code_step, "slope": temperature_slope}
 
 
 def main(argv=None):

@@ -162,6 +162,32 @@ def supply_ripple_case(folder, garbled=False):
     (folder / "run.log").write_text("op_branch_ua = 10\nop_branch_min_ua = 5\n")
 
 
+def slope_case(folder, slopes, currents_27=(20.0, 21.0, 22.0, 23.0), temperatures=(-40, 27, 125), drop=None):
+    """run.log of the slope bench for currents that move linearly with temperature at the given
+    slopes in ppm/K; drop leaves one code's figure out."""
+    folder.mkdir(exist_ok=True)
+    lines = []
+    for temperature in temperatures:
+        lines.append(f"slope_temp_c = {temperature}")
+        for code, (slope, current) in enumerate(zip(slopes, currents_27)):
+            if code != drop:
+                lines.append(f"slope_code{code}_ua = {current * (1 + slope * 1e-6 * (temperature - 27)):.9g}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def code_step_case(folder):
+    folder.mkdir(exist_ok=True)
+    time = np.linspace(0, 64e-6, 6401)
+    up, down = 40e-6, 52e-6
+    columns = {"time": time}
+    for k, tau in enumerate(RANGE_TAUS, start=1):
+        rising = np.where(time < up, 0.0, 3e-6 * (1 - np.exp(-(time - up) / tau)))
+        falling = np.where(time < down, 0.0, rising[np.searchsorted(time, down)] * (1 - np.exp(-(time - down) / tau)))
+        columns[f"i_out{k}"] = 20e-6 + rising - falling
+    write_table(folder / "code_step.txt", columns)
+    (folder / "run.log").write_text("step_up_us = 40\nstep_down_us = 52\n")
+
+
 def unit_curves(path, beta, threshold, garbled=False, truncated=False):
     """Unit diode current against VGS at each VSB, as the model bench's wrdata writes it: an
     EKV curve with slope factor 1 and no body effect, so strong inversion is the square law."""
@@ -231,3 +257,9 @@ if __name__ == "__main__":
     output_resistance_case(HERE / "output_resistance_no_change", "hold_current_a = 2e-05\nhold_v = 0.4\nstep_v = 0.45\n")
     supply_ripple_case(HERE / "supply_ripple")
     supply_ripple_case(HERE / "supply_ripple_garbled", garbled=True)
+    slope_case(HERE / "slope_linear", (3400, 1800, 300, -1300))
+    slope_case(HERE / "slope_first_step_least", (3400, 1900, 300, -1300))
+    slope_case(HERE / "slope_rising", (-1300, 300, 1800, 3400))
+    slope_case(HERE / "slope_no_code2", (3400, 1800, 300, -1300), drop=2)
+    slope_case(HERE / "slope_no_27c", (3400, 1800, 300, -1300), temperatures=(-40, 25, 125))
+    code_step_case(HERE / "code_step")
