@@ -9,10 +9,17 @@ C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=enable_on}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=enable_off}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vbp}
-C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vpm}
-C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vpc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
-W=160
+C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=vbt}
+C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=mix1}
+C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=mix2}
+C {devices/iopin.sym} -400 -160 0 0 {name=p9 lab=mix3}
+C {devices/iopin.sym} -400 -130 0 0 {name=p10 lab=mix1_n}
+C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=mix2_n}
+C {devices/iopin.sym} -400 -70 0 0 {name=p12 lab=mix3_n}
+C {devices/iopin.sym} -400 -40 0 0 {name=p13 lab=vpm}
+C {devices/iopin.sym} -400 -10 0 0 {name=p14 lab=vpc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB0
+W=40
 L=16
 nf=1
 mult=1
@@ -25,11 +32,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=gn}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {ib copy, the size of m3, so its noise is not multiplied} -60 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=mpb0_1 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=mpb0_2 lab=vbp}
+C {devices/lab_pin.sym} 20 30 0 1 {name=mpb0_3 lab=gn}
+C {devices/lab_pin.sym} 20 0 0 1 {name=mpb0_4 lab=vdd}
+T {vbp unit, a quarter of m3, always into gn} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1
 W=256
 L=8
@@ -319,3 +326,345 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=mnd3_2 lab=enable_off}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=mnd3_3 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=mnd3_4 lab=vss}
 T {cascode gate shunt} -60 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MPB1
+W=40
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=mpb1_1 lab=vdd}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=mpb1_2 lab=vbp}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=mpb1_3 lab=bp1}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=mpb1_4 lab=vdd}
+T {vbp unit, a quarter of m3} -60 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MPT1
+W=40
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=mpt1_1 lab=vdd}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=mpt1_2 lab=vbt}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=mpt1_3 lab=bt1}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=mpt1_4 lab=vdd}
+T {vbt unit, the size of slope_ref's master, about 1.2 vbp units at tt} -60 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MSB1
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2070 0 1 {name=msb1_1 lab=bp1}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=msb1_2 lab=mix1_n}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=msb1_3 lab=gn}
+C {devices/lab_pin.sym} 20 2100 0 1 {name=msb1_4 lab=vss}
+T {into gn, w = 4 for about 6 mv of drop at ss_cold with gn near 0.6 v, l = 0.5 for leakage} -60 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MDB1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=mdb1_1 lab=bp1}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=mdb1_2 lab=mix1}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=mdb1_3 lab=vss}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=mdb1_4 lab=vss}
+T {into vss, full gate drive, l = 0.5 for leakage at 125 c} -60 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MST1
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=mst1_1 lab=bt1}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=mst1_2 lab=mix1}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=mst1_3 lab=gn}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=mst1_4 lab=vss}
+T {into gn, as msb1} -60 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MDT1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=mdt1_1 lab=bt1}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=mdt1_2 lab=mix1_n}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=mdt1_3 lab=vss}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=mdt1_4 lab=vss}
+T {into vss, as mdb1} -60 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MPB2
+W=40
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=mpb2_1 lab=vdd}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=mpb2_2 lab=vbp}
+C {devices/lab_pin.sym} 420 1530 0 1 {name=mpb2_3 lab=bp2}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=mpb2_4 lab=vdd}
+T {vbp unit, a quarter of m3} 340 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MPT2
+W=40
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=mpt2_1 lab=vdd}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=mpt2_2 lab=vbt}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=mpt2_3 lab=bt2}
+C {devices/lab_pin.sym} 420 1800 0 1 {name=mpt2_4 lab=vdd}
+T {vbt unit, the size of slope_ref's master, about 1.2 vbp units at tt} 340 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MSB2
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 2070 0 1 {name=msb2_1 lab=bp2}
+C {devices/lab_pin.sym} 380 2100 0 0 {name=msb2_2 lab=mix2_n}
+C {devices/lab_pin.sym} 420 2130 0 1 {name=msb2_3 lab=gn}
+C {devices/lab_pin.sym} 420 2100 0 1 {name=msb2_4 lab=vss}
+T {into gn, w = 4 for about 6 mv of drop at ss_cold with gn near 0.6 v, l = 0.5 for leakage} 340 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MDB2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 2370 0 1 {name=mdb2_1 lab=bp2}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=mdb2_2 lab=mix2}
+C {devices/lab_pin.sym} 420 2430 0 1 {name=mdb2_3 lab=vss}
+C {devices/lab_pin.sym} 420 2400 0 1 {name=mdb2_4 lab=vss}
+T {into vss, full gate drive, l = 0.5 for leakage at 125 c} 340 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2700 0 0 {name=MST2
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 2670 0 1 {name=mst2_1 lab=bt2}
+C {devices/lab_pin.sym} 380 2700 0 0 {name=mst2_2 lab=mix2}
+C {devices/lab_pin.sym} 420 2730 0 1 {name=mst2_3 lab=gn}
+C {devices/lab_pin.sym} 420 2700 0 1 {name=mst2_4 lab=vss}
+T {into gn, as msb2} 340 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3000 0 0 {name=MDT2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 2970 0 1 {name=mdt2_1 lab=bt2}
+C {devices/lab_pin.sym} 380 3000 0 0 {name=mdt2_2 lab=mix2_n}
+C {devices/lab_pin.sym} 420 3030 0 1 {name=mdt2_3 lab=vss}
+C {devices/lab_pin.sym} 420 3000 0 1 {name=mdt2_4 lab=vss}
+T {into vss, as mdb2} 340 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=MPB3
+W=40
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=mpb3_1 lab=vdd}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=mpb3_2 lab=vbp}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=mpb3_3 lab=bp3}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=mpb3_4 lab=vdd}
+T {vbp unit, a quarter of m3} 740 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MPT3
+W=40
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1770 0 1 {name=mpt3_1 lab=vdd}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=mpt3_2 lab=vbt}
+C {devices/lab_pin.sym} 820 1830 0 1 {name=mpt3_3 lab=bt3}
+C {devices/lab_pin.sym} 820 1800 0 1 {name=mpt3_4 lab=vdd}
+T {vbt unit, the size of slope_ref's master, about 1.2 vbp units at tt} 740 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MSB3
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 2070 0 1 {name=msb3_1 lab=bp3}
+C {devices/lab_pin.sym} 780 2100 0 0 {name=msb3_2 lab=mix3_n}
+C {devices/lab_pin.sym} 820 2130 0 1 {name=msb3_3 lab=gn}
+C {devices/lab_pin.sym} 820 2100 0 1 {name=msb3_4 lab=vss}
+T {into gn, w = 4 for about 6 mv of drop at ss_cold with gn near 0.6 v, l = 0.5 for leakage} 740 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MDB3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 2370 0 1 {name=mdb3_1 lab=bp3}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=mdb3_2 lab=mix3}
+C {devices/lab_pin.sym} 820 2430 0 1 {name=mdb3_3 lab=vss}
+C {devices/lab_pin.sym} 820 2400 0 1 {name=mdb3_4 lab=vss}
+T {into vss, full gate drive, l = 0.5 for leakage at 125 c} 740 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=MST3
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 2670 0 1 {name=mst3_1 lab=bt3}
+C {devices/lab_pin.sym} 780 2700 0 0 {name=mst3_2 lab=mix3}
+C {devices/lab_pin.sym} 820 2730 0 1 {name=mst3_3 lab=gn}
+C {devices/lab_pin.sym} 820 2700 0 1 {name=mst3_4 lab=vss}
+T {into gn, as msb3} 740 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MDT3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 2970 0 1 {name=mdt3_1 lab=bt3}
+C {devices/lab_pin.sym} 780 3000 0 0 {name=mdt3_2 lab=mix3_n}
+C {devices/lab_pin.sym} 820 3030 0 1 {name=mdt3_3 lab=vss}
+C {devices/lab_pin.sym} 820 3000 0 1 {name=mdt3_4 lab=vss}
+T {into vss, as mdb3} 740 3050 0 0 0.2 0.2 {}
