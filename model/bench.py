@@ -1,15 +1,23 @@
 import os
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure.table import MeasureError, one_figure, read_figures
 
-from . import characterise, core
-from .characterise import Resistor, SimulationError, UnitCurves
+from . import characterise, core, design, slope
+from .characterise import Pnp, Resistor, SimulationError, UnitCurves
 from .records import worst
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("design/output_bank.spice", "design/cgm_bias.spice", "model/circuit.sp")
+LEVELS = ("design/output_bank.spice", "design/cgm_bias.spice")
+CIRCUIT = "model/circuit.sp"
+CIRCUIT_SLOPE = "model/circuit_slope.sp"
+SLOPE_LINE = re.compile(r"^circuit_slope (\S+) (\S+) (\S+) (\S+)\s*$")
+# out1's change between the two windows of each slope run, beyond which it has not settled
+SETTLED_PCT = 0.2
 
 
 class BenchError(RuntimeError):
@@ -34,6 +42,27 @@ def characterise_corner(header, folder, temperatures):
     ]
 
 
+def characterise_slope(header, folder, temperatures):
+    """Unit curves, R's material, the pnp and Rt's resistance at each temperature, from one
+    ngspice run in a folder of its own."""
+    folder.mkdir(exist_ok=True)
+    deck = folder / "characterise.sp"
+    deck.write_text(characterise.dc_deck(header, temperatures, slope=True))
+    characterise.run_ngspice(deck, folder)
+    return [
+        (UnitCurves.read(folder / f"unit_{index}.txt"), Resistor.read(folder / f"resistor_{index}.txt"),
+         Pnp.read(folder / f"pnp_{index}.txt"), slope.rt_resistance(Resistor.read_rt(folder / f"rt_{index}.txt")))
+        for index in range(len(temperatures))
+    ]
+
+
+def predict_slope(header, folder, temperatures=slope.TEMPERATURES):
+    points = []
+    for temperature, (unit, resistor, pnp, rt) in zip(temperatures, characterise_slope(header, folder, temperatures)):
+        points.append(slope.point(temperature, unit, resistor.resistance(), pnp, rt))
+    return points
+
+
 def predict(unit, resistor):
     resistance = resistor.resistance()
     solution = core.solve(unit, resistance)
@@ -50,15 +79,104 @@ def model_noise(header, folder, unit, solution, vdd, temperature):
     return core.output_noise(solution, unit, noise)
 
 
-def simulate_circuit(header, netlist, folder, name="circuit"):
+def write_circuit(header, netlist, folder, name, circuit):
     deck = folder / f"{name}.sp"
     lines = ["* model bench: the whole circuit", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += [f".include {ROOT / level}" for level in LEVELS + (circuit,)]
     deck.write_text("\n".join(lines + [".end", ""]))
+    return deck
+
+
+def simulate_circuit(header, netlist, folder, name="circuit"):
+    deck = write_circuit(header, netlist, folder, name, CIRCUIT)
     characterise.run_ngspice(deck, folder)
     figures = read_figures(folder / f"{name}.log")
     names = ("circuit_iout_ua", "circuit_op_ua", "circuit_resistance", "circuit_gm", "circuit_noise")
     return {name: one_figure(figures, name) for name in names}
+
+
+def read_slope_runs(text, temperatures=slope.TEMPERATURES):
+    """(code, temperature) -> out1 in uA from the slope runs' lines; every code at every
+    temperature once, settled between its two windows."""
+    currents = {}
+    for line in text.splitlines():
+        match = SLOPE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            code, temperature = int(match.group(1)), float(match.group(2))
+            early, late = float(match.group(3)), float(match.group(4))
+        except ValueError:
+            raise MeasureError(f"slope run line is not numbers: {line.strip()}") from None
+        key = (code, temperature)
+        if key in currents:
+            raise MeasureError(f"slope run at code {code}, {temperature:g} C printed twice")
+        if not (np.isfinite(early) and np.isfinite(late) and early > 0 and late > 0):
+            raise MeasureError(f"out1 not positive at code {code}, {temperature:g} C: {line.strip()}")
+        if abs(late / early - 1) * 100 > SETTLED_PCT:
+            raise MeasureError(f"out1 still moving at code {code}, {temperature:g} C: {early:g} uA, then {late:g} uA")
+        currents[key] = late
+    missing = [f"code {code} at {temperature:g} C" for code in design.CODES for temperature in temperatures
+               if (code, temperature) not in currents]
+    if missing:
+        raise MeasureError(f"slope runs missing: {', '.join(missing)}")
+    extra = [key for key in currents if key[0] not in design.CODES or key[1] not in temperatures]
+    if extra:
+        raise MeasureError(f"slope runs at codes or temperatures not asked for: {extra}")
+    return currents
+
+
+def simulate_slope(header, netlist, folder, name="circuit_slope"):
+    deck = write_circuit(header, netlist, folder, name, CIRCUIT_SLOPE)
+    return read_slope_runs(characterise.run_ngspice(deck, folder))
+
+
+def slope_error(model_ua, circuit_ua):
+    """(code, temperature) and value of the signed largest model error against the transistors,
+    in percent, over every code and temperature."""
+    keys = sorted(circuit_ua)
+    if sorted(model_ua) != keys:
+        raise MeasureError("model and transistors are not at the same codes and temperatures")
+    index, value = worst([(model_ua[key] / circuit_ua[key] - 1) * 100 for key in keys])
+    return keys[index], value
+
+
+def slope_lines(points, circuit_ua):
+    """The slope figures of the model and of the transistors, and their disagreement."""
+    model_ua = {(code, float(point.temperature)): point.output(code) * 1e6 for point in points for code in design.CODES}
+    figures = slope.code_figures(points)
+    lines = []
+    for point in points:
+        label = f"{point.temperature:g}".replace("-", "m")
+        lines += [
+            f"model_branch_{label}_ua = {point.branch * 1e6:.5f}",
+            f"model_vbe_{label}_v = {point.vbe:.5f}",
+            f"model_rt_{label}_kohm = {point.rt / 1e3:.4f}",
+            f"model_it_{label}_ua = {point.slope_current * 1e6:.5f}",
+        ]
+
+    transistor_slopes = []
+    for code, (current, slope_ppm, spread) in figures.items():
+        model = {key: value for key, value in model_ua.items() if key[0] == code}
+        circuit = {key: value for key, value in circuit_ua.items() if key[0] == code}
+        by_temperature = {temperature: value for (_, temperature), value in circuit.items()}
+        transistor_slopes.append(slope.slope_ppm_c(by_temperature))
+        lines += [
+            f"model_code{code}_iout_ua = {current * 1e6:.5f}",
+            f"model_code{code}_slope_ppm_c = {slope_ppm:.1f}",
+            f"model_code{code}_spread_pct = {spread:.3f}",
+            f"code{code}_iout_ua = {by_temperature[slope.REFERENCE]:.5f}",
+            f"code{code}_slope_ppm_c = {transistor_slopes[-1]:.1f}",
+            f"code{code}_spread_pct = {slope.spread_pct(by_temperature):.3f}",
+            f"model_code{code}_error_pct = {slope_error(model, circuit)[1]:.4f}",
+        ]
+
+    lines += [
+        f"model_step_ppm_c = {slope.step_ppm_c([figures[code][1] for code in design.CODES]):.1f}",
+        f"step_ppm_c = {slope.step_ppm_c(transistor_slopes):.1f}",
+        f"model_slope_error_pct = {slope_error(model_ua, circuit_ua)[1]:.4f}",
+    ]
+    return lines
 
 
 def model_error(model_ua, transient_ua, operating_ua):
@@ -81,6 +199,8 @@ def main():
     solution, output, gmr = predict(unit, resistor)
     noise, contributions = model_noise(header, folder, unit, solution, vdd, temperature)
     circuit = simulate_circuit(header, netlist, folder)
+    points = predict_slope(header, folder / "slope")
+    circuit_slope = simulate_slope(header, netlist, folder)
 
     iout = circuit["circuit_iout_ua"]
     error = model_error(output * 1e6, iout, circuit["circuit_op_ua"])
@@ -102,6 +222,7 @@ def main():
         f"noise_error_pct = {(noise / circuit['circuit_noise'] - 1) * 100:.3f}",
     ]
     lines += [f"model_noise_{name}_pa_rthz = {value ** 0.5 * 1e12:.4f}" for name, value in contributions.items()]
+    lines += slope_lines(points, circuit_slope)
     print("\n".join(lines))
 
 

@@ -18,6 +18,13 @@ R_LONG = design.R_LENGTH * 2
 R_CURRENT = 10e-6
 NOISE_FREQUENCY = 100e3
 
+# the pnp over a hundredfold of emitter current around Ib/4, in steps of 1/50 decade
+PNP_DECADES = (np.log10(0.3e-6), np.log10(30e-6))
+PNP_STEP = 0.02
+RT_SHORT = design.RT_LENGTH / 2
+RT_LONG = design.RT_LENGTH * 2
+RT_CURRENT = 3e-6
+
 
 class SimulationError(RuntimeError):
     pass
@@ -51,8 +58,9 @@ def run_ngspice(deck, folder):
     return text
 
 
-def dc_deck(header, temperatures):
-    """Unit nfet diode against VGS and VSB, and R's two other lengths, at each temperature."""
+def dc_deck(header, temperatures, slope=False):
+    """Unit nfet diode against VGS and VSB, and R's two other lengths, at each temperature; with
+    slope, also the pnp's VBE against emitter current and Rt's two other lengths."""
     lines = [
         "* unit device and resistor characterisation",
         f".include {header}",
@@ -66,6 +74,22 @@ def dc_deck(header, temperatures):
         "iresistor 0 feed 0",
         "fshort 0 short vsense 1",
         "flong 0 long vsense 1",
+    ]
+    if slope:
+        lines += [
+            # base and collector on vss, as in slope_ref; the emitter current is 10^v(decade) A
+            f"xpnp 0 0 emitter {design.PNP} m=1 mult=1",
+            "vemitter supply emitter 0",
+            f"vdecade decade 0 {np.mean(PNP_DECADES):.6f}",
+            "bemitter 0 supply i=exp(2.302585093 * v(decade))",
+            f"xrt_short rt_short 0 0 {design.RT_MODEL} L={RT_SHORT:g} mult=1 m=1",
+            f"xrt_long rt_long 0 0 {design.RT_MODEL} L={RT_LONG:g} mult=1 m=1",
+            "vrt_sense rt_feed 0 0",
+            "irt 0 rt_feed 0",
+            "frt_short 0 rt_short vrt_sense 1",
+            "frt_long 0 rt_long vrt_sense 1",
+        ]
+    lines += [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -83,6 +107,17 @@ def dc_deck(header, temperatures):
             "let v_long = v(long)",
             f"wrdata resistor_{index}.txt v_short v_long",
         ]
+        if slope:
+            lines += [
+                f"dc vdecade {PNP_DECADES[0]:.6f} {PNP_DECADES[1] + PNP_STEP / 2:.6f} {PNP_STEP:g}",
+                "let ie = i(vemitter)",
+                "let vbe = v(emitter)",
+                f"wrdata pnp_{index}.txt ie vbe",
+                f"dc irt {RT_CURRENT * 0.9:.6g} {RT_CURRENT * 1.1:.6g} {RT_CURRENT * 0.1:.6g}",
+                "let v_short = v(rt_short)",
+                "let v_long = v(rt_long)",
+                f"wrdata rt_{index}.txt v_short v_long",
+            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -146,31 +181,64 @@ class UnitCurves:
 
 
 class Resistor:
-    """Sheet and head resistance of R's material at its drawn width."""
+    """Sheet and head resistance of a resistor's material at its drawn width, R's unless told."""
 
     def __init__(self, sheet, head):
         self.sheet = sheet
         self.head = head
 
     @classmethod
-    def read(cls, path):
+    def read(cls, path, width=design.R_WIDTH, lengths=(R_SHORT, R_LONG), current=R_CURRENT):
         table = read_table(path)
         for name in ("i-sweep", "v_short", "v_long"):
             if name not in table:
                 raise MeasureError(f"{path}: column {name} missing")
-        row = int(np.argmin(abs(table["i-sweep"] - R_CURRENT)))
-        if not np.isclose(table["i-sweep"][row], R_CURRENT, rtol=1e-3):
-            raise MeasureError(f"{path}: no row at {R_CURRENT:g} A")
-        short = float(table["v_short"][row]) / R_CURRENT
-        long = float(table["v_long"][row]) / R_CURRENT
+        row = int(np.argmin(abs(table["i-sweep"] - current)))
+        if not np.isclose(table["i-sweep"][row], current, rtol=1e-3):
+            raise MeasureError(f"{path}: no row at {current:g} A")
+        short = float(table["v_short"][row]) / current
+        long = float(table["v_long"][row]) / current
         if not 0 < short < long:
             raise MeasureError(f"{path}: resistances {short:.4g} and {long:.4g} ohm are not rising with length")
-        sheet = (long - short) / ((R_LONG - R_SHORT) / design.R_WIDTH)
-        head = (short - sheet * R_SHORT / design.R_WIDTH) / 2
+        sheet = (long - short) / ((lengths[1] - lengths[0]) / width)
+        head = (short - sheet * lengths[0] / width) / 2
         return cls(sheet, head)
+
+    @classmethod
+    def read_rt(cls, path):
+        return cls.read(path, design.RT_WIDTH, (RT_SHORT, RT_LONG), RT_CURRENT)
 
     def resistance(self, length=design.R_LENGTH, width=design.R_WIDTH):
         return 2 * self.head + self.sheet * length / width
+
+
+class Pnp:
+    """VBE of the vertical pnp, base and collector on vss, against its emitter current."""
+
+    def __init__(self, current, voltage):
+        self.current = current
+        self.voltage = voltage
+        self.spline = CubicSpline(np.log(current), voltage)
+
+    @classmethod
+    def read(cls, path):
+        table = read_table(path)
+        for name in ("ie", "vbe"):
+            if name not in table:
+                raise MeasureError(f"{path}: column {name} missing")
+        current, voltage = table["ie"], table["vbe"]
+        if len(current) < 10:
+            raise MeasureError(f"{path}: {len(current)} rows, too few for a curve")
+        if np.any(current <= 0) or np.any(np.diff(current) <= 0):
+            raise MeasureError(f"{path}: emitter current not positive and rising")
+        if np.any(np.diff(voltage) <= 0):
+            raise MeasureError(f"{path}: VBE not rising with emitter current")
+        return cls(current, voltage)
+
+    def base_emitter_voltage(self, current):
+        if not self.current[0] <= current <= self.current[-1]:
+            raise MeasureError(f"{current:.3g} A lies outside the pnp's characterised current range")
+        return float(self.spline(np.log(current)))
 
 
 def noise_items(branch_current, vsb_m2, vdd):

@@ -4,8 +4,10 @@ vsup vdd 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 vgnd vss 0 0
 vrange range 0 0
 
+rslope1 vss slope1 1k
+rslope0 vss slope0 1k
 renable vdd enable 1k
-xdut vdd vss enable range out1 out2 out3 out4 cgm_bias
+xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 
 * replica tails, W at M1's density for 20 uA
 vload1 out1 tail1 0

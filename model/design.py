@@ -50,7 +50,35 @@ SLICES = {0: 1, 1: 4}
 REPLICA_UNITS_PER_SLICE = 2
 GMR_RESISTOR_CURRENT = 10e-6
 
+# slope_ref: the pnp's emitter takes a quarter of M3's current, and its VBE is forced across Rt
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+PNP_COPY = Device(PFET_LVT, 40, 16)
+PNP_RATIO = PNP_COPY.width / MIRROR.width
+
+# Placeholder size of Rt (about 236 kohm at 27 C, tt), to be set to the drawn strips of slope_ref's
+# schematic when that lands. Rt is RT_SEGMENTS strips of RT_LENGTH in series.
+RT_MODEL = "sky130_fd_pr__res_high_po_0p69"
+RT_WIDTH = 0.69
+RT_LENGTH = 49.0
+RT_SEGMENTS = 10
+
+# cascode_bias: code k steers k vbt units and 4 - k vbp units into the NMOS diode; the four vbp
+# units together are COPY, and each vbt unit is the vbt master's size, so it carries It
+VBP_UNIT = Device(PFET_LVT, 40, 16)
+VBP_UNIT_RATIO = VBP_UNIT.width / MIRROR.width
+VBP_UNITS = 4
+VBT_MASTER = Device(PFET_LVT, 40, 16)
+VBT_UNIT = Device(PFET_LVT, 40, 16)
+VBT_UNIT_RATIO = VBT_UNIT.width / VBT_MASTER.width
+VBT_UNITS = 3
+CODES = tuple(range(VBT_UNITS + 1))
+
+
+def mirror_ratio(range_=0):
+    """Output current over the NMOS diode's current in cascode_bias."""
+    return SINK_RATIO * SLICE_RATIO * SLICES[range_]
+
 
 def output_ratio(range_=0):
-    """Output current over the beta multiplier's branch current."""
-    return COPY_RATIO * SINK_RATIO * SLICE_RATIO * SLICES[range_]
+    """Output current over the beta multiplier's branch current, at code 0."""
+    return COPY_RATIO * mirror_ratio(range_)

@@ -5,27 +5,58 @@ from pathlib import Path
 
 from measure.table import MeasureError
 
+from . import design, slope
+from .core import ModelError
 from .records import read_csv, source_commit, spread, worst
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SWEEP = ("temp", "vdd", "model_iout_ua", "model_gmr")
 CIRCUIT = ("temp", "vdd", "iout_ua", "gmr", "model_error_pct", "model_gmr_error_pct")
+CODE_COLUMNS = tuple(f"model_code{code}_ua" for code in design.CODES)
+SLOPE = ("temp", "model_it_ua") + CODE_COLUMNS
+SLOPE_CIRCUIT = ("code", "temp", "iout_ua", "model_error_pct")
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "cgm_bias.limits.toml"
 COMMAND = "signoff sim model/sweep.toml sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/sweep -j 5"
 
 
 def load(runs):
-    """corner -> (model sweep, transistor points), each as column -> array, and corner -> the
-    reason for each corner whose run left no readable record."""
+    """corner -> (model sweep, transistor points, model codes, transistor codes), each as column ->
+    array, and corner -> the reason for each corner whose run left no readable record."""
     data = {}
     failures = {}
     for corner in CORNERS:
         folder = Path(runs) / "spec" / "sweep" / corner
         try:
-            data[corner] = (read_csv(folder / "sweep.csv", SWEEP), read_csv(folder / "circuit.csv", CIRCUIT))
+            data[corner] = (read_csv(folder / "sweep.csv", SWEEP), read_csv(folder / "circuit.csv", CIRCUIT),
+                            read_csv(folder / "slope.csv", SLOPE), read_csv(folder / "slope_circuit.csv", SLOPE_CIRCUIT))
         except MeasureError as problem:
             failures[corner] = str(problem)
     return data, failures
+
+
+def code_currents(columns, code, temperatures=slope.TEMPERATURES):
+    """temperature -> a code's current at the slope bench's temperatures, from either kind of table."""
+    if "code" in columns:
+        rows = [k for k in range(len(columns["code"])) if columns["code"][k] == code]
+        currents = {columns["temp"][k]: columns["iout_ua"][k] for k in rows}
+    else:
+        currents = dict(zip(columns["temp"], columns[f"model_code{code}_ua"]))
+    missing = [temperature for temperature in temperatures if temperature not in currents]
+    if missing:
+        raise MeasureError(f"code {code} has no current at {', '.join(f'{t:g} C' for t in missing)}")
+    return {temperature: currents[temperature] for temperature in temperatures}
+
+
+def code_figures(columns):
+    """code -> (current at 27 C, slope_ppm_c, spread_pct), and the least step between codes."""
+    figures = {}
+    try:
+        for code in design.CODES:
+            currents = code_currents(columns, code)
+            figures[code] = (currents[slope.REFERENCE], slope.slope_ppm_c(currents), slope.spread_pct(currents))
+        return figures, slope.step_ppm_c([figures[code][1] for code in design.CODES])
+    except ModelError as problem:
+        raise MeasureError(str(problem)) from None
 
 
 def corner_words():
@@ -54,7 +85,7 @@ def report(data, failures, commit):
         "| Corner | Process and passives | Model output, 20 uA range | Model gm*R | Worst model error on the output | Worst model error on gm*R |",
         "|---|---|---|---|---|---|",
     ]
-    for corner, (model, circuit) in data.items():
+    for corner, (model, circuit, _, _) in data.items():
         low, high = spread(model["model_iout_ua"])
         gmr_low, gmr_high = spread(model["model_gmr"])
         index, error = worst(circuit["model_error_pct"])
@@ -65,7 +96,34 @@ def report(data, failures, commit):
             f"({circuit['temp'][gmr_index]:g} C, {circuit['vdd'][gmr_index]:g} V) |"
         )
 
-    for corner, (model, circuit) in data.items():
+    lines += [
+        "",
+        "## Slope codes",
+        "",
+        "Model and transistors at -40 C, 27 C and 125 C, the transistors at the corner's own supply. The slope is "
+        "(I(125 C) - I(-40 C)) / (I(27 C) x 165 K), the spread the signed largest change from the 27 C current, and "
+        "the step the least fall of the slope from one code to the next.",
+        "",
+        "| Corner | Code | Model at 27 C | Model slope | Model spread | Transistor slope | Transistor spread | Worst model error |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    steps = []
+    for corner, (_, _, model_codes, circuit_codes) in data.items():
+        model_figures, model_step = code_figures(model_codes)
+        circuit_figures, circuit_step = code_figures(circuit_codes)
+        steps.append(f"| {corner} | {model_step:.0f} ppm/K | {circuit_step:.0f} ppm/K |")
+        for code in design.CODES:
+            rows = [k for k in range(len(circuit_codes["code"])) if circuit_codes["code"][k] == code]
+            index, error = worst(circuit_codes["model_error_pct"][rows])
+            current, slope_ppm, spread_pct = model_figures[code]
+            lines.append(
+                f"| {corner} | {code} | {current:.3f} uA | {slope_ppm:+.0f} ppm/K | {spread_pct:+.2f}% | "
+                f"{circuit_figures[code][1]:+.0f} ppm/K | {circuit_figures[code][2]:+.2f}% | {error:+.2f}% "
+                f"({circuit_codes['temp'][rows][index]:g} C) |"
+            )
+    lines += ["", "| Corner | Model least step | Transistor least step |", "|---|---|---|"] + steps
+
+    for corner, (model, circuit, model_codes, circuit_codes) in data.items():
         lines += ["", f"## {corner} ({words[corner]})", "",
                   "| Temperature | Model output | Transistors, 1.62 V | Transistors, 1.98 V | Model gm*R | Transistors, 1.62 V | Transistors, 1.98 V |",
                   "|---|---|---|---|---|---|---|"]
@@ -81,6 +139,17 @@ def report(data, failures, commit):
                 current.append("" if point is None else f"{circuit['iout_ua'][point]:.3f} uA")
                 gmr.append("" if point is None else f"{circuit['gmr'][point]:.4f}")
             lines.append("| " + " | ".join(cells + current + [f"{model['model_gmr'][k]:.4f}"] + gmr) + " |")
+
+        lines += ["", "| Temperature | " + " | ".join(f"Model code {code}" for code in design.CODES) + " | "
+                  + " | ".join(f"Transistors code {code}" for code in design.CODES) + " |",
+                  "|---|" + "---|" * (2 * len(design.CODES))]
+        for k, temperature in enumerate(model_codes["temp"]):
+            cells = [f"{temperature:g} C"] + [f"{model_codes[column][k]:.3f} uA" for column in CODE_COLUMNS]
+            for code in design.CODES:
+                rows = [j for j in range(len(circuit_codes["code"]))
+                        if circuit_codes["code"][j] == code and circuit_codes["temp"][j] == temperature]
+                cells.append(f"{circuit_codes['iout_ua'][rows[0]]:.3f} uA" if rows else "")
+            lines.append("| " + " | ".join(cells) + " |")
     if failures:
         lines += ["", "## Failed runs", ""]
         lines += [f"- {corner}: {reason}" for corner, reason in failures.items()]

@@ -1,7 +1,9 @@
 import re
 from pathlib import Path
 
-from .bench import BenchError, characterise_corner, environment, model_error, predict, run_command, simulate_circuit
+from . import design, slope
+from .bench import (BenchError, characterise_slope, environment, model_error, predict, run_command, simulate_circuit,
+                    simulate_slope)
 from .records import spread, write_csv
 
 TEMPERATURES = sorted(set(range(-40, 126, 5)) | {27})
@@ -9,6 +11,7 @@ SUPPLIES = (1.62, 1.8, 1.98)
 # whole-circuit runs beside the model, at both temperature and supply ends and at 27 C
 CIRCUIT_TEMPERATURES = (-40, 27, 125)
 CIRCUIT_SUPPLIES = (1.62, 1.98)
+SLOPE_CODES = tuple(f"model_code{code}_ua" for code in design.CODES)
 
 
 def retarget(header_text, temperature, vdd):
@@ -29,12 +32,18 @@ def main():
     # the model has no supply term: the loop holds both drains equal and every mirror is
     # cascoded, so its figures repeat at each supply
     rows = []
-    for temperature, (unit, resistor) in zip(TEMPERATURES, characterise_corner(header, folder, TEMPERATURES)):
+    slope_rows = []
+    for temperature, (unit, resistor, pnp, rt) in zip(TEMPERATURES, characterise_slope(header, folder, TEMPERATURES)):
         solution, output, gmr = predict(unit, resistor)
         for vdd in SUPPLIES:
             rows.append((temperature, vdd, round(solution.branch * 1e6, 5), round(output * 1e6, 5), round(gmr, 6)))
+        point = slope.point(temperature, unit, resistor.resistance(), pnp, rt)
+        codes = [round(point.output(code) * 1e6, 5) for code in design.CODES]
+        slope_rows.append((temperature, round(point.vbe, 6), round(point.rt / 1e3, 4), round(point.slope_current * 1e6, 5), *codes))
     write_csv(folder / "sweep.csv", ("temp", "vdd", "model_branch_ua", "model_iout_ua", "model_gmr"), rows)
+    write_csv(folder / "slope.csv", ("temp", "model_vbe", "model_rt_kohm", "model_it_ua", *SLOPE_CODES), slope_rows)
     model = {(row[0], row[1]): row for row in rows}
+    model_codes = {row[0]: row[4:] for row in slope_rows}
 
     points = []
     for temperature in CIRCUIT_TEMPERATURES:
@@ -50,6 +59,13 @@ def main():
             points.append((temperature, vdd, circuit["circuit_iout_ua"], round(gmr, 6), round(error, 4), round(gmr_error, 4)))
     write_csv(folder / "circuit.csv", ("temp", "vdd", "iout_ua", "gmr", "model_error_pct", "model_gmr_error_pct"), points)
 
+    # every code at the corner's own supply, as the model bench runs them
+    code_points = []
+    for (code, temperature), current in sorted(simulate_slope(header, netlist, folder).items()):
+        error = (model_codes[temperature][code] / current - 1) * 100
+        code_points.append((code, temperature, round(current, 5), round(error, 4)))
+    write_csv(folder / "slope_circuit.csv", ("code", "temp", "iout_ua", "model_error_pct"), code_points)
+
     current_low, current_high = spread([row[3] for row in rows])
     gmr_low, gmr_high = spread([row[4] for row in rows])
     print(f"model_iout_min_ua = {current_low:.4f}")
@@ -58,6 +74,8 @@ def main():
     print(f"model_gmr_max = {gmr_high:.5f}")
     for point in points:
         print(f"sweep_error_pct = {point[4]:.4f}")
+    for point in code_points:
+        print(f"sweep_slope_error_pct = {point[3]:.4f}")
 
 
 if __name__ == "__main__":

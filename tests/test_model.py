@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from measure.table import MeasureError
-from model import core, design
-from model.characterise import Resistor, SimulationError, UnitCurves, read_noise, run_ngspice
+from model import core, design, slope
+from model.characterise import Pnp, Resistor, SimulationError, UnitCurves, dc_deck, read_noise, run_ngspice
 from model.records import read_csv, spread, worst
-from model.bench import model_error
+from model.bench import model_error, read_slope_runs, slope_error, slope_lines
 from model.sweep import retarget
 from postrun import CASES, ROOT
 
@@ -17,6 +17,16 @@ from postrun import CASES, ROOT
 BETA = 100e-6
 SHEET = 320.0
 HEAD = 140.0
+# the slope cases: the made-up pnp and Rt's material
+SLOPE_TEMPERATURES = (-40, 27, 125)
+PNP_VBE = (0.826, 0.708, 0.523)
+RT_WIDTH = 0.69
+RT_LENGTHS = (25.0, 100.0)
+RT_SHEET = 330.0
+RT_HEAD = 260.0
+# Rt of the cases: four strips of 49 um, about 94 kohm, so It is near 1.2 times Ib/4 at 27 C
+RT_STRIPS = 4
+RT_STRIP = 49.0
 
 
 def square_law_case():
@@ -199,6 +209,18 @@ def sweep_folder(root, corner, error):
     (folder / "circuit.csv").write_text(
         "temp,vdd,iout_ua,gmr,model_error_pct,model_gmr_error_pct\n"
         f"-40,1.62,15.0,1.66,{error},0.1\n125,1.98,26.0,1.56,-0.3,{-error}\n")
+    # code k from 20 + k uA at 27 C, moving by (2 - k) uA up to 125 C and half that down to -40 C
+    model = {code: {-40: 20.0 + code - (2 - code) / 2, 27: 20.0 + code, 125: 20.0 + code + (2 - code)}
+             for code in range(4)}
+    (folder / "slope.csv").write_text(
+        "temp,model_vbe,model_rt_kohm,model_it_ua,model_code0_ua,model_code1_ua,model_code2_ua,model_code3_ua\n"
+        + "".join(f"{t},0.7,236,3.0,{model[0][t]},{model[1][t]},{model[2][t]},{model[3][t]}\n" for t in (-40, 27, 125)))
+    rows = []
+    for code in range(4):
+        for t in (-40, 27, 125):
+            model_error = error if (code, t) == (3, 125) else 0.1
+            rows.append(f"{code},{t},{model[code][t] / (1 + model_error / 100)},{model_error}\n")
+    (folder / "slope_circuit.csv").write_text("code,temp,iout_ua,model_error_pct\n" + "".join(rows))
 
 
 def test_sweep_report_lists_a_failed_corner(tmp_path):
@@ -212,6 +234,11 @@ def test_sweep_report_lists_a_failed_corner(tmp_path):
     assert "## Failed runs" in text and "- ff_hot:" in text
     # the worst of (-0.7, -0.3) and of (0.1, 0.7), by magnitude
     assert "| ss_cold | ss, resistor and capacitor high | 15.00 to 26.00 uA | 1.5600 to 1.6600 | -0.70% (-40 C, 1.62 V) | +0.70% (125 C, 1.98 V) |" in text
+    # code 3 from 23.5, 23 and 22 uA, its 125 C transistor current 0.7% above the model's
+    assert "| ss_cold | 3 | 23.000 uA | -395 ppm/K | -4.35% | -349 ppm/K | -3.58% | -0.70% (125 C) |" in text
+    assert "| tt | 0 | 20.000 uA | +909 ppm/K | +10.00% | +909 ppm/K | +10.00% | +0.10% (-40 C) |" in text
+    # slopes 909, 433, 0 and -395 ppm/K, and -349 ppm/K for the transistors' code 3 at ss_cold
+    assert "| ss_cold | 395 ppm/K | 349 ppm/K |" in text
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -240,3 +267,230 @@ def test_model_error_of_one_state():
 def test_model_error_without_current_fails():
     with pytest.raises(MeasureError, match="not positive"):
         model_error(20.0, 20.0, 0.0)
+
+
+def slope_case(index):
+    folder = CASES / "model_slope"
+    unit = UnitCurves.read(folder / f"unit_{index}.txt")
+    resistance = Resistor.read(folder / f"resistor_{index}.txt").resistance()
+    pnp = Pnp.read(folder / f"pnp_{index}.txt")
+    material = Resistor.read(folder / f"rt_{index}.txt", RT_WIDTH, RT_LENGTHS, 3e-6)
+    return unit, resistance, pnp, material
+
+
+def slope_points():
+    points = []
+    for index, temperature in enumerate(SLOPE_TEMPERATURES):
+        unit, resistance, pnp, material = slope_case(index)
+        rt = RT_STRIPS * material.resistance(RT_STRIP, RT_WIDTH)
+        points.append(slope.point(temperature, unit, resistance, pnp, rt))
+    return points
+
+
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_slope_current_is_vbe_over_rt(index):
+    # ideal exponential pnp and linear resistor: It = (VBE(3 uA) + kT/q ln(Ie / 3 uA)) / Rt
+    _, _, pnp, material = slope_case(index)
+    scale = 1 + 1e-3 * (SLOPE_TEMPERATURES[index] - 27)
+    assert material.sheet == pytest.approx(RT_SHEET * scale, rel=1e-6)
+    assert material.head == pytest.approx(RT_HEAD * scale, rel=1e-6)
+    rt = RT_STRIPS * material.resistance(RT_STRIP, RT_WIDTH)
+    assert rt == pytest.approx(RT_STRIPS * scale * (2 * RT_HEAD + RT_SHEET * RT_STRIP / RT_WIDTH), rel=1e-6)
+    thermal = 8.617333e-5 * (SLOPE_TEMPERATURES[index] + 273.15)
+    for branch in (2e-6, 10e-6, 40e-6):
+        vbe = PNP_VBE[index] + thermal * np.log(design.PNP_RATIO * branch / 3e-6)
+        assert slope.slope_current(pnp, rt, branch) == pytest.approx(vbe / rt, rel=1e-6)
+
+
+def test_point_takes_the_pnp_at_its_copy_of_the_branch():
+    unit, resistance, pnp, material = slope_case(1)
+    rt = RT_STRIPS * material.resistance(RT_STRIP, RT_WIDTH)
+    point = slope.point(27, unit, resistance, pnp, rt)
+    assert point.branch == pytest.approx(core.solve(unit, resistance).branch, rel=1e-12)
+    assert point.emitter == pytest.approx(point.branch / 4, rel=1e-12)
+    assert point.slope_current == pytest.approx(pnp.base_emitter_voltage(point.branch / 4) / rt, rel=1e-12)
+    # the cases' Rt puts one vbt unit near 1.2 vbp units at 27 C, as the design does at tt
+    assert point.slope_current / (point.branch / 4) == pytest.approx(1.2, abs=0.15)
+
+
+def test_rt_is_its_strips_in_series():
+    material = Resistor(RT_SHEET, RT_HEAD)
+    expected = design.RT_SEGMENTS * (2 * RT_HEAD + RT_SHEET * design.RT_LENGTH / design.RT_WIDTH)
+    assert slope.rt_resistance(material) == pytest.approx(expected, rel=1e-12)
+
+
+def test_rt_material_at_the_deck_lengths(tmp_path):
+    # the lengths and current that the characterisation deck draws Rt at, whatever they are set to
+    from model.characterise import RT_CURRENT, RT_LONG, RT_SHORT
+    currents = RT_CURRENT * np.array([0.9, 1.0, 1.1])
+    strip = lambda length: 2 * RT_HEAD + RT_SHEET * length / design.RT_WIDTH
+    lines = ["i-sweep v_short v_long"] + [f"{i:.9e} {i * strip(RT_SHORT):.9e} {i * strip(RT_LONG):.9e}" for i in currents]
+    (tmp_path / "rt_0.txt").write_text("\n".join(lines) + "\n")
+    material = Resistor.read_rt(tmp_path / "rt_0.txt")
+    assert (material.sheet, material.head) == pytest.approx((RT_SHEET, RT_HEAD), rel=1e-6)
+
+
+def test_code_0_is_todays_output():
+    unit, resistance, solution = square_law_solution()
+    for range_ in (0, 1):
+        assert slope.output(0, solution.branch, 3e-6, range_) == pytest.approx(solution.output(range_), rel=1e-12)
+    point = slope_points()[1]
+    assert point.output(0) == pytest.approx(design.output_ratio(0) * point.branch, rel=1e-12)
+
+
+@pytest.mark.parametrize("code", [0, 1, 2, 3])
+def test_diode_current_per_code(code):
+    assert slope.diode_current(code, 8e-6, 3e-6) == pytest.approx((4 - code) * 2e-6 + code * 3e-6, rel=1e-12)
+    assert slope.output(code, 8e-6, 3e-6) == pytest.approx(2 * ((4 - code) * 2e-6 + code * 3e-6), rel=1e-12)
+
+
+@pytest.mark.parametrize("code", [-1, 4, 1.5])
+def test_code_outside_the_pins_fails(code):
+    with pytest.raises(core.ModelError, match="code"):
+        slope.diode_current(code, 8e-6, 3e-6)
+
+
+def test_slope_falls_with_the_code():
+    # Ib rises and It falls with temperature, so code 0 rises, code 3 must fall, and each code
+    # lies below the one before
+    figures = slope.code_figures(slope_points())
+    slopes = [figures[code][1] for code in design.CODES]
+    assert slopes[0] > 2000
+    assert slopes[3] < 0
+    assert figures[3][2] < 0
+    assert all(later < earlier for earlier, later in zip(slopes, slopes[1:]))
+    assert slope.step_ppm_c(slopes) > 0
+    currents = [figures[code][0] for code in design.CODES]
+    assert all(later > earlier for earlier, later in zip(currents, currents[1:]))
+
+
+@pytest.mark.parametrize("currents, slope_ppm, spread", [
+    ({-40: 19.0, 27: 20.0, 125: 23.0}, 4 / (20 * 165) * 1e6, 15.0),
+    ({-40: 23.0, 27: 20.0, 125: 19.0}, -4 / (20 * 165) * 1e6, 15.0),
+    ({-40: 17.0, 27: 20.0, 125: 21.0}, 4 / (20 * 165) * 1e6, -15.0),
+    ({-40: 21.0, 27: 20.0, 125: 17.0}, -4 / (20 * 165) * 1e6, -15.0),
+])
+def test_slope_and_spread_known_values(currents, slope_ppm, spread):
+    # a factor of 2 or a swapped sign in either figure misses these
+    assert slope.slope_ppm_c(currents) == pytest.approx(slope_ppm, rel=1e-12)
+    assert slope.spread_pct(currents) == pytest.approx(spread, rel=1e-12)
+
+
+def test_slope_ignores_the_order_of_temperatures():
+    assert slope.slope_ppm_c({125: 23.0, 27: 20.0, -40: 19.0}) == pytest.approx(4 / (20 * 165) * 1e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("currents", [{-40: 19.0, 25: 20.0, 125: 23.0}, {27: 20.0}, {-40: 19.0, 27: 0.0, 125: 23.0},
+                                      {-40: float("nan"), 27: 20.0, 125: 23.0}])
+def test_slope_without_27c_or_with_bad_currents_fails(currents):
+    with pytest.raises(core.ModelError):
+        slope.slope_ppm_c(currents)
+    with pytest.raises(core.ModelError):
+        slope.spread_pct(currents)
+
+
+@pytest.mark.parametrize("slopes, step", [([3400, 1800, 300, -1300], 1500), ([3400, 1900, 300, -1300], 1500),
+                                          ([3400, 1800, 200, -1300], 1500), ([-1300, 300, 1800, 3400], -1600),
+                                          ([3400, 1800, 1900, -1300], -100)])
+def test_step_is_the_least_fall(slopes, step):
+    assert slope.step_ppm_c(slopes) == pytest.approx(step)
+
+
+def test_step_of_one_code_fails():
+    with pytest.raises(core.ModelError):
+        slope.step_ppm_c([3400])
+
+
+@pytest.mark.parametrize("errors, expected", [((1.5, -0.7), 1.5), ((-0.7, 1.5), 1.5), ((-1.5, 0.7), -1.5),
+                                              ((0.7, -1.5), -1.5)])
+def test_slope_error_is_the_worst_in_both_orders(errors, expected):
+    keys = [(0, -40.0), (3, 125.0)]
+    circuit = {key: 20.0 for key in keys}
+    model = {key: 20.0 * (1 + error / 100) for key, error in zip(keys, errors)}
+    key, value = slope_error(model, circuit)
+    assert value == pytest.approx(expected, rel=1e-9)
+    assert key == keys[errors.index(expected)]
+
+
+def test_slope_error_needs_the_same_points():
+    with pytest.raises(MeasureError, match="same codes"):
+        slope_error({(0, 27.0): 20.0}, {(0, 27.0): 20.0, (1, 27.0): 21.0})
+
+
+def test_slope_runs_read():
+    currents = read_slope_runs((CASES / "model_slope" / "circuit_slope.log").read_text())
+    assert len(currents) == 12
+    assert currents[(3, 125.0)] == pytest.approx(24.25)
+    assert currents[(0, -40.0)] == pytest.approx(19.6)
+
+
+@pytest.mark.parametrize("name, message", [("unsettled.log", "still moving"), ("no_code3_hot.log", "code 3 at 125 C"),
+                                           ("negative.log", "not positive")])
+def test_slope_runs_that_must_fail(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_slope_runs((CASES / "model_slope_garbled" / name).read_text())
+
+
+def test_slope_runs_repeated_or_garbled_fail():
+    text = (CASES / "model_slope" / "circuit_slope.log").read_text()
+    with pytest.raises(MeasureError, match="twice"):
+        read_slope_runs(text + "circuit_slope 1 27 21.27 21.27\n")
+    with pytest.raises(MeasureError, match="not numbers"):
+        read_slope_runs(text.replace("circuit_slope 2 27 22.27", "circuit_slope 2 27 22.2x"))
+    with pytest.raises(MeasureError, match="not asked for"):
+        read_slope_runs(text + "circuit_slope 4 27 24.27 24.27\n")
+    with pytest.raises(MeasureError, match="missing"):
+        read_slope_runs("")
+
+
+def test_slope_lines_of_a_matching_circuit():
+    points = slope_points()
+    circuit = {(code, float(point.temperature)): point.output(code) * 1e6 * 1.01 for point in points
+               for code in design.CODES}
+    circuit[(2, 125.0)] = points[2].output(2) * 1e6 * 0.98
+    figures = dict(line.split(" = ") for line in slope_lines(points, circuit))
+    assert float(figures["model_slope_error_pct"]) == pytest.approx((1 / 0.98 - 1) * 100, abs=1e-4)
+    assert float(figures["model_code0_error_pct"]) == pytest.approx((1 / 1.01 - 1) * 100, abs=1e-4)
+    assert float(figures["model_code0_slope_ppm_c"]) == pytest.approx(float(figures["code0_slope_ppm_c"]), abs=0.1)
+    assert float(figures["model_step_ppm_c"]) > 0
+
+
+@pytest.mark.parametrize("name, message", [("pnp_0.txt", "not a number"), ("pnp_1.txt", "not rising"),
+                                           ("pnp_2.txt", "vbe"), ("pnp_9.txt", "no such file")])
+def test_garbled_or_missing_pnp_fails(name, message):
+    with pytest.raises(MeasureError, match=message):
+        Pnp.read(CASES / "model_slope_garbled" / name)
+
+
+def test_pnp_current_outside_the_curve_fails():
+    _, _, pnp, _ = slope_case(1)
+    with pytest.raises(MeasureError, match="outside"):
+        pnp.base_emitter_voltage(100e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        slope.slope_current(pnp, 100e3, 0.5e-6)
+
+
+def test_rt_without_long_column_fails():
+    with pytest.raises(MeasureError, match="v_long"):
+        Resistor.read(CASES / "model_garbled" / "resistor_1.txt", RT_WIDTH, RT_LENGTHS, 3e-6)
+
+
+def test_slope_deck_sets_the_temperature_before_each_analysis():
+    deck = dc_deck("header.spice", [-40, 27, 125], slope=True)
+    lines = [line for line in deck.splitlines() if line.startswith(("option temp", "dc ", "wrdata"))]
+    assert [line for line in lines if line.startswith("option temp")] == [f"option temp={t}" for t in (-40, 27, 125)]
+    for index in range(3):
+        block = lines[lines.index(f"option temp={SLOPE_TEMPERATURES[index]}"):]
+        names = [line.split()[1] for line in block[1:9] if line.startswith("wrdata")]
+        assert names == [f"unit_{index}.txt", f"resistor_{index}.txt", f"pnp_{index}.txt", f"rt_{index}.txt"]
+    assert f"xpnp 0 0 emitter {design.PNP} m=1 mult=1" in deck
+    assert "xpnp" not in dc_deck("header.spice", [27])
+
+
+def test_slope_design_constants():
+    # the four vbp units together are the copy that fed the diode before the codes
+    assert design.VBP_UNITS * design.VBP_UNIT_RATIO == pytest.approx(design.COPY_RATIO)
+    assert design.PNP_RATIO == pytest.approx(0.25)
+    assert design.VBT_UNIT_RATIO == pytest.approx(1.0)
+    assert design.CODES == (0, 1, 2, 3)
+    assert design.output_ratio(0) == pytest.approx(design.COPY_RATIO * design.mirror_ratio(0))

@@ -19,6 +19,16 @@ BETA = 100e-6
 THRESHOLD = 0.3
 SHEET = 320.0
 HEAD = 140.0
+# made-up pnp of the slope cases: VBE at 3 uA as the kit's at -40, 27 and 125 C, ideality 1;
+# Rt's material at 0.69 um, characterised at 25 and 100 um and 3 uA
+SLOPE_TEMPERATURES = (-40, 27, 125)
+PNP_VBE = (0.826, 0.708, 0.523)
+PNP_REFERENCE = 3e-6
+RT_WIDTH = 0.69
+RT_LENGTHS = (25.0, 100.0)
+RT_CURRENT = 3e-6
+RT_SHEET = 330.0
+RT_HEAD = 260.0
 
 
 def write_table(path, columns):
@@ -179,10 +189,38 @@ def unit_curves(path, beta, threshold, garbled=False, truncated=False):
     path.write_text("\n".join(lines) + "\n")
 
 
-def resistor(path, sheet, head):
-    current = np.array([9e-6, 10e-6, 11e-6])
-    length = lambda drawn: 2 * head + sheet * drawn / 1.41
-    write_table(path, {"i-sweep": current, "v_short": current * length(25.4), "v_long": current * length(101.6)})
+def resistor(path, sheet, head, width=1.41, lengths=(25.4, 101.6), current=10e-6):
+    currents = current * np.array([0.9, 1.0, 1.1])
+    length = lambda drawn: 2 * head + sheet * drawn / width
+    write_table(path, {"i-sweep": currents, "v_short": currents * length(lengths[0]),
+                       "v_long": currents * length(lengths[1])})
+
+
+def pnp(path, vbe, celsius, garbled=False, falling=False, columns_out=()):
+    """An ideal exponential pnp from 0.3 uA to 30 uA in steps of 1/50 decade, as the model bench's
+    wrdata writes it."""
+    decade = np.arange(np.log10(0.3e-6), np.log10(30e-6) + 0.01, 0.02)
+    current = 10**decade
+    voltage = vbe + 8.617333e-5 * (celsius + 273.15) * np.log(current / PNP_REFERENCE)
+    if falling:
+        voltage = voltage[::-1]
+    columns = {"v-sweep": decade, "ie": current, "vbe": voltage}
+    for name in columns_out:
+        del columns[name]
+    write_table(path, columns)
+    if garbled:
+        lines = path.read_text().splitlines()
+        lines[40] = lines[40].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+
+
+def slope_log(path, currents, settled=True):
+    """The slope runs' lines of the model bench for (code, temperature) -> out1 in uA."""
+    lines = ["* slope runs"]
+    for (code, temperature), current in currents.items():
+        early = current if settled else current * 0.99
+        lines.append(f"circuit_slope {code} {temperature} {early:.9g} {current:.9g}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def model_cases():
@@ -201,6 +239,29 @@ def model_cases():
         unit_curves(folder / f"unit_{index}.txt", beta, THRESHOLD - 1e-3 * (celsius - 27))
         scale = 1 + 1e-3 * (celsius - 27)
         resistor(folder / f"resistor_{index}.txt", SHEET * scale, HEAD * scale)
+
+    # -40 C, 27 C and 125 C as model_temperature, with the made-up pnp and Rt's material at +1000 ppm/K
+    folder = HERE / "model_slope"
+    folder.mkdir(exist_ok=True)
+    for index, (celsius, vbe) in enumerate(zip(SLOPE_TEMPERATURES, PNP_VBE)):
+        kelvin = celsius + 273.15
+        beta = 1.5 * BETA * (kelvin / 300.15) ** -1.5
+        unit_curves(folder / f"unit_{index}.txt", beta, THRESHOLD - 1e-3 * (celsius - 27))
+        scale = 1 + 1e-3 * (celsius - 27)
+        resistor(folder / f"resistor_{index}.txt", SHEET * scale, HEAD * scale)
+        pnp(folder / f"pnp_{index}.txt", vbe, celsius)
+        resistor(folder / f"rt_{index}.txt", RT_SHEET * scale, RT_HEAD * scale, RT_WIDTH, RT_LENGTHS, RT_CURRENT)
+    currents = {(code, celsius): 20.0 + code + 0.01 * celsius for celsius in SLOPE_TEMPERATURES for code in range(4)}
+    slope_log(folder / "circuit_slope.log", currents)
+
+    folder = HERE / "model_slope_garbled"
+    folder.mkdir(exist_ok=True)
+    pnp(folder / "pnp_0.txt", PNP_VBE[1], 27, garbled=True)
+    pnp(folder / "pnp_1.txt", PNP_VBE[1], 27, falling=True)
+    pnp(folder / "pnp_2.txt", PNP_VBE[1], 27, columns_out=("vbe",))
+    slope_log(folder / "unsettled.log", currents, settled=False)
+    slope_log(folder / "no_code3_hot.log", {key: value for key, value in currents.items() if key != (3, 125)})
+    slope_log(folder / "negative.log", {**currents, (2, 27): -21.0})
 
     folder = HERE / "model_garbled"
     folder.mkdir(exist_ok=True)
