@@ -6,7 +6,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-LEAVES := beta_multiplier error_amp startup cascode_bias output_slice range_driver mode_driver
+LEAVES := beta_multiplier error_amp startup cascode_bias slope_ref output_slice range_driver mode_driver
 CORE_LEAVES := beta_multiplier error_amp startup
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
