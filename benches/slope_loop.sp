@@ -3,43 +3,57 @@
 .param series = 1
 .param shunt = 0
 
+.include design/output_bank.spice
+
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
+rslope1 vss slope1 1k
+rslope0 vss slope0 1k
 renable vdd enable 1k
-xmode vdd vss enable enable_on enable_off mode_driver
+xmode vdd vss enable slope1 slope0 enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n mode_driver
 
-xcore vdd vdd vss vss enable_on enable_off vbn vbp vbp_loop cgm_core
-vcore_loop vbp vbp_loop 0
-xbias vdd vss enable_on enable_off vbp vpm vpc cascode_bias
+xcore vdd vdd vss vss enable_on enable_off vbn vbp vbp cgm_core
+xbias vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc cascode_bias
+xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
+vrange range 0 0
+vout1 out1 0 0.4
+vout2 out2 0 0.4
+vout3 out3 0 0.4
+vout4 out4 0 0.4
 
 * slope_ref has a supply of its own, so its current reads apart
 vslope vdd vdd_slope 0
 xslope vdd_slope vss enable_on enable_off vbp vbt vbt_loop slope_ref
 
+* estimated routing load between slope_ref, mode_driver and cascode_bias, as in cgm_bias
+cwire_vbt vbt vdd 100f
+cwire_mix1 mix1 vss 20f
+cwire_mix2 mix2 vss 20f
+cwire_mix3 mix3 vss 20f
+cwire_mix1_n mix1_n vss 20f
+cwire_mix2_n mix2_n vss 20f
+cwire_mix3_n mix3_n vss 20f
+
 * probe: series source from the amplifier side, shunt source into it
 vprobe vbt vbt_loop dc 0 ac {series}
 iprobe 0 vbt dc 0 ac {shunt}
 
-* three vbt units of cascode_bias stand in for its gate load on vbt, and one vbp unit gives the
-* current that It is compared with
-vvbt_units vdd vbt_source 0
-xvbt1 units vbt vbt_source vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* meters: one vbt unit and one vbp unit, each into a diode, read It against a vbp unit's current;
+* the vbt meter adds a fourth unit gate to vbt
+vvbt_unit vdd vbt_source 0
+xvbt_meter vbt_unit vbt vbt_source vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 + nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-xvbt2 units vbt vbt_source vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-+ nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-xvbt3 units vbt vbt_source vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-+ nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-xunits units units vss vss sky130_fd_pr__nfet_01v8 L=8 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-+ nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 mult=1 m=1
+xvbt_diode vbt_unit vbt_unit vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 vvbp_unit vdd vbp_source 0
-xvbp1 vbp_unit vbp vbp_source vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbp_meter vbp_unit vbp vbp_source vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 + nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 xvbp_diode vbp_unit vbp_unit vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 + nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 
 * near the working point, so .op does not settle in the zero-current state
-.nodeset v(vbn)=0.8 v(xcore.vreg)=0.8 v(vbp)={vdd-0.7} v(vbp_loop)={vdd-0.7} v(xcore.xamp.vt)=0.33
+.nodeset v(vbn)=0.8 v(xcore.vreg)=0.8 v(vbp)={vdd-0.7} v(xcore.xamp.vt)=0.33
 + v(xcore.xamp.va)={vdd-0.7} v(xcore.xstartup.vsu)=0
 + v(vbt)={vdd-0.75} v(vbt_loop)={vdd-0.75} v(xslope.vr)=0.7 v(xslope.ve)=0.7 v(xslope.vt)=0.35
 + v(xslope.gt)=0.5 v(xslope.va)={vdd-0.75}
@@ -51,7 +65,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let unit = i(vvbt_units) / 3 * 1e6
+let unit = i(vvbt_unit) * 1e6
 let vbp_unit = i(vvbp_unit) * 1e6
 let ratio = unit / vbp_unit
 let supply = i(vslope) * 1e6
