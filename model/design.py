@@ -55,12 +55,11 @@ PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PNP_COPY = Device(PFET_LVT, 40, 16)
 PNP_RATIO = PNP_COPY.width / MIRROR.width
 
-# Placeholder size of Rt (about 236 kohm at 27 C, tt), to be set to the drawn strips of slope_ref's
-# schematic when that lands. Rt is RT_SEGMENTS strips of RT_LENGTH in series.
+# Rt: eight strips of res_high_po_0p69 in series, sized for It about 1.2 vbp units at 27 C, tt
 RT_MODEL = "sky130_fd_pr__res_high_po_0p69"
 RT_WIDTH = 0.69
-RT_LENGTH = 49.0
-RT_SEGMENTS = 10
+RT_LENGTH = 61.0
+RT_SEGMENTS = 8
 
 # cascode_bias: code k steers k vbt units and 4 - k vbp units into the NMOS diode; the four vbp
 # units together are COPY, and each vbt unit is the vbt master's size, so it carries It
