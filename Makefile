@@ -114,7 +114,7 @@ sweep_record:
 	@test -d build/sweep/spec/sweep || { echo "make plots reads the model's long record in build/sweep; run make sweep first" >&2; exit 1; }
 
 # the datasheet's curves (doc/*.png) from the model's long record and from start-up, range,
-# supply-ripple and power-down runs at the locked corners; needs matplotlib (doc/requirements.txt)
+# supply-ripple, power-down and slope runs at the locked corners; needs matplotlib (doc/requirements.txt)
 plots: sweep_record all deps
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check -r doc/requirements.txt \
 		|| python3 -m pip install -q --disable-pip-version-check --break-system-packages -r doc/requirements.txt
@@ -124,5 +124,6 @@ plots: sweep_record all deps
 # --corner judges the tt-only power-down rows at every corner too and signoff sim then exits 1, so
 # that status is not the plot's; doc/plots.py fails on a missing or garbled trace
 	-signoff sim $(CONFIG) powerdown --corner $(LOCKED) --at range=0 --out build/plots/powerdown -j 5 >> build/plots.log 2>&1
+	signoff sim $(CONFIG) slope --corner tt --out build/plots/slope > build/plots_slope.log 2>&1
 	python3 doc/plots.py build/plots build/sweep doc
 

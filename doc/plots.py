@@ -1,6 +1,6 @@
 """Draws the datasheet's curves: python3 doc/plots.py RUNS SWEEP OUT (make plots).
 
-RUNS holds the startup, range, supply_ripple and powerdown runs of `make plots`, one folder each, SWEEP the model's long
+RUNS holds the startup, range, supply_ripple, powerdown and slope runs of `make plots`, one folder each, SWEEP the model's long
 record of `make sweep`. Each picture names the script, the run that it was drawn from and its commit."""
 import re
 import sys
@@ -140,6 +140,30 @@ def powerdown(runs, out, commit):
     save(figure, Path(out) / "powerdown.png")
 
 
+def slope_codes(runs, sweep, out, commit):
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    folder = Path(runs) / "slope" / "spec" / "slope" / "tt"
+    figures = read_figures(folder / "run.log")
+    temperatures = figures.get("slope_temp_c")
+    if not temperatures:
+        raise MeasureError(f"{folder}: no slope_temp_c in run.log")
+    model = read_csv(Path(sweep) / "spec" / "sweep" / "tt" / "slope.csv",
+                     ("temp",) + tuple(f"model_code{code}_ua" for code in range(4)))
+    for code, colour in zip(range(4), ("black", "tab:blue", "tab:green", "tab:red")):
+        currents = figures.get(f"slope_code{code}_ua", [])
+        if len(currents) != len(temperatures):
+            raise MeasureError(f"{folder}: {len(currents)} currents of code {code} for {len(temperatures)} temperatures")
+        axis.plot(model["temp"], model[f"model_code{code}_ua"], color=colour, linewidth=1)
+        axis.plot(temperatures, currents, "o", color=colour, markersize=4, label=f"code {code}")
+    axis.set(xlabel="temperature (C)", ylabel="out1, 20 uA range (uA)")
+    axis.set_title("tt, 1.8 V. points: transistors (slope bench); lines: model (make sweep)", fontsize=7)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    footer(figure, "the slope bench of make plots (out1 at 0.4 V, extracted core) and make sweep", commit)
+    save(figure, Path(out) / "slope_codes.png")
+
+
 def main():
     if len(sys.argv) != 4:
         print("usage: python3 doc/plots.py RUNS SWEEP OUT", file=sys.stderr)
@@ -151,6 +175,7 @@ def main():
     range_step(runs, out, commit)
     supply_rejection(runs, out, commit)
     powerdown(runs, out, commit)
+    slope_codes(runs, sweep, out, commit)
 
 
 if __name__ == "__main__":

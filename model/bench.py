@@ -96,8 +96,8 @@ def simulate_circuit(header, netlist, folder, name="circuit"):
 
 
 def read_slope_runs(text, temperatures=slope.TEMPERATURES):
-    """(code, temperature) -> out1 in uA from the slope runs' lines; every code at every
-    temperature once, settled between its two windows."""
+    """(code, temperature) -> out1 in uA in the early and the late window, from the slope runs'
+    lines; every code at every temperature once."""
     currents = {}
     for line in text.splitlines():
         match = SLOPE_LINE.match(line)
@@ -113,9 +113,7 @@ def read_slope_runs(text, temperatures=slope.TEMPERATURES):
             raise MeasureError(f"slope run at code {code}, {temperature:g} C printed twice")
         if not (np.isfinite(early) and np.isfinite(late) and early > 0 and late > 0):
             raise MeasureError(f"out1 not positive at code {code}, {temperature:g} C: {line.strip()}")
-        if abs(late / early - 1) * 100 > SETTLED_PCT:
-            raise MeasureError(f"out1 still moving at code {code}, {temperature:g} C: {early:g} uA, then {late:g} uA")
-        currents[key] = late
+        currents[key] = (early, late)
     missing = [f"code {code} at {temperature:g} C" for code in design.CODES for temperature in temperatures
                if (code, temperature) not in currents]
     if missing:
@@ -141,9 +139,20 @@ def slope_error(model_ua, circuit_ua):
     return keys[index], value
 
 
-def slope_lines(points, circuit_ua):
-    """The slope figures of the model and of the transistors, and their disagreement."""
+def both_windows_error(model_ua, runs):
+    """The signed larger of the model's errors against the early and the late window. A circuit that
+    has settled reads the same in both; one still moving (a faulted core creeping up, say) must
+    agree in both, as model_error asks of the transient and the .op."""
+    early = {key: pair[0] for key, pair in runs.items()}
+    late = {key: pair[1] for key, pair in runs.items()}
+    return worst([slope_error(model_ua, late)[1], slope_error(model_ua, early)[1]])[1]
+
+
+def slope_lines(points, runs):
+    """The slope figures of the model and of the transistors (late window), and their disagreement."""
     model_ua = {(code, float(point.temperature)): point.output(code) * 1e6 for point in points for code in design.CODES}
+    circuit_ua = {key: pair[1] for key, pair in runs.items()}
+    moving = [key for key, (early, late) in runs.items() if abs(late / early - 1) * 100 > SETTLED_PCT]
     figures = slope.code_figures(points)
     lines = []
     for point in points:
@@ -159,6 +168,7 @@ def slope_lines(points, circuit_ua):
     for code, (current, slope_ppm, spread) in figures.items():
         model = {key: value for key, value in model_ua.items() if key[0] == code}
         circuit = {key: value for key, value in circuit_ua.items() if key[0] == code}
+        code_runs = {key: pair for key, pair in runs.items() if key[0] == code}
         by_temperature = {temperature: value for (_, temperature), value in circuit.items()}
         transistor_slopes.append(slope.slope_ppm_c(by_temperature))
         lines += [
@@ -168,13 +178,14 @@ def slope_lines(points, circuit_ua):
             f"code{code}_iout_ua = {by_temperature[slope.REFERENCE]:.5f}",
             f"code{code}_slope_ppm_c = {transistor_slopes[-1]:.1f}",
             f"code{code}_spread_pct = {slope.spread_pct(by_temperature):.3f}",
-            f"model_code{code}_error_pct = {slope_error(model, circuit)[1]:.4f}",
+            f"model_code{code}_error_pct = {both_windows_error(model, code_runs):.4f}",
         ]
 
     lines += [
         f"model_step_ppm_c = {slope.step_ppm_c([figures[code][1] for code in design.CODES]):.1f}",
         f"step_ppm_c = {slope.step_ppm_c(transistor_slopes):.1f}",
-        f"model_slope_error_pct = {slope_error(model_ua, circuit_ua)[1]:.4f}",
+        f"slope_runs_moving = {len(moving)}",
+        f"model_slope_error_pct = {both_windows_error(model_ua, runs):.4f}",
     ]
     return lines
 

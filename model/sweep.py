@@ -61,7 +61,7 @@ def main():
 
     # every code at the corner's own supply, as the model bench runs them
     code_points = []
-    for (code, temperature), current in sorted(simulate_slope(header, netlist, folder).items()):
+    for (code, temperature), (_, current) in sorted(simulate_slope(header, netlist, folder).items()):
         error = (model_codes[temperature][code] / current - 1) * 100
         code_points.append((code, temperature, round(current, 5), round(error, 4)))
     write_csv(folder / "slope_circuit.csv", ("code", "temp", "iout_ua", "model_error_pct"), code_points)

@@ -420,12 +420,31 @@ def test_slope_error_needs_the_same_points():
 def test_slope_runs_read():
     currents = read_slope_runs((CASES / "model_slope" / "circuit_slope.log").read_text())
     assert len(currents) == 12
-    assert currents[(3, 125.0)] == pytest.approx(24.25)
-    assert currents[(0, -40.0)] == pytest.approx(19.6)
+    assert currents[(3, 125.0)][1] == pytest.approx(24.25)
+    assert currents[(0, -40.0)][1] == pytest.approx(19.6)
 
 
-@pytest.mark.parametrize("name, message", [("unsettled.log", "still moving"), ("no_code3_hot.log", "code 3 at 125 C"),
-                                           ("negative.log", "not positive")])
+def test_moving_runs_are_judged_in_both_windows():
+    points = slope_points()
+    runs = {(code, float(point.temperature)): (point.output(code) * 1e6,) * 2 for point in points
+            for code in design.CODES}
+    settled = runs[(1, -40.0)][1]
+    # creeping up by 5% between the windows: the model, right at the end, is 5% off the early one
+    runs[(1, -40.0)] = (settled / 1.05, settled)
+    figures = dict(line.split(" = ") for line in slope_lines(points, runs))
+    assert float(figures["slope_runs_moving"]) == 1
+    assert float(figures["model_slope_error_pct"]) == pytest.approx(5.0, abs=1e-4)
+    runs[(1, -40.0)] = (settled, settled * 1.05)
+    figures = dict(line.split(" = ") for line in slope_lines(points, runs))
+    assert float(figures["model_slope_error_pct"]) == pytest.approx((1 / 1.05 - 1) * 100, abs=1e-4)
+
+
+def test_unsettled_runs_read_with_both_windows():
+    runs = read_slope_runs((CASES / "model_slope_garbled" / "unsettled.log").read_text())
+    assert runs[(0, -40.0)] == pytest.approx((19.404, 19.6))
+
+
+@pytest.mark.parametrize("name, message", [("no_code3_hot.log", "code 3 at 125 C"), ("negative.log", "not positive")])
 def test_slope_runs_that_must_fail(name, message):
     with pytest.raises(MeasureError, match=message):
         read_slope_runs((CASES / "model_slope_garbled" / name).read_text())
@@ -445,9 +464,9 @@ def test_slope_runs_repeated_or_garbled_fail():
 
 def test_slope_lines_of_a_matching_circuit():
     points = slope_points()
-    circuit = {(code, float(point.temperature)): point.output(code) * 1e6 * 1.01 for point in points
+    circuit = {(code, float(point.temperature)): (point.output(code) * 1e6 * 1.01,) * 2 for point in points
                for code in design.CODES}
-    circuit[(2, 125.0)] = points[2].output(2) * 1e6 * 0.98
+    circuit[(2, 125.0)] = (points[2].output(2) * 1e6 * 0.98,) * 2
     figures = dict(line.split(" = ") for line in slope_lines(points, circuit))
     assert float(figures["model_slope_error_pct"]) == pytest.approx((1 / 0.98 - 1) * 100, abs=1e-4)
     assert float(figures["model_code0_error_pct"]) == pytest.approx((1 / 1.01 - 1) * 100, abs=1e-4)
