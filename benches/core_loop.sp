@@ -12,15 +12,30 @@ xcore vdd_core vdd_core vss vss enable_on enable_off vbn vbp vbp_loop cgm_core
 renable_on vdd_core enable_on 1k
 renable_off enable_off vss 1k
 
-* the input devices of cascode_bias on vbp (MP1, MP3) into their diodes (MN1, MN3), sized as in design/cascode_bias.sch
-xmp1 gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-+ nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 mult=1 m=1
+* the input devices on vbp of cascode_bias (the four vbp units, MP3) into their diodes (MN1, MN3) and of
+* slope_ref (the pnp's bias and the tail feed), sized as in design/cascode_bias.sch and design/slope_ref.sch
+xmpb0 gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
++ nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+xmpb1 gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
++ nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+xmpb2 gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
++ nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+xmpb3 gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
++ nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 xmn1 gn gn vss vss sky130_fd_pr__nfet_01v8 L=8 W=256 nf=1 ad=74.24 as=74.24 pd=512.58 ps=512.58
 + nrd=0.00113281 nrs=0.00113281 sa=0 sb=0 sd=0 mult=1 m=1
 xmp3 cn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xmn3 cn cn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 + nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+
+xmpb ve vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
++ nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+xq1 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1
+xmpd gt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
++ nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+xmnd gt gt vss vss sky130_fd_pr__nfet_01v8 L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
++ nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
 
 * probe: series source from the amplifier side, shunt source into it
 vprobe vbp vbp_loop dc 0 ac {series}

@@ -31,6 +31,9 @@ SHOW = {
     "output_resistance": ["rout_v", "mirror_margin_v", "cascode_margin_v"],
     "powerdown": ["idd_off_na", "idd_ramp_off_na", "out_off_na", "off_us", "wake_us", "final_fraction"],
     "supply_step": ["settle_us", "departure_pct"],
+    "slope": ["spread_code2_pct", "step_ppm_c", "slope_code0_ppm_c", "slope_code3_ppm_c"],
+    "slope_loop": ["pm_deg", "it_ratio", "tail_vds_v"],
+    "code_step": ["settle_us"],
     "margins": ["tail_margin_v", "pair_margin_v", "pair_diode_side_margin_v", "m3_margin_v", "m4_margin_v"],
 }
 

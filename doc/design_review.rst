@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Review of the second cut and of the modes plan
 ----------------------------------------------
 
-The second cut, with the core drawn and extracted, was reviewed for what its rows did not show (G1 to G5), and the plan of the two modes beyond the specification was reviewed before design work (S1 to S4). The third cut fixes G1 to G5 and S4 and adds the power-down mode. The temperature slope (S1 to S3) is not built yet and stands in signoff/pending. D9 to D12 are changes that simulation of the third cut forced. Unless an entry says otherwise, its run is ``signoff sim signoff/cgm_bias.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` of 2026-12-25 at commit 14c3d22, with the core extracted from layout/cgm_core.tcl and the other blocks from their schematics.
+The second cut, with the core drawn and extracted, was reviewed for what its rows did not show (G1 to G5), and the plan of the two modes beyond the specification was reviewed before design work (S1 to S4). The third cut fixes G1 to G5 and S4 and adds the power-down mode, and the fourth cut adds the temperature slope with the fixes of S1 to S3. D9 to D12 are changes that simulation of the third cut forced, and D13 to D16 those of the fourth. The S1 to S3 and D13 to D16 entries name the fourth cut's own run, ``signoff run signoff/cgm_bias.toml`` of 2026-12-25 (core extracted, slope_ref, cascode_bias and mode_driver from their schematics), whose figures README.md gives with their final CI run. Unless an entry says otherwise, its run is ``signoff sim signoff/cgm_bias.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` of 2026-12-25 at commit 14c3d22, with the core extracted from layout/cgm_core.tcl and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -185,18 +185,18 @@ The second cut, with the core drawn and extracted, was reviewed for what its row
    * - S1
      - slope_ref's loop has a second high-impedance node at the top of Rt.
      - blocks slope_ref's phase margin
-     - Not built yet: the fix of the plan (small pair, about 30 pF on vbt) stands for the slope mode.
-     - signoff/pending (slope_ref, slope_benches).
+     - The input pair is nfet_01v8_lvt W=32, L=0.5 (about 0.1 pF of Cgg in all), its tail about Ib/4, and 16 cap_mim_m3_1 units of 30 um square (about 29 pF) sit from vbt to vdd. The pole at the top of Rt lies at 6.3 to 8.9 MHz over corners and temperatures (exploration runs of the loop, not kept).
+     - slope_loop bench and the row slope_ref_phase_margin: 71.9 degrees (ss_hot) to 76.1 degrees, 74.5 at tt, with vbt loaded by cascode_bias itself.
    * - S2
      - slope_ref's amplifier tail leaves saturation when hot.
      - risks the slope rows at 125 C
-     - Not built yet: the tail takes its gate from slope_ref's own wide diode, as planned.
-     - signoff/pending (slope_ref).
+     - The tail MNT mirrors slope_ref's own diode MND (both nfet_01v8 W=80, L=2), fed by a W=40, L=16 copy of vbp. A first cut with a 16/1 pair and a 40/4 tail left 19 mV of VDS - Vdsat at ss_hot, 125 C (D14).
+     - slope_loop prints tail_vds_v at the corner. VDS - Vdsat at least 85 mV at ss_hot, 125 C in exploration runs at -40, 27 and 125 C on each corner's process (not kept).
    * - S3
      - The flat code misses 6% at the low-resistor corners with one vbt unit equal to one vbp unit.
      - blocks the flat-code row
-     - Not built yet: a vbt unit carries about 1.2 vbp units at 27 C, tt, as planned.
-     - signoff/pending (slope_steering, slope_benches).
+     - Rt is eight res_high_po_0p69 strips of 61 um in series (about 234 kOhm), so It is 3.006 uA against 2.499 uA of a vbp unit at 27 C, tt (1.203 times).
+     - slope bench and the rows slope_flat_typical (code 2: -1.32% at tt) and slope_flat (-5.04% at ff_cold to +4.74%), slope_step (at least 1376 ppm/K, ff_cold).
    * - S4
      - L = 0.15 pfets in range_driver leak 0.73 uA at ff, 125 C, 1.62 V, about the whole power-down budget.
      - risks the power-down rows
@@ -222,3 +222,93 @@ The second cut, with the core drawn and extracted, was reviewed for what its row
      - risks mismatch
      - Kept, with the gate area at 660 um2 rather than 560 um2.
      - mismatch: sigma at most 0.652% (ff_cold, range 0) against 1% and the plan's 0.85%, 0.55% in the second cut.
+   * - D13
+     - A Tian probe needs the loop of slope_ref broken at a port, and the plan's tail on vbn was replaced by slope_ref's own diode (S2), so slope_ref has no use for vbn.
+     - bench (slope_ref's phase margin could not be measured)
+     - slope_ref's ports are vdd vss enable_on enable_off vbp vbt vbt_loop, where vbt_loop is the gate of the master MPT alone. cgm_bias ties vbt_loop to vbt, as it ties vbp_loop to vbp.
+     - slope_loop bench, every corner.
+   * - D14
+     - slope_ref's first cut (pair 16/1, tail and diode 40/4) left the tail 19 mV from triode at ss_hot, 125 C.
+     - risks the slope rows at 125 C
+     - A shorter, wider pair (32/0.5, about 36 mV lower VGS) and a wider tail and diode (80/2, about 33 mV less Vdsat).
+     - slope_loop at ss_hot: tail_vds_v printed; exploration runs gave at least 85 mV of margin.
+   * - D15
+     - Four W=40 vbp units in place of one W=160 copy carry 0.17% less current at tt, because the kit's model gives a narrower device a little less current per width.
+     - none (iout_typical and gmr_typical keep their margin)
+     - Kept, so the vbp and vbt units stay equal devices. The model's COPY ratio is still four units over M3.
+     - iout at tt: +0.17% (was +0.34%); gmr_typical -0.10% against 0.2%.
+   * - D16
+     - With slope_ref and the steered unit copies added, the extracted core's supply-ripple peak at ss_cold rose from 8.96 %/V to 9.87 %/V (out1 at 0.4 V, range 0), close to the 10 %/V row. slope_ref's two vbp copies (the pnp bias and the tail feed) add gate to vbp, but the share of each addition was not isolated.
+     - risks supply_ripple
+     - Kept: the row is met at every locked corner. The crossing sf_cold_low, which already missed before (signoff/pending), was not rerun on this cut.
+     - supply_ripple at the five locked corners, 9.87 %/V at most.
+
+Review of the third cut and of the repairs plan
+-----------------------------------------------
+
+The third cut was reviewed for what its rows did not show (H1 to H6), and the plan of its repairs and of the drawn IP was reviewed before design work (P1 to P5). None of these is fixed in the fourth cut, which adds the temperature slope only. Each stands in signoff/pending under the key named, and the fourth cut's figures that bear on it are given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - H1
+     - Every wake and start-up drives the outputs to several times their final current (11.3 times at ff_cold, range 1, after a 100 ns enable pulse), through the start-up's strong pull on vbp and through vpm collapsing while vpc slews down.
+     - breaks a user's circuit
+     - Open. The plan limits the pull with a res_high_po in series and makes vpm and vpc arrive together.
+     - signoff/pending: wake_peak.
+   * - H2
+     - The digital pins have no defined state when open, and enable has no hysteresis.
+     - risk to a user's circuit
+     - Open. The plan adds a keeper on each pin and a Schmitt trigger on enable. slope1 and slope0, added in the fourth cut, are plain CMOS inputs like range.
+     - signoff/pending: open_pins.
+   * - H3
+     - The wake waits on the large capacitors that the power-down discharges, vbt's among them in the fourth cut.
+     - risks the wake rows at code 3
+     - Open. The plan keeps each large capacitor's charge through power-down behind a series switch.
+     - powerdown_wake_code3: at most 19.04 us (ss_cold, range 1) against 20 us; signoff/pending: kept_charge.
+   * - H4
+     - Brown-out recovery has lost margin and no bench covers it.
+     - risks the start-up limit after a brown-out
+     - Open. The plan adds a brownout bench.
+     - signoff/pending: brownout.
+   * - H5
+     - The two large capacitors still to be drawn would double the IP's area.
+     - area
+     - Open. vbt's capacitor is 16 MIM units of 30 um square in the fourth cut's schematic, to be drawn over slope_ref's own devices.
+     - signoff/pending: layout_rest.
+   * - H6
+     - Several records are untrue or stale (review entry R3, the start-up fault's comment, the shunt comments, a plot label, five tests that cannot fail on a wrong figure, Magic's chatter in make main, rsync missing from the README's tools).
+     - record quality
+     - Open.
+     - signoff/pending: records.
+   * - P1
+     - Listing the drawn top cell alone in the models configuration stops the loop, start-up, zero-state and model benches.
+     - breaks several rows
+     - Open (the top cell is not drawn yet). signoff/cgm_bias.toml lists the leaves, slope_ref among them.
+     - signoff/pending: layout_rest.
+   * - P2
+     - Pull-downs on the digital pins would break the power-down rows.
+     - breaks the power-down rows
+     - Open, with H2: keepers rather than pull-downs.
+     - powerdown_current_code3 (both code pins high in power-down): at most 128 nA (ff_hot); signoff/pending: open_pins.
+   * - P3
+     - A narrow, long start-up device cannot meet a peak row and 20 us together.
+     - breaks the peak row or the brown-out row
+     - Open, with H1.
+     - signoff/pending: wake_peak.
+   * - P4
+     - Kept charge does not help a start from empty capacitors: vbt slews its capacitor on an Ib/4 tail.
+     - breaks the code 3 start-up and wake rows at the cold corners
+     - Open. The fourth cut meets startup_time_code3 with almost no margin: 19.87 us at ss_cold on the 1 us ramp, range 1, 14.2 us at ff_cold and 10.2 us at tt.
+     - startup_time_code3; signoff/pending: vbt_slew.
+   * - P5
+     - A standard switch or an lvt MOS capacitor on vbt has no headroom.
+     - breaks slope_ref's phase margin at ss_cold
+     - vbt's capacitor is MIM. No switch sits on vbt in the fourth cut. A switch added with H3 must be a wide pfet_01v8_lvt inside the slope_loop bench.
+     - slope_loop; signoff/pending: kept_charge.

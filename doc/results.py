@@ -1,0 +1,88 @@
+"""Writes the results table of README.md from two runs of signoff/cgm_bias.toml:
+python3 doc/results.py SCHEMATIC_RUN EXTRACTED_RUN LABEL
+
+SCHEMATIC_RUN is the --out folder of `signoff sim signoff/cgm_bias.toml BENCHES --schematic`, EXTRACTED_RUN
+build/signoff/cgm_bias after `make signoff`; LABEL names both runs in README.md. Each column gives the
+range of a row's values at tt and its value nearest the limit, with where it was taken."""
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT))
+
+from characteristics import limit_text, number, rows_of, values_of  # noqa: E402
+from measure.table import MeasureError  # noqa: E402
+from model.records import spread  # noqa: E402
+
+README = ROOT / "README.md"
+START = "<!-- results: written by doc/results.py -->"
+END = "<!-- end of results -->"
+
+
+def margin(row, value):
+    """Distance of value inside the row's nearer bound; a row with no bound has none."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances) if distances else None
+
+
+def typical_text(entries):
+    typical = [value for where, value, _ in entries if where.split()[0] == "tt"]
+    if not typical:
+        return ""
+    low, high = spread(typical)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def worst_text(row, entries):
+    """The value nearest the limit with where it was taken, or the range where the row has no bound."""
+    if row.get("corners") == ["tt"]:
+        return ""
+    if "min" not in row and "max" not in row:
+        low, high = spread([value for _, value, _ in entries])
+        return f"{number(low)} to {number(high)}"
+    where, value, _ = min(entries, key=lambda entry: margin(row, entry[1]))
+    missed = " (missed)" if margin(row, value) < 0 else ""
+    return f"{number(value)} ({where}){missed}"
+
+
+def table(schematic, extracted, label):
+    schematic_values = values_of(schematic)
+    extracted_values = values_of(extracted)
+    lines = [START, "", f"From {label}.", "",
+             "| Row | Limit | Unit | Schematic: tt | Schematic: worst | Extracted: tt | Extracted: worst |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows_of("cgm_bias"):
+        cells = []
+        for values in (schematic_values, extracted_values):
+            entries = values.get(row["name"])
+            cells += [typical_text(entries), worst_text(row, entries)] if entries else ["not run", ""]
+        lines.append(f"| {row['name']}: {row.get('about', '')} | {limit_text(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + " |")
+    return "\n".join(lines + ["", END])
+
+
+def main():
+    if len(sys.argv) != 4:
+        print("usage: python3 doc/results.py SCHEMATIC_RUN EXTRACTED_RUN LABEL", file=sys.stderr)
+        sys.exit(2)
+    try:
+        text = table(*sys.argv[1:])
+    except (MeasureError, OSError, KeyError) as problem:
+        print(f"results: {problem}", file=sys.stderr)
+        sys.exit(1)
+    readme = README.read_text()
+    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.DOTALL)
+    if len(pattern.findall(readme)) != 1:
+        print(f"results: {README} must hold the markers once", file=sys.stderr)
+        sys.exit(1)
+    README.write_text(pattern.sub(lambda _: text, readme))
+
+
+if __name__ == "__main__":
+    main()

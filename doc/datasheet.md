@@ -6,7 +6,7 @@ A beta multiplier with K = 4 sets the bias. Its branch current is
 
     Ib = 2 (1 - 1/sqrt(K))^2 / (beta1 R^2)
 
-in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v8, W = 8 um, L = 8 um) and R is one res_high_po_1p41 strip of L = 50.8 um. The gm of a device at M1's current density is then 2 (1 - 1/sqrt(K)) / R, independent of mobility. An error amplifier with an nfet_01v8_lvt input pair holds the drains of the two branches at the same voltage, so channel-length modulation and the supply do not move Ib. A three-device start-up pulls the amplifier's output down while the core carries no current. The cascode bias generator copies Ib into a wide-swing NMOS reference and sets the mirror (vpm) and cascode (vpc) gates of the output bank, where each output is four equal slices, one always on and three switched by range. Each output carries 2 Ib in range 0 and 8 Ib in range 1. The enable pin turns the whole IP off: shunts hold every bias line at the rail that turns its devices off, and when enable rises the start-up releases the core from its zero-current state.
+in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v8, W = 8 um, L = 8 um) and R is one res_high_po_1p41 strip of L = 50.8 um. The gm of a device at M1's current density is then 2 (1 - 1/sqrt(K)) / R, independent of mobility. An error amplifier with an nfet_01v8_lvt input pair holds the drains of the two branches at the same voltage, so channel-length modulation and the supply do not move Ib. A three-device start-up pulls the amplifier's output down while the core carries no current. The cascode bias generator copies Ib into a wide-swing NMOS reference and sets the mirror (vpm) and cascode (vpc) gates of the output bank, where each output is four equal slices, one always on and three switched by range. Each output carries 2 Ib in range 0 and 8 Ib in range 1. The enable pin turns the whole IP off: shunts hold every bias line at the rail that turns its devices off, and when enable rises the start-up releases the core from its zero-current state. The pins slope1 and slope0 choose the temperature slope of every output. Code 0 feeds the NMOS diode of the cascode bias generator with Ib, the constant-gm current. Codes 1 to 3 replace one to three quarters of it with unit copies of It = VBE/Rt, made by a vertical pnp at Ib/4 whose VBE an amplifier forces across a second res_high_po, Rt. It falls with temperature, so each code lowers the slope by about 1600 ppm/K at tt.
 
 ## Pins
 
@@ -16,7 +16,17 @@ in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v
 | vss | ground | 0 V | ground |
 | enable | input | 0 V or vdd, CMOS levels | high turns the IP on; low stops every current, outputs included |
 | range | input | 0 V or vdd, CMOS levels | low selects 20 uA, high selects 80 uA on every output |
+| slope1, slope0 | input | 0 V or vdd, CMOS levels | temperature slope code 2 slope1 + slope0 (table below); both low is the constant-gm current |
 | out1 to out4 | output | 0.4 V to vdd - 0.4 V | cascoded PMOS current source into a replica CML tail |
+
+| Code | slope1 | slope0 | out1 at 27 C, tt | Slope of out1, tt | Code 2 spread over -40 C to 125 C |
+|---|---|---|---|---|---|
+| 0 | low | low | 20.03 uA | +3394 ppm/K | |
+| 1 | low | high | 21.05 uA | +1575 ppm/K | |
+| 2 | high | low | 22.07 uA | -76 ppm/K | -1.32% at tt, -5.04% to +4.74% over the corners |
+| 3 | high | high | 23.08 uA | -1582 ppm/K | |
+
+Currents in the 20 uA range with out1 held at 0.4 V (the 80 uA range scales them by four). The slope is the change from -40 C to 125 C over the 27 C current, from the slope bench of the CI run named under Electrical characteristics. The least difference between neighbouring codes is 1376 ppm/K (ff_cold). Every other figure of this datasheet is at code 0 unless it names a code.
 
 ## Operating conditions
 
@@ -26,7 +36,7 @@ in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v
 | Temperature | -40 C to 125 C |
 | Output voltage | 0.4 V to vdd - 0.4 V on each output |
 | Load | a diode-connected nfet_01v8 tail, L = 8 um and W = 16 um per 20 uA (M1's current density), and about 100 fF of wiring |
-| Range and enable inputs | driven through about 1 kOhm with 1 ns edges in the benches; range may change while the supply is up, and enable may be low through the supply ramp |
+| Range, enable and slope inputs | driven through about 1 kOhm with 1 ns edges in the benches; range and the slope code may change while the supply is up, and enable may be low through the supply ramp |
 | Supply ramp | 1 us to 100 us from 0 V |
 
 The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives low), ff_cold (1.98 V, -40 C, passives high) and ff_hot (1.62 V, 125 C, passives low).
@@ -87,11 +97,13 @@ Minimum, typical (median at tt) and maximum over the five locked corners and eve
 
 The rows come from signoff/cgm_bias.toml (the specification's rows and the project's own), signoff/cgm_bias_cases.toml (ff, 125 C, 1.98 V with either resistor corner) and signoff/cgm_core.toml (the drawn core alone). The rows named model.* are figures that the model bench prints beside its rows: the output current and gm*R of the whole circuit into replica tails, and the model's prediction of each. The model is described in README.md and its long record over temperature is in doc/model_sweep.md.
 
-The drawn core holds the beta multiplier, the amplifier, the start-up with its enable switch, R, the compensation capacitor (twelve cap_mim_m3_1 units of 20 um square) and the vbp and vbn shunts. Its area (cgm_core.area_um2) is as signoff/cgm_core.toml reports it with DRC clean and LVS matched. cascode_bias, the output bank, range_driver and mode_driver are not drawn.
+The slope rows judge out1 at -40 C, 27 C and 125 C at each corner's process, supply and passives (one deck that reruns its transient at each temperature). The code 3 rows of start-up and power-down hold the limits of code 0.
+
+The drawn core holds the beta multiplier, the amplifier, the start-up with its enable switch, R, the compensation capacitor (twelve cap_mim_m3_1 units of 20 um square) and the vbp and vbn shunts. Its area (cgm_core.area_um2) is as signoff/cgm_core.toml reports it with DRC clean and LVS matched. slope_ref, cascode_bias, the output bank, range_driver and mode_driver are not drawn.
 
 ## Power-down
 
-While enable is low, mode_driver holds enable_on low and enable_off high. pfet shunts hold vbp, vpm and vpc at vdd, nfet shunts hold vbn and the NMOS diode and cascode gates of cascode_bias at vss, and the switch MSU4 opens the start-up's pull on vbp, so the start-up cannot fight the vbp shunt. Every output then sources only leakage into its load. When enable rises, the core sits in its zero-current state and the start-up releases it as it does after a supply ramp. The powerdown rows in the table above (idd_off_na, idd_ramp_off_na, out_off_na, off_us, wake_us and the final fractions) come from one bench that ramps the supply with enable low, raises enable, lowers it, raises it again and then pulses it low for 100 ns, with every output into a replica tail. Every other row is judged with enable tied to vdd through 1 kOhm.
+While enable is low, mode_driver holds enable_on low and enable_off high. pfet shunts hold vbp, vbt, vpm and vpc at vdd, an nfet shunt holds slope_ref's tail gate at vss, nfet shunts hold vbn and the NMOS diode and cascode gates of cascode_bias at vss, and the switch MSU4 opens the start-up's pull on vbp, so the start-up cannot fight the vbp shunt. Every output then sources only leakage into its load. When enable rises, the core sits in its zero-current state and the start-up releases it as it does after a supply ramp. The powerdown rows in the table above (idd_off_na, idd_ramp_off_na, out_off_na, off_us, wake_us and the final fractions) come from one bench that ramps the supply with enable low, raises enable, lowers it, raises it again and then pulses it low for 100 ns, with every output into a replica tail. Every other row is judged with enable tied to vdd through 1 kOhm.
 
 ## Curves
 
@@ -115,6 +127,10 @@ out1 around the enable edges, range 0, outputs into replica tails (`make plots`)
 
 ![Power-down and wake](powerdown.png)
 
+out1 against temperature at the four slope codes at tt, out1 held at 0.4 V: the slope bench's transistor runs at -40 C, 27 C and 125 C with the model's curve of each code (`make plots` and `make sweep`):
+
+![out1 against temperature at each slope code](slope_codes.png)
+
 The drawn core (`make picture`):
 
 ![cgm_core layout](cgm_core_layout.png)
@@ -126,8 +142,9 @@ Every binding row of the specification and of the project's own is met at the fi
 - supply_ripple, a row of the project's own, misses at the crossing sf_cold_low (sf, -40 C, 1.62 V, passives high, outside CI): 10.81 %/V at the 1 MHz end of the band with out1 held at 0.4 V in range 0 (doc/crossings.md). The schematic core reads 10.02 %/V at ss_cold at the same end of the band, against 8.96 %/V for the extracted core. Above 1 MHz the response rises further, to about 61 %/V at 10 MHz at ss_cold with out1 at 0.4 V, because the bench holds out1 at a fixed voltage while vdd ripples and the output's capacitance to vdd carries the difference.
 - At start-up and on every wake the outputs overshoot before they settle, because the start-up pulls vbp down hard until the amplifier takes over. In the `make plots` runs (range 0, out1 into a replica tail, extracted core) out1 peaks at up to 5.6 times its final current at ff_cold on the 1 us ramp, and up to 10.7 times after a 100 ns enable pulse at ff_cold (4.2 to 4.8 times at tt), for about a microsecond. No row bounds the overshoot.
 - A range change kicks the outputs for some tens of nanoseconds. In the `make plots` run (outputs at 0.4 V, extracted core) the highest current after a step is up to 1.20 times the final value (ff_hot) and the lowest after a step down 0.61 times it (ss_cold). vpc moves up to 96 mV on a range change (ss_hot), over the 60 mV that the plan budgeted. No row bounds either, and every output settles within 1% in under 2 us.
-- cascode_bias, the output bank, range_driver and mode_driver are simulated from their schematics with estimated wiring loads. The supply rejection relies on vpm and vpc running over a vdd shield when they are drawn (270 fF of each to vdd and 30 fF to vss in the estimate).
-- The temperature-slope mode is not built yet: the IP has no slope1 and slope0 pins, and its output follows the constant-gm current (about +3400 ppm/K at tt).
+- slope_ref, cascode_bias, the output bank, range_driver and mode_driver are simulated from their schematics with estimated wiring loads. The supply rejection relies on vpm and vpc running over a vdd shield when they are drawn (270 fF of each to vdd and 30 fF to vss in the estimate).
+- At code 3 the outputs wait for vbt, which slews its capacitor from vdd on slope_ref's tail of about Ib/4 after a supply ramp or a wake. The start-up at code 3 takes up to 19.9 us at ss_cold on the 1 us ramp and the wake up to 19.0 us, against 20 us. slope1 and slope0, like range and enable, have no keeper, so an open pin has no defined state.
+- The slope codes are untrimmed, so code 2 spreads by up to about 5% over temperature at the passives' corners, where mobility and Rt move the ratio of It to Ib.
 - The noise is an estimate from .noise at the operating point. The model's estimate is printed beside it (noise_model) and gates nothing. It reads 4.5% to 18.1% high, because the model takes the amplifier's gain as infinite while the loop now crosses unity at 97 to 170 kHz, close to the 100 kHz of the figure.
 - The model has no supply term and takes the amplifier's gain as infinite, so it does not predict line regulation or supply rejection.
 - The kit's model reports no substrate current for the L = 1 output cascode, so the impact-ionisation part of line regulation is taken from the model as zero.

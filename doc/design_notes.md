@@ -215,3 +215,23 @@ The first powerdown bench measured each output's current while off and each fina
 ### Layout of the power-down devices
 
 MSU4 and the two core shunts sit in the start-up stack below MSU3, because two devices side by side in one band would need their buses on the same metal2 levels; this costs about 24 um of height and 4.8 um of trunks. The first band procedure merged the source-drain and gate bus dictionaries, and the load band has va in both, so the va bus at the row centre was lost; a layer-by-layer XOR of the GDS against the earlier script showed it, and the two sets of buses are now drawn one after the other (XOR clean).
+
+## Fourth cut: temperature slope
+
+These came while slope_ref, the steered unit copies and the code decode were added (S1 to S3 and D13 to D16 of doc/design_review.rst). Unless an entry says otherwise, a figure comes from `signoff run signoff/cgm_bias.toml` or `signoff sim` of the bench named, with the core extracted and the other blocks from their schematics. "Exploration run" means a scratch deck with signoff's header, not kept.
+
+### slope_ref's tail near triode at 125 C
+
+The first slope_ref had a 16/1 input pair and a 40/4 tail mirrored from a 40/4 diode. With the inputs at VBE (0.52 V at 125 C) its tail had 19 mV of VDS - Vdsat at ss_hot, 125 C (exploration runs at -40, 27 and 125 C on each corner's process). A 32/0.5 pair lowered the pair's VGS by about 36 mV, and an 80/2 tail and diode cut Vdsat by about 33 mV, which leaves at least 85 mV. The pair's gate stays near 0.1 pF of Cgg, so the pole at the top of Rt stays at 6.3 MHz or above.
+
+### Code 0 lower by 0.17%
+
+Four W=40, L=16 vbp units carry 2.5028 uA each at tt where one W=160 copy carried 10.0285 uA, 0.17% less per width, because of the kit's width dependence (a plain copy of signoff's run deck with the old and the new cascode_bias, exploration run). Every output at code 0 reads 20.033 uA at tt against 20.068 uA before. The units stay equal, since the vbp and vbt units must be one device for the code steps to be equal, and iout_typical (+0.17%) and gmr_typical (-0.10%) keep their margin.
+
+### The K = 2 fault stopped the model bench
+
+In the first full run with the slope codes, the K = 2 fault was not caught: under the patch at ss_cold the model bench stopped on its check that out1 has settled between its two read windows (code 1, -40 C: 4.03 uA, then 5.73 uA), and a stopped bench is no catch. The faulted core creeps for hundreds of microseconds, as the notes of the model recorded for the first model bench. The bench now judges the model against both windows and prints the larger error, with the count of runs still moving (slope_runs_moving), so an unsettled circuit can only make the figure worse (tests/test_model.py, test_moving_runs_are_judged_in_both_windows).
+
+### Start-up at code 3 on the edge of the limit
+
+At code 3 the outputs wait for vbt, which slews its 29 pF and the gates of four W=40, L=16 pfets from vdd on slope_ref's tail of about Ib/4. On the 1 us ramp the outputs settle 19.87 us after the supply crosses 1.62 V at ss_cold (range 1), 14.2 us at ff_cold and 10.2 us at tt, and the wake at code 3 takes at most 19.04 us (ss_cold). Both rows are met, but with almost no margin. The slew path of review finding P4 is planned with the power-down repairs and stands in signoff/pending (vbt_slew).
