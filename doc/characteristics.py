@@ -163,21 +163,28 @@ def table(run_folder, label):
     return "\n".join(lines + ["", END])
 
 
-def main():
-    if len(sys.argv) != 3:
-        print("usage: python3 doc/characteristics.py RUN_FOLDER LABEL", file=sys.stderr)
+def write_between(name, document, start, end, make, arguments):
+    """Replaces the text between a document's two markers, which must stand there once, with
+    make(*arguments); exits 2 on wrong arguments and 1 when the run cannot be read."""
+    usage = " ".join(["python3", f"doc/{name}.py"] + [argument.upper() for argument in arguments])
+    if len(sys.argv) != len(arguments) + 1:
+        print(f"usage: {usage}", file=sys.stderr)
         sys.exit(2)
     try:
-        text = table(sys.argv[1], sys.argv[2])
+        text = make(*sys.argv[1:])
     except (MeasureError, OSError, KeyError) as problem:
-        print(f"characteristics: {problem}", file=sys.stderr)
+        print(f"{name}: {problem}", file=sys.stderr)
         sys.exit(1)
-    datasheet = DATASHEET.read_text()
-    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.DOTALL)
-    if len(pattern.findall(datasheet)) != 1:
-        print(f"characteristics: {DATASHEET} must hold the markers once", file=sys.stderr)
+    current = document.read_text()
+    pattern = re.compile(re.escape(start) + ".*?" + re.escape(end), re.DOTALL)
+    if len(pattern.findall(current)) != 1:
+        print(f"{name}: {document} must hold the markers once", file=sys.stderr)
         sys.exit(1)
-    DATASHEET.write_text(pattern.sub(lambda _: text, datasheet))
+    document.write_text(pattern.sub(lambda _: text, current))
+
+
+def main():
+    write_between("characteristics", DATASHEET, START, END, table, ("run_folder", "label"))
 
 
 if __name__ == "__main__":

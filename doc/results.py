@@ -4,7 +4,6 @@ python3 doc/results.py SCHEMATIC_RUN EXTRACTED_RUN LABEL
 SCHEMATIC_RUN is the --out folder of `signoff sim signoff/cgm_bias.toml BENCHES --schematic`, EXTRACTED_RUN
 build/signoff/cgm_bias after `make signoff`; LABEL names both runs in README.md. Each column gives the
 range of a row's values at tt and its value nearest the limit, with where it was taken."""
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(ROOT))
 
-from characteristics import limit_text, number, rows_of, values_of  # noqa: E402
+from characteristics import limit_text, number, rows_of, values_of, write_between  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 from model.records import spread  # noqa: E402
 
@@ -68,20 +67,7 @@ def table(schematic, extracted, label):
 
 
 def main():
-    if len(sys.argv) != 4:
-        print("usage: python3 doc/results.py SCHEMATIC_RUN EXTRACTED_RUN LABEL", file=sys.stderr)
-        sys.exit(2)
-    try:
-        text = table(*sys.argv[1:])
-    except (MeasureError, OSError, KeyError) as problem:
-        print(f"results: {problem}", file=sys.stderr)
-        sys.exit(1)
-    readme = README.read_text()
-    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.DOTALL)
-    if len(pattern.findall(readme)) != 1:
-        print(f"results: {README} must hold the markers once", file=sys.stderr)
-        sys.exit(1)
-    README.write_text(pattern.sub(lambda _: text, readme))
+    write_between("results", README, START, END, table, ("schematic_run", "extracted_run", "label"))
 
 
 if __name__ == "__main__":
