@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Review of the second cut and of the modes plan
 ----------------------------------------------
 
-The second cut, with the core drawn and extracted, was reviewed for what its rows did not show (G1 to G5), and the plan of the two modes beyond the specification was reviewed before design work (S1 to S4). The third cut fixes G1 to G5 and S4 and adds the power-down mode, and the fourth cut adds the temperature slope with the fixes of S1 to S3. D9 to D12 are changes that simulation of the third cut forced, and D13 to D16 those of the fourth. The S1 to S3 and D13 to D16 entries name the fourth cut's own run, ``signoff run signoff/cgm_bias.toml`` of 2026-12-25 (core extracted, slope_ref, cascode_bias and mode_driver from their schematics), whose figures README.md gives with their final CI run. Unless an entry says otherwise, its run is ``signoff sim signoff/cgm_bias.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` of 2026-12-25 at commit 14c3d22, with the core extracted from layout/cgm_core.tcl and the other blocks from their schematics.
+The second cut, with the core drawn and extracted, was reviewed for what its rows did not show (G1 to G5), and the plan of the two modes beyond the specification was reviewed before design work (S1 to S4). The third cut fixes G1 to G5 and S4 and adds the power-down mode, and the fourth cut adds the temperature slope with the fixes of S1 to S3. D9 to D12 are changes that simulation of the third cut forced, and D13 to D17 those of the fourth. The S1 to S3 and D13 to D17 entries name the fourth cut's own run, ``signoff run signoff/cgm_bias.toml`` of 2026-12-25 (core extracted, slope_ref, cascode_bias and mode_driver from their schematics), whose figures README.md gives with their final CI run. Unless an entry says otherwise, its run is ``signoff sim signoff/cgm_bias.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` of 2026-12-25 at commit 14c3d22, with the core extracted from layout/cgm_core.tcl and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -242,11 +242,16 @@ The second cut, with the core drawn and extracted, was reviewed for what its row
      - risks supply_ripple
      - Kept: the row is met at every locked corner. The crossing sf_cold_low, which already missed before (signoff/pending), was not rerun on this cut.
      - supply_ripple at the five locked corners, 9.87 %/V at most.
+   * - D17
+     - At code 3 the outputs wait for vbt, which slewed its capacitor and four unit gates from vdd on slope_ref's tail of about Ib/4 (about 39 mV/us at ss_cold). The code 3 start-up on the 1 us ramp took 19.87 us at ss_cold with the core extracted and 20.11 us with its schematic, and the code 3 wake 19.04 us and 20.05 us. A tail of Ib/2 cut the slew time in half but took slope_ref's phase margin to 55.7 degrees at ss_hot, and a degenerated pair has no headroom with its inputs at VBE.
+     - breaks startup_time_code3 and powerdown_wake_code3 at ss_cold
+     - Review finding P4, taken now: a three-device slew path in slope_ref. MSA1 (nfet_01v8_lvt, gate on the top of Rt) and a weak long pfet MSA2 form an inverter whose output gates MSA3 (nfet_01v8 W=0.42, L=4), which pulls vbt down while Rt carries no current, in series with MSA4 on enable_on so that it cannot fight the vbt shunt. It lets go once It reaches a little over half its final value, and adds under 0.1 uA at tt.
+     - startup at code 3, 1 us ramp: at most 8.14 us (ss_cold, range 1); powerdown at code 3: wake at most 8.09 us; slope_loop: 70.9 to 75.4 degrees (schematic leaves, extracted core, runs of the change before it was merged).
 
 Review of the third cut and of the repairs plan
 -----------------------------------------------
 
-The third cut was reviewed for what its rows did not show (H1 to H6), and the plan of its repairs and of the drawn IP was reviewed before design work (P1 to P5). None of these is fixed in the fourth cut, which adds the temperature slope only. Each stands in signoff/pending under the key named, and the fourth cut's figures that bear on it are given.
+The third cut was reviewed for what its rows did not show (H1 to H6), and the plan of its repairs and of the drawn IP was reviewed before design work (P1 to P5). Only P4 is fixed in the fourth cut, which adds the temperature slope. Each stands in signoff/pending under the key named, and the fourth cut's figures that bear on it are given.
 
 .. list-table::
    :header-rows: 1
@@ -305,8 +310,8 @@ The third cut was reviewed for what its rows did not show (H1 to H6), and the pl
    * - P4
      - Kept charge does not help a start from empty capacitors: vbt slews its capacitor on an Ib/4 tail.
      - breaks the code 3 start-up and wake rows at the cold corners
-     - Open. The fourth cut meets startup_time_code3 with almost no margin: 19.87 us at ss_cold on the 1 us ramp, range 1, 14.2 us at ff_cold and 10.2 us at tt.
-     - startup_time_code3; signoff/pending: vbt_slew.
+     - Fixed in the fourth cut (D17): a slew path pulls vbt down while Rt carries no current, so vbt no longer waits on the Ib/4 tail.
+     - startup_time_code3 and powerdown_wake_code3, every corner.
    * - P5
      - A standard switch or an lvt MOS capacitor on vbt has no headroom.
      - breaks slope_ref's phase margin at ss_cold

@@ -72,7 +72,7 @@ model/ holds a Python model of the bias generator (numpy, scipy). model/design.p
 
 range high selects 80 uA, and enable high turns the IP on. While enable is low, mode_driver holds enable_on low and enable_off high, and shunts hold vbp, vpm and vpc at vdd and vbn and cascode_bias's NMOS diode gates at vss, so every current stops. An nfet in series with the start-up's pull-down (MSU4) opens while enable is low, so the start-up cannot fight the vbp shunt. When enable rises, the core is in its zero-current state and the start-up releases it. mode_driver and range_driver are static CMOS at L = 0.5 um, because L = 0.15 um pfets leak about 135 nA each at ff, 125 C. Every locked row is judged with enable tied to vdd through 1 kOhm.
 
-slope1 and slope0 set the code 2 slope1 + slope0. mode_driver decodes it into the thermometer code mix1 (code 1 or more), mix2 (2 or more) and mix3 (3), each with its complement. cascode_bias feeds its NMOS diode from four unit copies of vbp (pfet_01v8_lvt W=40, L=16, Ib/4 each) and three unit copies of vbt of the same size, each carrying It. Code k steers k vbt units into the diode and the matching k vbp units into vss, and the others the other way, so every copy keeps conducting and one vbp unit is always in. slope_ref makes It: a W=40, L=16 copy of vbp biases the vertical pnp (base and collector on vss), and a small amplifier forces its VBE across Rt (eight res_high_po_0p69 strips of 61 um) through the master pfet on vbt, whose 29 pF to vdd compensates the loop. Rt is sized so that It is 1.2 times a vbp unit at 27 C and tt, which centres code 2 over the corners. Every locked row is judged at code 0, with both pins tied to vss through 1 kOhm.
+slope1 and slope0 set the code 2 slope1 + slope0. mode_driver decodes it into the thermometer code mix1 (code 1 or more), mix2 (2 or more) and mix3 (3), each with its complement. cascode_bias feeds its NMOS diode from four unit copies of vbp (pfet_01v8_lvt W=40, L=16, Ib/4 each) and three unit copies of vbt of the same size, each carrying It. Code k steers k vbt units into the diode and the matching k vbp units into vss, and the others the other way, so every copy keeps conducting and one vbp unit is always in. slope_ref makes It: a W=40, L=16 copy of vbp biases the vertical pnp (base and collector on vss), and a small amplifier forces its VBE across Rt (eight res_high_po_0p69 strips of 61 um) through the master pfet on vbt, whose 29 pF to vdd compensates the loop. While Rt carries no current (after a supply ramp or a wake) a three-device slew path pulls vbt down, so the outputs at codes 1 to 3 do not wait on the amplifier's small tail. Rt is sized so that It is 1.2 times a vbp unit at 27 C and tt, which centres code 2 over the corners. Every locked row is judged at code 0, with both pins tied to vss through 1 kOhm.
 
 | Code | slope1 | slope0 | out1 at 27 C, tt | Slope of out1, tt |
 |---|---|---|---|---|

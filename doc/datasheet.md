@@ -143,7 +143,7 @@ Every binding row of the specification and of the project's own is met at the fi
 - At start-up and on every wake the outputs overshoot before they settle, because the start-up pulls vbp down hard until the amplifier takes over. In the `make plots` runs (range 0, out1 into a replica tail, extracted core) out1 peaks at up to 5.6 times its final current at ff_cold on the 1 us ramp, and up to 10.7 times after a 100 ns enable pulse at ff_cold (4.2 to 4.8 times at tt), for about a microsecond. No row bounds the overshoot.
 - A range change kicks the outputs for some tens of nanoseconds. In the `make plots` run (outputs at 0.4 V, extracted core) the highest current after a step is up to 1.20 times the final value (ff_hot) and the lowest after a step down 0.61 times it (ss_cold). vpc moves up to 96 mV on a range change (ss_hot), over the 60 mV that the plan budgeted. No row bounds either, and every output settles within 1% in under 2 us.
 - slope_ref, cascode_bias, the output bank, range_driver and mode_driver are simulated from their schematics with estimated wiring loads. The supply rejection relies on vpm and vpc running over a vdd shield when they are drawn (270 fF of each to vdd and 30 fF to vss in the estimate).
-- At code 3 the outputs wait for vbt, which slews its capacitor from vdd on slope_ref's tail of about Ib/4 after a supply ramp or a wake. The start-up at code 3 takes up to 19.9 us at ss_cold on the 1 us ramp and the wake up to 19.0 us, against 20 us. slope1 and slope0, like range and enable, have no keeper, so an open pin has no defined state.
+- slope1 and slope0, like range and enable, have no keeper, so an open pin has no defined state.
 - The slope codes are untrimmed, so code 2 spreads by up to about 5% over temperature at the passives' corners, where mobility and Rt move the ratio of It to Ib.
 - The noise is an estimate from .noise at the operating point. The model's estimate is printed beside it (noise_model) and gates nothing. It reads 4.5% to 18.1% high, because the model takes the amplifier's gain as infinite while the loop now crosses unity at 97 to 170 kHz, close to the 100 kHz of the figure.
 - The model has no supply term and takes the amplifier's gain as infinite, so it does not predict line regulation or supply rejection.

@@ -234,4 +234,8 @@ In the first full run with the slope codes, the K = 2 fault was not caught: unde
 
 ### Start-up at code 3 on the edge of the limit
 
-At code 3 the outputs wait for vbt, which slews its 29 pF and the gates of four W=40, L=16 pfets from vdd on slope_ref's tail of about Ib/4. On the 1 us ramp the outputs settle 19.87 us after the supply crosses 1.62 V at ss_cold (range 1), 14.2 us at ff_cold and 10.2 us at tt, and the wake at code 3 takes at most 19.04 us (ss_cold). Both rows are met, but with almost no margin. The slew path of review finding P4 is planned with the power-down repairs and stands in signoff/pending (vbt_slew).
+At code 3 the outputs wait for vbt, which slewed its 29 pF and the gates of four W=40, L=16 pfets from vdd on slope_ref's tail of about Ib/4. On the 1 us ramp the outputs settled 19.87 us after the supply crossed 1.62 V at ss_cold (range 1, core extracted), 14.2 us at ff_cold and 10.2 us at tt, and 20.11 us at ss_cold with the schematic core. Node probes of that run (a copy of its deck with vbt, vbp and the top of Rt saved) showed vbt falling at about 39 mV/us from 1.62 V to 0.75 V, with It and every output at zero until vbt arrived at about 18 us.
+
+1. A tail of Ib/2 (tail nfet twice its diode) halves the slew time but raises the pair's gm with it: slope_ref's phase margin fell to 55.7 degrees at ss_hot and 57.5 at ff_hot (slope_loop, every corner), against 60.
+2. Source degeneration at the same gm would drop 35 to 70 mV more across the pair, and the tail had 85 mV to spare at ss_hot, 125 C, with the inputs at VBE.
+3. A slew path (D17 of doc/design_review.rst): an inverter on the top of Rt (MSA1, nfet_01v8_lvt, and a weak W=0.42, L=8 pfet) gates MSA3, which pulls vbt down while Rt carries nothing, behind an enable switch. Code 3 then starts in at most 8.14 us and wakes in at most 8.09 us (ss_cold, range 1), the phase margin reads 70.9 to 75.4 degrees and the slope figures are unchanged. The start-up peak at code 3 on the 1 us ramp is 2.5 to 4.3 times the final current, in the range that the code 0 start-up shows (review finding H1, signoff/pending: wake_peak).
