@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
-import numpy as np
+from measure import slope as measure_slope
+from measure.table import MeasureError
 
 from . import core, design
 from .core import ModelError
@@ -57,35 +58,35 @@ def point(temperature, unit, resistance, pnp, rt):
     return Point(temperature, branch, emitter, vbe, rt, vbe / rt)
 
 
+def measured(function, *arguments):
+    """A figure of the slope bench's own measurement, whose errors the model reports as its own."""
+    try:
+        return function(*arguments)
+    except MeasureError as problem:
+        raise ModelError(str(problem)) from None
+
+
+def figures_of(currents):
+    """(current at 27 C, slope_ppm_c, spread_pct) of a temperature -> current mapping, as the slope
+    bench computes them."""
+    return measured(measure_slope.code_figures, list(currents), list(currents.values()))
+
+
 def reference_current(currents):
-    """The 27 C entry of a temperature -> current mapping, after checking every entry."""
-    if REFERENCE not in currents or len(currents) < 2:
-        raise ModelError(f"currents at {sorted(currents)} C lack {REFERENCE} C or a second temperature")
-    values = np.array(list(currents.values()), dtype=float)
-    if not np.all(np.isfinite(values) & (values > 0)):
-        raise ModelError(f"currents {values} are not all positive")
-    return currents[REFERENCE]
+    return figures_of(currents)[0]
 
 
 def slope_ppm_c(currents):
-    """(I(hottest) - I(coldest)) / (I(27 C) times the span) in ppm/K."""
-    reference = reference_current(currents)
-    cold, hot = min(currents), max(currents)
-    return (currents[hot] - currents[cold]) / (reference * (hot - cold)) * 1e6
+    return figures_of(currents)[1]
 
 
 def spread_pct(currents):
-    """The signed largest change from the 27 C current, in percent."""
-    reference = reference_current(currents)
-    changes = [(current / reference - 1) * 100 for current in currents.values()]
-    return max(changes, key=abs)
+    return figures_of(currents)[2]
 
 
 def step_ppm_c(slopes):
     """The least fall of the slope from one code to the next; slopes that rise with the code read negative."""
-    if len(slopes) < 2:
-        raise ModelError("a step needs two codes or more")
-    return min(slopes[code] - slopes[code + 1] for code in range(len(slopes) - 1))
+    return measured(measure_slope.least_step, list(slopes))
 
 
 def code_figures(points, range_=0):
