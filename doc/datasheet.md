@@ -103,7 +103,7 @@ The drawn core holds the beta multiplier, the amplifier, the start-up with its e
 
 ## Power-down
 
-While enable is low, mode_driver holds enable_on low and enable_off high. pfet shunts hold vbp, vbt, vpm and vpc at vdd, an nfet shunt holds slope_ref's tail gate at vss, nfet shunts hold vbn and the NMOS diode and cascode gates of cascode_bias at vss, and the switch MSU4 opens the start-up's pull on vbp, so the start-up cannot fight the vbp shunt. Every output then sources only leakage into its load. When enable rises, the core sits in its zero-current state and the start-up releases it as it does after a supply ramp. The powerdown rows in the table above (idd_off_na, idd_ramp_off_na, out_off_na, off_us, wake_us and the final fractions) come from one bench that ramps the supply with enable low, raises enable, lowers it, raises it again and then pulses it low for 100 ns, with every output into a replica tail. Every other row is judged with enable tied to vdd through 1 kOhm.
+While enable is low, mode_driver holds enable_on low and enable_off high. pfet shunts hold vbp, vbt, vpm and vpc at vdd, an nfet shunt holds slope_ref's tail gate at vss, nfet shunts hold vbn and the NMOS diode and cascode gates of cascode_bias at vss, and the switches MSU4 and MSA4 open the start-up's pull on vbp and slope_ref's pull on vbt, so neither can fight its shunt. Every output then sources only leakage into its load. When enable rises, the core sits in its zero-current state and the start-up releases it as it does after a supply ramp. The powerdown rows in the table above (idd_off_na, idd_ramp_off_na, out_off_na, off_us, wake_us and the final fractions) come from one bench that ramps the supply with enable low, raises enable, lowers it, raises it again and then pulses it low for 100 ns, with every output into a replica tail. Every other row is judged with enable tied to vdd through 1 kOhm.
 
 ## Curves
 
