@@ -299,8 +299,8 @@ C {devices/lab_pin.sym} 780 900 0 0 {name=l72 lab=enable_off}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l73 lab=vss}
 T {tail diode gate shunt} 740 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MSA1
-W=0.42
-L=1
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -316,8 +316,8 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=msa1_1 lab=vsa}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=msa1_2 lab=vr}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=msa1_3 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=msa1_4 lab=vss}
-T {slew sense, lvt so it trips below the hot vbe} -60 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MSA2
+T {slew sense: wide lvt against a 50 nA pull-up trips at 0.26-0.34 V hot, below the 0.50 V hot vbe} -60 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MSA2
 W=0.42
 L=8
 nf=1
@@ -328,14 +328,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 1170 0 1 {name=msa2_1 lab=vdd}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=msa2_2 lab=vr}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=msa2_2 lab=vbp}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=msa2_3 lab=vsa}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=msa2_4 lab=vdd}
-T {weak long pull-up, small gate on vr} 340 1250 0 0 0.2 0.2 {}
+T {pull-up copy of vbp, about ib/200: the trip follows ib, not the supply} 340 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MSA3
 W=0.42
 L=4

@@ -239,3 +239,9 @@ At code 3 the outputs wait for vbt, which slewed its 29 pF and the gates of four
 1. A tail of Ib/2 (tail nfet twice its diode) halves the slew time but raises the pair's gm with it: slope_ref's phase margin fell to 55.7 degrees at ss_hot and 57.5 at ff_hot (slope_loop, every corner), against 60.
 2. Source degeneration at the same gm would drop 35 to 70 mV more across the pair, and the tail had 85 mV to spare at ss_hot, 125 C, with the inputs at VBE.
 3. A slew path (D17 of doc/design_review.rst): an inverter on the top of Rt (MSA1, nfet_01v8_lvt, and a weak W=0.42, L=8 pfet) gates MSA3, which pulls vbt down while Rt carries nothing, behind an enable switch. Code 3 then starts in at most 8.14 us and wakes in at most 8.09 us (ss_cold, range 1), the phase margin reads 70.9 to 75.4 degrees and the slope figures are unchanged. The start-up peak at code 3 on the 1 us ramp is 2.5 to 4.3 times the final current, in the range that the code 0 start-up shows (review finding H1, signoff/pending: wake_peak).
+
+### The slew path held on at fs, 125 C, 1.98 V
+
+`make crossings` at commit a69f2c2 found slope_ref broken at the crossing fs_hot_high (fs, 125 C, 1.98 V, passives low): slope_ref_phase_margin read -61 degrees, the code 3 start-up and wake and the code step never settled, and code 2 spread by 7.26%. The first slew path's inverter had its pull-up gated by vr, so at 1.98 V the pfet had 1.4 V of drive against a narrow lvt nfet whose gate sat at the hot VBE of 0.53 V. An operating point of the slope_loop deck at that crossing (a copy with the inverter output saved) showed the inverter output at 0.91 V and MSA3 pulling 1.18 uA from vbt, which the amplifier fought with 31 mV between its inputs. A DC sweep of the inverter alone at every process, -40/27/125 C and both supply ends put its trip (output through 0.45 V) at 0.40 to 0.63 V, above the hot VBE at high supply and at fs and tt (scratch decks, not kept). The locked hot corners are at 1.62 V, so no locked run showed it.
+
+The pull-up is now a W=0.42, L=8 pfet_01v8_lvt on vbp, about 52 nA at tt, so the trip follows Ib rather than the supply, and MSA1 is W=4, L=0.5. The same sweep puts the trip at 0.26 to 0.34 V at 125 C, 0.33 to 0.41 V at 27 C and 0.39 to 0.48 V at -40 C, on every process and at both supply ends, against a VBE of at least 0.50, 0.70 and 0.82 V; the path lets go when It reaches 50% to 68% of its final value. At fs_hot_high slope_loop reads 72.2 degrees with 2.5 mV between the amplifier's inputs, and code 2 spreads 4.38% (crossings.toml, one bench at that corner). At ss_cold the code 3 start-up takes 8.68 us (8.14 us before) and the code 3 wake 8.46 us, because the path now lets go a little earlier.
