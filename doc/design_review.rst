@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Review of the second cut and of the modes plan
 ----------------------------------------------
 
-The second cut, with the core drawn and extracted, was reviewed for what its rows did not show (G1 to G5), and the plan of the two modes beyond the specification was reviewed before design work (S1 to S4). The third cut fixes G1 to G5 and S4 and adds the power-down mode, and the fourth cut adds the temperature slope with the fixes of S1 to S3. D9 to D12 are changes that simulation of the third cut forced, and D13 to D18 those of the fourth. The S1 to S3 and D13 to D16 entries name the fourth cut's own run, ``signoff run signoff/cgm_bias.toml`` of 2026-12-25 (core extracted, slope_ref, cascode_bias and mode_driver from their schematics), and the final CI run of the fourth cut, ``.ci/run`` on a clean clone at commit a69f2c2 (2026-12-26), gave the same slope figures (README.md); where the final run differs, the entry gives both. Unless an entry says otherwise, its run is ``signoff sim signoff/cgm_bias.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` of 2026-12-25 at commit 14c3d22, with the core extracted from layout/cgm_core.tcl and the other blocks from their schematics.
+The second cut, with the core drawn and extracted, was reviewed for what its rows did not show (G1 to G5), and the plan of the two modes beyond the specification was reviewed before design work (S1 to S4). The third cut fixes G1 to G5 and S4 and adds the power-down mode, and the fourth cut adds the temperature slope with the fixes of S1 to S3. D9 to D12 are changes that simulation of the third cut forced, and D13 to D18 those of the fourth. The S1 to S3 and D13 to D16 entries name the fourth cut's own run, ``signoff run signoff/cgm_bias.toml`` of 2026-12-25 (core extracted, slope_ref, cascode_bias and mode_driver from their schematics), and the final CI run of the fourth cut, ``.ci/run`` on a clean clone at commit 12bdf99 (2026-12-26), gave the same slope figures (README.md); where the final run differs, the entry gives both. Unless an entry says otherwise, its run is ``signoff sim signoff/cgm_bias.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` of 2026-12-25 at commit 14c3d22, with the core extracted from layout/cgm_core.tcl and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ The second cut, with the core drawn and extracted, was reviewed for what its row
      - slope_ref's loop has a second high-impedance node at the top of Rt.
      - blocks slope_ref's phase margin
      - The input pair is nfet_01v8_lvt W=32, L=0.5 (about 0.1 pF of Cgg in all), its tail about Ib/4, and 16 cap_mim_m3_1 units of 30 um square (about 29 pF) sit from vbt to vdd. The pole at the top of Rt lies at 6.3 to 8.9 MHz over corners and temperatures (exploration runs of the loop, not kept).
-     - slope_loop bench and the row slope_ref_phase_margin: 70.9 degrees (ss_hot) to 75.4 degrees, 73.5 at tt, with vbt loaded by cascode_bias itself and the slew path of D17 in place (CI run at a69f2c2; 71.9 to 76.1 degrees before D17).
+     - slope_loop bench and the row slope_ref_phase_margin: 71.3 degrees (ss_hot) to 75.2 degrees, 73.8 at tt, with vbt loaded by cascode_bias itself and the slew path of D18 in place (CI run at 12bdf99; 71.9 to 76.1 degrees before D17, 70.9 to 75.4 with D17's first path).
    * - S2
      - slope_ref's amplifier tail leaves saturation when hot.
      - risks the slope rows at 125 C
@@ -246,12 +246,12 @@ The second cut, with the core drawn and extracted, was reviewed for what its row
      - At code 3 the outputs wait for vbt, which slewed its capacitor and four unit gates from vdd on slope_ref's tail of about Ib/4 (about 39 mV/us at ss_cold). The code 3 start-up on the 1 us ramp took 19.87 us at ss_cold with the core extracted and 20.11 us with its schematic, and the code 3 wake 19.04 us and 20.05 us. A tail of Ib/2 cut the slew time in half but took slope_ref's phase margin to 55.7 degrees at ss_hot, and a degenerated pair has no headroom with its inputs at VBE.
      - breaks startup_time_code3 and powerdown_wake_code3 at ss_cold
      - Review finding P4, taken now: a three-device slew path in slope_ref. MSA1 (nfet_01v8_lvt, gate on the top of Rt) and a weak long pfet MSA2 form an inverter whose output gates MSA3 (nfet_01v8 W=0.42, L=4), which pulls vbt down while Rt carries no current, in series with MSA4 on enable_on so that it cannot fight the vbt shunt. It lets go once It reaches a little over half its final value, and adds under 0.1 uA at tt.
-     - startup at code 3, 1 us ramp: at most 8.14 us (ss_cold, range 1); powerdown at code 3: wake at most 8.09 us; slope_loop: 70.9 to 75.4 degrees (CI run at a69f2c2, core extracted, the other blocks from their schematics; the schematic core reads 8.18 us and 8.31 us in the schematic run of README.md's results).
+     - startup at code 3, 1 us ramp: at most 8.14 us (ss_cold, range 1); powerdown at code 3: wake at most 8.09 us; slope_loop: 70.9 to 75.4 degrees (``signoff run`` at a69f2c2, core extracted, the other blocks from their schematics). D18 replaced this path's pull-up.
    * - D18
      - The first slew path (D17) had its pull-up pfet gated by the top of Rt. At the crossing fs_hot_high (fs, 125 C, 1.98 V) it held MSA3 on and pulled 1.18 uA from vbt, so slope_ref's phase margin read -61 degrees and the code 3 start-up never settled (``make crossings`` at commit a69f2c2). Its trip rose with the supply, and the locked hot corners are at 1.62 V.
      - breaks slope_ref at a crossing of the specification's ranges
      - The pull-up is a W=0.42, L=8 pfet_01v8_lvt on vbp (about Ib/200), and MSA1 is W=4, L=0.5, so the trip follows Ib and sits at 0.26 to 0.48 V over every process, temperature and supply end, below the VBE of each temperature.
-     - slope_loop at fs_hot_high: 72.2 degrees (crossings.toml); startup at ss_cold: code 3 in 8.68 us; the final CI run and ``make crossings`` named in README.md and doc/crossings.md.
+     - slope_loop at fs_hot_high: 72.2 degrees (crossings.toml); CI run at 12bdf99: startup_time_code3 at most 8.68 us and powerdown_wake_code3 at most 8.46 us (ss_cold, range 1), slope_ref_phase_margin 71.3 to 75.2 degrees, slope figures unchanged; ``make crossings`` at 12bdf99 (doc/crossings.md).
 
 Review of the third cut and of the repairs plan
 -----------------------------------------------

@@ -45,51 +45,63 @@ The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passiv
 
 <!-- characteristics: written by doc/characteristics.py -->
 
-Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-25, at commit cfcd023. The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
+Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit 12bdf99. The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
 
 | Row | Characteristic | Limit | Min | Typ | Max | Unit | Run and source |
 |---|---|---|---|---|---|---|---|
-| iout_typical | Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | 0.2406 | 0.2902 | 0.3398 | % | cgm_bias, extracted core |
+| iout_typical | Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | 0.06625 | 0.1158 | 0.1653 | % | cgm_bias, extracted core |
 | range_ratio | Output current at range 1 over range 0, every output | at least 3.92, at most 4.08 | 4 | 4 | 4 |  | cgm_bias, extracted core |
-| gmr_typical | gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | -0.02329 | 0.0007633 | 0.02486 | % | cgm_bias, extracted core |
-| gmr | gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | -4.446 | 0.0007633 | 4.875 | % | cgm_bias, extracted core |
-| line | Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | 0.001463 | 0.06889 | 0.168 | % | cgm_bias, extracted core |
-| line_stretch | Line regulation, stretch goal | at most 0.3 % (stretch) | 0.001463 | 0.06889 | 0.168 | % | cgm_bias, extracted core |
-| mismatch | Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | 0.2161 | 0.3957 | 0.6518 | % | cgm_bias, extracted core |
-| supply_current | Supply current less the output currents | at most 100 uA, tt only | 65.98 | 65.98 | 65.98 | uA | cgm_bias, extracted core |
-| startup_time | Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | 0 | 1.966 | 6.863 | us | cgm_bias, extracted core |
-| startup_lock | Final output current over its nominal value, so no zero-current lock | at least 0.25 | 0.6008 | 1.003 | 1.974 |  | cgm_bias, extracted core |
+| gmr_typical | gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | -0.1029 | -0.07909 | -0.05625 | % | cgm_bias, extracted core |
+| gmr | gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | -4.441 | -0.07909 | 4.802 | % | cgm_bias, extracted core |
+| line | Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | 0.0006094 | 0.07079 | 0.1693 | % | cgm_bias, extracted core |
+| line_stretch | Line regulation, stretch goal | at most 0.3 % (stretch) | 0.0006094 | 0.07079 | 0.1693 | % | cgm_bias, extracted core |
+| mismatch | Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | 0.1834 | 0.4276 | 0.7921 | % | cgm_bias, extracted core |
+| supply_current | Supply current less the output currents | at most 100 uA, tt only | 85.48 | 85.48 | 85.48 | uA | cgm_bias, extracted core |
+| startup_time | Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | 0 | 2.358 | 6.795 | us | cgm_bias, extracted core |
+| startup_lock | Final output current over its nominal value, so no zero-current lock | at least 0.25 | 0.6005 | 1.001 | 1.969 |  | cgm_bias, extracted core |
 | startup_current | Start-up current after start over the core current | at most 1 % | 0.0006398 | 0.04258 | 0.4117 | % | cgm_bias, extracted core |
-| phase_margin | Phase margin of the regulation loop | at least 60 deg | 73.85 | 74.64 | 75.76 | deg | cgm_bias, extracted core |
-| range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.5029 | 0.9502 | 1.78 | us | cgm_bias, extracted core |
-| model_agreement | Model against transistors on the 20 uA output | at least -2 %, at most 2 % | -0.631 | -0.3846 | -0.197 | % | cgm_bias, model against the extracted core |
-| noise | Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | 10.1 | 15.28 | 24.62 | pA/rtHz | cgm_bias, extracted core |
-| noise_model | Model noise estimate against .noise at 100 kHz | reported (stretch) | 4.506 | 10.75 | 18.08 | % | cgm_bias, model against the extracted core |
-| gmr_mismatch | gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | -6.013 | 0.01197 | 7.99 | % | cgm_bias, extracted core |
-| zero_state_release | Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | 3.004 | 3.731 | 5.049 | us | cgm_bias, extracted core |
-| zero_state_lock | Final output current over its nominal value after a start from the zero-current state | at least 0.25 | 0.6008 | 1.003 | 1.974 |  | cgm_bias, extracted core |
+| phase_margin | Phase margin of the regulation loop | at least 60 deg | 75.66 | 76.32 | 77.22 | deg | cgm_bias, extracted core |
+| range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.5038 | 0.9515 | 1.786 | us | cgm_bias, extracted core |
+| model_agreement | Model against transistors on the 20 uA output | at least -2 %, at most 2 % | -0.275 | -0.211 | -0.1761 | % | cgm_bias, model against the extracted core |
+| noise | Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | 9.657 | 14.71 | 24.02 | pA/rtHz | cgm_bias, extracted core |
+| noise_model | Model noise estimate against .noise at 100 kHz | reported (stretch) | 7.126 | 15.03 | 23.55 | % | cgm_bias, model against the extracted core |
+| gmr_mismatch | gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | -5.659 | 0.2551 | 7.995 | % | cgm_bias, extracted core |
+| zero_state_release | Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | 3.47 | 4.709 | 6.175 | us | cgm_bias, extracted core |
+| zero_state_lock | Final output current over its nominal value after a start from the zero-current state | at least 0.25 | 0.6005 | 1.001 | 1.969 |  | cgm_bias, extracted core |
 | loop_gain | DC gain of the regulation loop, so the amplifier holds both drains equal at hot and low supply | at least 30 dB | 39.22 | 40.41 | 40.41 | dB | cgm_bias, extracted core |
-| output_resistance | out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | 262.2 | 1035 | 1703 | V | cgm_bias, extracted core |
-| supply_ripple | Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | 3.829 | 5.659 | 8.965 | %/V | cgm_bias, extracted core |
-| supply_step | Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | 0.0651 | 0.7916 | 1.327 | us | cgm_bias, extracted core |
-| powerdown_current | Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | 2.667 | 3.382 | 86.85 | nA | cgm_bias, extracted core |
-| powerdown_current_typical | Supply current with enable low at the typical corner | at most 20 nA, tt only | 3.224 | 3.382 | 3.539 | nA | cgm_bias, extracted core |
-| powerdown_ramp_current | Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | 0.1307 | 0.9034 | 87.15 | nA | cgm_bias, extracted core |
-| powerdown_ramp_current_typical | Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | 0.4969 | 0.9034 | 1.31 | nA | cgm_bias, extracted core |
+| output_resistance | out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | 263.1 | 1033 | 1713 | V | cgm_bias, extracted core |
+| supply_ripple | Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | 4.168 | 6.326 | 9.873 | %/V | cgm_bias, extracted core |
+| supply_step | Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | 0.3118 | 0.8155 | 1.377 | us | cgm_bias, extracted core |
+| powerdown_current | Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | 2.76 | 3.499 | 128.7 | nA | cgm_bias, extracted core |
+| powerdown_current_typical | Supply current with enable low at the typical corner | at most 20 nA, tt only | 3.342 | 3.499 | 3.656 | nA | cgm_bias, extracted core |
+| powerdown_ramp_current | Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | 0.298 | 1.091 | 129 | nA | cgm_bias, extracted core |
+| powerdown_ramp_current_typical | Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | 0.6849 | 1.091 | 1.498 | nA | cgm_bias, extracted core |
 | powerdown_output | Each output current with enable low, after the ramp and after enable falls | at most 20 nA | 0.005176 | 0.3439 | 0.6537 | nA | cgm_bias, extracted core |
-| powerdown_off_time | Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | 0.128 | 0.1544 | 0.2629 | us | cgm_bias, extracted core |
-| powerdown_wake | Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after a 100 ns low pulse | at most 20 us | 2.498 | 3.784 | 5.924 | us | cgm_bias, extracted core |
-| powerdown_lock | Final output current over its nominal value after each wake, so no zero-current lock | at least 0.25 | 0.6008 | 1.003 | 1.974 |  | cgm_bias, extracted core |
-| model.iout_ua | Output current, 20 uA range, into a replica tail | reported | 12.02 | 20.06 | 39.48 | uA | cgm_bias model bench, extracted core |
+| powerdown_off_time | Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | 0.1281 | 0.1544 | 0.2636 | us | cgm_bias, extracted core |
+| powerdown_wake | Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after a 100 ns low pulse | at most 20 us | 2.992 | 4.678 | 6.178 | us | cgm_bias, extracted core |
+| powerdown_lock | Final output current over its nominal value after each wake, so no zero-current lock | at least 0.25 | 0.6005 | 1.001 | 1.969 |  | cgm_bias, extracted core |
+| startup_time_code3 | Start-up time at slope code 3, where the outputs also wait for vbt | at most 20 us | 0 | 3.256 | 8.681 | us | cgm_bias, extracted core |
+| startup_lock_code3 | Final output current over its nominal value after start-up at slope code 3 | at least 0.25 | 1.083 | 1.154 | 1.265 |  | cgm_bias, extracted core |
+| powerdown_current_code3 | Supply current with enable low at slope code 3, both code pins high | at most 2000 nA | 2.77 | 3.502 | 128.6 | nA | cgm_bias, extracted core |
+| powerdown_wake_code3 | Wake-up time at slope code 3 after the ramp with enable low, after enable low and after a 100 ns low pulse | at most 20 us | 2.732 | 6.357 | 8.456 | us | cgm_bias, extracted core |
+| powerdown_lock_code3 | Final output current over its nominal value after each wake at slope code 3 | at least 0.25 | 1.083 | 1.154 | 1.265 |  | cgm_bias, extracted core |
+| slope_flat_typical | Code 2: largest change of out1 from its 27 C value over -40 C to 125 C, at the typical corner | at least -3 %, at most 3 %, tt only | -1.316 | -1.316 | -1.316 | % | cgm_bias, extracted core |
+| slope_flat | Code 2: largest change of out1 from its 27 C value over -40 C to 125 C | at least -6 %, at most 6 % | -5.04 | -1.316 | 4.738 | % | cgm_bias, extracted core |
+| slope_step | Least fall of the temperature slope of out1 from each code to the next | at least 1000 ppm/K | 1376 | 1506 | 1702 | ppm/K | cgm_bias, extracted core |
+| slope_code0 | Temperature slope of out1 at code 0, the constant-gm current | reported (stretch) | 3038 | 3394 | 3946 | ppm/K | cgm_bias, extracted core |
+| slope_ref_phase_margin | Phase margin of slope_ref's loop, vbt loaded by the three vbt units of cascode_bias | at least 60 deg | 71.26 | 73.77 | 75.21 | deg | cgm_bias, extracted core |
+| code_settling | Time for every output to settle within 1% after slope code 0 to 3 and back | at most 5 us | 0.6478 | 0.7119 | 1.472 | us | cgm_bias, extracted core |
+| model_slope_agreement | Model against transistors on out1 at every slope code at -40 C, 27 C and 125 C, the largest disagreement | at least -3 %, at most 3 % | -0.3816 | -0.3042 | -0.2686 | % | cgm_bias, model against the extracted core |
+| model.iout_ua | Output current, 20 uA range, into a replica tail | reported | 12.01 | 20.03 | 39.38 | uA | cgm_bias model bench, extracted core |
 | model.model_iout_ua | Output current, 20 uA range, predicted | reported | 11.98 | 19.98 | 39.28 | uA | cgm_bias model bench, model |
-| model.gmr | gm*R of the replica tail, 20 uA range, R's material at 10 uA | reported | 1.548 | 1.618 | 1.696 |  | cgm_bias model bench, extracted core |
+| model.gmr | gm*R of the replica tail, 20 uA range, R's material at 10 uA | reported | 1.549 | 1.617 | 1.695 |  | cgm_bias model bench, extracted core |
 | model.model_gmr | gm*R of the replica, 20 uA range, predicted | reported | 1.543 | 1.613 | 1.693 |  | cgm_bias model bench, model |
 | startup_current_hot | Start-up current after start over the core current at 125 C and 1.98 V, where the start-up pfet is strongest | at most 1 % | 0.1263 |  | 0.4721 | % | cgm_bias_cases, extracted core |
-| startup_time_hot | Start-up time at 125 C and 1.98 V | at most 20 us | 0 |  | 5.127 | us | cgm_bias_cases, extracted core |
-| powerdown_current_hot | Supply current with enable low at 125 C and 1.98 V | at most 2000 nA | 88.23 |  | 88.31 | nA | cgm_bias_cases, extracted core |
+| startup_time_hot | Start-up time at 125 C and 1.98 V | at most 20 us | 0 |  | 6.262 | us | cgm_bias_cases, extracted core |
+| powerdown_current_hot | Supply current with enable low at 125 C and 1.98 V | at most 2000 nA | 130.7 |  | 130.8 | nA | cgm_bias_cases, extracted core |
 | powerdown_output_hot | Each output current with enable low at 125 C and 1.98 V | at most 20 nA | 0.4565 |  | 0.6191 | nA | cgm_bias_cases, extracted core |
-| powerdown_wake_hot | Wake-up time at 125 C and 1.98 V | at most 20 us | 2.63 |  | 5.138 | us | cgm_bias_cases, extracted core |
-| core_phase_margin | Phase margin of the regulation loop of the core alone, loaded on vbp by the input devices of cascode_bias | at least 60 deg | 73.85 | 74.64 | 75.76 | deg | cgm_core, extracted core |
+| powerdown_wake_hot | Wake-up time at 125 C and 1.98 V | at most 20 us | 3.383 |  | 6.295 | us | cgm_bias_cases, extracted core |
+| core_phase_margin | Phase margin of the regulation loop of the core alone, loaded on vbp by the input devices of cascode_bias | at least 60 deg | 75.65 | 76.31 | 77.22 | deg | cgm_core, extracted core |
 | cgm_core.area_um2 | Area of the drawn core | reported | | 35457 | | um2 | cgm_core, extracted core |
 | cgm_core.wiring_fF | Extracted wiring capacitance of the core | reported | | 2571 | | fF | cgm_core, extracted core |
 
@@ -139,12 +151,12 @@ The drawn core (`make picture`):
 
 Every binding row of the specification and of the project's own is met at the five locked corners with the extracted core. signoff/pending lists what is not met or not built, and what the sign-off does not cover is listed here.
 
-- supply_ripple, a row of the project's own, misses at the crossing sf_cold_low (sf, -40 C, 1.62 V, passives high, outside CI): 10.81 %/V at the 1 MHz end of the band with out1 held at 0.4 V in range 0 (doc/crossings.md). The schematic core reads 10.02 %/V at ss_cold at the same end of the band, against 8.96 %/V for the extracted core. Above 1 MHz the response rises further, to about 61 %/V at 10 MHz at ss_cold with out1 at 0.4 V, because the bench holds out1 at a fixed voltage while vdd ripples and the output's capacitance to vdd carries the difference.
+- supply_ripple, a row of the project's own, misses at the crossing sf_cold_low (sf, -40 C, 1.62 V, passives high, outside CI): 10.81 %/V at the 1 MHz end of the band with out1 held at 0.4 V in range 0 (doc/crossings.md). The schematic core misses it at ss_cold at the same end of the band, 10.16 %/V against 9.87 %/V for the extracted core (the schematic run of README.md's results and the CI run named above, both at commit 12bdf99). Above 1 MHz the response rises further, to about 61 %/V at 10 MHz at ss_cold with out1 at 0.4 V, because the bench holds out1 at a fixed voltage while vdd ripples and the output's capacitance to vdd carries the difference.
 - At start-up and on every wake the outputs overshoot before they settle, because the start-up pulls vbp down hard until the amplifier takes over. In the `make plots` runs (range 0, out1 into a replica tail, extracted core) out1 peaks at up to 5.6 times its final current at ff_cold on the 1 us ramp, and up to 10.7 times after a 100 ns enable pulse at ff_cold (4.2 to 4.8 times at tt), for about a microsecond. No row bounds the overshoot.
 - A range change kicks the outputs for some tens of nanoseconds. In the `make plots` run (outputs at 0.4 V, extracted core) the highest current after a step is up to 1.20 times the final value (ff_hot) and the lowest after a step down 0.61 times it (ss_cold). vpc moves up to 96 mV on a range change (ss_hot), over the 60 mV that the plan budgeted. No row bounds either, and every output settles within 1% in under 2 us.
 - slope_ref, cascode_bias, the output bank, range_driver and mode_driver are simulated from their schematics with estimated wiring loads. The supply rejection relies on vpm and vpc running over a vdd shield when they are drawn (270 fF of each to vdd and 30 fF to vss in the estimate).
 - slope1 and slope0, like range and enable, have no keeper, so an open pin has no defined state.
 - The slope codes are untrimmed, so code 2 spreads by up to about 5% over temperature at the passives' corners, where mobility and Rt move the ratio of It to Ib.
-- The noise is an estimate from .noise at the operating point. The model's estimate is printed beside it (noise_model) and gates nothing. It reads 4.5% to 18.1% high, because the model takes the amplifier's gain as infinite while the loop now crosses unity at 97 to 170 kHz, close to the 100 kHz of the figure.
+- The noise is an estimate from .noise at the operating point. The model's estimate is printed beside it (noise_model) and gates nothing. It reads 7.1% to 23.6% high (the CI run named above), because the model takes the amplifier's gain as infinite while the loop now crosses unity at 97 to 170 kHz, close to the 100 kHz of the figure.
 - The model has no supply term and takes the amplifier's gain as infinite, so it does not predict line regulation or supply rejection.
 - The kit's model reports no substrate current for the L = 1 output cascode, so the impact-ionisation part of line regulation is taken from the model as zero.

@@ -242,6 +242,8 @@ At code 3 the outputs wait for vbt, which slewed its 29 pF and the gates of four
 
 ### The slew path held on at fs, 125 C, 1.98 V
 
-`make crossings` at commit a69f2c2 found slope_ref broken at the crossing fs_hot_high (fs, 125 C, 1.98 V, passives low): slope_ref_phase_margin read -61 degrees, the code 3 start-up and wake and the code step never settled, and code 2 spread by 7.26%. The first slew path's inverter had its pull-up gated by vr, so at 1.98 V the pfet had 1.4 V of drive against a narrow lvt nfet whose gate sat at the hot VBE of 0.53 V. An operating point of the slope_loop deck at that crossing (a copy with the inverter output saved) showed the inverter output at 0.91 V and MSA3 pulling 1.18 uA from vbt, which the amplifier fought with 31 mV between its inputs. A DC sweep of the inverter alone at every process, -40/27/125 C and both supply ends put its trip (output through 0.45 V) at 0.40 to 0.63 V, above the hot VBE at high supply and at fs and tt (scratch decks, not kept). The locked hot corners are at 1.62 V, so no locked run showed it.
+`make crossings` at commit a69f2c2 found slope_ref broken at the crossing fs_hot_high (fs, 125 C, 1.98 V, passives low): slope_ref_phase_margin read -61 degrees, the code 3 start-up and wake and the code step never settled, and code 2 spread by 7.26%. The first slew path's inverter had its pull-up gated by vr, so at 1.98 V the pfet had 1.4 V of drive against a narrow lvt nfet whose gate sat at the hot VBE of 0.53 V. An operating point of the slope_loop deck at that crossing (a copy with the inverter output saved) showed the inverter output at 0.91 V and MSA3 pulling 1.18 uA from vbt, which the amplifier fought with 31 mV between its inputs. A DC sweep of the inverter alone at every process, -40/27/125 C and both supply ends put its trip (output through 0.45 V) at 0.40 to 0.63 V; at 125 C and 1.98 V it read 0.48 to 0.57 V over the five processes, against a hot VBE of about 0.50 to 0.53 V (scratch decks, not kept). The locked hot corners are at 1.62 V, so no locked run showed it.
 
 The pull-up is now a W=0.42, L=8 pfet_01v8_lvt on vbp, about 52 nA at tt, so the trip follows Ib rather than the supply, and MSA1 is W=4, L=0.5. The same sweep puts the trip at 0.26 to 0.34 V at 125 C, 0.33 to 0.41 V at 27 C and 0.39 to 0.48 V at -40 C, on every process and at both supply ends, against a VBE of at least 0.50, 0.70 and 0.82 V; the path lets go when It reaches 50% to 68% of its final value. At fs_hot_high slope_loop reads 72.2 degrees with 2.5 mV between the amplifier's inputs, and code 2 spreads 4.38% (crossings.toml, one bench at that corner). At ss_cold the code 3 start-up takes 8.68 us (8.14 us before) and the code 3 wake 8.46 us, because the path now lets go a little earlier.
+
+In the CI run at commit 12bdf99 the 30-sample mismatch figure at ff_cold moved from 0.73% to 0.79% (extracted core; 0.69% to 0.61% with the schematic core), although no device of the output path changed. Every device of the netlist draws from the one fixed seed, so a device that changes model may change the samples that the output devices get; this was not isolated. The 300-sample runs of doc/design_notes.md were not rerun.
