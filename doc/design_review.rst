@@ -240,7 +240,7 @@ The second cut, with the core drawn and extracted, was reviewed for what its row
    * - D16
      - With slope_ref and the steered unit copies added, the extracted core's supply-ripple peak at ss_cold rose from 8.96 %/V to 9.87 %/V (out1 at 0.4 V, range 0), close to the 10 %/V row. slope_ref's two vbp copies (the pnp bias and the tail feed) add gate to vbp, but the share of each addition was not isolated.
      - risks supply_ripple
-     - Kept: the row is met at every locked corner. The crossing sf_cold_low, which already missed before (signoff/pending), was not rerun on this cut.
+     - Kept: the row is met at every locked corner. The crossing sf_cold_low, which already missed before (signoff/pending), now reads 11.06 %/V against 10.81 %/V on the third cut (``make crossings`` at 12bdf99).
      - supply_ripple at the five locked corners, 9.87 %/V at most.
    * - D17
      - At code 3 the outputs wait for vbt, which slewed its capacitor and four unit gates from vdd on slope_ref's tail of about Ib/4 (about 39 mV/us at ss_cold). The code 3 start-up on the 1 us ramp took 19.87 us at ss_cold with the core extracted and 20.11 us with its schematic, and the code 3 wake 19.04 us and 20.05 us. A tail of Ib/2 cut the slew time in half but took slope_ref's phase margin to 55.7 degrees at ss_hot, and a degenerated pair has no headroom with its inputs at VBE.

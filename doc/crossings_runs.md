@@ -5,480 +5,606 @@ lowest and highest of a figure that a run prints more than once (one value per o
 
 ## build/crossings.log
 
-`signoff sim crossings/crossings.toml iout gmr line supply startup zero_state loop range noise supply_ripple supply_step output_resistance powerdown --corner ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high --samples 0 -j 6`
+`signoff sim crossings/crossings.toml iout gmr line supply startup zero_state loop range noise supply_ripple supply_step output_resistance powerdown slope slope_loop code_step --corner ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high --samples 0 -j 8`
 
-Schematic of mode_driver, cascode_bias, range_driver, output_slice; runs in build/crossings/spec
+Schematic of mode_driver, slope_ref, cascode_bias, range_driver, output_slice; runs in build/crossings/spec
 
 ### iout
 
 | corner | parameters | iout_error_pct | iout_ua | range_ratio |
 |---|---|---|---|---|
-| ss_cold_res_low | output_high=0 | 4.9863 | 20.997..83.989 | 4 |
-| ss_cold_res_low | output_high=1 | 4.8872 | 20.977..83.91 | 4 |
-| ff_hot_res_high | output_high=0 | -1.562..-1.5618 | 19.688..78.75 | 4 |
-| ff_hot_res_high | output_high=1 | -1.6537..-1.6535 | 19.669..78.677 | 4 |
-| sf_cold_low | output_high=0 | -38.752 | 12.25..48.998 | 4 |
-| sf_cold_low | output_high=1 | -38.822..-38.822 | 12.236..48.942 | 4 |
-| sf_cold_high | output_high=0 | -38.642 | 12.272..49.087 | 4 |
-| sf_cold_high | output_high=1 | -38.732 | 12.254..49.014 | 4 |
-| sf_hot_low | output_high=0 | 89.662..89.663 | 37.932..151.73 | 4 |
-| sf_hot_low | output_high=1 | 89.471..89.472 | 37.894..151.58 | 4 |
-| sf_hot_high | output_high=0 | 89.665..89.666 | 37.933..151.73 | 4 |
-| sf_hot_high | output_high=1 | 89.436..89.436 | 37.887..151.55 | 4 |
-| fs_cold_low | output_high=0 | -38.489 | 12.302..49.209 | 4 |
-| fs_cold_low | output_high=1 | -38.544 | 12.291..49.164 | 4 |
-| fs_cold_high | output_high=0 | -38.429 | 12.314..49.257 | 4 |
-| fs_cold_high | output_high=1 | -38.501 | 12.3..49.2 | 4 |
-| fs_hot_low | output_high=0 | 92.335..92.335 | 38.467..153.87 | 4 |
-| fs_hot_low | output_high=1 | 92.161..92.161 | 38.432..153.73 | 4 |
-| fs_hot_high | output_high=0 | 92.212..92.213 | 38.443..153.77 | 4 |
-| fs_hot_high | output_high=1 | 92.005..92.005 | 38.401..153.6 | 4 |
+| ss_cold_res_low | output_high=0 | 4.5731..4.5731 | 20.915..83.659 | 4 |
+| ss_cold_res_low | output_high=1 | 4.4743..4.4744 | 20.895..83.579 | 4 |
+| ff_hot_res_high | output_high=0 | -1.5703..-1.5701 | 19.686..78.744 | 4 |
+| ff_hot_res_high | output_high=1 | -1.662..-1.6618 | 19.668..78.67 | 4 |
+| sf_cold_low | output_high=0 | -39.035 | 12.193..48.772 | 4 |
+| sf_cold_low | output_high=1 | -39.105 | 12.179..48.716 | 4 |
+| sf_cold_high | output_high=0 | -38.925 | 12.215..48.86 | 4 |
+| sf_cold_high | output_high=1 | -39.015 | 12.197..48.788 | 4 |
+| sf_hot_low | output_high=0 | 89.263..89.264 | 37.853..151.41 | 4 |
+| sf_hot_low | output_high=1 | 89.073..89.073 | 37.815..151.26 | 4 |
+| sf_hot_high | output_high=0 | 89.27..89.27 | 37.854..151.42 | 4 |
+| sf_hot_high | output_high=1 | 89.042..89.042 | 37.808..151.23 | 4 |
+| fs_cold_low | output_high=0 | -38.531 | 12.294..49.175 | 4 |
+| fs_cold_low | output_high=1 | -38.586 | 12.283..49.131 | 4 |
+| fs_cold_high | output_high=0 | -38.469 | 12.306..49.224 | 4 |
+| fs_cold_high | output_high=1 | -38.541 | 12.292..49.167 | 4 |
+| fs_hot_low | output_high=0 | 92.258..92.258 | 38.452..153.81 | 4 |
+| fs_hot_low | output_high=1 | 92.085..92.085 | 38.417..153.67 | 4 |
+| fs_hot_high | output_high=0 | 92.142..92.142 | 38.428..153.71 | 4 |
+| fs_hot_high | output_high=1 | 91.935..91.935 | 38.387..153.55 | 4 |
 
 ### gmr
 
 | corner | parameters | gmr_error_pct | gmr | iout1_ua |
 |---|---|---|---|---|
-| ss_cold_res_low | output_high=0 range=0 | 1.7392 | 1.6459 | 20.997 |
-| ss_cold_res_low | output_high=0 range=1 | 1.8458 | 6.5982 | 83.989 |
-| ss_cold_res_low | output_high=1 range=0 | 1.6917 | 1.6452 | 20.977 |
-| ss_cold_res_low | output_high=1 range=1 | 1.7985 | 6.5951 | 83.91 |
-| ff_hot_res_high | output_high=0 range=0 | -1.293 | 1.5969 | 19.688 |
-| ff_hot_res_high | output_high=0 range=1 | -1.41 | 6.3872 | 78.75 |
-| ff_hot_res_high | output_high=1 range=0 | -1.3313 | 1.5963 | 19.669 |
-| ff_hot_res_high | output_high=1 range=1 | -1.4483 | 6.3848 | 78.677 |
-| sf_cold_low | output_high=0 range=0 | 4.995 | 1.6986 | 12.25 |
-| sf_cold_low | output_high=0 range=1 | 4.9739 | 6.8008 | 48.998 |
-| sf_cold_low | output_high=1 range=0 | 4.9295 | 1.6975 | 12.236 |
-| sf_cold_low | output_high=1 range=1 | 4.9085 | 6.7966 | 48.942 |
-| sf_cold_high | output_high=0 range=0 | 5.0956 | 1.7002 | 12.272 |
-| sf_cold_high | output_high=0 range=1 | 5.0744 | 6.8073 | 49.087 |
-| sf_cold_high | output_high=1 range=0 | 5.0122 | 1.6989 | 12.254 |
-| sf_cold_high | output_high=1 range=1 | 4.9911 | 6.8019 | 49.014 |
-| sf_hot_low | output_high=0 range=0 | -4.0156 | 1.5528 | 37.932 |
-| sf_hot_low | output_high=0 range=1 | -4.0129 | 6.2186 | 151.73 |
-| sf_hot_low | output_high=1 range=0 | -4.0561 | 1.5522 | 37.894 |
-| sf_hot_low | output_high=1 range=1 | -4.0524 | 6.2161 | 151.58 |
-| sf_hot_high | output_high=0 range=0 | -4.0151 | 1.5528 | 37.933 |
-| sf_hot_high | output_high=0 range=1 | -4.0123 | 6.2187 | 151.73 |
-| sf_hot_high | output_high=1 range=0 | -4.063 | 1.5521 | 37.887 |
-| sf_hot_high | output_high=1 range=1 | -4.0602 | 6.2156 | 151.55 |
-| fs_cold_low | output_high=0 range=0 | 4.5272 | 1.691 | 12.302 |
-| fs_cold_low | output_high=0 range=1 | 4.5162 | 6.7712 | 49.209 |
-| fs_cold_low | output_high=1 range=0 | 4.4788 | 1.6903 | 12.291 |
-| fs_cold_low | output_high=1 range=1 | 4.4652 | 6.7679 | 49.164 |
-| fs_cold_high | output_high=0 range=0 | 4.5796 | 1.6919 | 12.314 |
-| fs_cold_high | output_high=0 range=1 | 4.5686 | 6.7746 | 49.257 |
-| fs_cold_high | output_high=1 range=0 | 4.5178 | 1.6909 | 12.3 |
-| fs_cold_high | output_high=1 range=1 | 4.5042 | 6.7704 | 49.2 |
-| fs_hot_low | output_high=0 range=0 | -4.4014 | 1.5466 | 38.467 |
-| fs_hot_low | output_high=0 range=1 | -4.3847 | 6.1945 | 153.87 |
-| fs_hot_low | output_high=1 range=0 | -4.4364 | 1.546 | 38.432 |
-| fs_hot_low | output_high=1 range=1 | -4.4205 | 6.1922 | 153.73 |
-| fs_hot_high | output_high=0 range=0 | -4.426 | 1.5462 | 38.443 |
-| fs_hot_high | output_high=0 range=1 | -4.4101 | 6.1929 | 153.77 |
-| fs_hot_high | output_high=1 range=0 | -4.4688 | 1.5455 | 38.401 |
-| fs_hot_high | output_high=1 range=1 | -4.4528 | 6.1901 | 153.6 |
+| ss_cold_res_low | output_high=0 range=0 | 1.5428 | 1.6428 | 20.915 |
+| ss_cold_res_low | output_high=0 range=1 | 1.6476 | 6.5853 | 83.659 |
+| ss_cold_res_low | output_high=1 range=0 | 1.4954 | 1.642 | 20.895 |
+| ss_cold_res_low | output_high=1 range=1 | 1.6003 | 6.5823 | 83.579 |
+| ff_hot_res_high | output_high=0 range=0 | -1.2957 | 1.5968 | 19.686 |
+| ff_hot_res_high | output_high=0 range=1 | -1.4142 | 6.387 | 78.744 |
+| ff_hot_res_high | output_high=1 range=0 | -1.3355 | 1.5962 | 19.668 |
+| ff_hot_res_high | output_high=1 range=1 | -1.4525 | 6.3845 | 78.67 |
+| sf_cold_low | output_high=0 range=0 | 4.7402 | 1.6945 | 12.193 |
+| sf_cold_low | output_high=0 range=1 | 4.7194 | 6.7843 | 48.772 |
+| sf_cold_low | output_high=1 range=0 | 4.6749 | 1.6934 | 12.179 |
+| sf_cold_low | output_high=1 range=1 | 4.6514 | 6.7799 | 48.716 |
+| sf_cold_high | output_high=0 range=0 | 4.8387 | 1.6961 | 12.215 |
+| sf_cold_high | output_high=0 range=1 | 4.8178 | 6.7907 | 48.86 |
+| sf_cold_high | output_high=1 range=0 | 4.7554 | 1.6947 | 12.197 |
+| sf_cold_high | output_high=1 range=1 | 4.7346 | 6.7853 | 48.788 |
+| sf_hot_low | output_high=0 range=0 | -4.0998 | 1.5515 | 37.853 |
+| sf_hot_low | output_high=0 range=1 | -4.0968 | 6.2132 | 151.41 |
+| sf_hot_low | output_high=1 range=0 | -4.1402 | 1.5508 | 37.815 |
+| sf_hot_low | output_high=1 range=1 | -4.1372 | 6.2106 | 151.26 |
+| sf_hot_high | output_high=0 range=0 | -4.0981 | 1.5515 | 37.854 |
+| sf_hot_high | output_high=0 range=1 | -4.0953 | 6.2133 | 151.42 |
+| sf_hot_high | output_high=1 range=0 | -4.1468 | 1.5507 | 37.808 |
+| sf_hot_high | output_high=1 range=1 | -4.1429 | 6.2102 | 151.23 |
+| fs_cold_low | output_high=0 range=0 | 4.4886 | 1.6904 | 12.294 |
+| fs_cold_low | output_high=0 range=1 | 4.4803 | 6.7689 | 49.175 |
+| fs_cold_low | output_high=1 range=0 | 4.4401 | 1.6896 | 12.283 |
+| fs_cold_low | output_high=1 range=1 | 4.4292 | 6.7656 | 49.131 |
+| fs_cold_high | output_high=0 range=0 | 4.5436 | 1.6913 | 12.306 |
+| fs_cold_high | output_high=0 range=1 | 4.5326 | 6.7722 | 49.224 |
+| fs_cold_high | output_high=1 range=0 | 4.4818 | 1.6903 | 12.292 |
+| fs_cold_high | output_high=1 range=1 | 4.4709 | 6.7683 | 49.167 |
+| fs_hot_low | output_high=0 range=0 | -4.4173 | 1.5463 | 38.452 |
+| fs_hot_low | output_high=0 range=1 | -4.4015 | 6.1935 | 153.81 |
+| fs_hot_low | output_high=1 range=0 | -4.4523 | 1.5458 | 38.417 |
+| fs_hot_low | output_high=1 range=1 | -4.4363 | 6.1912 | 153.67 |
+| fs_hot_high | output_high=0 range=0 | -4.4405 | 1.546 | 38.428 |
+| fs_hot_high | output_high=0 range=1 | -4.4245 | 6.192 | 153.71 |
+| fs_hot_high | output_high=1 range=0 | -4.4824 | 1.5453 | 38.387 |
+| fs_hot_high | output_high=1 range=1 | -4.4672 | 6.1892 | 153.55 |
 
 ### line
 
 | corner | parameters | line_pct | sink_margin_mn6_v | sink_margin_mn7_v |
 |---|---|---|---|---|
-| ss_cold_res_low | output_high=0 range=0 | 0.073486..0.08109 | 0.084431 | 0.10402 |
-| ss_cold_res_low | output_high=0 range=1 | 0.073462..0.081055 | 0.084431 | 0.10402 |
-| ss_cold_res_low | output_high=1 range=0 | 0.047861..0.08109 | 0.084431 | 0.10402 |
-| ss_cold_res_low | output_high=1 range=1 | 0.047873..0.081055 | 0.084431 | 0.10402 |
-| ff_hot_res_high | output_high=0 range=0 | 0.061511..0.067982 | 0.069189 | 0.30596 |
-| ff_hot_res_high | output_high=0 range=1 | 0.061473..0.067995 | 0.069189 | 0.30596 |
-| ff_hot_res_high | output_high=1 range=0 | 0.039452..0.067982 | 0.069189 | 0.30596 |
-| ff_hot_res_high | output_high=1 range=1 | 0.039452..0.067995 | 0.069189 | 0.30596 |
-| sf_cold_low | output_high=0 range=0 | 0.1796..0.18579 | 0.047282 | 0.17294 |
-| sf_cold_low | output_high=0 range=1 | 0.17964..0.18575 | 0.047282 | 0.17294 |
-| sf_cold_low | output_high=1 range=0 | 0.14687..0.18579 | 0.047282 | 0.17294 |
-| sf_cold_low | output_high=1 range=1 | 0.14689..0.18575 | 0.047282 | 0.17294 |
-| sf_cold_high | output_high=0 range=0 | 0.1796..0.18579 | 0.047282 | 0.17294 |
-| sf_cold_high | output_high=0 range=1 | 0.17964..0.18575 | 0.047282 | 0.17294 |
-| sf_cold_high | output_high=1 range=0 | 0.14687..0.18579 | 0.047282 | 0.17294 |
-| sf_cold_high | output_high=1 range=1 | 0.14689..0.18575 | 0.047282 | 0.17294 |
-| sf_hot_low | output_high=0 range=0 | 0.0015027..0.012607 | 0.098786 | 0.096468 |
-| sf_hot_low | output_high=0 range=1 | 0.0015159..0.012593 | 0.098786 | 0.096469 |
-| sf_hot_low | output_high=1 range=0 | 0.012607..0.018525 | 0.098786 | 0.096468 |
-| sf_hot_low | output_high=1 range=1 | 0.012593..0.018472 | 0.098786 | 0.096469 |
-| sf_hot_high | output_high=0 range=0 | 0.0015027..0.012607 | 0.098786 | 0.096468 |
-| sf_hot_high | output_high=0 range=1 | 0.0015159..0.012593 | 0.098786 | 0.096469 |
-| sf_hot_high | output_high=1 range=0 | 0.012607..0.018525 | 0.098786 | 0.096468 |
-| sf_hot_high | output_high=1 range=1 | 0.012593..0.018472 | 0.098786 | 0.096469 |
-| fs_cold_low | output_high=0 range=0 | 0.096893..0.1027 | 0.072236 | 0.22275 |
-| fs_cold_low | output_high=0 range=1 | 0.096893..0.10272 | 0.072236 | 0.22275 |
-| fs_cold_low | output_high=1 range=0 | 0.071108..0.1027 | 0.072236 | 0.22275 |
-| fs_cold_low | output_high=1 range=1 | 0.071108..0.10272 | 0.072236 | 0.22275 |
-| fs_cold_high | output_high=0 range=0 | 0.096893..0.1027 | 0.072236 | 0.22275 |
-| fs_cold_high | output_high=0 range=1 | 0.096893..0.10272 | 0.072236 | 0.22275 |
-| fs_cold_high | output_high=1 range=0 | 0.071108..0.1027 | 0.072236 | 0.22275 |
-| fs_cold_high | output_high=1 range=1 | 0.071108..0.10272 | 0.072236 | 0.22275 |
-| fs_hot_low | output_high=0 range=0 | 0.051599..0.063769 | 0.12511 | 0.14437 |
-| fs_hot_low | output_high=0 range=1 | 0.05169..0.063756 | 0.12511 | 0.14437 |
-| fs_hot_low | output_high=1 range=0 | 0.051599..0.08126 | 0.12511 | 0.14437 |
-| fs_hot_low | output_high=1 range=1 | 0.05169..0.081247 | 0.12511 | 0.14437 |
-| fs_hot_high | output_high=0 range=0 | 0.051599..0.063769 | 0.12511 | 0.14437 |
-| fs_hot_high | output_high=0 range=1 | 0.05169..0.063756 | 0.12511 | 0.14437 |
-| fs_hot_high | output_high=1 range=0 | 0.051599..0.08126 | 0.12511 | 0.14437 |
-| fs_hot_high | output_high=1 range=1 | 0.05169..0.081247 | 0.12511 | 0.14437 |
+| ss_cold_res_low | output_high=0 range=0 | 0.077745..0.085381 | 0.084627 | 0.1043 |
+| ss_cold_res_low | output_high=0 range=1 | 0.077721..0.085309 | 0.084627 | 0.1043 |
+| ss_cold_res_low | output_high=1 range=0 | 0.05207..0.085381 | 0.084627 | 0.1043 |
+| ss_cold_res_low | output_high=1 range=1 | 0.052094..0.085309 | 0.084627 | 0.1043 |
+| ff_hot_res_high | output_high=0 range=0 | 0.062583..0.069106 | 0.069195 | 0.30597 |
+| ff_hot_res_high | output_high=0 range=1 | 0.06257..0.06908 | 0.069195 | 0.30597 |
+| ff_hot_res_high | output_high=1 range=0 | 0.040523..0.069106 | 0.069195 | 0.30597 |
+| ff_hot_res_high | output_high=1 range=1 | 0.040549..0.06908 | 0.069195 | 0.30597 |
+| sf_cold_low | output_high=0 range=0 | 0.1806..0.18673 | 0.047482 | 0.17318 |
+| sf_cold_low | output_high=0 range=1 | 0.18061..0.18673 | 0.047482 | 0.17318 |
+| sf_cold_low | output_high=1 range=0 | 0.1478..0.18673 | 0.047482 | 0.17318 |
+| sf_cold_low | output_high=1 range=1 | 0.14784..0.18673 | 0.047482 | 0.17318 |
+| sf_cold_high | output_high=0 range=0 | 0.1806..0.18673 | 0.047482 | 0.17318 |
+| sf_cold_high | output_high=0 range=1 | 0.18061..0.18673 | 0.047482 | 0.17318 |
+| sf_cold_high | output_high=1 range=0 | 0.1478..0.18673 | 0.047482 | 0.17318 |
+| sf_cold_high | output_high=1 range=1 | 0.14784..0.18673 | 0.047482 | 0.17318 |
+| sf_hot_low | output_high=0 range=0 | 0.0035929..0.014668 | 0.098974 | 0.096764 |
+| sf_hot_low | output_high=0 range=1 | 0.0035665..0.014668 | 0.098974 | 0.096766 |
+| sf_hot_low | output_high=1 range=0 | 0.014668..0.016422 | 0.098974 | 0.096764 |
+| sf_hot_low | output_high=1 range=1 | 0.014668..0.016396 | 0.098974 | 0.096766 |
+| sf_hot_high | output_high=0 range=0 | 0.0035929..0.014668 | 0.098974 | 0.096764 |
+| sf_hot_high | output_high=0 range=1 | 0.0035665..0.014668 | 0.098974 | 0.096766 |
+| sf_hot_high | output_high=1 range=0 | 0.014668..0.016422 | 0.098974 | 0.096764 |
+| sf_hot_high | output_high=1 range=1 | 0.014668..0.016396 | 0.098974 | 0.096766 |
+| fs_cold_low | output_high=0 range=0 | 0.099399..0.10537 | 0.072265 | 0.22279 |
+| fs_cold_low | output_high=0 range=1 | 0.09946..0.10529 | 0.072265 | 0.22279 |
+| fs_cold_low | output_high=1 range=0 | 0.07368..0.10537 | 0.072265 | 0.22279 |
+| fs_cold_low | output_high=1 range=1 | 0.07368..0.10529 | 0.072265 | 0.22279 |
+| fs_cold_high | output_high=0 range=0 | 0.099399..0.10537 | 0.072265 | 0.22279 |
+| fs_cold_high | output_high=0 range=1 | 0.09946..0.10529 | 0.072265 | 0.22279 |
+| fs_cold_high | output_high=1 range=0 | 0.07368..0.10537 | 0.072265 | 0.22279 |
+| fs_cold_high | output_high=1 range=1 | 0.07368..0.10529 | 0.072265 | 0.22279 |
+| fs_hot_low | output_high=0 range=0 | 0.048263..0.060387 | 0.12515 | 0.14443 |
+| fs_hot_low | output_high=0 range=1 | 0.048328..0.060401 | 0.12515 | 0.14443 |
+| fs_hot_low | output_high=1 range=0 | 0.048263..0.077908 | 0.12515 | 0.14443 |
+| fs_hot_low | output_high=1 range=1 | 0.048328..0.077895 | 0.12515 | 0.14443 |
+| fs_hot_high | output_high=0 range=0 | 0.048263..0.060387 | 0.12515 | 0.14443 |
+| fs_hot_high | output_high=0 range=1 | 0.048328..0.060401 | 0.12515 | 0.14443 |
+| fs_hot_high | output_high=1 range=0 | 0.048263..0.077908 | 0.12515 | 0.14443 |
+| fs_hot_high | output_high=1 range=1 | 0.048328..0.077895 | 0.12515 | 0.14443 |
 
 ### supply
 
 | corner | parameters | idd_ua |
 |---|---|---|
-| ss_cold_res_low | range=0 | 68.873 |
-| ss_cold_res_low | range=1 | 68.873 |
-| ff_hot_res_high | range=0 | 64.867 |
-| ff_hot_res_high | range=1 | 64.867 |
-| sf_cold_low | range=0 | 40.207 |
-| sf_cold_low | range=1 | 40.207 |
-| sf_cold_high | range=0 | 40.281 |
-| sf_cold_high | range=1 | 40.281 |
-| sf_hot_low | range=0 | 124.81 |
-| sf_hot_low | range=1 | 124.81 |
-| sf_hot_high | range=0 | 124.84 |
-| sf_hot_high | range=1 | 124.84 |
-| fs_cold_low | range=0 | 40.375 |
-| fs_cold_low | range=1 | 40.375 |
-| fs_cold_high | range=0 | 40.453 |
-| fs_cold_high | range=1 | 40.453 |
-| fs_hot_low | range=0 | 126.56 |
-| fs_hot_low | range=1 | 126.56 |
-| fs_hot_high | range=0 | 126.55 |
-| fs_hot_high | range=1 | 126.55 |
+| ss_cold_res_low | range=0 | 93.772 |
+| ss_cold_res_low | range=1 | 93.772 |
+| ff_hot_res_high | range=0 | 79.546 |
+| ff_hot_res_high | range=1 | 79.546 |
+| sf_cold_low | range=0 | 57.317 |
+| sf_cold_low | range=1 | 57.317 |
+| sf_cold_high | range=0 | 57.395 |
+| sf_cold_high | range=1 | 57.395 |
+| sf_hot_low | range=0 | 148.92 |
+| sf_hot_low | range=1 | 148.92 |
+| sf_hot_high | range=0 | 148.94 |
+| sf_hot_high | range=1 | 148.94 |
+| fs_cold_low | range=0 | 57.622 |
+| fs_cold_low | range=1 | 57.621 |
+| fs_cold_high | range=0 | 57.701 |
+| fs_cold_high | range=1 | 57.701 |
+| fs_hot_low | range=0 | 150.98 |
+| fs_hot_low | range=1 | 150.98 |
+| fs_hot_high | range=0 | 150.96 |
+| fs_hot_high | range=1 | 150.96 |
 
 ### startup
 
 | corner | parameters | settle_us | final_fraction | startup_pct | vsu_final_v |
 |---|---|---|---|---|---|
-| ss_cold_res_low | ramp_us=1 range=0 | 3.6469 | 1.0494 | 0.00019186 | 2.7685e-05 |
-| ss_cold_res_low | ramp_us=1 range=1 | 4.0497 | 1.0494 | 0.00019186 | 2.7685e-05 |
-| ss_cold_res_low | ramp_us=100 range=0 | 0 | 1.0494 | 0.00019186 | 2.7685e-05 |
-| ss_cold_res_low | ramp_us=100 range=1 | 0 | 1.0494 | 0.00019186 | 2.7685e-05 |
-| ff_hot_res_high | ramp_us=1 range=0 | 5.1767 | 0.98408 | 0.036879 | 0.005857 |
-| ff_hot_res_high | ramp_us=1 range=1 | 5.3305 | 0.98408 | 0.036879 | 0.005857 |
-| ff_hot_res_high | ramp_us=100 range=0 | 0 | 0.98408 | 0.036879 | 0.005857 |
-| ff_hot_res_high | ramp_us=100 range=1 | 0 | 0.98408 | 0.036879 | 0.005857 |
-| sf_cold_low | ramp_us=1 range=0 | 6.5365 | 0.61225 | 0.00064318 | 5.8638e-05 |
-| sf_cold_low | ramp_us=1 range=1 | 7.1984 | 0.61225 | 0.00064318 | 5.8638e-05 |
-| sf_cold_low | ramp_us=100 range=0 | 0 | 0.61225 | 0.00064318 | 5.8638e-05 |
-| sf_cold_low | ramp_us=100 range=1 | 0 | 0.61225 | 0.00064318 | 5.8638e-05 |
-| sf_cold_high | ramp_us=1 range=0 | 4.9746 | 0.61339 | 0.29084 | 0.028976 |
-| sf_cold_high | ramp_us=1 range=1 | 5.6291 | 0.61339 | 0.29084 | 0.028976 |
-| sf_cold_high | ramp_us=100 range=0 | 0 | 0.61339 | 0.29084 | 0.028976 |
-| sf_cold_high | ramp_us=100 range=1 | 0 | 0.61339 | 0.29084 | 0.028976 |
-| sf_hot_low | ramp_us=1 range=0 | 3.0672 | 1.8958 | 0.0011879 | 0.00026611 |
-| sf_hot_low | ramp_us=1 range=1 | 3.2264 | 1.8958 | 0.0011879 | 0.00026611 |
-| sf_hot_low | ramp_us=100 range=0 | 0 | 1.8958 | 0.0011879 | 0.00026611 |
-| sf_hot_low | ramp_us=100 range=1 | 0 | 1.8958 | 0.0011879 | 0.00026611 |
-| sf_hot_high | ramp_us=1 range=0 | 2.6383 | 1.8961 | 0.071934 | 0.016821 |
-| sf_hot_high | ramp_us=1 range=1 | 2.8111 | 1.8961 | 0.071934 | 0.016821 |
-| sf_hot_high | ramp_us=100 range=0 | 0 | 1.8961 | 0.071934 | 0.016821 |
-| sf_hot_high | ramp_us=100 range=1 | 0 | 1.8961 | 0.071934 | 0.016821 |
-| fs_cold_low | ramp_us=1 range=0 | 5.895 | 0.6149 | 0.0018178 | 0.00019441 |
-| fs_cold_low | ramp_us=1 range=1 | 6.3335 | 0.6149 | 0.0018178 | 0.00019441 |
-| fs_cold_low | ramp_us=100 range=0 | 0 | 0.6149 | 0.0018178 | 0.00019441 |
-| fs_cold_low | ramp_us=100 range=1 | 0 | 0.6149 | 0.0018178 | 0.00019441 |
-| fs_cold_high | ramp_us=1 range=0 | 5.4628 | 0.61553 | 0.40944 | 0.053233 |
-| fs_cold_high | ramp_us=1 range=1 | 5.4028 | 0.61553 | 0.40944 | 0.053233 |
-| fs_cold_high | ramp_us=100 range=0 | 0 | 0.61553 | 0.40944 | 0.053233 |
-| fs_cold_high | ramp_us=100 range=1 | 0 | 0.61553 | 0.40944 | 0.053233 |
-| fs_hot_low | ramp_us=1 range=0 | 3.208 | 1.9225 | 0.0021859 | 0.00053863 |
-| fs_hot_low | ramp_us=1 range=1 | 3.2691 | 1.9225 | 0.0021859 | 0.00053863 |
-| fs_hot_low | ramp_us=100 range=0 | 0 | 1.9225 | 0.0021859 | 0.00053863 |
-| fs_hot_low | ramp_us=100 range=1 | 0 | 1.9225 | 0.0021859 | 0.00053863 |
-| fs_hot_high | ramp_us=1 range=0 | 2.9015 | 1.9215 | 0.095789 | 0.024356 |
-| fs_hot_high | ramp_us=1 range=1 | 2.9214 | 1.9215 | 0.095789 | 0.024356 |
-| fs_hot_high | ramp_us=100 range=0 | 0 | 1.9215 | 0.095789 | 0.024356 |
-| fs_hot_high | ramp_us=100 range=1 | 0 | 1.9215 | 0.095789 | 0.024356 |
+| ss_cold_res_low | ramp_us=1 range=0 | 3.882 | 1.0453 | 0.00019186 | 2.7685e-05 |
+| ss_cold_res_low | ramp_us=1 range=1 | 4.1359 | 1.0453 | 0.00019186 | 2.7685e-05 |
+| ss_cold_res_low | ramp_us=100 range=0 | 0 | 1.0453 | 0.00019186 | 2.7685e-05 |
+| ss_cold_res_low | ramp_us=100 range=1 | 0 | 1.0453 | 0.00019186 | 2.7685e-05 |
+| ff_hot_res_high | ramp_us=1 range=0 | 6.1481 | 0.984 | 0.036879 | 0.005857 |
+| ff_hot_res_high | ramp_us=1 range=1 | 6.1218 | 0.984 | 0.036879 | 0.005857 |
+| ff_hot_res_high | ramp_us=100 range=0 | 0 | 0.984 | 0.036879 | 0.005857 |
+| ff_hot_res_high | ramp_us=100 range=1 | 0 | 0.984 | 0.036879 | 0.005857 |
+| sf_cold_low | ramp_us=1 range=0 | 6.4793 | 0.60943 | 0.00064318 | 5.8638e-05 |
+| sf_cold_low | ramp_us=1 range=1 | 7.0892 | 0.60943 | 0.00064318 | 5.8638e-05 |
+| sf_cold_low | ramp_us=100 range=0 | 0 | 0.60943 | 0.00064318 | 5.8638e-05 |
+| sf_cold_low | ramp_us=100 range=1 | 0 | 0.60943 | 0.00064318 | 5.8638e-05 |
+| sf_cold_high | ramp_us=1 range=0 | 5.3465 | 0.61057 | 0.29084 | 0.028976 |
+| sf_cold_high | ramp_us=1 range=1 | 5.7606 | 0.61057 | 0.29084 | 0.028976 |
+| sf_cold_high | ramp_us=100 range=0 | 0 | 0.61057 | 0.29084 | 0.028976 |
+| sf_cold_high | ramp_us=100 range=1 | 0 | 0.61057 | 0.29084 | 0.028976 |
+| sf_hot_low | ramp_us=1 range=0 | 3.4435 | 1.8919 | 0.0011879 | 0.00026611 |
+| sf_hot_low | ramp_us=1 range=1 | 3.52 | 1.8919 | 0.0011879 | 0.00026611 |
+| sf_hot_low | ramp_us=100 range=0 | 0 | 1.8919 | 0.0011879 | 0.00026611 |
+| sf_hot_low | ramp_us=100 range=1 | 0 | 1.8919 | 0.0011879 | 0.00026611 |
+| sf_hot_high | ramp_us=1 range=0 | 3.1839 | 1.8921 | 0.071934 | 0.016821 |
+| sf_hot_high | ramp_us=1 range=1 | 3.1933 | 1.8921 | 0.071934 | 0.016821 |
+| sf_hot_high | ramp_us=100 range=0 | 0 | 1.8921 | 0.071934 | 0.016821 |
+| sf_hot_high | ramp_us=100 range=1 | 0 | 1.8921 | 0.071934 | 0.016821 |
+| fs_cold_low | ramp_us=1 range=0 | 6.6632 | 0.61448 | 0.0018178 | 0.00019441 |
+| fs_cold_low | ramp_us=1 range=1 | 6.7245 | 0.61448 | 0.0018178 | 0.00019441 |
+| fs_cold_low | ramp_us=100 range=0 | 0 | 0.61448 | 0.0018178 | 0.00019441 |
+| fs_cold_low | ramp_us=100 range=1 | 0 | 0.61448 | 0.0018178 | 0.00019441 |
+| fs_cold_high | ramp_us=1 range=0 | 6.6578 | 0.61513 | 0.40944 | 0.053233 |
+| fs_cold_high | ramp_us=1 range=1 | 6.6047 | 0.61513 | 0.40944 | 0.053233 |
+| fs_cold_high | ramp_us=100 range=0 | 0 | 0.61513 | 0.40944 | 0.053233 |
+| fs_cold_high | ramp_us=100 range=1 | 0 | 0.61513 | 0.40944 | 0.053233 |
+| fs_hot_low | ramp_us=1 range=0 | 3.768 | 1.9218 | 0.0021859 | 0.00053863 |
+| fs_hot_low | ramp_us=1 range=1 | 3.7512 | 1.9218 | 0.0021859 | 0.00053863 |
+| fs_hot_low | ramp_us=100 range=0 | 0 | 1.9218 | 0.0021859 | 0.00053863 |
+| fs_hot_low | ramp_us=100 range=1 | 0 | 1.9218 | 0.0021859 | 0.00053863 |
+| fs_hot_high | ramp_us=1 range=0 | 3.6203 | 1.9208 | 0.095789 | 0.024356 |
+| fs_hot_high | ramp_us=1 range=1 | 3.5947 | 1.9208 | 0.095789 | 0.024356 |
+| fs_hot_high | ramp_us=100 range=0 | 0 | 1.9208 | 0.095789 | 0.024356 |
+| fs_hot_high | ramp_us=100 range=1 | 0 | 1.9208 | 0.095789 | 0.024356 |
+| ss_cold_res_low | code=3 ramp_us=1 range=0 | 5.7093 | 1.552 | 0.00019186 | 2.7685e-05 |
+| ss_cold_res_low | code=3 ramp_us=1 range=1 | 5.9906 | 1.552 | 0.00019186 | 2.7685e-05 |
+| ss_cold_res_low | code=3 ramp_us=100 range=0 | 0 | 1.552 | 0.00019186 | 2.7685e-05 |
+| ss_cold_res_low | code=3 ramp_us=100 range=1 | 0 | 1.552 | 0.00019186 | 2.7685e-05 |
+| ff_hot_res_high | code=3 ramp_us=1 range=0 | 8.5004 | 0.79161 | 0.036879 | 0.005857 |
+| ff_hot_res_high | code=3 ramp_us=1 range=1 | 8.9674 | 0.79161 | 0.036879 | 0.005857 |
+| ff_hot_res_high | code=3 ramp_us=100 range=0 | 0 | 0.79161 | 0.036879 | 0.005857 |
+| ff_hot_res_high | code=3 ramp_us=100 range=1 | 0 | 0.79161 | 0.036879 | 0.005857 |
+| sf_cold_low | code=3 ramp_us=1 range=0 | 8.2838 | 1.0942 | 0.00064318 | 5.8638e-05 |
+| sf_cold_low | code=3 ramp_us=1 range=1 | 8.6852 | 1.0942 | 0.00064318 | 5.8638e-05 |
+| sf_cold_low | code=3 ramp_us=100 range=0 | 0 | 1.0942 | 0.00064318 | 5.8638e-05 |
+| sf_cold_low | code=3 ramp_us=100 range=1 | 0 | 1.0942 | 0.00064318 | 5.8638e-05 |
+| sf_cold_high | code=3 ramp_us=1 range=0 | 7.4047 | 1.0988 | 0.29084 | 0.028976 |
+| sf_cold_high | code=3 ramp_us=1 range=1 | 7.8441 | 1.0988 | 0.29084 | 0.028976 |
+| sf_cold_high | code=3 ramp_us=100 range=0 | 0 | 1.0988 | 0.29084 | 0.028976 |
+| sf_cold_high | code=3 ramp_us=100 range=1 | 0 | 1.0988 | 0.29084 | 0.028976 |
+| sf_hot_low | code=3 ramp_us=1 range=0 | 5.9486 | 1.2293 | 0.0011879 | 0.00026611 |
+| sf_hot_low | code=3 ramp_us=1 range=1 | 6.3022 | 1.2293 | 0.0011879 | 0.00026611 |
+| sf_hot_low | code=3 ramp_us=100 range=0 | 0 | 1.2293 | 0.0011879 | 0.00026611 |
+| sf_hot_low | code=3 ramp_us=100 range=1 | 0 | 1.2293 | 0.0011879 | 0.00026611 |
+| sf_hot_high | code=3 ramp_us=1 range=0 | 5.4786 | 1.2294 | 0.071934 | 0.016821 |
+| sf_hot_high | code=3 ramp_us=1 range=1 | 5.8252 | 1.2294 | 0.071934 | 0.016821 |
+| sf_hot_high | code=3 ramp_us=100 range=0 | 0 | 1.2294 | 0.071934 | 0.016821 |
+| sf_hot_high | code=3 ramp_us=100 range=1 | 0 | 1.2294 | 0.071934 | 0.016821 |
+| fs_cold_low | code=3 ramp_us=1 range=0 | 7.4906 | 1.1003 | 0.0018178 | 0.00019441 |
+| fs_cold_low | code=3 ramp_us=1 range=1 | 7.8416 | 1.1003 | 0.0018178 | 0.00019441 |
+| fs_cold_low | code=3 ramp_us=100 range=0 | 0 | 1.1003 | 0.0018178 | 0.00019441 |
+| fs_cold_low | code=3 ramp_us=100 range=1 | 0 | 1.1003 | 0.0018178 | 0.00019441 |
+| fs_cold_high | code=3 ramp_us=1 range=0 | 6.7175 | 1.1022 | 0.40944 | 0.053233 |
+| fs_cold_high | code=3 ramp_us=1 range=1 | 7.109 | 1.1022 | 0.40944 | 0.053233 |
+| fs_cold_high | code=3 ramp_us=100 range=0 | 0 | 1.1022 | 0.40944 | 0.053233 |
+| fs_cold_high | code=3 ramp_us=100 range=1 | 0 | 1.1022 | 0.40944 | 0.053233 |
+| fs_hot_low | code=3 ramp_us=1 range=0 | 5.3873 | 1.2419 | 0.0021859 | 0.00053863 |
+| fs_hot_low | code=3 ramp_us=1 range=1 | 5.7063 | 1.2419 | 0.0021859 | 0.00053863 |
+| fs_hot_low | code=3 ramp_us=100 range=0 | 0 | 1.2419 | 0.0021859 | 0.00053863 |
+| fs_hot_low | code=3 ramp_us=100 range=1 | 0 | 1.2419 | 0.0021859 | 0.00053863 |
+| fs_hot_high | code=3 ramp_us=1 range=0 | 5.0237 | 1.2417 | 0.095789 | 0.024356 |
+| fs_hot_high | code=3 ramp_us=1 range=1 | 5.3344 | 1.2417 | 0.095789 | 0.024356 |
+| fs_hot_high | code=3 ramp_us=100 range=0 | 0 | 1.2417 | 0.095789 | 0.024356 |
+| fs_hot_high | code=3 ramp_us=100 range=1 | 0 | 1.2417 | 0.095789 | 0.024356 |
 
 ### loop
 
 | corner | parameters | pm_deg | dc_gain_db | ugf_hz | tail_vds_v | pair_vds_v |
 |---|---|---|---|---|---|---|
-| ss_cold_res_low | range=0 | 74.142 | 40.143 | 1.6802e+05 | 0.31385 | 0.45167 |
-| ss_cold_res_low | range=1 | 74.142 | 40.143 | 1.6802e+05 | 0.31385 | 0.45167 |
-| ff_hot_res_high | range=0 | 75.368 | 38.977 | 90654 | 0.40158 | 0.75762 |
-| ff_hot_res_high | range=1 | 75.368 | 38.977 | 90654 | 0.40158 | 0.75762 |
-| sf_cold_low | range=0 | 75.712 | 40.441 | 1.2214e+05 | 0.28216 | 0.47846 |
-| sf_cold_low | range=1 | 75.712 | 40.441 | 1.2214e+05 | 0.28216 | 0.47846 |
-| sf_cold_high | range=0 | 75.737 | 40.994 | 1.222e+05 | 0.28407 | 0.83714 |
-| sf_cold_high | range=1 | 75.737 | 40.994 | 1.222e+05 | 0.28407 | 0.83714 |
-| sf_hot_low | range=0 | 73.882 | 40.334 | 1.7214e+05 | 0.49086 | 0.37921 |
-| sf_hot_low | range=1 | 73.883 | 40.334 | 1.7214e+05 | 0.49086 | 0.37921 |
-| sf_hot_high | range=0 | 73.883 | 41.272 | 1.7265e+05 | 0.49244 | 0.73826 |
-| sf_hot_high | range=1 | 73.883 | 41.272 | 1.7265e+05 | 0.49244 | 0.73826 |
-| fs_cold_low | range=0 | 75.715 | 39.465 | 90352 | 0.28493 | 0.73066 |
-| fs_cold_low | range=1 | 75.715 | 39.465 | 90352 | 0.28493 | 0.73066 |
-| fs_cold_high | range=0 | 75.715 | 39.928 | 90474 | 0.28676 | 1.0894 |
-| fs_cold_high | range=1 | 75.715 | 39.928 | 90470 | 0.28676 | 1.0894 |
-| fs_hot_low | range=0 | 74.038 | 38.198 | 1.4356e+05 | 0.49587 | 0.60412 |
-| fs_hot_low | range=1 | 74.038 | 38.198 | 1.4356e+05 | 0.49587 | 0.60412 |
-| fs_hot_high | range=0 | 73.997 | 38.548 | 1.4438e+05 | 0.49737 | 0.96336 |
-| fs_hot_high | range=1 | 73.997 | 38.548 | 1.4438e+05 | 0.49737 | 0.96336 |
+| ss_cold_res_low | range=0 | 75.889 | 40.143 | 1.4991e+05 | 0.31385 | 0.45167 |
+| ss_cold_res_low | range=1 | 75.889 | 40.143 | 1.4991e+05 | 0.31385 | 0.45167 |
+| ff_hot_res_high | range=0 | 76.963 | 38.977 | 81069 | 0.40158 | 0.75762 |
+| ff_hot_res_high | range=1 | 76.963 | 38.977 | 81069 | 0.40158 | 0.75762 |
+| sf_cold_low | range=0 | 77.166 | 40.441 | 1.1009e+05 | 0.28216 | 0.47846 |
+| sf_cold_low | range=1 | 77.166 | 40.441 | 1.1009e+05 | 0.28216 | 0.47846 |
+| sf_cold_high | range=0 | 77.184 | 40.994 | 1.1015e+05 | 0.28407 | 0.83714 |
+| sf_cold_high | range=1 | 77.184 | 40.994 | 1.1015e+05 | 0.28407 | 0.83714 |
+| sf_hot_low | range=0 | 75.68 | 40.334 | 1.5321e+05 | 0.49086 | 0.37921 |
+| sf_hot_low | range=1 | 75.68 | 40.334 | 1.5321e+05 | 0.49086 | 0.37921 |
+| sf_hot_high | range=0 | 75.675 | 41.272 | 1.5366e+05 | 0.49244 | 0.73826 |
+| sf_hot_high | range=1 | 75.675 | 41.272 | 1.5366e+05 | 0.49244 | 0.73826 |
+| fs_cold_low | range=0 | 77.237 | 39.465 | 81010 | 0.28493 | 0.73066 |
+| fs_cold_low | range=1 | 77.237 | 39.465 | 81010 | 0.28493 | 0.73066 |
+| fs_cold_high | range=0 | 77.233 | 39.928 | 81121 | 0.28676 | 1.0894 |
+| fs_cold_high | range=1 | 77.233 | 39.928 | 81121 | 0.28676 | 1.0894 |
+| fs_hot_low | range=0 | 75.859 | 38.198 | 1.2759e+05 | 0.49587 | 0.60412 |
+| fs_hot_low | range=1 | 75.859 | 38.198 | 1.2759e+05 | 0.49587 | 0.60412 |
+| fs_hot_high | range=0 | 75.82 | 38.548 | 1.2831e+05 | 0.49737 | 0.96336 |
+| fs_hot_high | range=1 | 75.82 | 38.548 | 1.2831e+05 | 0.49737 | 0.96336 |
 
 ### range
 
 | corner | parameters | settle_us | peak_ratio | floor_ratio | vpm_step_mv |
 |---|---|---|---|---|---|
-| ss_cold_res_low | output_high=0 | 0.6346..1.1639 | 1.0318..1.2039 | 0.5765..0.8003 | 17.52..25.906 |
-| ss_cold_res_low | output_high=1 | 0.6341..1.1698 | 1.0344..1.1957 | 0.5867..0.7979 | 17.37..25.779 |
-| ff_hot_res_high | output_high=0 | 0.8259..1.1433 | 1.0163..1.2138 | 0.6535..0.9037 | 22.145..34.565 |
-| ff_hot_res_high | output_high=1 | 0.8253..1.148 | 1.0218..1.2016 | 0.6578..0.9025 | 21.76..34.445 |
-| sf_cold_low | output_high=0 | 0.9588..1.8655 | 1.0717..1.1708 | 0.6201..0.7894 | 15.006..22.897 |
-| sf_cold_low | output_high=1 | 0.9578..1.8731 | 1.0754..1.1628 | 0.6245..0.7856 | 14.868..22.79 |
-| sf_cold_high | output_high=0 | 0.9552..1.8587 | 1.0993..1.1732 | 0.6171..0.7944 | 15.046..22.916 |
-| sf_cold_high | output_high=1 | 0.9542..1.8685 | 1.1042..1.1628 | 0.6232..0.7879 | 14.865..22.721 |
-| sf_hot_low | output_high=0 | 0.5179..0.7469 | 1.0038..1.1837 | 0.6356..0.9149 | 24.456..38.976 |
-| sf_hot_low | output_high=1 | 0.5174..0.7511 | 1.0098..1.1718 | 0.6449..0.9156 | 24.005..38.718 |
-| sf_hot_high | output_high=0 | 0.5153..0.7453 | 1.013..1.1861 | 0.6324..0.9152 | 24.467..39.155 |
-| sf_hot_high | output_high=1 | 0.5142..0.7504 | 1.0218..1.1715 | 0.6438..0.9149 | 23.935..38.78 |
-| fs_cold_low | output_high=0 | 0.9503..1.6812 | 1.0674..1.1603 | 0.608..0.8221 | 13.112..23.507 |
-| fs_cold_low | output_high=1 | 0.9495..1.6896 | 1.071..1.1528 | 0.6121..0.8185 | 12.933..23.42 |
-| fs_cold_high | output_high=0 | 0.9491..1.6763 | 1.0922..1.1626 | 0.6061..0.8248 | 13.169..23.554 |
-| fs_cold_high | output_high=1 | 0.948..1.6871 | 1.0968..1.1529 | 0.6105..0.82 | 12.935..23.343 |
-| fs_hot_low | output_high=0 | 0.5091..0.691 | 1.004..1.2087 | 0.6407..0.9206 | 24.541..38.941 |
-| fs_hot_low | output_high=1 | 0.5089..0.6952 | 1.0097..1.1961 | 0.6491..0.9213 | 24.077..38.804 |
-| fs_hot_high | output_high=0 | 0.5076..0.6898 | 1.0108..1.2114 | 0.6395..0.9233 | 24.594..38.87 |
-| fs_hot_high | output_high=1 | 0.5071..0.6949 | 1.0175..1.1961 | 0.6482..0.9238 | 24.02..38.659 |
+| ss_cold_res_low | output_high=0 | 0.6365..1.1674 | 1.032..1.204 | 0.5767..0.7998 | 17.521..25.883 |
+| ss_cold_res_low | output_high=1 | 0.636..1.1734 | 1.0346..1.1958 | 0.587..0.7973 | 17.37..25.755 |
+| ff_hot_res_high | output_high=0 | 0.8259..1.1434 | 1.0163..1.2138 | 0.6535..0.9037 | 22.145..34.565 |
+| ff_hot_res_high | output_high=1 | 0.8254..1.1481 | 1.0218..1.2016 | 0.6578..0.9025 | 21.76..34.444 |
+| sf_cold_low | output_high=0 | 0.9623..1.8723 | 1.0722..1.1709 | 0.6205..0.7888 | 15.003..22.877 |
+| sf_cold_low | output_high=1 | 0.9613..1.88 | 1.0759..1.1628 | 0.6246..0.785 | 14.866..22.77 |
+| sf_cold_high | output_high=0 | 0.9586..1.8656 | 1.0999..1.1733 | 0.6174..0.7937 | 15.043..22.891 |
+| sf_cold_high | output_high=1 | 0.9578..1.8754 | 1.1048..1.1628 | 0.6235..0.7872 | 14.862..22.708 |
+| sf_hot_low | output_high=0 | 0.5186..0.7481 | 1.0038..1.1836 | 0.6355..0.9148 | 24.448..38.964 |
+| sf_hot_low | output_high=1 | 0.5181..0.7523 | 1.0098..1.1717 | 0.6448..0.9155 | 23.996..38.708 |
+| sf_hot_high | output_high=0 | 0.516..0.7465 | 1.0131..1.186 | 0.6324..0.915 | 24.46..39.142 |
+| sf_hot_high | output_high=1 | 0.515..0.7516 | 1.0218..1.1715 | 0.6437..0.9148 | 23.928..38.768 |
+| fs_cold_low | output_high=0 | 0.9508..1.6821 | 1.0674..1.1603 | 0.608..0.822 | 13.111..23.504 |
+| fs_cold_low | output_high=1 | 0.95..1.6905 | 1.0711..1.1528 | 0.6121..0.8184 | 12.932..23.417 |
+| fs_cold_high | output_high=0 | 0.9495..1.6771 | 1.0923..1.1626 | 0.6061..0.8247 | 13.167..23.55 |
+| fs_cold_high | output_high=1 | 0.9484..1.688 | 1.0969..1.1529 | 0.6105..0.8199 | 12.934..23.339 |
+| fs_hot_low | output_high=0 | 0.5093..0.6912 | 1.0039..1.2087 | 0.6407..0.9206 | 24.539..38.938 |
+| fs_hot_low | output_high=1 | 0.509..0.6954 | 1.0097..1.1961 | 0.6491..0.9213 | 24.076..38.802 |
+| fs_hot_high | output_high=0 | 0.5077..0.69 | 1.0108..1.2114 | 0.6395..0.9233 | 24.593..38.867 |
+| fs_hot_high | output_high=1 | 0.5072..0.6951 | 1.0175..1.1961 | 0.6482..0.9238 | 24.019..38.657 |
 
 ### noise
 
 | corner | parameters | noise_pa_rthz |
 |---|---|---|
-| ss_cold_res_low |  | 15.378 |
-| ff_hot_res_high |  | 14.963 |
-| sf_cold_low |  | 10.902 |
-| sf_cold_high |  | 10.906 |
-| sf_hot_low |  | 24.122 |
-| sf_hot_high |  | 24.139 |
-| fs_cold_low |  | 10.034 |
-| fs_cold_high |  | 10.036 |
-| fs_hot_low |  | 23.595 |
-| fs_hot_high |  | 23.575 |
+| ss_cold_res_low |  | 14.997 |
+| ff_hot_res_high |  | 14.194 |
+| sf_cold_low |  | 10.515 |
+| sf_cold_high |  | 10.52 |
+| sf_hot_low |  | 23.557 |
+| sf_hot_high |  | 23.576 |
+| fs_cold_low |  | 9.5434 |
+| fs_cold_high |  | 9.5479 |
+| fs_hot_low |  | 22.88 |
+| fs_hot_high |  | 22.868 |
 
 ### zero_state
 
 | corner | parameters | settle_us | final_fraction | startup_pct | overshoot_v | vsu_final_v |
 |---|---|---|---|---|---|---|
-| ss_cold_res_low | range=0 | 2.9805 | 1.0494 | 0.00019186 | -9e-05 | 2.7686e-05 |
-| ss_cold_res_low | range=1 | 2.9045 | 1.0494 | 0.00019186 | -9e-05 | 2.7686e-05 |
-| ff_hot_res_high | range=0 | 5.1739 | 0.98408 | 0.036879 | -6.6e-05 | 0.005857 |
-| ff_hot_res_high | range=1 | 5.1228 | 0.98408 | 0.036879 | -6.6e-05 | 0.005857 |
-| sf_cold_low | range=0 | 4.5588 | 0.61225 | 0.00064318 | -0.000106 | 5.8638e-05 |
-| sf_cold_low | range=1 | 4.4445 | 0.61225 | 0.00064318 | -0.000106 | 5.8638e-05 |
-| sf_cold_high | range=0 | 4.1778 | 0.61339 | 0.29084 | -0.000172 | 0.028976 |
-| sf_cold_high | range=1 | 4.0754 | 0.61339 | 0.29084 | -0.000172 | 0.028976 |
-| sf_hot_low | range=0 | 3.086 | 1.8958 | 0.0011879 | -6.4e-05 | 0.00026611 |
-| sf_hot_low | range=1 | 3.0473 | 1.8958 | 0.0011879 | -6.4e-05 | 0.00026611 |
-| sf_hot_high | range=0 | 2.4562 | 1.8961 | 0.071934 | -9.9e-05 | 0.016821 |
-| sf_hot_high | range=1 | 2.4139 | 1.8961 | 0.071934 | -9.9e-05 | 0.016821 |
-| fs_cold_low | range=0 | 5.508 | 0.6149 | 0.0018178 | -9.2e-05 | 0.00019441 |
-| fs_cold_low | range=1 | 5.4455 | 0.6149 | 0.0018178 | -9.2e-05 | 0.00019441 |
-| fs_cold_high | range=0 | 5.4056 | 0.61553 | 0.40944 | -0.000153 | 0.053233 |
-| fs_cold_high | range=1 | 5.3436 | 0.61553 | 0.40944 | -0.000153 | 0.053233 |
-| fs_hot_low | range=0 | 3.3012 | 1.9225 | 0.0021859 | -5.6e-05 | 0.00053863 |
-| fs_hot_low | range=1 | 3.2683 | 1.9225 | 0.0021859 | -5.6e-05 | 0.00053863 |
-| fs_hot_high | range=0 | 2.8739 | 1.9215 | 0.095789 | -9e-05 | 0.024356 |
-| fs_hot_high | range=1 | 2.8383 | 1.9215 | 0.095789 | -9e-05 | 0.024356 |
+| ss_cold_res_low | range=0 | 3.7971 | 1.0453 | 0.00019186 | 0 | 2.7686e-05 |
+| ss_cold_res_low | range=1 | 3.746 | 1.0453 | 0.00019186 | 0 | 2.7686e-05 |
+| ff_hot_res_high | range=0 | 6.2728 | 0.984 | 0.036879 | 0 | 0.005857 |
+| ff_hot_res_high | range=1 | 6.2299 | 0.984 | 0.036879 | 0 | 0.005857 |
+| sf_cold_low | range=0 | 5.5259 | 0.60943 | 0.00064318 | -1e-06 | 5.8638e-05 |
+| sf_cold_low | range=1 | 5.4538 | 0.60943 | 0.00064318 | -1e-06 | 5.8638e-05 |
+| sf_cold_high | range=0 | 5.1201 | 0.61057 | 0.29084 | -2e-06 | 0.028976 |
+| sf_cold_high | range=1 | 5.0498 | 0.61057 | 0.29084 | -2e-06 | 0.028976 |
+| sf_hot_low | range=0 | 3.5368 | 1.8919 | 0.0011879 | 0 | 0.00026611 |
+| sf_hot_low | range=1 | 3.5037 | 1.8919 | 0.0011879 | 0 | 0.00026611 |
+| sf_hot_high | range=0 | 3.1275 | 1.8921 | 0.071934 | 0 | 0.016821 |
+| sf_hot_high | range=1 | 3.0928 | 1.8921 | 0.071934 | 0 | 0.016821 |
+| fs_cold_low | range=0 | 6.6697 | 0.61448 | 0.0018178 | -1e-06 | 0.00019441 |
+| fs_cold_low | range=1 | 6.619 | 0.61448 | 0.0018178 | -1e-06 | 0.00019441 |
+| fs_cold_high | range=0 | 6.6098 | 0.61513 | 0.40944 | -2e-06 | 0.053233 |
+| fs_cold_high | range=1 | 6.5591 | 0.61513 | 0.40944 | -2e-06 | 0.053233 |
+| fs_hot_low | range=0 | 3.8976 | 1.9218 | 0.0021859 | -7e-06 | 0.00053863 |
+| fs_hot_low | range=1 | 3.8693 | 1.9218 | 0.0021859 | -7e-06 | 0.00053863 |
+| fs_hot_high | range=0 | 3.6328 | 1.9208 | 0.095789 | -1.1e-05 | 0.024356 |
+| fs_hot_high | range=1 | 3.6038 | 1.9208 | 0.095789 | -1.1e-05 | 0.024356 |
 
 ### output_resistance
 
 | corner | parameters | rout_v | mirror_margin_v | cascode_margin_v |
 |---|---|---|---|---|
-| ss_cold_res_low | output_high=0 range=0 | 1280 | 0.051937 | 1.0258 |
-| ss_cold_res_low | output_high=0 range=1 | 1273 | 0.051937 | 1.0258 |
-| ss_cold_res_low | output_high=1 range=0 | 494.8 | 0.050279 | 0.20647 |
-| ss_cold_res_low | output_high=1 range=1 | 495.3 | 0.050279 | 0.20647 |
-| ff_hot_res_high | output_high=0 range=0 | 1469 | 0.066577 | 0.95554 |
-| ff_hot_res_high | output_high=0 range=1 | 1453 | 0.066576 | 0.95554 |
-| ff_hot_res_high | output_high=1 range=0 | 401.4 | 0.063879 | 0.13691 |
-| ff_hot_res_high | output_high=1 range=1 | 401 | 0.063878 | 0.13691 |
-| sf_cold_low | output_high=0 range=0 | 987.9 | 0.046491 | 1.0549 |
-| sf_cold_low | output_high=0 range=1 | 1004 | 0.046491 | 1.0549 |
-| sf_cold_low | output_high=1 range=0 | 440.1 | 0.044932 | 0.23572 |
-| sf_cold_low | output_high=1 range=1 | 438.6 | 0.044932 | 0.23572 |
-| sf_cold_high | output_high=0 range=0 | 1180 | 0.046971 | 1.4145 |
-| sf_cold_high | output_high=0 range=1 | 1169 | 0.046971 | 1.4145 |
-| sf_cold_high | output_high=1 range=0 | 437.6 | 0.04495 | 0.23564 |
-| sf_cold_high | output_high=1 range=1 | 438.4 | 0.044949 | 0.23564 |
-| sf_hot_low | output_high=0 range=0 | 1581 | 0.070227 | 0.90176 |
-| sf_hot_low | output_high=0 range=1 | 1581 | 0.070226 | 0.90176 |
-| sf_hot_low | output_high=1 range=0 | 269.1 | 0.066798 | 0.082956 |
-| sf_hot_low | output_high=1 range=1 | 268.8 | 0.066797 | 0.082957 |
-| sf_hot_high | output_high=0 range=0 | 1955 | 0.070958 | 1.2615 |
-| sf_hot_high | output_high=0 range=1 | 1945 | 0.070957 | 1.2615 |
-| sf_hot_high | output_high=1 range=0 | 269.1 | 0.066815 | 0.082956 |
-| sf_hot_high | output_high=1 range=1 | 269.7 | 0.066814 | 0.082957 |
-| fs_cold_low | output_high=0 range=0 | 1255 | 0.054174 | 1.0475 |
-| fs_cold_low | output_high=0 range=1 | 1275 | 0.054173 | 1.0475 |
-| fs_cold_low | output_high=1 range=0 | 548.7 | 0.05258 | 0.22832 |
-| fs_cold_low | output_high=1 range=1 | 551.2 | 0.052579 | 0.22832 |
-| fs_cold_high | output_high=0 range=0 | 1502 | 0.054651 | 1.4071 |
-| fs_cold_high | output_high=0 range=1 | 1484 | 0.05465 | 1.4071 |
-| fs_cold_high | output_high=1 range=0 | 549.1 | 0.052587 | 0.22828 |
-| fs_cold_high | output_high=1 range=1 | 550.3 | 0.052586 | 0.22828 |
-| fs_hot_low | output_high=0 range=0 | 1798 | 0.077148 | 0.89498 |
-| fs_hot_low | output_high=0 range=1 | 1789 | 0.077148 | 0.89498 |
-| fs_hot_low | output_high=1 range=0 | 285.1 | 0.073588 | 0.07622 |
-| fs_hot_low | output_high=1 range=1 | 284.7 | 0.073587 | 0.076221 |
-| fs_hot_high | output_high=0 range=0 | 2235 | 0.077864 | 1.2548 |
-| fs_hot_high | output_high=0 range=1 | 2261 | 0.077863 | 1.2548 |
-| fs_hot_high | output_high=1 range=0 | 285.3 | 0.073583 | 0.076299 |
-| fs_hot_high | output_high=1 range=1 | 284.5 | 0.073582 | 0.0763 |
+| ss_cold_res_low | output_high=0 range=0 | 1275 | 0.051901 | 1.026 |
+| ss_cold_res_low | output_high=0 range=1 | 1275 | 0.051901 | 1.026 |
+| ss_cold_res_low | output_high=1 range=0 | 495.1 | 0.050245 | 0.2067 |
+| ss_cold_res_low | output_high=1 range=1 | 495.7 | 0.050244 | 0.2067 |
+| ff_hot_res_high | output_high=0 range=0 | 1427 | 0.066577 | 0.95554 |
+| ff_hot_res_high | output_high=0 range=1 | 1437 | 0.066575 | 0.95554 |
+| ff_hot_res_high | output_high=1 range=0 | 403 | 0.063878 | 0.13692 |
+| ff_hot_res_high | output_high=1 range=1 | 402.2 | 0.063877 | 0.13692 |
+| sf_cold_low | output_high=0 range=0 | 999.4 | 0.046475 | 1.0551 |
+| sf_cold_low | output_high=0 range=1 | 999.4 | 0.046475 | 1.0551 |
+| sf_cold_low | output_high=1 range=0 | 438.1 | 0.044916 | 0.23591 |
+| sf_cold_low | output_high=1 range=1 | 438.9 | 0.044916 | 0.23591 |
+| sf_cold_high | output_high=0 range=0 | 1175 | 0.046954 | 1.4147 |
+| sf_cold_high | output_high=0 range=1 | 1163 | 0.046954 | 1.4147 |
+| sf_cold_high | output_high=1 range=0 | 435.6 | 0.044934 | 0.23583 |
+| sf_cold_high | output_high=1 range=1 | 438 | 0.044933 | 0.23583 |
+| sf_hot_low | output_high=0 range=0 | 1577 | 0.070185 | 0.90199 |
+| sf_hot_low | output_high=0 range=1 | 1577 | 0.070184 | 0.90199 |
+| sf_hot_low | output_high=1 range=0 | 269.3 | 0.066761 | 0.083186 |
+| sf_hot_low | output_high=1 range=1 | 269.1 | 0.06676 | 0.083187 |
+| sf_hot_high | output_high=0 range=0 | 1951 | 0.070916 | 1.2617 |
+| sf_hot_high | output_high=0 range=1 | 1941 | 0.070915 | 1.2617 |
+| sf_hot_high | output_high=1 range=0 | 269.7 | 0.066778 | 0.083184 |
+| sf_hot_high | output_high=1 range=1 | 270.1 | 0.066777 | 0.083184 |
+| fs_cold_low | output_high=0 range=0 | 1254 | 0.054171 | 1.0475 |
+| fs_cold_low | output_high=0 range=1 | 1242 | 0.054171 | 1.0475 |
+| fs_cold_low | output_high=1 range=0 | 558.3 | 0.052577 | 0.22835 |
+| fs_cold_low | output_high=1 range=1 | 558.3 | 0.052577 | 0.22835 |
+| fs_cold_high | output_high=0 range=0 | 1465 | 0.054648 | 1.4072 |
+| fs_cold_high | output_high=0 range=1 | 1465 | 0.054648 | 1.4072 |
+| fs_cold_high | output_high=1 range=0 | 553.7 | 0.052584 | 0.22831 |
+| fs_cold_high | output_high=1 range=1 | 552.4 | 0.052584 | 0.22831 |
+| fs_hot_low | output_high=0 range=0 | 1814 | 0.077141 | 0.89503 |
+| fs_hot_low | output_high=0 range=1 | 1788 | 0.07714 | 0.89503 |
+| fs_hot_low | output_high=1 range=0 | 285 | 0.073581 | 0.076263 |
+| fs_hot_low | output_high=1 range=1 | 285.6 | 0.07358 | 0.076264 |
+| fs_hot_high | output_high=0 range=0 | 2234 | 0.077857 | 1.2548 |
+| fs_hot_high | output_high=0 range=1 | 2196 | 0.077856 | 1.2548 |
+| fs_hot_high | output_high=1 range=0 | 285.2 | 0.073577 | 0.076339 |
+| fs_hot_high | output_high=1 range=1 | 285.4 | 0.073576 | 0.076339 |
 
 ### supply_ripple
 
 | corner | parameters | ripple_pct_v | ripple_peak_hz | ripple_10meg_pct_v |
 |---|---|---|---|---|
-| ss_cold_res_low | output_high=0 range=0 | 7.9962 | 4.905e+05 | 37.024 |
-| ss_cold_res_low | output_high=0 range=1 | 7.7557 | 5.256e+05 | 16.308 |
-| ss_cold_res_low | output_high=1 range=0 | 7.1762 | 5.019e+05 | 9.228 |
-| ss_cold_res_low | output_high=1 range=1 | 7.4579 | 5.256e+05 | 10.084 |
-| ff_hot_res_high | output_high=0 range=0 | 5.8682 | 9.789e+05 | 35.453 |
-| ff_hot_res_high | output_high=0 range=1 | 4.8804 | 9.789e+05 | 11.919 |
-| ff_hot_res_high | output_high=1 range=0 | 4.4023 | 2.955e+05 | 6.1801 |
-| ff_hot_res_high | output_high=1 range=1 | 4.4972 | 3.024e+05 | 6.7125 |
-| sf_cold_low | output_high=0 range=0 | 10.807 | 9.789e+05 | 63.073 |
-| sf_cold_low | output_high=0 range=1 | 9.8047 | 9.789e+05 | 20.131 |
-| sf_cold_low | output_high=1 range=0 | 8.6784 | 3.721e+05 | 8.3786 |
-| sf_cold_low | output_high=1 range=1 | 9.0492 | 3.987e+05 | 9.0341 |
-| sf_cold_high | output_high=0 range=0 | 9.3014 | 9.789e+05 | 59.022 |
-| sf_cold_high | output_high=0 range=1 | 8.6533 | 3.393e+05 | 19.255 |
-| sf_cold_high | output_high=1 range=0 | 8.0949 | 3.316e+05 | 7.3501 |
-| sf_cold_high | output_high=1 range=1 | 8.3682 | 3.393e+05 | 8.0685 |
-| sf_hot_low | output_high=0 range=0 | 4.7305 | 5.019e+05 | 21.914 |
-| sf_hot_low | output_high=0 range=1 | 4.5066 | 5.136e+05 | 10.062 |
-| sf_hot_low | output_high=1 range=0 | 4.1899 | 5.019e+05 | 5.9127 |
-| sf_hot_low | output_high=1 range=1 | 4.3047 | 5.136e+05 | 6.5885 |
-| sf_hot_high | output_high=0 range=0 | 4.1274 | 4.473e+05 | 20.387 |
-| sf_hot_high | output_high=0 range=1 | 3.9498 | 4.684e+05 | 8.9477 |
-| sf_hot_high | output_high=1 range=0 | 3.7332 | 4.684e+05 | 4.5321 |
-| sf_hot_high | output_high=1 range=1 | 3.8182 | 4.793e+05 | 5.1139 |
-| fs_cold_low | output_high=0 range=0 | 7.9677 | 9.789e+05 | 55.619 |
-| fs_cold_low | output_high=0 range=1 | 7.4477 | 3.095e+05 | 19.356 |
-| fs_cold_low | output_high=1 range=0 | 7.0246 | 3.095e+05 | 7.8493 |
-| fs_cold_low | output_high=1 range=1 | 7.2218 | 3.167e+05 | 8.7608 |
-| fs_cold_high | output_high=0 range=0 | 7.2842 | 2.695e+05 | 52.026 |
-| fs_cold_high | output_high=0 range=1 | 7.09 | 2.822e+05 | 18.352 |
-| fs_cold_high | output_high=1 range=0 | 6.7796 | 2.822e+05 | 7.1612 |
-| fs_cold_high | output_high=1 range=1 | 6.9378 | 2.888e+05 | 8.0951 |
-| fs_hot_low | output_high=0 range=0 | 4.248 | 3.896e+05 | 19.395 |
-| fs_hot_low | output_high=0 range=1 | 4.0886 | 4.08e+05 | 9.1621 |
-| fs_hot_low | output_high=1 range=0 | 3.888 | 4.08e+05 | 4.6518 |
-| fs_hot_low | output_high=1 range=1 | 3.9547 | 4.175e+05 | 5.2796 |
-| fs_hot_high | output_high=0 range=0 | 3.6467 | 3.987e+05 | 18.045 |
-| fs_hot_high | output_high=0 range=1 | 3.5155 | 4.175e+05 | 8.4104 |
-| fs_hot_high | output_high=1 range=0 | 3.3686 | 4.175e+05 | 3.9833 |
-| fs_hot_high | output_high=1 range=1 | 3.4239 | 4.272e+05 | 4.584 |
+| ss_cold_res_low | output_high=0 range=0 | 8.8078 | 5.763e+05 | 37.004 |
+| ss_cold_res_low | output_high=0 range=1 | 8.662 | 6.319e+05 | 15.981 |
+| ss_cold_res_low | output_high=1 range=0 | 7.9439 | 5.763e+05 | 8.8453 |
+| ss_cold_res_low | output_high=1 range=1 | 8.328 | 6.175e+05 | 9.6848 |
+| ff_hot_res_high | output_high=0 range=0 | 6.1632 | 9.789e+05 | 35.508 |
+| ff_hot_res_high | output_high=0 range=1 | 5.5317 | 9.789e+05 | 11.873 |
+| ff_hot_res_high | output_high=1 range=0 | 4.9213 | 3.721e+05 | 5.9673 |
+| ff_hot_res_high | output_high=1 range=1 | 5.0833 | 4.08e+05 | 6.4915 |
+| sf_cold_low | output_high=0 range=0 | 11.056 | 9.789e+05 | 63.582 |
+| sf_cold_low | output_high=0 range=1 | 10.603 | 4.684e+05 | 20.299 |
+| sf_cold_low | output_high=1 range=0 | 9.6604 | 4.175e+05 | 8.0872 |
+| sf_cold_low | output_high=1 range=1 | 10.138 | 4.578e+05 | 8.7526 |
+| sf_cold_high | output_high=0 range=0 | 9.7736 | 3.636e+05 | 59.506 |
+| sf_cold_high | output_high=0 range=1 | 9.6217 | 3.896e+05 | 19.41 |
+| sf_cold_high | output_high=1 range=0 | 8.9561 | 3.721e+05 | 7.0543 |
+| sf_cold_high | output_high=1 range=1 | 9.3159 | 3.896e+05 | 7.7863 |
+| sf_hot_low | output_high=0 range=0 | 5.2308 | 6.617e+05 | 21.736 |
+| sf_hot_low | output_high=0 range=1 | 5.0359 | 7.091e+05 | 9.747 |
+| sf_hot_low | output_high=1 range=0 | 4.6151 | 6.035e+05 | 5.6874 |
+| sf_hot_low | output_high=1 range=1 | 4.7945 | 6.771e+05 | 6.3417 |
+| sf_hot_high | output_high=0 range=0 | 4.5484 | 5.632e+05 | 20.208 |
+| sf_hot_high | output_high=0 range=1 | 4.3836 | 6.035e+05 | 8.6364 |
+| sf_hot_high | output_high=1 range=0 | 4.0985 | 5.632e+05 | 4.3016 |
+| sf_hot_high | output_high=1 range=1 | 4.2297 | 6.035e+05 | 4.8604 |
+| fs_cold_low | output_high=0 range=0 | 8.5603 | 3.553e+05 | 55.799 |
+| fs_cold_low | output_high=0 range=1 | 8.3942 | 3.807e+05 | 19.367 |
+| fs_cold_low | output_high=1 range=0 | 7.8431 | 3.636e+05 | 7.5179 |
+| fs_cold_low | output_high=1 range=1 | 8.1339 | 3.807e+05 | 8.4302 |
+| fs_cold_high | output_high=0 range=0 | 8.0345 | 3.167e+05 | 52.199 |
+| fs_cold_high | output_high=0 range=1 | 7.8885 | 3.472e+05 | 18.353 |
+| fs_cold_high | output_high=1 range=0 | 7.4749 | 3.316e+05 | 6.8171 |
+| fs_cold_high | output_high=1 range=1 | 7.7108 | 3.472e+05 | 7.7522 |
+| fs_hot_low | output_high=0 range=0 | 4.5203 | 4.793e+05 | 19.139 |
+| fs_hot_low | output_high=0 range=1 | 4.3714 | 5.136e+05 | 8.8134 |
+| fs_hot_low | output_high=1 range=0 | 4.1273 | 4.793e+05 | 4.4201 |
+| fs_hot_low | output_high=1 range=1 | 4.2259 | 5.136e+05 | 5.0234 |
+| fs_hot_high | output_high=0 range=0 | 3.9724 | 5.019e+05 | 17.787 |
+| fs_hot_high | output_high=0 range=1 | 3.844 | 5.378e+05 | 8.0587 |
+| fs_hot_high | output_high=1 range=0 | 3.6438 | 5.136e+05 | 3.744 |
+| fs_hot_high | output_high=1 range=1 | 3.7353 | 5.504e+05 | 4.3193 |
 
 ### supply_step
 
 | corner | parameters | settle_us | departure_pct |
 |---|---|---|---|
-| ss_cold_res_low | output_high=0 range=0 | 0.7233..0.7769 | 22.031..23.726 |
-| ss_cold_res_low | output_high=0 range=1 | 0.6981..0.7517 | 8.8868..9.4189 |
-| ss_cold_res_low | output_high=1 range=0 | 0.7249..0.7784 | 2.3313..2.6085 |
-| ss_cold_res_low | output_high=1 range=1 | 0.7083..0.7617 | 2.6122..2.8905 |
-| ff_hot_res_high | output_high=0 range=0 | 0.6304..0.7049 | 21.121..22.768 |
-| ff_hot_res_high | output_high=0 range=1 | 0.2991..0.6738 | 7.8008..8.3726 |
-| ff_hot_res_high | output_high=1 range=0 | 0.642..0.7094 | 1.9496..2.1182 |
-| ff_hot_res_high | output_high=1 range=1 | 0.6172..0.7 | 2.1925..2.3686 |
-| sf_cold_low | output_high=0 range=0 | 1.1384..1.248 | 37.56..40.552 |
-| sf_cold_low | output_high=0 range=1 | 1.0976..1.2067 | 13.855..14.79 |
-| sf_cold_low | output_high=1 range=0 | 1.1411..1.2503 | 3.0841..3.3623 |
-| sf_cold_low | output_high=1 range=1 | 1.1128..1.2213 | 3.4037..3.6736 |
-| sf_cold_high | output_high=0 range=0 | 1.1384..1.248 | 37.56..40.552 |
-| sf_cold_high | output_high=0 range=1 | 1.0976..1.2067 | 13.855..14.79 |
-| sf_cold_high | output_high=1 range=0 | 1.1411..1.2503 | 3.0841..3.3623 |
-| sf_cold_high | output_high=1 range=1 | 1.1128..1.2213 | 3.4037..3.6736 |
-| sf_hot_low | output_high=0 range=0 | 0.0999..0.1048 | 12.701..13.635 |
-| sf_hot_low | output_high=0 range=1 | 0.123..0.1492 | 5.118..5.4395 |
-| sf_hot_low | output_high=1 range=0 | 0.1028..0.1069 | 1.5219..1.7137 |
-| sf_hot_low | output_high=1 range=1 | 0.1282..0.1847 | 1.7066..1.9163 |
-| sf_hot_high | output_high=0 range=0 | 0.0999..0.1048 | 12.701..13.635 |
-| sf_hot_high | output_high=0 range=1 | 0.123..0.1492 | 5.118..5.4395 |
-| sf_hot_high | output_high=1 range=0 | 0.1028..0.1069 | 1.5219..1.7137 |
-| sf_hot_high | output_high=1 range=1 | 0.1282..0.1847 | 1.7066..1.9163 |
-| fs_cold_low | output_high=0 range=0 | 1.2513..1.3521 | 32.731..35.285 |
-| fs_cold_low | output_high=0 range=1 | 1.2128..1.3138 | 12.271..13.133 |
-| fs_cold_low | output_high=1 range=0 | 1.2534..1.3539 | 2.5048..2.7803 |
-| fs_cold_low | output_high=1 range=1 | 1.225..1.3254 | 2.8575..3.1068 |
-| fs_cold_high | output_high=0 range=0 | 1.2513..1.3521 | 32.731..35.285 |
-| fs_cold_high | output_high=0 range=1 | 1.2128..1.3138 | 12.271..13.133 |
-| fs_cold_high | output_high=1 range=0 | 1.2534..1.3539 | 2.5048..2.7803 |
-| fs_cold_high | output_high=1 range=1 | 1.225..1.3254 | 2.8575..3.1068 |
-| fs_hot_low | output_high=0 range=0 | 0.0533..0.0651 | 11.087..11.862 |
-| fs_hot_low | output_high=0 range=1 | 0.0798..0.0841 | 4.6368..4.9259 |
-| fs_hot_low | output_high=1 range=0 | 0.0549..0.0665 | 1.4071..1.5208 |
-| fs_hot_low | output_high=1 range=1 | 0.0803..0.0857 | 1.5704..1.7305 |
-| fs_hot_high | output_high=0 range=0 | 0.0533..0.0651 | 11.087..11.862 |
-| fs_hot_high | output_high=0 range=1 | 0.0798..0.0841 | 4.6368..4.9259 |
-| fs_hot_high | output_high=1 range=0 | 0.0549..0.0665 | 1.4071..1.5208 |
-| fs_hot_high | output_high=1 range=1 | 0.0803..0.0857 | 1.5704..1.7305 |
+| ss_cold_res_low | output_high=0 range=0 | 0.749..0.8008 | 22.094..23.8 |
+| ss_cold_res_low | output_high=0 range=1 | 0.7201..0.7715 | 8.8954..9.4343 |
+| ss_cold_res_low | output_high=1 range=0 | 0.7506..0.8023 | 2.299..2.6044 |
+| ss_cold_res_low | output_high=1 range=1 | 0.7301..0.7814 | 2.5852..2.889 |
+| ff_hot_res_high | output_high=0 range=0 | 0.7931..0.7947 | 21.121..22.767 |
+| ff_hot_res_high | output_high=0 range=1 | 0.7562..0.7645 | 7.7973..8.3703 |
+| ff_hot_res_high | output_high=1 range=0 | 0.7959..0.7973 | 1.9295..2.1105 |
+| ff_hot_res_high | output_high=1 range=1 | 0.7752..0.7789 | 2.1742..2.3598 |
+| sf_cold_low | output_high=0 range=0 | 1.2069..1.3165 | 37.719..40.723 |
+| sf_cold_low | output_high=0 range=1 | 1.1616..1.2711 | 13.901..14.839 |
+| sf_cold_low | output_high=1 range=0 | 1.2095..1.3189 | 3.058..3.3557 |
+| sf_cold_low | output_high=1 range=1 | 1.176..1.285 | 3.3794..3.6654 |
+| sf_cold_high | output_high=0 range=0 | 1.2069..1.3165 | 37.719..40.723 |
+| sf_cold_high | output_high=0 range=1 | 1.1616..1.2711 | 13.901..14.839 |
+| sf_cold_high | output_high=1 range=0 | 1.2095..1.3189 | 3.058..3.3557 |
+| sf_cold_high | output_high=1 range=1 | 1.176..1.285 | 3.3794..3.6654 |
+| sf_hot_low | output_high=0 range=0 | 0.3824..0.3924 | 12.71..13.65 |
+| sf_hot_low | output_high=0 range=1 | 0.3621..0.3761 | 5.1119..5.4374 |
+| sf_hot_low | output_high=1 range=0 | 0.3849..0.3946 | 1.5134..1.7128 |
+| sf_hot_low | output_high=1 range=1 | 0.3777..0.3883 | 1.7052..1.9179 |
+| sf_hot_high | output_high=0 range=0 | 0.3824..0.3924 | 12.71..13.65 |
+| sf_hot_high | output_high=0 range=1 | 0.3621..0.3761 | 5.1119..5.4374 |
+| sf_hot_high | output_high=1 range=0 | 0.3849..0.3946 | 1.5134..1.7128 |
+| sf_hot_high | output_high=1 range=1 | 0.3777..0.3883 | 1.7052..1.9179 |
+| fs_cold_low | output_high=0 range=0 | 1.2854..1.3833 | 32.746..35.303 |
+| fs_cold_low | output_high=0 range=1 | 1.2415..1.3392 | 12.274..13.137 |
+| fs_cold_low | output_high=1 range=0 | 1.2875..1.3851 | 2.4741..2.7654 |
+| fs_cold_low | output_high=1 range=1 | 1.2537..1.351 | 2.8224..3.0928 |
+| fs_cold_high | output_high=0 range=0 | 1.2854..1.3833 | 32.746..35.303 |
+| fs_cold_high | output_high=0 range=1 | 1.2415..1.3392 | 12.274..13.137 |
+| fs_cold_high | output_high=1 range=0 | 1.2875..1.3851 | 2.4741..2.7654 |
+| fs_cold_high | output_high=1 range=1 | 1.2537..1.351 | 2.8224..3.0928 |
+| fs_hot_low | output_high=0 range=0 | 0.4025..0.4074 | 11.072..11.853 |
+| fs_hot_low | output_high=0 range=1 | 0.3802..0.3899 | 4.6212..4.9136 |
+| fs_hot_low | output_high=1 range=0 | 0.405..0.4096 | 1.3802..1.5077 |
+| fs_hot_low | output_high=1 range=1 | 0.3969..0.403 | 1.5674..1.721 |
+| fs_hot_high | output_high=0 range=0 | 0.4025..0.4074 | 11.072..11.853 |
+| fs_hot_high | output_high=0 range=1 | 0.3802..0.3899 | 4.6212..4.9136 |
+| fs_hot_high | output_high=1 range=0 | 0.405..0.4096 | 1.3802..1.5077 |
+| fs_hot_high | output_high=1 range=1 | 0.3969..0.403 | 1.5674..1.721 |
 
 ### powerdown
 
 | corner | parameters | idd_off_na | idd_ramp_off_na | out_off_na | off_us | wake_us | final_fraction |
 |---|---|---|---|---|---|---|---|
-| ss_cold_res_low | range=0 | 2.739 | 0.73933 | 0.26476..0.29144 | 0.2264 | 2.9729..3.0953 | 1.0494 |
-| ss_cold_res_low | range=1 | 2.6662 | 0.13068 | 0.0051762..0.24996 | 0.2011 | 2.8981..3.389 | 1.0494 |
-| ff_hot_res_high | range=0 | 86.89 | 87.149 | 0.46983..0.6224 | 0.2114 | 4.9544..5.2053 | 0.98408 |
-| ff_hot_res_high | range=1 | 86.831 | 86.732 | 0.41666..0.462 | 0.1865 | 4.9031..5.2231 | 0.98408 |
-| sf_cold_low | range=0 | 2.6908 | 0.87542 | 0.25415..0.35035 | 0.282 | 4.6232..5.1918 | 0.61225 |
-| sf_cold_low | range=1 | 2.6811 | 0.13598 | 0.0059482..0.2537 | 0.2451 | 4.5115..5.8156 | 0.61225 |
-| sf_cold_high | range=0 | 3.5418 | 0.9092 | 0.35865..0.43996 | 0.1637 | 4.1386..4.435 | 0.61339 |
-| sf_cold_high | range=1 | 2.7245 | 0.19396 | 0.01177..0.24364 | 0.1389 | 4.0389..4.979 | 0.61339 |
-| sf_hot_low | range=0 | 9.4046 | 9.8789 | 0.48694..0.65968 | 0.201 | 2.5756..3.1198 | 1.8958 |
-| sf_hot_low | range=1 | 9.3705 | 9.5159 | 0.48465..0.4902 | 0.1794 | 2.5352..3.1406 | 1.8958 |
-| sf_hot_high | range=0 | 9.5171 | 9.8804 | 0.47732..0.65191 | 0.1378 | 2.3065..2.5112 | 1.8961 |
-| sf_hot_high | range=1 | 9.4905 | 9.6381 | 0.47719..0.53337 | 0.1228 | 2.2614..2.6002 | 1.8961 |
-| fs_cold_low | range=0 | 3.8579 | 0.44073 | 0.15638..0.53532 | 0.2237 | 5.3822..5.5869 | 0.6149 |
-| fs_cold_low | range=1 | 2.6077 | 0.13821 | 0.0052..0.23543 | 0.1984 | 5.3195..5.8297 | 0.6149 |
-| fs_cold_high | range=0 | 4.457 | 0.74288 | 0.29781..0.68056 | 0.1417 | 5.3567..5.4065 | 0.61553 |
-| fs_cold_high | range=1 | 2.6612 | 0.19175 | 0.0099698..0.22771 | 0.1225 | 5.2946..5.3351 | 0.61553 |
-| fs_hot_low | range=0 | 229.09 | 228.96 | 0.47434..0.61253 | 0.1724 | 2.94..3.3131 | 1.9225 |
-| fs_hot_low | range=1 | 229.01 | 228.38 | 0.32578..0.4637 | 0.156 | 2.9079..3.2973 | 1.9225 |
-| fs_hot_high | range=0 | 232.58 | 232.4 | 0.46625..0.61282 | 0.1251 | 2.7401..2.8821 | 1.9215 |
-| fs_hot_high | range=1 | 232.51 | 231.96 | 0.38183..0.45875 | 0.1145 | 2.705..2.8613 | 1.9215 |
+| ss_cold_res_low | range=0 | 2.8288 | 0.9033 | 0.26477..0.29141 | 0.2268 | 3.6895..3.8642 | 1.0453 |
+| ss_cold_res_low | range=1 | 2.7559 | 0.29475 | 0.0051762..0.24996 | 0.2013 | 3.6323..3.8065 | 1.0453 |
+| ff_hot_res_high | range=0 | 128.69 | 128.95 | 0.46984..0.6224 | 0.2114 | 6.0136..6.2788 | 0.984 |
+| ff_hot_res_high | range=1 | 128.63 | 128.54 | 0.41664..0.462 | 0.1868 | 5.9707..6.2415 | 0.984 |
+| sf_cold_low | range=0 | 2.7895 | 1.0008 | 0.25415..0.35034 | 0.2827 | 5.4857..5.6325 | 0.60943 |
+| sf_cold_low | range=1 | 2.7798 | 0.26139 | 0.0059478..0.2537 | 0.2456 | 5.4099..6.0335 | 0.60943 |
+| sf_cold_high | range=0 | 3.6339 | 1.0287 | 0.35865..0.43951 | 0.1641 | 5.0446..5.1409 | 0.61057 |
+| sf_cold_high | range=1 | 2.818 | 0.31346 | 0.011769..0.24364 | 0.1393 | 4.9731..5.2114 | 0.61057 |
+| sf_hot_low | range=0 | 13.755 | 14.21 | 0.48694..0.65967 | 0.2015 | 2.9728..3.5659 | 1.8918 |
+| sf_hot_low | range=1 | 13.721 | 13.847 | 0.48465..0.49019 | 0.1798 | 2.9392..3.5497 | 1.8918 |
+| sf_hot_high | range=0 | 13.929 | 14.252 | 0.47732..0.65191 | 0.1376 | 2.9606..3.1438 | 1.8921 |
+| sf_hot_high | range=1 | 13.902 | 14.01 | 0.47719..0.53337 | 0.1234 | 2.9249..3.1219 | 1.8921 |
+| fs_cold_low | range=0 | 3.9442 | 0.65667 | 0.15635..0.53532 | 0.2238 | 6.5195..6.6777 | 0.61448 |
+| fs_cold_low | range=1 | 2.6939 | 0.35419 | 0.0052..0.23544 | 0.1986 | 6.4682..6.6265 | 0.61448 |
+| fs_cold_high | range=0 | 4.557 | 0.91376 | 0.29779..0.68056 | 0.1418 | 6.5511..6.6091 | 0.61513 |
+| fs_cold_high | range=1 | 2.7612 | 0.36267 | 0.0099701..0.22771 | 0.1225 | 6.5005..6.5574 | 0.61513 |
+| fs_hot_low | range=0 | 338.56 | 338.44 | 0.47434..0.61253 | 0.1729 | 3.4832..3.9048 | 1.9218 |
+| fs_hot_low | range=1 | 338.48 | 337.86 | 0.32577..0.46371 | 0.1562 | 3.4552..3.8794 | 1.9218 |
+| fs_hot_high | range=0 | 343.72 | 343.57 | 0.46625..0.61281 | 0.1253 | 3.4575..3.6349 | 1.9208 |
+| fs_hot_high | range=1 | 343.65 | 343.13 | 0.38182..0.45875 | 0.1147 | 3.4285..3.6073 | 1.9208 |
+| ss_cold_res_low | code=3 range=0 | 2.8321 | 0.9037 | 0.26482..0.29141 | 0.2098 | 2.5233..5.4954 | 1.552 |
+| ss_cold_res_low | code=3 range=1 | 2.7596 | 0.29513 | 0.0051762..0.25009 | 0.1879 | 2.4797..5.7899 | 1.552 |
+| ff_hot_res_high | code=3 range=0 | 128.65 | 128.91 | 0.46991..0.6224 | 0.2352 | 4.8567..8.4311 | 0.79161 |
+| ff_hot_res_high | code=3 range=1 | 128.59 | 128.49 | 0.41665..0.46251 | 0.1975 | 4.827..8.9329 | 0.79161 |
+| sf_cold_low | code=3 range=0 | 2.7949 | 1.0012 | 0.25435..0.35035 | 0.2437 | 2.9802..7.937 | 1.0942 |
+| sf_cold_low | code=3 range=1 | 2.7854 | 0.26181 | 0.005948..0.25395 | 0.2166 | 2.8841..8.3595 | 1.0942 |
+| sf_cold_high | code=3 range=0 | 3.6411 | 1.0331 | 0.35865..0.43905 | 0.1356 | 2.58..7.1652 | 1.0988 |
+| sf_cold_high | code=3 range=1 | 2.8275 | 0.31784 | 0.011769..0.24374 | 0.1186 | 2.6324..7.6294 | 1.0988 |
+| sf_hot_low | code=3 range=0 | 13.694 | 14.148 | 0.48701..0.65967 | 0.2194 | 2.6877..5.8642 | 1.2293 |
+| sf_hot_low | code=3 range=1 | 13.662 | 13.785 | 0.48523..0.49019 | 0.1953 | 2.7985..6.2394 | 1.2293 |
+| sf_hot_high | code=3 range=0 | 13.868 | 14.19 | 0.47755..0.65191 | 0.1563 | 2.7281..5.361 | 1.2294 |
+| sf_hot_high | code=3 range=1 | 13.846 | 13.948 | 0.47856..0.53336 | 0.1358 | 2.8362..5.7348 | 1.2294 |
+| fs_cold_low | code=3 range=0 | 3.9506 | 0.65709 | 0.15635..0.53508 | 0.1931 | 3.8171..7.3625 | 1.1003 |
+| fs_cold_low | code=3 range=1 | 2.7017 | 0.35461 | 0.0052..0.23558 | 0.1726 | 3.786..7.7333 | 1.1003 |
+| fs_cold_high | code=3 range=0 | 4.5694 | 0.91814 | 0.29779..0.68072 | 0.1152 | 3.84..6.585 | 1.1022 |
+| fs_cold_high | code=3 range=1 | 2.7733 | 0.36704 | 0.00997..0.22778 | 0.1052 | 3.8149..7.0082 | 1.1022 |
+| fs_hot_low | code=3 range=0 | 338.56 | 338.43 | 0.47474..0.61253 | 0.1906 | 3.0732..5.3064 | 1.2419 |
+| fs_hot_low | code=3 range=1 | 338.49 | 337.86 | 0.32577..0.46604 | 0.1722 | 3.0955..5.6442 | 1.2419 |
+| fs_hot_high | code=3 range=0 | 343.72 | 343.57 | 0.46674..0.61281 | 0.1425 | 3.0877..4.8873 | 1.2417 |
+| fs_hot_high | code=3 range=1 | 343.67 | 343.13 | 0.38181..0.46219 | 0.1264 | 3.1121..5.2228 | 1.2417 |
+
+### slope
+
+| corner | parameters | spread_code2_pct | step_ppm_c | slope_code0_ppm_c | slope_code3_ppm_c |
+|---|---|---|---|---|---|
+| ss_cold_res_low |  | 4.7383 | 1701.8 | 3946 | -1207.4 |
+| ff_hot_res_high |  | -4.9661 | 1370.6 | 3044.3 | -1798 |
+| sf_cold_low |  | -4.7608 | 1377.9 | 3075.1 | -1783.6 |
+| sf_cold_high |  | -4.8415 | 1384.6 | 3068.2 | -1806.1 |
+| sf_hot_low |  | 4.0409 | 1679.6 | 3876.8 | -1246.7 |
+| sf_hot_high |  | 3.9693 | 1681.9 | 3869 | -1259.6 |
+| fs_cold_low |  | -4.6455 | 1382.6 | 3075 | -1781.8 |
+| fs_cold_high |  | -4.688 | 1384.3 | 3070.9 | -1790 |
+| fs_hot_low |  | 4.4641 | 1689.1 | 3905.8 | -1221.3 |
+| fs_hot_high |  | 4.381 | 1688.5 | 3896.4 | -1229 |
+
+### slope_loop
+
+| corner | parameters | pm_deg | it_ratio | tail_vds_v |
+|---|---|---|---|---|
+| ss_cold_res_low |  | 69.82 | 1.6469 | 0.28992 |
+| ff_hot_res_high |  | 78.479 | 0.73931 | 0.21301 |
+| sf_cold_low |  | 75.096 | 2.0646 | 0.34686 |
+| sf_cold_high |  | 75.052 | 2.065 | 0.35139 |
+| sf_hot_low |  | 71.328 | 0.53292 | 0.19997 |
+| sf_hot_high |  | 71.341 | 0.53291 | 0.20413 |
+| fs_cold_low |  | 75.308 | 2.0555 | 0.2944 |
+| fs_cold_high |  | 75.254 | 2.0557 | 0.29819 |
+| fs_hot_low |  | 72.138 | 0.52816 | 0.1478 |
+| fs_hot_high |  | 72.163 | 0.52846 | 0.15162 |
+
+### code_step
+
+| corner | parameters | settle_us |
+|---|---|---|
+| ss_cold_res_low | range=0 | 0.6633..0.8111 |
+| ss_cold_res_low | range=1 | 0.587..0.7221 |
+| ff_hot_res_high | range=0 | 1.1656..1.2603 |
+| ff_hot_res_high | range=1 | 1.0836..1.1726 |
+| sf_cold_low | range=0 | 1.0559..1.4762 |
+| sf_cold_low | range=1 | 0.9381..1.3347 |
+| sf_cold_high | range=0 | 1.0496..1.4578 |
+| sf_cold_high | range=1 | 0.9319..1.3162 |
+| sf_hot_low | range=0 | 0.7595..0.9623 |
+| sf_hot_low | range=1 | 0.6813..0.874 |
+| sf_hot_high | range=0 | 0.7633..0.961 |
+| sf_hot_high | range=1 | 0.6851..0.8728 |
+| fs_cold_low | range=0 | 0.9727..1.3706 |
+| fs_cold_low | range=1 | 0.8628..1.2351 |
+| fs_cold_high | range=0 | 0.9677..1.3536 |
+| fs_cold_high | range=1 | 0.858..1.218 |
+| fs_hot_low | range=0 | 0.7403..0.9436 |
+| fs_hot_low | range=1 | 0.6648..0.8581 |
+| fs_hot_high | range=0 | 0.7452..0.9431 |
+| fs_hot_high | range=1 | 0.6697..0.8576 |
 
 ### Rows at these corners
 
-- iout_typical: missed on the schematic: 92.3351 % (at least -3, at most 3) at fs_hot_low output_high=0; 31 values from -38.822 to 92.335, 27 outside
+- iout_typical: missed on the schematic: 92.2584 % (at least -3, at most 3) at fs_hot_low output_high=0; 32 values from -39.105 to 92.258, 28 outside
 - range_ratio: met on the schematic: 3.99999 (at least 3.92, at most 4.08) at ff_hot_res_high output_high=0; 20 values from 4 to 4
-- gmr_typical: missed on the schematic: 5.09564 % (at least -0.2, at most 0.2) at sf_cold_high output_high=0 range=0; 40 values from -4.4688 to 5.0956, 40 outside
-- gmr: met on the schematic: 5.09564 % (at least -9.8, at most 9.8) at sf_cold_high output_high=0 range=0; 40 values from -4.4688 to 5.0956
-- line: met on the schematic: 0.185789 % (at most 1) at sf_cold_low output_high=0 range=0; 80 values from 0.0015027 to 0.18579
-- line_stretch: met on the schematic: 0.185789 % (at most 0.3) at sf_cold_low output_high=0 range=0; 80 values from 0.0015027 to 0.18579
-- supply_current: missed on the schematic: 126.562 uA (at most 100) at fs_hot_low range=0; 20 values from 40.207 to 126.56, 8 outside
-- startup_time: met on the schematic: 7.1984 us (at most 20) at sf_cold_low ramp_us=1 range=1; 40 values from 0 to 7.1984
-- startup_lock: met on the schematic: 0.612255 (at least 0.25) at sf_cold_low ramp_us=1 range=0; 40 values from 0.61225 to 1.9225
+- gmr_typical: missed on the schematic: 4.8387 % (at least -0.2, at most 0.2) at sf_cold_high output_high=0 range=0; 40 values from -4.4824 to 4.8387, 40 outside
+- gmr: met on the schematic: 4.8387 % (at least -9.8, at most 9.8) at sf_cold_high output_high=0 range=0; 40 values from -4.4824 to 4.8387
+- line: met on the schematic: 0.186733 % (at most 1) at sf_cold_low output_high=0 range=0; 80 values from 0.0035665 to 0.18673
+- line_stretch: met on the schematic: 0.186733 % (at most 0.3) at sf_cold_low output_high=0 range=0; 80 values from 0.0035665 to 0.18673
+- supply_current: missed on the schematic: 150.983 uA (at most 100) at fs_hot_low range=0; 20 values from 57.317 to 150.98, 8 outside
+- startup_time: met on the schematic: 7.0892 us (at most 20) at sf_cold_low ramp_us=1 range=1; 40 values from 0 to 7.0892
+- startup_lock: met on the schematic: 0.609427 (at least 0.25) at sf_cold_low ramp_us=1 range=0; 40 values from 0.60943 to 1.9218
 - startup_current: met on the schematic: 0.409438 % (at most 1) at fs_cold_high ramp_us=1 range=0; 40 values from 0.00019186 to 0.40944
-- phase_margin: met on the schematic: 73.882 deg (at least 60) at sf_hot_low range=0; 20 values from 73.882 to 75.737
-- range_settling: met on the schematic: 1.8731 us (at most 2) at sf_cold_low output_high=1; 40 values from 0.5071 to 1.8731
-- noise: measured on the schematic: 15.3777 pA/rtHz (no limit) at ss_cold_res_low; 10 values from 10.034 to 24.139
-- zero_state_release: met on the schematic: 5.508 us (at most 20) at fs_cold_low range=0; 20 values from 2.4139 to 5.508
-- zero_state_lock: met on the schematic: 0.612255 (at least 0.25) at sf_cold_low range=0; 20 values from 0.61225 to 1.9225
+- phase_margin: met on the schematic: 75.675 deg (at least 60) at sf_hot_high range=0; 20 values from 75.675 to 77.237
+- range_settling: met on the schematic: 1.88 us (at most 2) at sf_cold_low output_high=1; 40 values from 0.5072 to 1.88
+- noise: measured on the schematic: 14.9968 pA/rtHz (no limit) at ss_cold_res_low; 10 values from 9.5434 to 23.576
+- zero_state_release: met on the schematic: 6.6697 us (at most 20) at fs_cold_low range=0; 20 values from 3.0928 to 6.6697
+- zero_state_lock: met on the schematic: 0.609426 (at least 0.25) at sf_cold_low range=0; 20 values from 0.60943 to 1.9218
 - loop_gain: met on the schematic: 38.198 dB (at least 30) at fs_hot_low range=0; 20 values from 38.198 to 41.272
-- output_resistance: met on the schematic: 268.8 V (at least 100) at sf_hot_low output_high=1 range=1; 40 values from 268.8 to 2261
-- supply_ripple: missed on the schematic: 10.8067 %/V (at most 10) at sf_cold_low output_high=0 range=0; 40 values from 3.3686 to 10.807, 1 outside
-- supply_step: met on the schematic: 1.3539 us (at most 2) at fs_cold_low output_high=1 range=0; 80 values from 0.0533 to 1.3539
-- powerdown_current: met on the schematic: 232.58 nA (at most 2000) at fs_hot_high range=0; 20 values from 2.6077 to 232.58
-- powerdown_current_typical: missed on the schematic: 232.58 nA (at most 20) at fs_hot_high range=0; 20 values from 2.6077 to 232.58, 6 outside
-- powerdown_ramp_current: met on the schematic: 232.4 nA (at most 2000) at fs_hot_high range=0; 20 values from 0.13068 to 232.4
-- powerdown_ramp_current_typical: missed on the schematic: 232.4 nA (at most 20) at fs_hot_high range=0; 20 values from 0.13068 to 232.4, 6 outside
-- powerdown_output: met on the schematic: 0.68056 nA (at most 20) at fs_cold_high range=0; 41 values from 0.0051762 to 0.68056
-- powerdown_off_time: met on the schematic: 0.282 us (at most 2) at sf_cold_low range=0; 20 values from 0.1145 to 0.282
-- powerdown_wake: met on the schematic: 5.8297 us (at most 20) at fs_cold_low range=1; 60 values from 2.2614 to 5.8297
-- powerdown_lock: met on the schematic: 0.61225 (at least 0.25) at sf_cold_low range=0; 20 values from 0.61225 to 1.9225
+- output_resistance: met on the schematic: 269.1 V (at least 100) at sf_hot_low output_high=1 range=1; 40 values from 269.1 to 2234
+- supply_ripple: missed on the schematic: 11.056 %/V (at most 10) at sf_cold_low output_high=0 range=0; 40 values from 3.6438 to 11.056, 3 outside
+- supply_step: met on the schematic: 1.3851 us (at most 2) at fs_cold_low output_high=1 range=0; 80 values from 0.3621 to 1.3851
+- powerdown_current: met on the schematic: 343.72 nA (at most 2000) at fs_hot_high range=0; 20 values from 2.6939 to 343.72
+- powerdown_current_typical: missed on the schematic: 343.72 nA (at most 20) at fs_hot_high range=0; 20 values from 2.6939 to 343.72, 6 outside
+- powerdown_ramp_current: met on the schematic: 343.57 nA (at most 2000) at fs_hot_high range=0; 20 values from 0.26139 to 343.57
+- powerdown_ramp_current_typical: missed on the schematic: 343.57 nA (at most 20) at fs_hot_high range=0; 20 values from 0.26139 to 343.57, 6 outside
+- powerdown_output: met on the schematic: 0.68056 nA (at most 20) at fs_cold_high range=0; 40 values from 0.0051762 to 0.68056
+- powerdown_off_time: met on the schematic: 0.2827 us (at most 2) at sf_cold_low range=0; 20 values from 0.1147 to 0.2827
+- powerdown_wake: met on the schematic: 6.6777 us (at most 20) at fs_cold_low range=0; 60 values from 2.9249 to 6.6777
+- powerdown_lock: met on the schematic: 0.60943 (at least 0.25) at sf_cold_low range=0; 20 values from 0.60943 to 1.9218
+- startup_time_code3: met on the schematic: 8.9674 us (at most 20) at ff_hot_res_high code=3 ramp_us=1 range=1; 40 values from 0 to 8.9674
+- startup_lock_code3: met on the schematic: 0.791605 (at least 0.25) at ff_hot_res_high code=3 ramp_us=1 range=1; 40 values from 0.79161 to 1.552
+- powerdown_current_code3: met on the schematic: 343.72 nA (at most 2000) at fs_hot_high code=3 range=0; 20 values from 2.7017 to 343.72
+- powerdown_wake_code3: met on the schematic: 8.9329 us (at most 20) at ff_hot_res_high code=3 range=1; 60 values from 2.4797 to 8.9329
+- powerdown_lock_code3: met on the schematic: 0.79161 (at least 0.25) at ff_hot_res_high code=3 range=0; 20 values from 0.79161 to 1.552
+- slope_flat_typical: missed on the schematic: -4.9661 % (at least -3, at most 3) at ff_hot_res_high; 10 values from -4.9661 to 4.7383, 10 outside
+- slope_flat: met on the schematic: -4.9661 % (at least -6, at most 6) at ff_hot_res_high; 10 values from -4.9661 to 4.7383
+- slope_step: met on the schematic: 1370.6 ppm/K (at least 1000) at ff_hot_res_high; 10 values from 1370.6 to 1701.8
+- slope_code0: measured on the schematic: 3946 ppm/K (no limit) at ss_cold_res_low; 10 values from 3044.3 to 3946
+- slope_ref_phase_margin: met on the schematic: 69.82 deg (at least 60) at ss_cold_res_low; 10 values from 69.82 to 78.479
+- code_settling: met on the schematic: 1.4762 us (at most 5) at sf_cold_low range=0; 40 values from 0.587 to 1.4762
 
 ## build/crossings_margins.log
 
-`signoff sim crossings/crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high --at range=0 --at output_high=0 -j 6`
+`signoff sim crossings/crossings.toml margins --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high --at range=0 --at output_high=0 -j 8`
 
-Schematic of mode_driver, cgm_core, cascode_bias, range_driver, output_slice; runs in build/crossings_margins/spec
+Schematic of mode_driver, cgm_core, slope_ref, cascode_bias, range_driver and 1 more; runs in build/crossings_margins/spec
 
 ### margins
 
