@@ -20,6 +20,7 @@ from model.records import read_csv, source_commit  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 COLOURS = dict(zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:cyan", "tab:orange")))
 PLOTS_RUN = "make plots (range 0, outputs at 0.4 V, extracted core)"
+INTO_TAILS_RUN = "make plots (range 0, outputs into replica tails, extracted core)"
 SWEEP_RUN = "make sweep (model from unit-device runs, transistors with the extracted core)"
 
 
@@ -80,7 +81,7 @@ def startup(runs, out, commit):
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, PLOTS_RUN, commit)
+    footer(figure, INTO_TAILS_RUN, commit)
     save(figure, Path(out) / "startup.png")
 
 
@@ -136,7 +137,7 @@ def powerdown(runs, out, commit):
         axis.title.set_fontsize(8)
     axes[1].legend(fontsize=7, loc="upper right")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, PLOTS_RUN.replace("outputs at 0.4 V", "outputs into replica tails"), commit)
+    footer(figure, INTO_TAILS_RUN, commit)
     save(figure, Path(out) / "powerdown.png")
 
 
