@@ -170,14 +170,15 @@ def slope_lines(points, runs):
         circuit = {key: value for key, value in circuit_ua.items() if key[0] == code}
         code_runs = {key: pair for key, pair in runs.items() if key[0] == code}
         by_temperature = {temperature: value for (_, temperature), value in circuit.items()}
-        transistor_slopes.append(slope.slope_ppm_c(by_temperature))
+        circuit_current, circuit_slope, circuit_spread = slope.figures_of(by_temperature)
+        transistor_slopes.append(circuit_slope)
         lines += [
             f"model_code{code}_iout_ua = {current * 1e6:.5f}",
             f"model_code{code}_slope_ppm_c = {slope_ppm:.1f}",
             f"model_code{code}_spread_pct = {spread:.3f}",
-            f"code{code}_iout_ua = {by_temperature[slope.REFERENCE]:.5f}",
-            f"code{code}_slope_ppm_c = {transistor_slopes[-1]:.1f}",
-            f"code{code}_spread_pct = {slope.spread_pct(by_temperature):.3f}",
+            f"code{code}_iout_ua = {circuit_current:.5f}",
+            f"code{code}_slope_ppm_c = {circuit_slope:.1f}",
+            f"code{code}_spread_pct = {circuit_spread:.3f}",
             f"model_code{code}_error_pct = {both_windows_error(model, code_runs):.4f}",
         ]
 

@@ -53,7 +53,7 @@ def code_figures(columns):
     try:
         for code in design.CODES:
             currents = code_currents(columns, code)
-            figures[code] = (currents[slope.REFERENCE], slope.slope_ppm_c(currents), slope.spread_pct(currents))
+            figures[code] = slope.figures_of(currents)
         return figures, slope.step_ppm_c([figures[code][1] for code in design.CODES])
     except ModelError as problem:
         raise MeasureError(str(problem)) from None

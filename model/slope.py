@@ -72,10 +72,6 @@ def figures_of(currents):
     return measured(measure_slope.code_figures, list(currents), list(currents.values()))
 
 
-def reference_current(currents):
-    return figures_of(currents)[0]
-
-
 def slope_ppm_c(currents):
     return figures_of(currents)[1]
 
@@ -96,5 +92,5 @@ def code_figures(points, range_=0):
         currents = {point.temperature: point.output(code, range_) for point in points}
         if len(currents) != len(points):
             raise ModelError("two points at one temperature")
-        figures[code] = (reference_current(currents), slope_ppm_c(currents), spread_pct(currents))
+        figures[code] = figures_of(currents)
     return figures
