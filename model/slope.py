@@ -72,14 +72,6 @@ def figures_of(currents):
     return measured(measure_slope.code_figures, list(currents), list(currents.values()))
 
 
-def slope_ppm_c(currents):
-    return figures_of(currents)[1]
-
-
-def spread_pct(currents):
-    return figures_of(currents)[2]
-
-
 def step_ppm_c(slopes):
     """The least fall of the slope from one code to the next; slopes that rise with the code read negative."""
     return measured(measure_slope.least_step, list(slopes))

@@ -372,21 +372,20 @@ def test_slope_falls_with_the_code():
 ])
 def test_slope_and_spread_known_values(currents, slope_ppm, spread):
     # a factor of 2 or a swapped sign in either figure misses these
-    assert slope.slope_ppm_c(currents) == pytest.approx(slope_ppm, rel=1e-12)
-    assert slope.spread_pct(currents) == pytest.approx(spread, rel=1e-12)
+    _, measured_slope, measured_spread = slope.figures_of(currents)
+    assert measured_slope == pytest.approx(slope_ppm, rel=1e-12)
+    assert measured_spread == pytest.approx(spread, rel=1e-12)
 
 
 def test_slope_ignores_the_order_of_temperatures():
-    assert slope.slope_ppm_c({125: 23.0, 27: 20.0, -40: 19.0}) == pytest.approx(4 / (20 * 165) * 1e6, rel=1e-12)
+    assert slope.figures_of({125: 23.0, 27: 20.0, -40: 19.0})[1] == pytest.approx(4 / (20 * 165) * 1e6, rel=1e-12)
 
 
 @pytest.mark.parametrize("currents", [{-40: 19.0, 25: 20.0, 125: 23.0}, {27: 20.0}, {-40: 19.0, 27: 0.0, 125: 23.0},
                                       {-40: float("nan"), 27: 20.0, 125: 23.0}])
 def test_slope_without_27c_or_with_bad_currents_fails(currents):
     with pytest.raises(core.ModelError):
-        slope.slope_ppm_c(currents)
-    with pytest.raises(core.ModelError):
-        slope.spread_pct(currents)
+        slope.figures_of(currents)
 
 
 @pytest.mark.parametrize("slopes, step", [([3400, 1800, 300, -1300], 1500), ([3400, 1900, 300, -1300], 1500),
