@@ -1,4 +1,4 @@
-* powerdown: supply ramp with enable low, then enable high, low, high and a 100 ns low pulse, outputs into replica tails
+* powerdown: supply ramp with enable low, then enable high, low, high and low pulses of 100 ns, 20 ns and 1 us, outputs into replica tails
 
 .include design/output_bank.spice
 .include design/cgm_bias.spice
@@ -9,20 +9,23 @@
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 vgnd vss 0 0
-erange rdrv 0 vdd 0 {range}
-rrange rdrv range 1k
+
+* range and the code pins through 1 kohm to the rail they select, so a pin held high draws
+* from vsup and the supply readings include any current it takes
+rrange_high vdd range {1k + (1 - range)*1T}
+rrange_low range vss {1k + range*1T}
+rslope1_high vdd slope1 {1k + (1 - floor(code/2))*1T}
+rslope1_low slope1 vss {1k + floor(code/2)*1T}
+rslope0_high vdd slope0 {1k + (1 - code + 2*floor(code/2))*1T}
+rslope0_low slope0 vss {1k + (code - 2*floor(code/2))*1T}
 
 * enable through 1 kohm with 1 ns edges: low through the ramp, high at 30 us, low at 60 us,
-* high at 90 us, and low from 120 us to 120.1 us
+* high at 90 us, then low for 100 ns at 120 us, 20 ns at 145 us and 1 us at 170 us
 venable edrv 0 pwl(0 0 30u 0 30.001u {vdd} 60u {vdd} 60.001u 0 90u 0 90.001u {vdd}
-+ 120u {vdd} 120.001u 0 120.1u 0 120.101u {vdd})
++ 120u {vdd} 120.001u 0 120.1u 0 120.101u {vdd}
++ 145u {vdd} 145.001u 0 145.02u 0 145.021u {vdd}
++ 170u {vdd} 170.001u 0 171u 0 171.001u {vdd})
 renable edrv enable 1k
-
-* slope code, pins through 1 kohm from the supply
-eslope1 slope1_drive 0 vdd 0 {floor(code/2)}
-eslope0 slope0_drive 0 vdd 0 {code - 2*floor(code/2)}
-rslope1 slope1_drive slope1 1k
-rslope0 slope0_drive slope0 1k
 
 xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 
@@ -51,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vsup) i(vload1) i(vload2) i(vload3) i(vload4) v(nominal_node)
-tran 10n 150u
+tran 10n 196u
 meas tran nominal find v(nominal_node) at=0
 let nominal_ua = nominal * 1e6
 echo "nominal_ua = $&nominal_ua"
@@ -60,6 +63,10 @@ echo "edge_off_us = 60"
 echo "edge_on_again_us = 90"
 echo "edge_pulse_us = 120"
 echo "edge_pulse_end_us = 120.1"
+echo "edge_pulse_us = 145"
+echo "edge_pulse_end_us = 145.02"
+echo "edge_pulse_us = 170"
+echo "edge_pulse_end_us = 171"
 
 * the post step reads the currents while off, the finals and the edge times from the trace
 let i_vdd = -i(vsup)

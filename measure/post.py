@@ -31,8 +31,9 @@ def startup(folder):
         except settle.NotSettled:
             lines.append(f"not_settled = {OUTPUTS.index(name) + 1}")
             lines.append("settle_us = nan")
-            continue
-        lines.append(f"settle_us = {time * 1e6:.4f}")
+        else:
+            lines.append(f"settle_us = {time * 1e6:.4f}")
+        lines.append(f"peak_ratio = {settle.peak_ratio(table['time'], current, start):.4f}")
     return lines
 
 
@@ -159,20 +160,27 @@ def window_mean(time, signal, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
-POWERDOWN_EDGES = ("on", "off", "on_again", "pulse", "pulse_end")
 # while off, the 5 us before the next rising edge; finals 100 ns before each falling edge and the end
 OFF_WINDOW = (5.1e-6, 0.1e-6)
 FINAL_BEFORE = 0.1e-6
 
 
 def powerdown(folder):
+    """Enable rises after the ramp (on), falls (off), rises again (on_again), then drops for each
+    low pulse in turn; every time on ends 100 ns before the next falling edge or the trace's end."""
     figures = read_figures(folder / "run.log")
     nominal = one_figure(figures, "nominal_ua") * 1e-6
-    edges = [one_figure(figures, f"edge_{name}_us") * 1e-6 for name in POWERDOWN_EDGES]
-    on, off, on_again, pulse, pulse_end = edges
+    on, off, on_again = (one_figure(figures, f"edge_{name}_us") * 1e-6 for name in ("on", "off", "on_again"))
+    pulses = [value * 1e-6 for value in figures.get("edge_pulse_us", [])]
+    pulse_ends = [value * 1e-6 for value in figures.get("edge_pulse_end_us", [])]
+    if not pulses:
+        raise MeasureError("figure edge_pulse_us missing from the log")
+    if len(pulse_ends) != len(pulses):
+        raise MeasureError("edge_pulse_us and edge_pulse_end_us differ in number")
     table = read_table(folder / "powerdown.txt")
     time = table["time"]
-    if not (time[0] <= on - OFF_WINDOW[0] and np.all(np.diff(edges) > 0) and pulse_end < time[-1]):
+    edges = [on, off, on_again] + [edge for pair in zip(pulses, pulse_ends) for edge in pair]
+    if not (time[0] <= on - OFF_WINDOW[0] and np.all(np.diff(edges) > 0) and edges[-1] < time[-1]):
         raise MeasureError("enable edges lie outside the trace or out of order")
     if "i_vdd" not in table:
         raise MeasureError("column i_vdd missing")
@@ -188,14 +196,20 @@ def powerdown(folder):
 
     # an output that stays locked at zero, or never turns off, has no time: nan is no value, so
     # its row cannot pass, while the figures of the currents are still judged
-    ends = (off, pulse, time[-1])
+    rises = [on, on_again] + pulse_ends
+    ends = [off] + pulses + [time[-1]]
     for number, current in enumerate(outputs, start=1):
         for end in ends:
             lines.append(f"final_fraction = {np.interp(end - FINAL_BEFORE, time, current) / nominal:.5g}")
-        for start, stop in zip((on, on_again, pulse_end), ends):
+        for start, stop in zip(rises, ends):
             span = time <= stop
             lines += timed("wake_us", number, current[span][-1], nominal, "locked", "not_settled",
                            settle.settle_time, time[span], current[span], start)
+            final = np.interp(stop - FINAL_BEFORE, time, current)
+            if abs(final) < 0.01 * nominal:
+                lines.append("peak_ratio = nan")
+            else:
+                lines.append(f"peak_ratio = {settle.peak_ratio(time, current, start, stop - FINAL_BEFORE):.4f}")
         span = time <= on_again
         level = np.interp(off, time, current)
         lines += timed("off_us", number, level, nominal, "not_on", "still_on",

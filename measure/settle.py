@@ -83,7 +83,6 @@ def peak_step(time, signal, start, stop):
     return float(np.max(np.abs(signal[window] - before)))
 
 
-
 def step_extremes(time, signal, start, stop):
     """Highest and lowest signal within [start, stop] against the levels before and after a step.
 
@@ -101,3 +100,18 @@ def step_extremes(time, signal, start, stop):
     peak = np.max(np.abs(signal[window])) / levels.max()
     floor = np.min(signal[window] * np.sign(signal[-1])) / levels.min()
     return float(peak), float(floor)
+
+
+def peak_ratio(time, signal, start, stop=None):
+    """Largest magnitude of signal within [start, stop] over its magnitude at stop (the end of
+    the trace by default), so a clean rise gives 1 and an overshoot to twice the final 2."""
+    time, signal = check_trace(time, signal)
+    if stop is None:
+        stop = time[-1]
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("window outside the trace")
+    final = abs(np.interp(stop, time, signal))
+    if final == 0:
+        raise MeasureError("final value is zero, so the ratio has no scale")
+    window = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(signal[window])) / final)

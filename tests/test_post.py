@@ -13,6 +13,7 @@ def test_startup_settling_per_output(tmp_path):
     assert code == 0
     expected = [tau * np.log(100) * 1e6 for tau in TAUS]
     assert figures["settle_us"] == pytest.approx(expected, rel=0.02)
+    assert figures["peak_ratio"] == pytest.approx([1.0] * 4, abs=1e-3)
 
 
 def test_startup_garbled_fails(tmp_path):

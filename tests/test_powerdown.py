@@ -77,3 +77,30 @@ def test_fall_time_zero_level_fails():
     time = np.linspace(0, 20e-6, 401)
     with pytest.raises(MeasureError):
         fall_time(time, np.zeros_like(time), 2e-6, 0.0)
+
+
+PULSE_PEAKS = ((1.0, 1.3, 1.0, 2.5, 1.0), (1.8, 1.0, 1.0, 1.0, 1.0), (1.0, 1.0, 1.0, 1.0, 3.2), (1.0, 1.0, 1.2, 1.0, 1.0))
+
+
+def test_powerdown_peak_after_every_rise(tmp_path):
+    code, figures, _ = run_post("powerdown", "powerdown_pulses", tmp_path)
+    assert code == 0
+    # after the ramp, after enable low, and after the pulses of 100 ns, 20 ns and 1 us, outputs in order
+    assert figures["peak_ratio"] == pytest.approx([peak for peaks in PULSE_PEAKS for peak in peaks], rel=1e-6)
+    # each spike ends 1.5 us after its rise, and a wake without one is settled at once
+    wakes = [1.5 if peak != 1.0 else 0.0 for peaks in PULSE_PEAKS for peak in peaks]
+    assert figures["wake_us"] == pytest.approx(wakes, abs=0.02)
+    assert figures["final_fraction"] == pytest.approx([1.0] * 20, rel=1e-6)
+
+
+def test_powerdown_clean_wakes_peak_at_one(tmp_path):
+    code, figures, _ = run_post("powerdown", "powerdown_edges", tmp_path)
+    assert code == 0
+    assert figures["peak_ratio"] == pytest.approx([1.0] * 12, abs=1e-3)
+
+
+def test_powerdown_locked_output_has_no_peak(tmp_path):
+    code, figures, _ = run_post("powerdown", "powerdown_locked", tmp_path)
+    assert code == 0
+    peaks = figures["peak_ratio"]
+    assert np.isnan(peaks[4]) and np.isnan(peaks[5])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.settle import peak_step, settle_time, step_extremes
+from measure.settle import peak_ratio, peak_step, settle_time, step_extremes
 from measure.table import MeasureError
 
 TAU = 1e-6
@@ -133,3 +133,37 @@ def test_zero_level_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
         step_extremes(time, np.zeros(11), 0.0, 1e-6)
+
+
+def test_clean_rise_has_peak_ratio_one():
+    time, signal = rising()
+    assert peak_ratio(time, signal, 0.0) == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.3), (0.3, 1.0)])
+def test_peak_ratio_takes_the_larger_overshoot(first, second):
+    time, signal = glitches(first, second)
+    assert peak_ratio(time, signal, 1e-6) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_peak_ratio_of_a_negative_current():
+    time, signal = glitches(0.5, 0.0)
+    assert peak_ratio(time, -signal, 1e-6) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_peak_ratio_judges_only_its_window():
+    time, signal = glitches(1.0, 0.3)
+    assert peak_ratio(time, signal, 3e-6) == pytest.approx(1.3, rel=1e-9)
+    assert peak_ratio(time, signal, 1e-6, 4e-6) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_peak_ratio_of_a_zero_final_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        peak_ratio(time, np.zeros(11), 0.0)
+
+
+def test_peak_ratio_window_outside_trace_fails():
+    time, signal = rising()
+    with pytest.raises(MeasureError):
+        peak_ratio(time, signal, 30 * TAU)

@@ -154,6 +154,38 @@ def powerdown_case(folder, log=POWERDOWN_LOG, locked=None, stuck=None, supply=Tr
     (folder / "run.log").write_text(log)
 
 
+# rises of the pulses case (after the ramp, after enable low, after pulses of 100 ns, 20 ns and
+# 1 us) and each output's peak over its final current after each rise
+PULSE_EDGES = ((120e-6, 120.1e-6), (145e-6, 145.02e-6), (170e-6, 171e-6))
+PULSE_PEAKS = ((1.0, 1.3, 1.0, 2.5, 1.0), (1.8, 1.0, 1.0, 1.0, 1.0), (1.0, 1.0, 1.0, 1.0, 3.2), (1.0, 1.0, 1.2, 1.0, 1.0))
+
+
+def powerdown_pulses_case(folder):
+    """Outputs that step straight to 20 uA at each rise and to zero at each fall, with a 0.5 us
+    spike to PULSE_PEAKS times 20 uA starting 1 us after each rise."""
+    folder.mkdir(exist_ok=True)
+    rises = [30e-6, 90e-6] + [end for _, end in PULSE_EDGES]
+    falls = [60e-6] + [start for start, _ in PULSE_EDGES] + [1.0]
+    # 100 ns steps, and 10 ns for 3 us after each edge
+    fine = [edge + np.linspace(0, 3e-6, 301) for edge in rises + falls[:-1]]
+    time = np.unique(np.round(np.concatenate([np.linspace(0, 196e-6, 1961)] + fine), 12))
+    on = np.zeros_like(time, dtype=bool)
+    for rise, fall in zip(rises, falls):
+        on |= (time >= rise) & (time <= fall)
+    columns = {"time": time, "i_vdd": np.where(time < 30e-6, 3e-9, np.where(on, 100e-6, 5e-9))}
+    for k, peaks in enumerate(PULSE_PEAKS, start=1):
+        current = np.where(on, 20e-6, 0.0)
+        for rise, peak in zip(rises, peaks):
+            spike = (time >= rise + 1e-6) & (time < rise + 1.5e-6)
+            current = np.where(spike, peak * 20e-6, current)
+        columns[f"i_out{k}"] = current
+    write_table(folder / "powerdown.txt", columns)
+    log = "nominal_ua = 20\nedge_on_us = 30\nedge_off_us = 60\nedge_on_again_us = 90\n"
+    for start, end in PULSE_EDGES:
+        log += f"edge_pulse_us = {start * 1e6:.6g}\nedge_pulse_end_us = {end * 1e6:.6g}\n"
+    (folder / "run.log").write_text(log)
+
+
 def output_resistance_case(folder, log):
     folder.mkdir(exist_ok=True)
     (folder / "run.log").write_text(log)
@@ -312,6 +344,7 @@ if __name__ == "__main__":
     powerdown_case(HERE / "powerdown_locked", locked=2, stuck=3)
     powerdown_case(HERE / "powerdown_no_pulse", log=POWERDOWN_LOG.replace("edge_pulse_us = 120\n", ""))
     powerdown_case(HERE / "powerdown_no_supply", supply=False)
+    powerdown_pulses_case(HERE / "powerdown_pulses")
     model_cases()
     output_resistance_case(HERE / "output_resistance",
                            "hold_current_a = 2e-05\nhold_v = 0.4\nstep_v = 0.45\nstep_change_a = -2e-09\n")
