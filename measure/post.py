@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, output, settle, slope, supply
+from . import dips, loop, output, settle, slope, supply
 from .table import MeasureError, one_figure, read_figures, read_table
 
 OUTPUTS = ("out1", "out2", "out3", "out4")
@@ -228,6 +228,37 @@ def timed(name, number, level, nominal, idle, late, measure, *arguments):
         return [f"{late} = {number}", f"{name} = nan"]
 
 
+def brownout(folder):
+    """Each dip's recovery, judged against the current just before the supply started to fall;
+    the window of a dip ends where the next one starts, or at the end of the trace."""
+    figures = read_figures(folder / "run.log")
+    nominal = one_figure(figures, "nominal_ua") * 1e-6
+    edges = [[value * 1e-6 for value in figures.get(f"dip_{name}_us", [])] for name in ("start", "rise", "return")]
+    table = read_table(folder / "brownout.txt")
+    time = table["time"]
+    outputs = output_columns(table)
+    windows = dips.windows(*edges, time[-1])
+
+    lines = []
+    for start, rise, back, stop in windows:
+        for number, current in enumerate(outputs, start=1):
+            before = dips.level_before(time, current, start)
+            after = dips.level_before(time, current, stop)
+            if abs(before) < 0.01 * nominal:
+                lines += [f"off_before = {number}", "settle_us = nan", "final_fraction = nan", "peak_ratio = nan"]
+                continue
+            span = time <= stop
+            lines += timed("settle_us", number, after, nominal, "off", "not_settled", recovery_time,
+                           time[span], current[span], back, before)
+            lines.append(f"final_fraction = {after / before:.5g}")
+            lines.append(f"peak_ratio = {dips.peak_over(time, current, rise, stop, before):.4f}")
+    return lines
+
+
+def recovery_time(time, current, back, before):
+    return settle.settle_time(time, current, back, final=before)
+
+
 def output_resistance(folder):
     figures = read_figures(folder / "run.log")
     names = ("hold_current_a", "step_change_a", "hold_v", "step_v")
@@ -252,7 +283,7 @@ def supply_ripple(folder):
 
 KINDS = {"startup": startup, "range": range_change, "loop": loop_gain, "guard": guard, "supply_step": supply_step,
          "output_resistance": output_resistance, "ripple": supply_ripple, "powerdown": powerdown,
-         "code_step": code_step, "slope": temperature_slope}
+         "code_step": code_step, "slope": temperature_slope, "brownout": brownout}
 
 
 def main(argv=None):

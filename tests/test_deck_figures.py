@@ -2,6 +2,7 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 from measure.table import read_figures, read_table
@@ -162,3 +163,41 @@ def test_gmr_sign_follows_the_two_points(tmp_path):
 @pytest.mark.parametrize("leave_out", [("vreplica",), ("vout1", "iout1"), ("vrtop",)])
 def test_gmr_missing_source_voids_the_run(tmp_path, leave_out):
     assert voided(*run_deck(gmr_deck(20e-6, 0.700, 0.725, 0.5, leave_out), tmp_path), "gmr")
+
+
+# dip times of the brownout bench
+
+def brownout_deck(vdd, range_bit):
+    """The bench's parameters, supply and control block, with each output's current drawn in
+    proportion to the supply, so the trace shows the supply itself."""
+    text = (ROOT / "benches" / "brownout.sp").read_text()
+    supply = re.search(r"^vsup .*?\n(?:\+.*\n)*", text, re.M)
+    assert supply
+    lines = ["* dip times of the brownout bench", f".param vdd = {vdd}", f".param range = {range_bit}"]
+    lines += re.findall(r"^\.(?:cs)?param .*$", text, re.M)
+    lines.append(supply.group(0).rstrip("\n"))
+    for number in range(1, 5):
+        lines += [f"vload{number} load{number} 0 0", f"gload{number} 0 load{number} vdd 0 10u"]
+    return "\n".join(lines) + "\n" + control_block("brownout.sp") + ".end\n"
+
+
+@pytest.mark.parametrize("vdd, range_bit, nominal", [(1.8, 0, 20), (1.62, 1, 80)])
+def test_brownout_dip_times_are_where_the_supply_is(tmp_path, vdd, range_bit, nominal):
+    code, figures, output = run_deck(brownout_deck(vdd, range_bit), tmp_path)
+    assert code == 0 and "Error" not in output, output
+    assert figures["nominal_ua"] == [nominal]
+    assert figures["dip_low_v"] == [0, 0.6, 1.0]
+    trace = read_table(tmp_path / "brownout.txt")
+    supply = lambda at_us: np.interp(at_us * 1e-6, trace["time"], trace["i_out1"]) / 10e-6
+    starts, rises, returns = (figures[f"dip_{name}_us"] for name in ("start", "rise", "return"))
+    assert len(starts) == len(rises) == len(returns) == 3
+    for start, rise, back, low in zip(starts, rises, returns, figures["dip_low_v"]):
+        assert rise - start == pytest.approx(6) and back - rise == pytest.approx(1)
+        # at vdd up to the fall, at the bottom from 1 us on, back at vdd at the return
+        assert supply(start) == pytest.approx(vdd, rel=1e-6)
+        assert supply(start + 0.5) == pytest.approx((vdd + low) / 2, rel=1e-3)
+        assert supply(start + 1) == pytest.approx(low, abs=1e-6)
+        assert supply(rise) == pytest.approx(low, abs=1e-6)
+        assert supply(back) == pytest.approx(vdd, rel=1e-6)
+    # each recovery has 40 us before the next dip or the end
+    assert [later - back for later, back in zip(starts[1:] + [trace["time"][-1] * 1e6], returns)] == pytest.approx([40] * 3)

@@ -29,6 +29,20 @@ RT_LENGTHS = (25.0, 100.0)
 RT_CURRENT = 3e-6
 RT_SHEET = 330.0
 RT_HEAD = 260.0
+# dips of the brownout cases as the bench places them (supply starts to fall, starts to rise, is
+# back at vdd), the end of the trace, and each output's level before the first dip
+BROWNOUT_DIPS = ((40e-6, 46e-6, 47e-6), (87e-6, 93e-6, 94e-6), (134e-6, 140e-6, 141e-6))
+BROWNOUT_LOWS = (0.0, 0.6, 1.0)
+BROWNOUT_END = 181e-6
+BROWNOUT_LEVELS = (20e-6, 21e-6, 19e-6, 22e-6)
+# recovery time constant of each output after each dip; output 4 takes 23 us after the second
+BROWNOUT_TAUS = ((0.5e-6, 1e-6, 2e-6, 0.8e-6), (1e-6, 2e-6, 0.5e-6, 5e-6), (2e-6, 0.5e-6, 1e-6, 0.3e-6))
+# overshoots 1 us and 4 us after each return, over the level: the larger first on outputs 1 and
+# 3, second on 2 and 4, halved at each dip; 0.3 us wide
+BROWNOUT_BUMPS = ((1.2, 0.3), (0.3, 1.2), (0.8, 0.1), (0.1, 0.8))
+BROWNOUT_BUMP_TIMES = (1e-6, 4e-6)
+BROWNOUT_BUMP_WIDTH = 0.3e-6
+BROWNOUT_CREEP_TAU = 15e-6
 
 
 def write_table(path, columns):
@@ -230,6 +244,67 @@ def code_step_case(folder):
     (folder / "run.log").write_text("step_up_us = 40\nstep_down_us = 52\n")
 
 
+def brownout_log(leave_out=()):
+    lines = ["nominal_ua = 20"]
+    for (start, rise, back), low in zip(BROWNOUT_DIPS, BROWNOUT_LOWS):
+        for name, value in (("dip_start_us", start * 1e6), ("dip_rise_us", rise * 1e6), ("dip_return_us", back * 1e6)):
+            if name not in leave_out:
+                lines.append(f"{name} = {value:.6g}")
+        lines.append(f"dip_low_v = {low}")
+    return "\n".join(lines) + "\n"
+
+
+def brownout_current(time, level, recover):
+    """level until the first dip; in each dip a fall to zero over 1 us from the level before it,
+    zero at the bottom, and from the supply's return level times recover(dip, time since return)."""
+    current = np.full_like(time, level)
+    stops = [start for start, _, _ in BROWNOUT_DIPS[1:]] + [np.inf]
+    for index, ((start, _, back), stop) in enumerate(zip(BROWNOUT_DIPS, stops)):
+        before = current[time < start][-1]
+        falling = (time >= start) & (time < back)
+        current = np.where(falling, before * np.clip(1 - (time - start) / 1e-6, 0, 1), current)
+        after = (time >= back) & (time < stop)
+        current = np.where(after, level * recover(index, np.clip(time - back, 0, None)), current)
+    return current
+
+
+def brownout_case(folder, kind="recovery", log=None, end=BROWNOUT_END, garbled=False):
+    """Outputs that recover after each dip with BROWNOUT_TAUS (recovery), overshoot with
+    BROWNOUT_BUMPS on an instant recovery (overshoot; output 1 also spikes to 5 times while the
+    first dip falls), or recover as in recovery except output 3, which stays off from the second
+    dip on, and output 2, which creeps back with BROWNOUT_CREEP_TAU after the third (off)."""
+    folder.mkdir(exist_ok=True)
+    # 100 ns steps, and 20 ns from each dip's start to 12 us after its return
+    fine = [np.linspace(start, back + 12e-6, int(round((back + 12e-6 - start) / 20e-9)) + 1)
+            for start, _, back in BROWNOUT_DIPS]
+    time = np.unique(np.round(np.concatenate([np.linspace(0, BROWNOUT_END, 1811)] + fine), 12))
+    time = time[time <= end]
+    bump = lambda t, at: np.exp(-(((t - at) / BROWNOUT_BUMP_WIDTH) ** 2))
+    columns = {"time": time}
+    for k, level in enumerate(BROWNOUT_LEVELS, start=1):
+        if kind == "overshoot":
+            first, second = BROWNOUT_BUMPS[k - 1]
+            recover = lambda dip, t, first=first, second=second: 1 + 0.5**dip * (
+                first * bump(t, BROWNOUT_BUMP_TIMES[0]) + second * bump(t, BROWNOUT_BUMP_TIMES[1]))
+        else:
+            recover = lambda dip, t, k=k: 1 - np.exp(-t / BROWNOUT_TAUS[dip][k - 1])
+            if kind == "off" and k == 3:
+                recover = lambda dip, t: 1 - np.exp(-t / BROWNOUT_TAUS[0][2]) if dip == 0 else 0 * t
+            if kind == "off" and k == 2:
+                recover = lambda dip, t: 1 - np.exp(-t / (BROWNOUT_CREEP_TAU if dip == 2 else BROWNOUT_TAUS[dip][1]))
+        current = brownout_current(time, level, recover)
+        if kind == "overshoot" and k == 1:
+            start = BROWNOUT_DIPS[0][0]
+            current = np.where((time >= start + 0.4e-6) & (time <= start + 0.6e-6), 5 * level, current)
+        columns[f"i_out{k}"] = current
+    write_table(folder / "brownout.txt", columns)
+    if garbled:
+        text = (folder / "brownout.txt").read_text().splitlines()
+        text[900] = text[900].replace("e", "x", 1)
+        (folder / "brownout.txt").write_text("\n".join(text) + "\n")
+    (folder / "run.log").write_text(brownout_log() if log is None else log)
+
+
 def unit_curves(path, beta, threshold, garbled=False, truncated=False):
     """Unit diode current against VGS at each VSB, as the model bench's wrdata writes it: an
     EKV curve with slope factor 1 and no body effect, so strong inversion is the square law."""
@@ -357,3 +432,9 @@ if __name__ == "__main__":
     slope_case(HERE / "slope_no_code2", (3400, 1800, 300, -1300), drop=2)
     slope_case(HERE / "slope_no_27c", (3400, 1800, 300, -1300), temperatures=(-40, 25, 125))
     code_step_case(HERE / "code_step")
+    brownout_case(HERE / "brownout_recovery")
+    brownout_case(HERE / "brownout_overshoot", kind="overshoot")
+    brownout_case(HERE / "brownout_off", kind="off")
+    brownout_case(HERE / "brownout_no_return", log=brownout_log(leave_out=("dip_return_us",)))
+    brownout_case(HERE / "brownout_garbled", garbled=True)
+    brownout_case(HERE / "brownout_short", end=138e-6)

@@ -247,3 +247,11 @@ At code 3 the outputs wait for vbt, which slewed its 29 pF and the gates of four
 The pull-up is now a W=0.42, L=8 pfet_01v8_lvt on vbp, about 52 nA at tt, so the trip follows Ib rather than the supply, and MSA1 is W=4, L=0.5. The same sweep puts the trip at 0.26 to 0.34 V at 125 C, 0.33 to 0.41 V at 27 C and 0.39 to 0.48 V at -40 C, on every process and at both supply ends, against a VBE of at least 0.50, 0.70 and 0.82 V; the path lets go when It reaches 50% to 68% of its final value. At fs_hot_high slope_loop reads 72.2 degrees with 2.5 mV between the amplifier's inputs, and code 2 spreads 4.38% (crossings.toml, one bench at that corner). At ss_cold the code 3 start-up takes 8.68 us (8.14 us before) and the code 3 wake 8.46 us, because the path now lets go a little earlier.
 
 In the CI run at commit 12bdf99 the 30-sample mismatch figure at ff_cold moved from 0.73% to 0.79% (extracted core; 0.69% to 0.61% with the schematic core), although no device of the output path changed. Every device of the netlist draws from the one fixed seed, so a device that changes model may change the samples that the output devices get; this was not isolated. The 300-sample runs of doc/design_notes.md were not rerun.
+
+## Brown-out
+
+These came while the brownout bench and its measurement were added (H4 of doc/design_review.rst), from `signoff sim signoff/cgm_bias.toml brownout` with the core extracted and the other blocks from their schematics.
+
+### Node probes from a copy of a run deck
+
+A copy of the ss_cold run deck (range 0) with vbp, vbn, vpm and vpc added to its save list stopped at once under a plain `ngspice -b`, with "Pclm = -0.00102272 is not positive" for the pshort model of MSU2 (W = 0.42, L = 20). signoff starts ngspice in the kit's compatibility mode (its run.log reads "Compatibility modes selected: hs a"), and the run deck does not set that mode itself. With $PDK_ROOT/sky130A/libs.tech/ngspice/spinit copied beside the deck as .spiceinit, the copy ran and its out1 trace matched the sign-off run's within 0.1 nA.
