@@ -17,44 +17,7 @@ C {devices/iopin.sym} -400 -130 0 0 {name=p10 lab=mix3}
 C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=mix1_n}
 C {devices/iopin.sym} -400 -70 0 0 {name=p12 lab=mix2_n}
 C {devices/iopin.sym} -400 -40 0 0 {name=p13 lab=mix3_n}
-T {L = 0.5 throughout, because L = 0.15 pfets leak about 135 nA each at ff, 125 C} -40 -300 0 0 0.2 0.2 {}
-T {input inverter, enable_off is high while the ip is off} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=enable_off}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=enable}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=enable}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=enable_off}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=vdd}
+T {L = 0.5 or longer throughout, because L = 0.15 pfets leak about 135 nA each at ff, 125 C} -40 -1040 0 0 0.2 0.2 {}
 T {second inverter, enable_on drives the shunt and start-up switch gates} 360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN2
 W=1
@@ -166,7 +129,7 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=mn4_2 lab=slope0}
 C {devices/lab_pin.sym} 420 630 0 1 {name=mn4_3 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 1 {name=mn4_4 lab=vss}
 T {slope0 inverter, the same} 360 650 0 0 0.2 0.2 {}
-T {thermometer decode, every output and its complement from a gate of its own} -40 850 0 0 0.2 0.2 {}
+T {thermometer decode, every output and its complement from a gate of its own} -40 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MP5
 W=2
 L=0.5
@@ -533,3 +496,179 @@ C {devices/lab_pin.sym} 780 2200 0 0 {name=mn14_2 lab=slope0_n}
 C {devices/lab_pin.sym} 820 2230 0 1 {name=mn14_3 lab=vss}
 C {devices/lab_pin.sym} 820 2200 0 1 {name=mn14_4 lab=vss}
 T {mix3 nor, as mix1_n} 560 2250 0 0 0.2 0.2 {}
+T {schmitt trigger on enable, stacks at the old inverter's sizes, enable_off high while the ip is off} -40 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MP1
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -930 0 1 {name=mp1_1 lab=vdd}
+C {devices/lab_pin.sym} -20 -900 0 0 {name=mp1_2 lab=enable}
+C {devices/lab_pin.sym} 20 -870 0 1 {name=mp1_3 lab=schmitt_p}
+C {devices/lab_pin.sym} 20 -900 0 1 {name=mp1_4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -780 0 0 {name=MP1S
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -810 0 1 {name=mp1s_1 lab=schmitt_p}
+C {devices/lab_pin.sym} -20 -780 0 0 {name=mp1s_2 lab=enable}
+C {devices/lab_pin.sym} 20 -750 0 1 {name=mp1s_3 lab=enable_off}
+C {devices/lab_pin.sym} 20 -780 0 1 {name=mp1s_4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -660 0 0 {name=MN1S
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -690 0 1 {name=mn1s_1 lab=enable_off}
+C {devices/lab_pin.sym} -20 -660 0 0 {name=mn1s_2 lab=enable}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=mn1s_3 lab=schmitt_n}
+C {devices/lab_pin.sym} 20 -660 0 1 {name=mn1s_4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -540 0 0 {name=MN1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=mn1_1 lab=schmitt_n}
+C {devices/lab_pin.sym} -20 -540 0 0 {name=mn1_2 lab=enable}
+C {devices/lab_pin.sym} 20 -510 0 1 {name=mn1_3 lab=vss}
+C {devices/lab_pin.sym} 20 -540 0 1 {name=mn1_4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -840 0 0 {name=MP1F
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -870 0 1 {name=mp1f_1 lab=schmitt_p}
+C {devices/lab_pin.sym} 180 -840 0 0 {name=mp1f_2 lab=enable_off}
+C {devices/lab_pin.sym} 220 -810 0 1 {name=mp1f_3 lab=vss}
+C {devices/lab_pin.sym} 220 -840 0 1 {name=mp1f_4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MN1F
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -630 0 1 {name=mn1f_1 lab=vdd}
+C {devices/lab_pin.sym} 180 -600 0 0 {name=mn1f_2 lab=enable_off}
+C {devices/lab_pin.sym} 220 -570 0 1 {name=mn1f_3 lab=schmitt_n}
+C {devices/lab_pin.sym} 220 -600 0 1 {name=mn1f_4 lab=vss}
+T {minimum feedback devices, 0.34 to 0.53 V of hysteresis over the corners} 160 -980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -540 0 0 {name=MNK1
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -570 0 1 {name=mnk1_1 lab=enable}
+C {devices/lab_pin.sym} 380 -540 0 0 {name=mnk1_2 lab=enable_off}
+C {devices/lab_pin.sym} 420 -510 0 1 {name=mnk1_3 lab=vss}
+C {devices/lab_pin.sym} 420 -540 0 1 {name=mnk1_4 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -540 0 0 {name=CK1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 -570 0 1 {name=ck1_1 lab=enable}
+C {devices/lab_pin.sym} 560 -510 0 1 {name=ck1_2 lab=vss}
+T {keeper W = 0.42, L = 4 on enable_off holds an open pin within a millivolt of vss and costs a driver behind 1 kohm at most 26 mV} 360 -460 0 0 0.2 0.2 {}
+T {208 fF to vss keeps an open pin under 0.1 V through a supply ramp, where the pfet gates alone lift it to two thirds of vdd} 360 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNK2
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 570 0 1 {name=mnk2_1 lab=slope1}
+C {devices/lab_pin.sym} 180 600 0 0 {name=mnk2_2 lab=slope1_n}
+C {devices/lab_pin.sym} 220 630 0 1 {name=mnk2_3 lab=vss}
+C {devices/lab_pin.sym} 220 600 0 1 {name=mnk2_4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNK3
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 570 0 1 {name=mnk3_1 lab=slope0}
+C {devices/lab_pin.sym} 580 600 0 0 {name=mnk3_2 lab=slope0_n}
+C {devices/lab_pin.sym} 620 630 0 1 {name=mnk3_3 lab=vss}
+C {devices/lab_pin.sym} 620 600 0 1 {name=mnk3_4 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 760 0 0 {name=CK2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 730 0 1 {name=ck2_1 lab=slope1}
+C {devices/lab_pin.sym} 100 790 0 1 {name=ck2_2 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 760 0 0 {name=CK3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 730 0 1 {name=ck3_1 lab=slope0}
+C {devices/lab_pin.sym} 500 790 0 1 {name=ck3_2 lab=vss}
+T {keepers and capacitors of slope1 and slope0 as on enable, each keeper gated by its pin's inverter} -40 810 0 0 0.2 0.2 {}

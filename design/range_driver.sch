@@ -9,7 +9,7 @@ C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=range}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=on}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=on_n}
-T {L = 0.5 throughout, because L = 0.15 pfets leak about 135 nA each at ff, 125 C and would fill the power-down budget} -40 -300 0 0 0.2 0.2 {}
+T {L = 0.5 or longer throughout, because L = 0.15 pfets leak about 135 nA each at ff, 125 C and would fill the power-down budget} -40 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
 W=0.65
 L=0.5
@@ -390,3 +390,25 @@ C {devices/lab_pin.sym} 1220 1170 0 1 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l79 lab=clear_n}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l80 lab=vdd}
 T {drives 12 switch gates} 1140 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNK
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=mnk_1 lab=range}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=mnk_2 lab=range_n}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=mnk_3 lab=vss}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=mnk_4 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CK model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -30 0 1 {name=ck_1 lab=range}
+C {devices/lab_pin.sym} 1800 30 0 1 {name=ck_2 lab=vss}
+T {keeper and 208 fF to vss as on the pins of mode_driver, so an open range reads low} 1540 50 0 0 0.2 0.2 {}

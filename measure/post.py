@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, output, settle, slope, supply
+from . import edges, loop, output, settle, slope, supply
 from .table import MeasureError, one_figure, read_figures, read_table
 
 OUTPUTS = ("out1", "out2", "out3", "out4")
@@ -250,9 +250,45 @@ def supply_ripple(folder):
     return lines
 
 
+# enable_on counts as crossing mid-rail once it has gone from under 40% of the supply to over 60%, or back
+CROSSING_BAND = 0.1
+
+
+def pins(folder):
+    """Supply current with every pin open, then enable_on's crossings of mid-rail during enable's slow
+    ramp and each output's peak from the first of them to the end of the trace."""
+    figures = read_figures(folder / "run.log")
+    open_from, open_to, ramp_from, ramp_to = (one_figure(figures, f"{name}_us") * 1e-6
+                                              for name in ("open_from", "open_to", "ramp_from", "ramp_to"))
+    table = read_table(folder / "pins.txt")
+    time = table["time"]
+    if not time[0] <= open_from < open_to <= ramp_from < ramp_to <= time[-1]:
+        raise MeasureError("open window and enable ramp lie outside the trace or out of order")
+    for name in ("i_vdd", "v_enable_on", "v_supply"):
+        if name not in table:
+            raise MeasureError(f"column {name} missing")
+    outputs = output_columns(table)
+
+    lines = [f"idd_open_na = {window_mean(time, table['i_vdd'], open_from, open_to) * 1e9:.5g}"]
+    ramp = (time >= ramp_from) & (time <= ramp_to)
+    supply = table["v_supply"][ramp]
+    times = edges.crossings(time[ramp], table["v_enable_on"][ramp], supply / 2, CROSSING_BAND * supply)
+    lines.append(f"enable_crossings = {len(times)}")
+    if times:
+        lines.append(f"first_crossing_us = {times[0] * 1e6:.4f}")
+
+    # without a crossing the IP never woke, so the peak has no start and no value
+    for current in outputs:
+        if times:
+            lines.append(f"peak_ratio = {settle.peak_ratio(time, current, times[0]):.4f}")
+        else:
+            lines.append("peak_ratio = nan")
+    return lines
+
+
 KINDS = {"startup": startup, "range": range_change, "loop": loop_gain, "guard": guard, "supply_step": supply_step,
          "output_resistance": output_resistance, "ripple": supply_ripple, "powerdown": powerdown,
-         "code_step": code_step, "slope": temperature_slope}
+         "code_step": code_step, "slope": temperature_slope, "pins": pins}
 
 
 def main(argv=None):

@@ -25,7 +25,7 @@ def test_matched_resistor_has_the_size_of_r():
     assert (match.group(1), float(match.group(2))) == (core.group(1), length)
 
 
-@pytest.mark.parametrize("bench", ["gmr", "line", "startup", "zero_state", "loop", "noise", "powerdown"])
+@pytest.mark.parametrize("bench", ["gmr", "line", "startup", "zero_state", "loop", "noise", "powerdown", "pins"])
 def test_replica_tail_at_the_density_and_length_of_m1(bench):
     width, length = device("beta_multiplier.sch", "M1")
     text = (ROOT / "benches" / f"{bench}.sp").read_text()

@@ -230,6 +230,53 @@ def code_step_case(folder):
     (folder / "run.log").write_text("step_up_us = 40\nstep_down_us = 52\n")
 
 
+PINS_LOG = "open_from_us = 20\nopen_to_us = 30\nramp_from_us = 31\nramp_to_us = 131\n"
+# (centre, 10-90% time, rising) of each edge of enable_on in the pins cases
+PINS_ONE = ((80e-6, 0.02e-6, True),)
+PINS_THREE = ((50e-6, 10e-6, True), (70e-6, 10e-6, False), (95e-6, 10e-6, True))
+# (start, peak over the final current) of each output's 0.5 us spike
+PINS_ONE_SPIKES = ((81e-6, 1.2), (81e-6, 2.6), (81e-6, 1.0), (85e-6, 1.7))
+PINS_THREE_SPIKES = ((60e-6, 3.0), (40e-6, 10.0), (100e-6, 1.4), (40e-6, 1.0))
+
+
+def pins_case(folder, edges, spikes, noise=0.0, stuck=None, log=PINS_LOG, columns_out=(), garbled=False, trace=True):
+    """Supply ramp to 1.8 V over 10 us, then enable_on with the given edges (a linear ramp of
+    1.25 times the 10-90% time each) plus seeded noise of the given sigma in volts, or held at
+    mid-rail from `stuck` on. The supply draws 200 nA during the ramp, 2 nA rising to 6 nA over
+    20 us to 30 us, 5 nA until the first edge and 100 uA after it; each output is 20 uA from the
+    first edge on, with its spike."""
+    folder.mkdir(exist_ok=True)
+    time = np.round(np.arange(0, 140e-6 + 1e-12, 0.1e-6), 12)
+    supply = 1.8 * np.clip(time / 10e-6, 0, 1)
+    level = np.zeros_like(time)
+    for centre, rise, rising in edges:
+        ramp = np.clip((time - centre) / (1.25 * rise) + 0.5, 0, 1)
+        level = np.where(time >= centre - 0.625 * rise, ramp if rising else 1 - ramp, level)
+    enable_on = level * supply + noise * np.random.default_rng(7).standard_normal(time.size)
+    if stuck is not None:
+        enable_on = np.where(time >= stuck, 0.9 + noise * np.random.default_rng(8).standard_normal(time.size), enable_on)
+    first = edges[0][0] if edges else np.inf
+    window = (time >= 20e-6) & (time <= 30e-6)
+    columns = {"time": time,
+               "i_vdd": np.where(time < 10e-6, 200e-9, np.where(window, 2e-9 + 0.4e-3 * (time - 20e-6),
+                                 np.where(time < first, 5e-9, 100e-6)))}
+    for k, (start, peak) in enumerate(spikes, start=1):
+        current = np.where(time >= first, 20e-6, 0.0)
+        spike = (time >= start) & (time < start + 0.5e-6)
+        columns[f"i_out{k}"] = np.where(spike, peak * 20e-6, current)
+    columns["v_enable_on"] = enable_on
+    columns["v_supply"] = supply
+    for name in columns_out:
+        del columns[name]
+    if trace:
+        write_table(folder / "pins.txt", columns)
+    if garbled:
+        text = (folder / "pins.txt").read_text().splitlines()
+        text[500] = text[500].replace("e", "x", 1)
+        (folder / "pins.txt").write_text("\n".join(text) + "\n")
+    (folder / "run.log").write_text(log)
+
+
 def unit_curves(path, beta, threshold, garbled=False, truncated=False):
     """Unit diode current against VGS at each VSB, as the model bench's wrdata writes it: an
     EKV curve with slope factor 1 and no body effect, so strong inversion is the square law."""
@@ -357,3 +404,11 @@ if __name__ == "__main__":
     slope_case(HERE / "slope_no_code2", (3400, 1800, 300, -1300), drop=2)
     slope_case(HERE / "slope_no_27c", (3400, 1800, 300, -1300), temperatures=(-40, 25, 125))
     code_step_case(HERE / "code_step")
+    pins_case(HERE / "pins_one", PINS_ONE, PINS_ONE_SPIKES)
+    pins_case(HERE / "pins_three", PINS_THREE, PINS_THREE_SPIKES, noise=0.03)
+    pins_case(HERE / "pins_none", (), PINS_ONE_SPIKES, noise=0.03, stuck=60e-6)
+    pins_case(HERE / "pins_garbled", PINS_ONE, PINS_ONE_SPIKES, garbled=True)
+    pins_case(HERE / "pins_no_supply", PINS_ONE, PINS_ONE_SPIKES, columns_out=("v_supply",))
+    pins_case(HERE / "pins_no_ramp_end", PINS_ONE, PINS_ONE_SPIKES, log=PINS_LOG.replace("ramp_to_us = 131\n", ""))
+    pins_case(HERE / "pins_ramp_past_trace", PINS_ONE, PINS_ONE_SPIKES, log=PINS_LOG.replace("131", "150"))
+    pins_case(HERE / "pins_no_trace", PINS_ONE, PINS_ONE_SPIKES, trace=False)

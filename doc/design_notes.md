@@ -247,3 +247,11 @@ At code 3 the outputs wait for vbt, which slewed its 29 pF and the gates of four
 The pull-up is now a W=0.42, L=8 pfet_01v8_lvt on vbp, about 52 nA at tt, so the trip follows Ib rather than the supply, and MSA1 is W=4, L=0.5. The same sweep puts the trip at 0.26 to 0.34 V at 125 C, 0.33 to 0.41 V at 27 C and 0.39 to 0.48 V at -40 C, on every process and at both supply ends, against a VBE of at least 0.50, 0.70 and 0.82 V; the path lets go when It reaches 50% to 68% of its final value. At fs_hot_high slope_loop reads 72.2 degrees with 2.5 mV between the amplifier's inputs, and code 2 spreads 4.38% (crossings.toml, one bench at that corner). At ss_cold the code 3 start-up takes 8.68 us (8.14 us before) and the code 3 wake 8.46 us, because the path now lets go a little earlier.
 
 In the CI run at commit 12bdf99 the 30-sample mismatch figure at ff_cold moved from 0.73% to 0.79% (extracted core; 0.69% to 0.61% with the schematic core), although no device of the output path changed. Every device of the netlist draws from the one fixed seed, so a device that changes model may change the samples that the output devices get; this was not isolated. The 300-sample runs of doc/design_notes.md were not rerun.
+
+## Digital pins
+
+These came while the pin keepers, their capacitors and enable's Schmitt trigger were added (H2 and P2 of doc/design_review.rst). The figures come from exploration runs of the first part of the pins bench (a copy of its deck cut at 40 us, every pin open with 10 nA of leakage towards vdd, the core extracted and the other blocks from their schematics) at tt, ss_cold and ff_cold, and at all five corners for the final size.
+
+### Open pins lifted by the input gates
+
+With the keepers in but no capacitor on the pins, every open pin rose with the 10 us supply ramp to 1.51 to 1.79 V and stayed at vdd, and the IP woke (416 to 459 uA from vdd). The gate capacitance of the input pfets to their wells lifts an open pin with the supply, its inverter output falls, the keeper turns off, and the leakage then holds the pin high. A cap_mim_m3_1 from each pin to vss sets the divider instead. At 5 um square (54 fF) enable still reached 0.45 V at ss_cold, which is the Schmitt trigger's falling threshold there, and at 7 um square it reached 0.20 V. At 10 um square (208 fF) every pin stays under 0.1 V through the ramp and under 1 mV after it, and the pins bench reads 1.0 to 129 nA from vdd with every pin open (signoff sim pins, one corner at a time).
