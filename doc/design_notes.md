@@ -255,3 +255,11 @@ These came while the brownout bench and its measurement were added (H4 of doc/de
 ### Node probes from a copy of a run deck
 
 A copy of the ss_cold run deck (range 0) with vbp, vbn, vpm and vpc added to its save list stopped at once under a plain `ngspice -b`, with "Pclm = -0.00102272 is not positive" for the pshort model of MSU2 (W = 0.42, L = 20). signoff starts ngspice in the kit's compatibility mode (its run.log reads "Compatibility modes selected: hs a"), and the run deck does not set that mode itself. With $PDK_ROOT/sky130A/libs.tech/ngspice/spinit copied beside the deck as .spiceinit, the copy ran and its out1 trace matched the sign-off run's within 0.1 nA.
+
+## Digital pins
+
+These came while the pin keepers, their capacitors and enable's Schmitt trigger were added (H2 and P2 of doc/design_review.rst). The figures come from exploration runs of the first part of the pins bench (a copy of its deck cut at 40 us, every pin open with 10 nA of leakage towards vdd, the core extracted and the other blocks from their schematics) at tt, ss_cold and ff_cold, and at all five corners for the final size.
+
+### Open pins lifted by the input gates
+
+With the keepers in but no capacitor on the pins, every open pin rose with the 10 us supply ramp to 1.51 to 1.79 V and stayed at vdd, and the IP woke (416 to 459 uA from vdd). The gate capacitance of the input pfets to their wells lifts an open pin with the supply, its inverter output falls, the keeper turns off, and the leakage then holds the pin high. A cap_mim_m3_1 from each pin to vss sets the divider instead. At 5 um square (54 fF) enable still reached 0.45 V at ss_cold, which is the Schmitt trigger's falling threshold there, and at 7 um square it reached 0.20 V. At 10 um square (208 fF) every pin stays under 0.1 V through the ramp and under 1 mV after it, and the pins bench reads 1.0 to 129 nA from vdd with every pin open (signoff sim pins, one corner at a time).
