@@ -247,9 +247,9 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l47 lab=vpc}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l48 lab=vdd}
 T {long low-density diode sets mirror vsd and follows the cascode over temperature} 1140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=18 spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 1 {name=l49 lab=vpc}
+C {devices/lab_pin.sym} 0 870 0 1 {name=l49 lab=vpc_keep}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l50 lab=vdd}
-T {33 pf holds vpc on range change} -60 950 0 0 0.2 0.2 {}
+T {33 pf holds vpc on range change, through msw} -60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MPD2
 W=4
 L=0.5
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=mpd2_1 lab=vdd}
 C {devices/lab_pin.sym} 380 900 0 0 {name=mpd2_2 lab=enable_on}
 C {devices/lab_pin.sym} 420 930 0 1 {name=mpd2_3 lab=vpm}
 C {devices/lab_pin.sym} 420 900 0 1 {name=mpd2_4 lab=vdd}
-T {vpm shunt, lifts 16 slice gates in well under 1 us} 340 950 0 0 0.2 0.2 {}
+T {vpm shunt, lifts 16 slice gates and mp4 in well under 1 us} 340 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MPD3
 W=2
 L=0.5
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 820 870 0 1 {name=mpd3_1 lab=vdd}
 C {devices/lab_pin.sym} 780 900 0 0 {name=mpd3_2 lab=enable_on}
 C {devices/lab_pin.sym} 820 930 0 1 {name=mpd3_3 lab=vpc}
 C {devices/lab_pin.sym} 820 900 0 1 {name=mpd3_4 lab=vdd}
-T {vpc shunt, C1 is to vdd so it moves little charge} 740 950 0 0 0.2 0.2 {}
+T {vpc shunt, msw keeps c1's charge meanwhile} 740 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MND2
 W=2
 L=0.5
@@ -668,3 +668,136 @@ C {devices/lab_pin.sym} 780 3000 0 0 {name=mdt3_2 lab=mix3_n}
 C {devices/lab_pin.sym} 820 3030 0 1 {name=mdt3_3 lab=vss}
 C {devices/lab_pin.sym} 820 3000 0 1 {name=mdt3_4 lab=vss}
 T {into vss, as mdb3} 740 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MSW
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=msw_1 lab=vpc}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=msw_2 lab=enable_on}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=msw_3 lab=vpc_keep}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=msw_4 lab=vss}
+T {open while off, so c1 keeps vpc's level and the wake does not slew it; about 1.5 kohm, narrow since its junction on vpc adds supply ripple} 340 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MSS
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=mss_1 lab=vdd}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=mss_2 lab=vpc}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=mss_3 lab=slew_sense}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=mss_4 lab=vdd}
+T {an eighth of mp6, ib/8 at vpc's level} 740 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MSK
+W=8
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=msk_1 lab=slew_sense}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=msk_2 lab=gn}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=msk_3 lab=vss}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=msk_4 lab=vss}
+T {ib/32, so slew_sense falls while vpc is above its level} 1140 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MSH
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=msh_1 lab=vdd}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=msh_2 lab=enable_on}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=msh_3 lab=slew_sense}
+C {devices/lab_pin.sym} 1220 1500 0 1 {name=msh_4 lab=vdd}
+T {holds slew_sense high while off} 1140 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MSIP
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=msip_1 lab=vdd}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=msip_2 lab=slew_sense}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=msip_3 lab=slew_on}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=msip_4 lab=vdd}
+T {slew inverter} 1140 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=MSIN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 2070 0 1 {name=msin_1 lab=slew_on}
+C {devices/lab_pin.sym} 1180 2100 0 0 {name=msin_2 lab=slew_sense}
+C {devices/lab_pin.sym} 1220 2130 0 1 {name=msin_3 lab=vss}
+C {devices/lab_pin.sym} 1220 2100 0 1 {name=msin_4 lab=vss}
+T {slew inverter} 1140 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MSL
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 2370 0 1 {name=msl_1 lab=vpc}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=msl_2 lab=slew_on}
+C {devices/lab_pin.sym} 1220 2430 0 1 {name=msl_3 lab=vss}
+C {devices/lab_pin.sym} 1220 2400 0 1 {name=msl_4 lab=vss}
+T {slews vpc down from vdd on a start from empty} 1140 2450 0 0 0.2 0.2 {}

@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l62 lab=gt}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l63 lab=vss}
 T {the diode's size, ib/4 tail} 740 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 1 {name=l64 lab=vbt}
+C {devices/lab_pin.sym} 0 870 0 1 {name=l64 lab=vbt_keep}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l65 lab=vdd}
 T {about 30 pf on vbt, mim because an lvt mos capacitor there is barely inverted} -60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MPS
@@ -374,3 +374,22 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=msa4_2 lab=enable_on}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=msa4_3 lab=vss}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=msa4_4 lab=vss}
 T {open while off, so the pull cannot fight the vbt shunt} 1140 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MTW
+W=64
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=mtw_1 lab=vbt}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=mtw_2 lab=enable_off}
+C {devices/lab_pin.sym} 420 1530 0 1 {name=mtw_3 lab=vbt_keep}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=mtw_4 lab=vdd}
+T {open while off, so c1 keeps vbt's level; lvt, wide and short, since vbt is 0.82 v at ss_cold: about 1.2 kohm there against 13 kohm at l = 0.5} 340 1550 0 0 0.2 0.2 {}

@@ -9,15 +9,16 @@ array set size {
     r_l 50.8
     msu1_w 0.42 msu1_l 15
     msu2_w 0.42 msu2_l 20
-    msu3_w 1    msu3_l 1
+    msu3_w 0.42 msu3_l 0.5
+    rsu_l 35
     msu4_w 2    msu4_l 0.5
     mpd1_w 4    mpd1_l 0.5
-    mnd1_w 2    mnd1_l 0.5
+    mnd1_w 0.42 mnd1_l 4
     cc_w 20     cc_l 20     cc_units 12  cc_columns 3
 }
 
 # one vertical m3 trunk a net on the left, every device band to its right
-set nets {vdd vss vbp vbp_loop vbn vreg va vt vr vsu pull vdd_startup vss_startup enable_on enable_off}
+set nets {vdd vss vbp vbp_loop vbn vreg va vt vr vsu limit pull vdd_startup vss_startup enable_on enable_off}
 set ports {vdd vdd_startup vss vss_startup enable_on enable_off vbn vbp vbp_loop}
 foreach net $nets {
     set trunk($net) [expr {0.8 + 1.6 * [lsearch $nets $net]}]
@@ -243,7 +244,27 @@ set y [expr {$y + 1.0}]
 
 # start-up, the enable switch under the pull-down
 set y [single xmsu4 sky130_fd_pr__nfet_01v8 $size(msu4_w) $size(msu4_l) $x0 $y vss_startup enable_on pull vss]
-set y [single xmsu3 sky130_fd_pr__nfet_01v8 $size(msu3_w) $size(msu3_l) $x0 $y pull vsu vbp vss]
+set y [single xmsu3 sky130_fd_pr__nfet_01v8 $size(msu3_w) $size(msu3_l) $x0 $y limit vsu vbp vss]
+
+# the pull's limit, a strip laid along x from pull to limit, its ring tapped on vss
+lassign [frame sky130_fd_pr__res_high_po_0p35 [list l $size(rsu_l)]] half_height half_width
+set y_right [expr {$y + 0.5}]
+set yc [expr {$y_right + 1.2 + $half_height}]
+set cx [expr {$x0 + $half_width}]
+place xrsu sky130_fd_pr__res_high_po_0p35 $cx $yc [list l $size(rsu_l)] 90
+set end [expr {$size(rsu_l) / 2.0 + 1.0}]
+via via1 [expr {$cx - $end}] $yc
+bus pull $yc [expr {$cx - $end + 0.2}]
+set y_ring [expr {$yc - $half_height}]
+tap $x0 $y_ring
+bus vss $y_ring [expr {$x0 + 0.2}]
+set x_turn [expr {$cx + $half_width + 1.0}]
+via via1 [expr {$cx + $end}] $yc
+rect m2 [expr {$cx + $end}] [expr {$yc - 0.2}] [expr {$x_turn + 0.2}] [expr {$yc + 0.2}]
+rect m2 [expr {$x_turn - 0.2}] $y_right [expr {$x_turn + 0.2}] [expr {$yc + 0.2}]
+bus limit $y_right [expr {$x_turn + 0.2}]
+set y [expr {$yc + $half_height + 1.5}]
+
 set y [single xmsu1 sky130_fd_pr__nfet_01v8 $size(msu1_w) $size(msu1_l) $x0 $y vss_startup vbn vsu vss]
 set y [expr {$y + 1.0}]
 set y [single xmsu2 sky130_fd_pr__pfet_01v8 $size(msu2_w) $size(msu2_l) $x0 $y vdd_startup vbn vsu vdd_startup]
