@@ -263,3 +263,35 @@ These came while the pin keepers, their capacitors and enable's Schmitt trigger 
 ### Open pins lifted by the input gates
 
 With the keepers in but no capacitor on the pins, every open pin rose with the 10 us supply ramp to 1.51 to 1.79 V and stayed at vdd, and the IP woke (416 to 459 uA from vdd). The gate capacitance of the input pfets to their wells lifts an open pin with the supply, its inverter output falls, the keeper turns off, and the leakage then holds the pin high. A cap_mim_m3_1 from each pin to vss sets the divider instead. At 5 um square (54 fF) enable still reached 0.45 V at ss_cold, which is the Schmitt trigger's falling threshold there, and at 7 um square it reached 0.20 V. At 10 um square (208 fF) every pin stays under 0.1 V through the ramp and under 1 mV after it, and the pins bench reads 1.0 to 129 nA from vdd with every pin open (signoff sim pins, one corner at a time).
+
+## Fifth cut: wake without overshoot
+
+These came while the start-up pull was limited, the large capacitors were kept through power-down and the peak rows were added (H1, H3, P3 and P5 of doc/design_review.rst). Unless an entry says otherwise, the figures come from exploration runs on 2026-12-26: copies of the run decks of `signoff sim build/explore.toml BENCH --corner C`, a scratch copy of signoff/cgm_bias.toml without cgm_core's layout key (so the core is simulated from its schematic), with the leaf netlist edited in the copy, node traces added, and the peak read by measure.settle.peak_ratio. The copies were scratch work and are not kept.
+
+### Limited pull alone
+
+MSU3 at W = 0.42, L = 0.5 under a 32 kohm res_high_po_0p35 (L = 35) brought the wake after the 100 ns pulse to 1.06 to 1.09 times and the zero-state release at ff_cold, range 1, to 2.77 times, but left the 1 us start-up at 4.97 times (ff_cold, range 1) and 4.24 times (ss_cold, range 0) and the wake after enable low at 5.0 times. The start-up took 12.3 us at ff_cold against 6.1 us before. vpc still slewed its 33 pF down from vdd on the Ib sink while the reference slice's cascode MP5 was off, and the 2 Ib sink pulled vpm to 0.15 V against its final 0.85 V (ff_cold).
+
+### Kept charge alone
+
+A series nfet on enable_on between vpc and C1 fixed every wake after enable had been high once (1.00 to 1.07 times, and 1.25 to 1.33 times after the 20 ns pulse), but the 1 us start-up and the first wake after a ramp with enable low start with C1 empty and still peaked at 4.2 to 5.0 times.
+
+### A pfet diode from vpc to vpm
+
+A pfet_01v8 W = 4, L = 0.5 with its gate and drain on vpm and its source on vpc, meant to let vpm's sink pull vpc down while vpc sat above vpm, changed no peak by more than 0.5% (4.94 times on the 1 us start-up at ff_cold, range 1). It was dropped without further analysis.
+
+### Slew path for vpc
+
+A sense pfet of an eighth of MP6 on vpc against an Ib/32 sink on gn drives an inverter whose output gates a W = 0.42, L = 2 nfet from vpc to vss, so vpc is pulled down while it sits above its level, and a shunt holds the sense node high while the IP is off. With it every case of the startup, zero_state, powerdown and brownout benches at the five locked corners peaked at 1.00 to 1.34 times, the start-up took at most 7.9 us and the wake at most 8.0 us (exploration runs of every case, schematic core).
+
+### vbt's switch at L = 0.5
+
+A pfet_01v8_lvt W = 32, L = 0.5 on enable_off in series with vbt's capacitor brought slope_ref_phase_margin at ss_cold to 52.6 degrees against 60 (`signoff sim signoff/cgm_bias.toml slope_loop --corner ss_cold`, extracted core). A DC run of the switch alone with its gate at 0 V and 0.82 V on its channel read 13.4 kohm at ss_cold, against 1.16 kohm at W = 64, L = 0.35, because the threshold of the lvt pfet falls steeply from L = 0.5 to its least length. With W = 64, L = 0.35 the same bench reads 88.9 degrees at ss_cold and 72.2 at ss_hot.
+
+### vpc's switch and supply ripple
+
+vpc's switch sits on the node whose coupling to vdd sets the supply-ripple peak at ss_cold. On the schematic core the peak read 10.17 %/V with the switch at W = 8, 10.23 at W = 24 and 10.14 at W = 3 (10.16 before the switch), so the switch's junction on vpc counts for more than its resistance. It is W = 4, L = 0.5, about 1.5 kohm. The extracted core reads 9.90 %/V there against 9.87 before.
+
+### The 20 ns enable pulse with a strong vbn shunt
+
+On the extracted core at ff_cold, range 1, out1 peaked at 1.52 times after the 20 ns enable pulse (`signoff sim signoff/cgm_bias.toml powerdown --corner ff_cold`). Node traces of a copy of that deck showed the vbn shunt (W = 2, L = 0.5) emptying vbn within the pulse while vbp rose by only 70 mV, so the start-up fired for about 0.5 us on a core that was still running and pulled vbp under its level. A vbn shunt of W = 0.42 and L = 4, 8 or 16 gave 1.23 times in the same copy. It is W = 0.42, L = 4. The price is at the hot corners: a 100 ns pulse now leaves vbn above the start-up's trip while the vbp shunt has lifted vbp to vdd, so the core comes back through the amplifier alone, and that wake takes 9.43 us at ff_hot and 9.29 us at ss_hot against about 5 us before (`signoff sim signoff/cgm_bias.toml powerdown` at the five corners, extracted core, commit 5a8ff0a with this shunt).
