@@ -43,9 +43,14 @@ build/spice/cgm_core.spice: design/cgm_core.spice $(CORE_LEAVES:%=build/lvs/%.sp
 	@mkdir -p build/spice
 	cat $^ > $@
 
+# Magic prints harmless errors on every run, so its output goes to build/magic.log and is shown
+# only when Magic fails; the old GDS is removed first, so that a run that writes none fails
 build/gds/cgm_core.gds: layout/cgm_core.tcl | kit
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
-	@test -s $@
+	@mkdir -p build/gds
+	@rm -f $@
+	@echo "magic $< > build/magic.log"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/magic.log 2>&1 || { cat build/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@ (build/magic.log)" >&2; exit 1; }
 
 # needs KLayout's Python module, as in $PYTHON_EXE
 picture: build/gds/cgm_core.gds
