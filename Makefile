@@ -107,11 +107,17 @@ mismatch300: all deps
 # runs at -40 C, 27 C and 125 C at both supply ends (doc/model_sweep.md); a corner whose run fails
 # is listed there and the target fails
 LOCKED := tt,ss_cold,ss_hot,ff_cold,ff_hot
+RECORD_JOBS ?= 5
+
+# signoff records no commit, so each run folder of make sweep and make plots gets the file commit,
+# which doc/plots.py names on the pictures drawn from it
+RUN_COMMIT = python3 -c 'from model.records import source_commit; print(source_commit())'
 
 sweep: all deps
 	@mkdir -p build
 	status=0; \
-	signoff sim model/sweep.toml sweep --corner $(LOCKED) --out build/sweep -j 5 > build/sweep.log 2>&1 || status=$$?; \
+	signoff sim model/sweep.toml sweep --corner $(LOCKED) --out build/sweep -j $(RECORD_JOBS) > build/sweep.log 2>&1 || status=$$?; \
+	$(RUN_COMMIT) > build/sweep/commit || status=1; \
 	python3 -m model.report build/sweep doc/model_sweep.md || status=1; \
 	exit $$status
 
@@ -123,12 +129,17 @@ sweep_record:
 plots: sweep_record all deps
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check -r doc/requirements.txt \
 		|| python3 -m pip install -q --disable-pip-version-check --break-system-packages -r doc/requirements.txt
-	signoff sim $(CONFIG) startup --corner $(LOCKED) --at range=0 --out build/plots/startup -j 5 > build/plots.log 2>&1
-	signoff sim $(CONFIG) range --corner $(LOCKED) --at output_high=0 --out build/plots/range -j 5 >> build/plots.log 2>&1
-	signoff sim $(CONFIG) supply_ripple --corner $(LOCKED) --at range=0 --at output_high=0 --out build/plots/supply_ripple -j 5 >> build/plots.log 2>&1
+	signoff sim $(CONFIG) startup --corner $(LOCKED) --at range=0 --out build/plots/startup -j $(RECORD_JOBS) > build/plots.log 2>&1
+	$(RUN_COMMIT) > build/plots/startup/commit
+	signoff sim $(CONFIG) range --corner $(LOCKED) --at output_high=0 --out build/plots/range -j $(RECORD_JOBS) >> build/plots.log 2>&1
+	$(RUN_COMMIT) > build/plots/range/commit
+	signoff sim $(CONFIG) supply_ripple --corner $(LOCKED) --at range=0 --at output_high=0 --out build/plots/supply_ripple -j $(RECORD_JOBS) >> build/plots.log 2>&1
+	$(RUN_COMMIT) > build/plots/supply_ripple/commit
 # --corner judges the tt-only power-down rows at every corner too and signoff sim then exits 1, so
 # that status is not the plot's; doc/plots.py fails on a missing or garbled trace
-	-signoff sim $(CONFIG) powerdown --corner $(LOCKED) --at range=0 --out build/plots/powerdown -j 5 >> build/plots.log 2>&1
+	-signoff sim $(CONFIG) powerdown --corner $(LOCKED) --at range=0 --out build/plots/powerdown -j $(RECORD_JOBS) >> build/plots.log 2>&1
+	$(RUN_COMMIT) > build/plots/powerdown/commit
 	signoff sim $(CONFIG) slope --corner tt --out build/plots/slope > build/plots_slope.log 2>&1
+	$(RUN_COMMIT) > build/plots/slope/commit
 	python3 doc/plots.py build/plots build/sweep doc
 

@@ -1,7 +1,9 @@
 """Draws the datasheet's curves: python3 doc/plots.py RUNS SWEEP OUT (make plots).
 
 RUNS holds the startup, range, supply_ripple, powerdown and slope runs of `make plots`, one folder each, SWEEP the model's long
-record of `make sweep`. Each picture names the script, the run that it was drawn from and its commit."""
+record of `make sweep`. Each picture names the script, the run that it was drawn from and the commit that the run was made
+at, which make plots and make sweep write into each run folder as the file commit."""
+import math
 import re
 import sys
 from pathlib import Path
@@ -15,13 +17,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.table import MeasureError, one_figure, read_figures, read_table  # noqa: E402
-from model.records import read_csv, source_commit  # noqa: E402
+from model.records import read_csv  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 COLOURS = dict(zip(CORNERS, ("black", "tab:blue", "tab:red", "tab:cyan", "tab:orange")))
 PLOTS_RUN = "make plots (range 0, outputs at 0.4 V, extracted core)"
 INTO_TAILS_RUN = "make plots (range 0, outputs into replica tails, extracted core)"
 SWEEP_RUN = "make sweep (model from unit-device runs, transistors with the extracted core)"
+SLOPE_RUN = "the slope bench of make plots (out1 at 0.4 V, extracted core)"
 
 
 def run_folder(runs, bench, corner, parameters):
@@ -34,8 +37,19 @@ def run_folder(runs, bench, corner, parameters):
     return matches[0]
 
 
-def footer(figure, text, commit):
-    figure.text(0.01, 0.01, f"drawn by doc/plots.py from {text} at commit {commit}", fontsize=6, color="gray")
+def run_commit(folder):
+    """The commit that the run in folder was made at, as make wrote it beside the run."""
+    path = Path(folder) / "commit"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file, so the run's commit is unknown; run make plots and make sweep")
+    commit = path.read_text().strip()
+    if not commit:
+        raise MeasureError(f"{path}: empty")
+    return commit
+
+
+def footer(figure, text):
+    figure.text(0.01, 0.01, f"drawn by doc/plots.py from {text}", fontsize=6, color="gray")
 
 
 def save(figure, path):
@@ -43,7 +57,7 @@ def save(figure, path):
     plt.close(figure)
 
 
-def temperature(sweep, out, commit):
+def temperature(sweep, out):
     figure, (current_axis, gmr_axis) = plt.subplots(1, 2, figsize=(8, 3.4))
     for corner in CORNERS:
         folder = Path(sweep) / "spec" / "sweep" / corner
@@ -64,11 +78,11 @@ def temperature(sweep, out, commit):
         axis.grid(alpha=0.3)
     gmr_axis.set_title("lines: model; triangles: transistors at 1.62 V and 1.98 V", fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, SWEEP_RUN, commit)
+    footer(figure, f"{SWEEP_RUN} at commit {run_commit(sweep)}")
     save(figure, Path(out) / "output_vs_temperature.png")
 
 
-def startup(runs, out, commit):
+def startup(runs, out):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for axis, ramp in zip(axes, (1, 100)):
         for corner in CORNERS:
@@ -81,11 +95,11 @@ def startup(runs, out, commit):
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, INTO_TAILS_RUN, commit)
+    footer(figure, f"{INTO_TAILS_RUN} at commit {run_commit(Path(runs) / 'startup')}")
     save(figure, Path(out) / "startup.png")
 
 
-def range_step(runs, out, commit):
+def range_step(runs, out):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     windows = (("step_up_us", "range low to high"), ("step_down_us", "range high to low"))
     for corner in CORNERS:
@@ -100,11 +114,11 @@ def range_step(runs, out, commit):
         axis.grid(alpha=0.3)
     axes[1].legend(fontsize=7, loc="upper right")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, PLOTS_RUN, commit)
+    footer(figure, f"{PLOTS_RUN} at commit {run_commit(Path(runs) / 'range')}")
     save(figure, Path(out) / "range_step.png")
 
 
-def supply_rejection(runs, out, commit):
+def supply_rejection(runs, out):
     figure, axis = plt.subplots(figsize=(5.5, 3.4))
     for corner in CORNERS:
         folder = run_folder(runs, "supply_ripple", corner, (("output_high", 0), ("range", 0)))
@@ -115,21 +129,33 @@ def supply_rejection(runs, out, commit):
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper left")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    footer(figure, PLOTS_RUN, commit)
+    footer(figure, f"{PLOTS_RUN} at commit {run_commit(Path(runs) / 'supply_ripple')}")
     save(figure, Path(out) / "supply_rejection.png")
 
 
-def powerdown(runs, out, commit):
+def pulse_end(figures, width_us):
+    """End of the one enable-low pulse of this width; the bench prints every pulse's start and end."""
+    starts = figures.get("edge_pulse_us", [])
+    ends = figures.get("edge_pulse_end_us", [])
+    if not starts or len(starts) != len(ends):
+        raise MeasureError(f"{len(starts)} pulse starts and {len(ends)} pulse ends in the log")
+    matches = [end for start, end in zip(starts, ends) if math.isclose(end - start, width_us, abs_tol=1e-6)]
+    if len(matches) != 1:
+        raise MeasureError(f"{len(matches)} enable pulses of {width_us} us in the log")
+    return matches[0]
+
+
+def powerdown(runs, out):
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.2))
-    windows = (("edge_on_us", "enable rising after the ramp", (-1, 12)),
-               ("edge_off_us", "enable falling", (-0.2, 2)),
-               ("edge_pulse_end_us", "enable rising after a 100 ns low pulse", (-0.3, 8)))
+    windows = ((lambda figures: one_figure(figures, "edge_on_us"), "enable rising after the ramp", (-1, 12)),
+               (lambda figures: one_figure(figures, "edge_off_us"), "enable falling", (-0.2, 2)),
+               (lambda figures: pulse_end(figures, 0.1), "enable rising after a 100 ns low pulse", (-0.3, 8)))
     for corner in CORNERS:
         folder = run_folder(runs, "powerdown", corner, (("range", 0),))
         table = read_table(folder / "powerdown.txt")
         figures = read_figures(folder / "run.log")
-        for axis, (name, title, window) in zip(axes, windows):
-            edge = one_figure(figures, name)
+        for axis, (edge_of, title, window) in zip(axes, windows):
+            edge = edge_of(figures)
             axis.plot(table["time"] * 1e6 - edge, table["i_out1"] * 1e6, color=COLOURS[corner], label=corner)
             axis.set(xlabel="time from the enable edge (us)", ylabel="out1 (uA)", title=title, xlim=window)
     for axis in axes:
@@ -137,11 +163,11 @@ def powerdown(runs, out, commit):
         axis.title.set_fontsize(8)
     axes[1].legend(fontsize=7, loc="upper right")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, INTO_TAILS_RUN, commit)
+    footer(figure, f"{INTO_TAILS_RUN} at commit {run_commit(Path(runs) / 'powerdown')}")
     save(figure, Path(out) / "powerdown.png")
 
 
-def slope_codes(runs, sweep, out, commit):
+def slope_codes(runs, sweep, out):
     figure, axis = plt.subplots(figsize=(5.5, 3.4))
     folder = Path(runs) / "slope" / "spec" / "slope" / "tt"
     figures = read_figures(folder / "run.log")
@@ -161,7 +187,7 @@ def slope_codes(runs, sweep, out, commit):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    footer(figure, "the slope bench of make plots (out1 at 0.4 V, extracted core) and make sweep", commit)
+    footer(figure, f"{SLOPE_RUN} at commit {run_commit(Path(runs) / 'slope')} and make sweep at commit {run_commit(sweep)}")
     save(figure, Path(out) / "slope_codes.png")
 
 
@@ -170,13 +196,12 @@ def main():
         print("usage: python3 doc/plots.py RUNS SWEEP OUT", file=sys.stderr)
         sys.exit(2)
     runs, sweep, out = sys.argv[1:]
-    commit = source_commit()
-    temperature(sweep, out, commit)
-    startup(runs, out, commit)
-    range_step(runs, out, commit)
-    supply_rejection(runs, out, commit)
-    powerdown(runs, out, commit)
-    slope_codes(runs, sweep, out, commit)
+    temperature(sweep, out)
+    startup(runs, out)
+    range_step(runs, out)
+    supply_rejection(runs, out)
+    powerdown(runs, out)
+    slope_codes(runs, sweep, out)
 
 
 if __name__ == "__main__":
