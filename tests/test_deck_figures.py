@@ -32,9 +32,16 @@ def control_block(bench):
     return match.group(0)
 
 
-def voided(code, figures, output, name):
-    """True when ngspice failed or left the figure without a value."""
-    return code != 0 or name not in figures
+def assert_voided(output, figures, measure, vector, lost, kept):
+    """The measure on the missing source failed, naming its vector, every figure built on it is
+    gone, and the figures that do not use it keep their known values."""
+    failed = [line for line in output.splitlines() if line.strip().startswith(f"meas tran {measure} ")]
+    assert failed and failed[0].rstrip().endswith("failed!"), output
+    assert re.search(r"^Error: .*no such vector as '?" + re.escape(vector), output, re.M), output
+    for name in lost:
+        assert name not in figures, f"{name} printed without its source: {figures[name]}"
+    for name, values in kept.items():
+        assert figures.get(name) == [pytest.approx(value, rel=1e-4) for value in values], (name, figures.get(name))
 
 
 # start-up figures
@@ -106,17 +113,21 @@ def test_startup_node_and_final_fractions(tmp_path):
 
 
 @pytest.mark.parametrize(
-    "leave_out, figure",
+    "leave_out, measure, vector, lost, kept",
     [
-        (("vleg_return", "ileg_return"), "startup_pct"),
-        (("vcore", "icore"), "startup_pct"),
-        (("vnominal",), "final_fraction"),
+        (("vleg_return", "ileg_return"), "leg_vss", "i(vleg_return)", ("startup_vss_pct", "startup_pct"),
+         {"startup_vdd_pct": [0.05], "final_fraction": [0.95, 1.05, 1.0, 1.15]}),
+        (("vcore", "icore"), "core", "i(vcore)", ("startup_vdd_pct", "startup_vss_pct", "startup_pct"),
+         {"vsu_final_v": [0.3], "final_fraction": [0.95, 1.05, 1.0, 1.15]}),
+        (("vnominal",), "nominal", "v(nominal_node)", ("final_fraction",),
+         {"startup_pct": [0.15], "vsu_swing_mv": [45]}),
     ],
     ids=["no_vss_rail", "no_core", "no_nominal"],
 )
-def test_startup_missing_source_voids_the_run(tmp_path, leave_out, figure):
+def test_startup_missing_source_voids_the_run(tmp_path, leave_out, measure, vector, lost, kept):
     deck = startup_deck("24u", "12n", "36n", LOADS, leave_out)
-    assert voided(*run_deck(deck, tmp_path), figure)
+    _, figures, output = run_deck(deck, tmp_path)
+    assert_voided(output, figures, measure, vector, lost, kept)
 
 
 # gm of the gmr bench
@@ -159,6 +170,15 @@ def test_gmr_sign_follows_the_two_points(tmp_path):
     assert figures["gmr"] == [pytest.approx(-1.6, rel=1e-4)]
 
 
-@pytest.mark.parametrize("leave_out", [("vreplica",), ("vout1", "iout1"), ("vrtop",)])
-def test_gmr_missing_source_voids_the_run(tmp_path, leave_out):
-    assert voided(*run_deck(gmr_deck(20e-6, 0.700, 0.725, 0.5, leave_out), tmp_path), "gmr")
+@pytest.mark.parametrize(
+    "leave_out, measure, vector, lost, kept",
+    [
+        (("vreplica",), "vminus", "v(replica)", ("gmr", "gmr_error_pct"), {"vout1_v": [0.4], "iout1_ua": [20]}),
+        (("vout1", "iout1"), "current", "i(vout1)", ("gmr", "gmr_error_pct", "vout1_v", "iout1_ua"), {"typical": [1.6]}),
+        (("vrtop",), "vresistor", "v(rtop)", ("gmr", "gmr_error_pct"), {"vout1_v": [0.4], "iout1_ua": [20]}),
+    ],
+    ids=["no_replica", "no_output", "no_resistor"],
+)
+def test_gmr_missing_source_voids_the_run(tmp_path, leave_out, measure, vector, lost, kept):
+    _, figures, output = run_deck(gmr_deck(20e-6, 0.700, 0.725, 0.5, leave_out), tmp_path)
+    assert_voided(output, figures, measure, vector, lost, kept)

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -12,6 +13,7 @@ from model.records import read_csv, spread, worst
 from model.bench import model_error, read_slope_runs, slope_error, slope_lines
 from model.sweep import retarget
 from postrun import CASES, ROOT
+from test_bench_fixtures import device
 
 # the square law of tests/cases/make_cases.py
 BETA = 100e-6
@@ -231,7 +233,8 @@ def test_sweep_report_lists_a_failed_corner(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     text = out.read_text()
-    assert "## Failed runs" in text and "- ff_hot:" in text
+    assert "## Failed runs" in text
+    assert f"- ff_hot: {tmp_path / 'spec' / 'sweep' / 'ff_hot' / 'sweep.csv'}: no such file\n" in text
     # the worst of (-0.7, -0.3) and of (0.1, 0.7), by magnitude
     assert "| ss_cold | ss, resistor and capacitor high | 15.00 to 26.00 uA | 1.5600 to 1.6600 | -0.70% (-40 C, 1.62 V) | +0.70% (125 C, 1.98 V) |" in text
     # code 3 from 23.5, 23 and 22 uA, its 125 C transistor current 0.7% above the model's
@@ -506,9 +509,30 @@ def test_slope_deck_sets_the_temperature_before_each_analysis():
 
 
 def test_slope_design_constants():
-    # the four vbp units together are the copy that fed the diode before the codes
-    assert design.VBP_UNITS * design.VBP_UNIT_RATIO == pytest.approx(design.COPY_RATIO)
+    # the model keeps its own constants, so they are held here against the schematics they stand for
+    mirror = device("beta_multiplier.sch", "M3")
+    assert (design.MIRROR.width, design.MIRROR.length) == mirror
+    steering = (ROOT / "design" / "cascode_bias.sch").read_text()
+    vbp_units = re.findall(r"\{name=(MPB\d+)\n", steering)
+    vbt_units = re.findall(r"\{name=(MPT\d+)\n", steering)
+    assert len(vbp_units) == design.VBP_UNITS == 4
+    assert len(vbt_units) == design.VBT_UNITS == 3
+    assert design.CODES == (0, 1, 2, 3)
+    for name in vbp_units:
+        width, length = device("cascode_bias.sch", name)
+        assert length == mirror[1]
+        assert design.VBP_UNIT_RATIO == pytest.approx(width / mirror[0])
+    master = device("slope_ref.sch", "MPT")
+    for name in vbt_units:
+        width, length = device("cascode_bias.sch", name)
+        assert length == master[1]
+        assert design.VBT_UNIT_RATIO == pytest.approx(width / master[0])
+    width, length = device("slope_ref.sch", "MPB")
+    assert length == mirror[1]
+    assert design.PNP_RATIO == pytest.approx(width / mirror[0])
+
+    # code 0: the four vbp units carry Ib into the diode, as the one copy did before the codes
+    assert design.VBP_UNITS * design.VBP_UNIT_RATIO == pytest.approx(1.0)
     assert design.PNP_RATIO == pytest.approx(0.25)
     assert design.VBT_UNIT_RATIO == pytest.approx(1.0)
-    assert design.CODES == (0, 1, 2, 3)
-    assert design.output_ratio(0) == pytest.approx(design.COPY_RATIO * design.mirror_ratio(0))
+    assert slope.diode_current(0, 10e-6, 3e-6) == pytest.approx(10e-6, rel=1e-12)

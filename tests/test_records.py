@@ -1,10 +1,13 @@
+import re
 import subprocess
+import sys
 
 import pytest
 
 from measure.table import MeasureError
 from model import report
 from model.records import source_commit
+from postrun import ROOT
 from test_model import sweep_folder
 
 IDENTITY = ["-c", "user.name=tests", "-c", "user.email=tests@localhost"]
@@ -51,11 +54,14 @@ def test_folder_outside_a_repository_fails(tmp_path):
         source_commit(tmp_path)
 
 
-def test_sweep_record_names_its_commit(tmp_path):
+def test_sweep_record_names_the_commit_of_the_tree(tmp_path):
     for corner in report.CORNERS:
         sweep_folder(tmp_path, corner, 0.2)
-    data, failures = report.load(tmp_path)
-    assert not failures
-    text = report.report(data, failures, "1234abc with uncommitted changes")
-    assert "`make sweep` (signoff sim model/sweep.toml sweep" in text
-    assert ") at commit 1234abc with uncommitted changes. " in text
+    out = tmp_path / "record.md"
+    result = subprocess.run([sys.executable, "-m", "model.report", str(tmp_path), str(out)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"`make sweep` \(signoff sim model/sweep\.toml sweep [^)]*\) at commit (\w+)( with uncommitted changes)?\. ",
+                      out.read_text())
+    assert match
+    assert match.group(1) == git(ROOT, "rev-parse", "--short", "HEAD")

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -27,7 +28,8 @@ def test_a_miss_is_marked():
 
 
 def test_missing_run_fails(tmp_path):
-    with pytest.raises(MeasureError):
+    missing = tmp_path / "schematic" / "spec" / "values.csv"
+    with pytest.raises(MeasureError, match=f"^{re.escape(str(missing))}: no such file$"):
         table(tmp_path / "schematic", tmp_path / "extracted", "no run")
 
 
