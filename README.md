@@ -142,7 +142,7 @@ cgm_bias joins vbp_loop to vbp, vbt_loop to vbt, vdd_startup to vdd and vss_star
 
 ## Tools
 
-The project needs GNU make, Python 3 with numpy, scipy and pytest (requirements.txt), xschem, ngspice, Magic and netgen, the sky130A kit under $PDK_ROOT (/opt/pdk unless set), and `signoff`, the sign-off command installed on the machine, which the project needs for its sign-off. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `make picture` also needs KLayout's Python module ($PYTHON_EXE), and `make plots` needs matplotlib. `signoff run` builds nothing, so run `make` first.
+The project needs GNU make, rsync, Python 3 with numpy, scipy and pytest (requirements.txt), xschem, ngspice, Magic and netgen, the sky130A kit under $PDK_ROOT (/opt/pdk unless set), and `signoff`, the sign-off command installed on the machine, which the project needs for its sign-off. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `make picture` also needs KLayout's Python module ($PYTHON_EXE), and `make plots` needs matplotlib. `signoff run` builds nothing, so run `make` first.
 
 ## Use
 
