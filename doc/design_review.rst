@@ -25,8 +25,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R3
      - Start-up current that flows between internal nodes is not measured, and cgm_bias joins vdd_startup to vdd.
      - risks startup_current
-     - MSU3 injects from vdd_startup into vbn. The startup, zero_state, loop and noise benches assemble cgm_core, cascode_bias and output_bank themselves and feed vdd_startup through its own 0 V source.
-     - startup bench, startup_pct.
+     - The plan had MSU3 inject from vdd_startup into vbn. Since F1 it is an nfet gated by the start-up node vsu that pulls vbp down to the port vss_startup, through the enable switch MSU4 (D9), so its current leaves the core through a rail of its own. The startup and zero_state benches build the IP from its blocks themselves and feed vdd_startup and vss_startup each through its own 0 V source (vleg, vleg_return), apart from the core's supply (vcore). The loop and noise benches read no start-up current and tie vdd_startup to vdd and vss_startup to vss, as cgm_bias does.
+     - startup bench, startup_pct at every corner and both ramps: 0.043% at tt and at most 0.41% (ff_cold), ``signoff sim signoff/cgm_bias.toml startup --corner CORNER`` at each locked corner in turn at commit 3c6e20d (core extracted, the other blocks from their schematics).
    * - R4
      - A tail gated by vbn has M1's overdrive as its Vdsat, and a small pair leaves 37 mV of margin at ff_hot.
      - risks every row at ff_hot
@@ -66,17 +66,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A model that reads M2 from the patched netlist cannot see the K = 2 fault.
      - blocks the faults check
      - K, R's drawn width and length, the device sizes and the mirror ratios are constants of model/design.py, and the model bench characterises only the unit nfet, R's material at two other lengths and each device's noise at the model's own operating point.
-     - [[fault]] tests/faults/beta_multiplier_k2.patch on model_agreement in signoff run of signoff/cgm_bias.toml. On a patched copy, signoff sim model at tt: transistors 7.3 uA, model 20.0 uA, model_error_pct +173%.
+     - [[fault]] tests/faults/beta_multiplier_k2.patch on model_agreement in signoff run of signoff/cgm_bias.toml. On a copy of commit 3c6e20d with the patch applied and ``make -B all`` (core extracted, the other blocks from their schematics), ``signoff sim signoff/cgm_bias.toml model --corner CORNER`` at each locked corner in turn: at tt the transistors give 7.36 uA against the model's 19.985 uA, model_error_pct +173%, and over the five corners +84% (ff_cold) to +217% (ss_hot).
    * - C1
      - Amplifier offset adds to the resistor drop (about 0.1 V), so the untrimmed core spread can move gm*R by 10% at three sigma. No row held gm*R under mismatch.
      - risks gmr
      - A sensitivity run weighted by the kit's mismatch coefficients put M3/M4 and the amplifier loads ahead of M1 against M2 and the pair. They were lengthened (D4), and so were the cascode_bias sinks, whose mismatch moves every output together. The new row gmr_mismatch holds gm*R at the mean plus and minus three sigma within the 9.8% of the gmr row.
-     - gmr_mismatch row, 30 seeded samples, every corner. 7.5% at ff_cold in signoff run, after the cascode_bias sinks went to L=4 (10.6% before).
+     - gmr_mismatch row, 30 seeded samples, every corner. ``signoff sim signoff/cgm_bias.toml gmr --corner ff_cold`` at commit 3c6e20d (core extracted, the other blocks from their schematics): 7.995% at ff_cold with out1 at 0.4 V in range 0, with the sinks at L = 8 (G3, G4). In the first cut the sinks' move to L = 4 had taken it from 10.6% to 7.5%.
    * - C2
      - Start-up current is largest at 125 C and 1.98 V, a corner that none of the five locked ones reaches.
      - risks startup_current
      - The leg holds there. Rows startup_current_hot and startup_time_hot in signoff/cgm_bias_cases.toml run it at ff, 125 C, 1.98 V with the resistor high and low.
-     - signoff sim of signoff/cgm_bias_cases.toml: 0.47% (resistor high) and 0.13% (resistor low), start-up 18.8 us on the 100 us ramp.
+     - ``signoff sim signoff/cgm_bias_cases.toml startup --corner CORNER`` at each of its two corners in turn at commit 3c6e20d (core extracted, the other blocks from their schematics): startup_pct 0.47% with the resistor high and 0.13% with it low, start-up at most 6.26 us on the 1 us ramp and 0 us on the 100 us ramp.
    * - D1
      - With pfet_01v8 for M3 and M4, vbp settles at 0.33 V at ss_cold and 1.62 V, under the 0.29 V tail node plus the output device's VDS, so the amplifier output is in triode.
      - blocks every row at ss_cold
@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - F2
      - The compensation capacitor from vbp to vss let supply ripple into every output above the loop's bandwidth: out1 moved 49 %/V at 100 kHz at tt and 196 %/V at 316 kHz at ff_cold, and a 1.98 to 1.62 V step at ss_cold dropped out1 by 54% for 4.1 us (first cut).
      - quality of every output; risked startup_time
-     - The capacitor is back on vdd (four cap_mim_m3_1 units of 20 um square), and the start-up of F1 pulls vbp down while the core is off. D6 keeps the wiring of vpm and vpc off vss. New benches supply_ripple (ac from vdd, out1's change in %/V at 100 kHz and 1 MHz) and supply_step (10 ns steps 1.98 to 1.62 V and back, outputs held), with rows of the project's own at 10 %/V and 2 us.
-     - supply_ripple and supply_step benches, five locked corners on the schematic (signoff sim): 1.2 to 3.5 %/V at 100 kHz, 2.8 to 8.5 %/V at 1 MHz (worst ss_cold, out1 at 0.4 V, range 1), every output back within 1% 0.78 us after either step at most (ss_cold), with out1 at 0.4 V dipping 36% for under 0.8 us at ss_cold and ff_cold. startup_time on the 100 us ramp is now 0 us at every corner (every output is within 1% when the supply crosses 1.62 V), against 19.3 us at ff_cold before. At 10 MHz, where no row looks, out1 at 0.4 V still moves up to 55 %/V (ss_cold). Extracted core (signoff run in CI): supply_ripple at most 7.6 %/V (ss_cold), supply_step at most 1.27 us (ff_cold).
+     - The capacitor is back on vdd (four cap_mim_m3_1 units of 20 um square, twelve since D10), and the start-up of F1 pulls vbp down while the core is off. D6 keeps the wiring of vpm and vpc off vss. New benches supply_ripple (ac from vdd, out1's change in %/V, judged at its peak from 10 kHz to 1 MHz since G4) and supply_step (10 ns steps 1.98 to 1.62 V and back, outputs held), with rows of the project's own at 10 %/V and 2 us.
+     - supply_ripple, supply_step and startup benches at the five locked corners, ``signoff sim signoff/cgm_bias.toml BENCH --corner CORNER`` one bench and corner at a time at commit 3c6e20d (core extracted, the other blocks from their schematics). The ripple peak is 4.17 %/V (ff_hot) to 9.87 %/V (ss_cold, out1 at 0.4 V, range 0, at 381 kHz). Every output is back within 1% at most 1.38 us after either step (ff_cold). startup_time on the 100 us ramp is 0 us at every corner (every output is within 1% when the supply crosses 1.62 V), against 19.3 us at ff_cold before the fix. At 10 MHz, where no row looks, out1 at 0.4 V still moves up to 61.5 %/V (ss_cold, range 0). With the schematic core (``--schematic``, ss_cold, same commit) the peak is 10.16 %/V at 979 kHz, over the row (signoff/pending).
    * - F3
      - At sf, 125 C, 1.62 V, resistor low, M3 needed 1.05 V of VSG at 18.7 uA, vbp sat 80 mV over the tail node, MA2 had 11 mV over Vdsat, the loop's DC gain was 8.5 dB and line read 1.20% against 1%; 14 dB at ss_hot.
      - blocked line at an allowed corner
