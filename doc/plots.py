@@ -49,7 +49,7 @@ def run_commit(folder):
 
 
 def footer(figure, text):
-    figure.text(0.01, 0.01, f"drawn by doc/plots.py from {text}", fontsize=6, color="gray")
+    figure.text(0.01, 0.01, f"drawn by doc/plots.py from {text}", fontsize=6, color="gray", va="bottom")
 
 
 def save(figure, path):
@@ -186,8 +186,8 @@ def slope_codes(runs, sweep, out):
     axis.set_title("tt, 1.8 V. points: transistors (slope bench); lines: model (make sweep)", fontsize=7)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    footer(figure, f"{SLOPE_RUN} at commit {run_commit(Path(runs) / 'slope')} and make sweep at commit {run_commit(sweep)}")
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    footer(figure, f"{SLOPE_RUN} at commit {run_commit(Path(runs) / 'slope')}\nand make sweep at commit {run_commit(sweep)}")
     save(figure, Path(out) / "slope_codes.png")
 
 
