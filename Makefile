@@ -80,7 +80,7 @@ signoff: all
 # schematic's device margins there
 JOBS ?= 3
 CROSSINGS := ss_cold_res_low,ff_hot_res_high,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high
-CROSSING_BENCHES := iout gmr line supply startup zero_state loop range noise supply_ripple supply_step output_resistance powerdown slope slope_loop code_step
+CROSSING_BENCHES := iout gmr line supply startup zero_state loop range noise supply_ripple supply_step output_resistance powerdown slope slope_loop code_step brownout pins
 
 # signoff sim exits non-zero when a row misses or a run fails; the report is written all the
 # same, shows each failed run, and the target then fails with signoff's status

@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R4
      - A tail gated by vbn has M1's overdrive as its Vdsat, and a small pair leaves 37 mV of margin at ff_hot.
      - risks every row at ff_hot
-     - The pair is nfet_01v8_lvt W=80, L=4 (W/L 20) in weak inversion. The tail stays on vbn, so one injection starts core and amplifier together.
+     - The pair is nfet_01v8_lvt W=80, L=4 (W/L 20) in weak inversion. The tail stays on vbn, so the one pull of the start-up on vbp starts core and amplifier together.
      - margins bench prints tail_margin_v (VDS - Vdsat of MA5), 0.105 V at tt in the ``make crossings`` run.
    * - R5
      - Sinks gated by vbn leave saturation at 125 C and cost about 2% of line regulation at ss_hot and ff_hot.

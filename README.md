@@ -1,6 +1,6 @@
 # domainbias: constant-gm bias generator for SKY130
 
-domainbias is a supply-independent constant-gm bias generator for the CML drivers and the TIA of a SKY130 optical-link transceiver. A beta multiplier with K = 4 and a res_high_po resistor sets gm*R of its loads. An error amplifier with an nfet_01v8_lvt input pair forces the two branch drains to the same voltage, so neither channel-length modulation nor the supply moves the current. A three-device start-up, with an enable switch under its pull-down, releases the zero-current state, and a wide-swing cascode bias generator drives a PMOS cascode bank of four outputs that source 20 uA (range low) or 80 uA (range high) into diode-connected replica CML tails. The supply is 1.62 V to 1.98 V over -40 C to 125 C, with no trim. The output current follows mobility and the resistor over corners, and it is reported rather than bound. An enable pin powers the IP down: shunts hold every bias line at the rail that turns it off, and the start-up brings the core back when enable rises. Two pins, slope1 and slope0, choose one of four temperature slopes of every output. Code 0 is the constant-gm current, and codes 1 to 3 mix in a current It = VBE/Rt from a vertical pnp, which falls with temperature.
+domainbias is a supply-independent constant-gm bias generator for the CML drivers and the TIA of a SKY130 optical-link transceiver. A beta multiplier with K = 4 and a res_high_po resistor sets gm*R of its loads. An error amplifier with an nfet_01v8_lvt input pair forces the two branch drains to the same voltage, so neither channel-length modulation nor the supply moves the current. A three-device start-up, with an enable switch and a limiting res_high_po under its pull-down, releases the zero-current state with a pull of about three times Ib, and a wide-swing cascode bias generator drives a PMOS cascode bank of four outputs that source 20 uA (range low) or 80 uA (range high) into diode-connected replica CML tails. The supply is 1.62 V to 1.98 V over -40 C to 125 C, with no trim. The output current follows mobility and the resistor over corners, and it is reported rather than bound. An enable pin powers the IP down: shunts hold every bias line at the rail that turns it off, the large capacitors on vpc and vbt keep their charge behind series switches, and the start-up brings the core back when enable rises, with no output passing 1.5 times its final current. Every digital pin reads low when left open, and enable enters through a Schmitt trigger. Two pins, slope1 and slope0, choose one of four temperature slopes of every output. Code 0 is the constant-gm current, and codes 1 to 3 mix in a current It = VBE/Rt from a vertical pnp, which falls with temperature.
 
 ```
                  vdd
@@ -15,12 +15,12 @@ domainbias is a supply-independent constant-gm bias generator for the CML driver
    |  M1   4 x M2                 |    cascoded sinks           |
    |        |                     |    vpm reference slice ---> vpm
    |        R (res_high_po)       |    vpc diode + 33 pF -----> vpc
-   |  startup (MSU1-4) -> vbp     |                             |  range_driver
+   |  startup (MSU1-4, RSU) -> vbp|                             |  range_driver
    +------------------------------+                             |  (non-overlap)
    |  slope_ref: pnp at Ib/4, VBE across Rt, small amplifier    |
    |  -> vbt (29 pF to vdd)  ------------------------> vbt      |
    +-------------------------------------------------------------+--> out1..out4
-   |  mode_driver: enable -> enable_on, enable_off (every shunt) |     range
+   |  mode_driver: enable (Schmitt) -> enable_on, enable_off     |     range
    |  slope1, slope0 -> thermometer mix1..mix3 and complements   |
    +-------------------------------------------------------------+
                   |

@@ -14,9 +14,9 @@ in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v
 |---|---|---|---|
 | vdd | supply | 1.62 V to 1.98 V | supply of every block |
 | vss | ground | 0 V | ground |
-| enable | input | 0 V or vdd, CMOS levels | high turns the IP on; low stops every current, outputs included |
-| range | input | 0 V or vdd, CMOS levels | low selects 20 uA, high selects 80 uA on every output |
-| slope1, slope0 | input | 0 V or vdd, CMOS levels | temperature slope code 2 slope1 + slope0 (table below); both low is the constant-gm current |
+| enable | input | 0 V or vdd, CMOS levels | high turns the IP on; low stops every current, outputs included; enters through a Schmitt trigger; left open it reads low and the IP stays off |
+| range | input | 0 V or vdd, CMOS levels | low selects 20 uA, high selects 80 uA on every output; left open it reads low (20 uA) |
+| slope1, slope0 | input | 0 V or vdd, CMOS levels | temperature slope code 2 slope1 + slope0 (table below); both low is the constant-gm current; left open each reads low |
 | out1 to out4 | output | 0.4 V to vdd - 0.4 V | cascoded PMOS current source into a replica CML tail |
 
 | Code | slope1 | slope0 | out1 at 27 C, tt | Slope of out1, tt | Code 2 spread over -40 C to 125 C |
@@ -28,6 +28,8 @@ in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v
 
 Currents in the 20 uA range with out1 held at 0.4 V (the 80 uA range scales them by four). The slope is the change from -40 C to 125 C over the 27 C current, from the slope bench of the CI run named under Electrical characteristics. The least difference between neighbouring codes is 1376 ppm/K (ff_cold). Every other figure of this datasheet is at code 0 unless it names a code.
 
+Each digital pin has a keeper, a weak nfet (W = 0.42 um, L = 4 um) from the pin to vss gated by the pin's own inverted buffer, and 208 fF of MIM from the pin to vss, so an open pin starts low through a supply ramp and stays low against 10 nA of leakage towards vdd. A driven pin draws no static current in either state, and a driver behind 1 kOhm loses at most 26 mV to the keeper while it switches. enable's Schmitt trigger switches on at 0.93 V to 1.12 V and off at 0.45 V to 0.63 V, 0.34 V to 0.53 V of hysteresis over the five locked corners. These three figures come from scratch decks of mode_driver's schematic (enable through 1 kOhm on a slow triangle, 2026-12-26), which are not kept. The pins bench ramps the supply with every pin open and then raises enable on a 1 ms ramp with 10 Ohm between the IP's vss and ground, and its rows (pins_*) are in the table below.
+
 ## Operating conditions
 
 | Condition | Value |
@@ -36,7 +38,7 @@ Currents in the 20 uA range with out1 held at 0.4 V (the 80 uA range scales them
 | Temperature | -40 C to 125 C |
 | Output voltage | 0.4 V to vdd - 0.4 V on each output |
 | Load | a diode-connected nfet_01v8 tail, L = 8 um and W = 16 um per 20 uA (M1's current density), and about 100 fF of wiring |
-| Range, enable and slope inputs | driven through about 1 kOhm with 1 ns edges in the benches; range and the slope code may change while the supply is up, and enable may be low through the supply ramp |
+| Range, enable and slope inputs | driven through about 1 kOhm with 1 ns edges in the benches; range and the slope code may change while the supply is up, enable may be low through the supply ramp or rise slowly (1 ms ramp in the pins bench), and any pin may be left open |
 | Supply ramp | 1 us to 100 us from 0 V |
 
 The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives low), ff_cold (1.98 V, -40 C, passives high) and ff_hot (1.62 V, 125 C, passives low).
@@ -111,11 +113,13 @@ The rows come from signoff/cgm_bias.toml (the specification's rows and the proje
 
 The slope rows judge out1 at -40 C, 27 C and 125 C at each corner's process, supply and passives (one deck that reruns its transient at each temperature). The code 3 rows of start-up and power-down hold the limits of code 0.
 
-The drawn core holds the beta multiplier, the amplifier, the start-up with its enable switch, R, the compensation capacitor (twelve cap_mim_m3_1 units of 20 um square) and the vbp and vbn shunts. Its area (cgm_core.area_um2) is as signoff/cgm_core.toml reports it with DRC clean and LVS matched. slope_ref, cascode_bias, the output bank, range_driver and mode_driver are not drawn.
+The drawn core holds the beta multiplier, the amplifier, the start-up with its enable switch and its limiting resistor RSU, R, the compensation capacitor (twelve cap_mim_m3_1 units of 20 um square) and the vbp and vbn shunts. Its area (cgm_core.area_um2) is as signoff/cgm_core.toml reports it with DRC clean and LVS matched. slope_ref, cascode_bias, the output bank, range_driver and mode_driver are not drawn.
 
 ## Power-down
 
-While enable is low, mode_driver holds enable_on low and enable_off high. pfet shunts hold vbp, vbt, vpm and vpc at vdd, an nfet shunt holds slope_ref's tail gate at vss, nfet shunts hold vbn and the NMOS diode and cascode gates of cascode_bias at vss, and the switches MSU4 and MSA4 open the start-up's pull on vbp and slope_ref's pull on vbt, so neither can fight its shunt. Every output then sources only leakage into its load. When enable rises, the core sits in its zero-current state and the start-up releases it as it does after a supply ramp. The powerdown rows in the table above (idd_off_na, idd_ramp_off_na, out_off_na, off_us, wake_us and the final fractions) come from one bench that ramps the supply with enable low, raises enable, lowers it, raises it again and then pulses it low for 100 ns, with every output into a replica tail. Every other row is judged with enable tied to vdd through 1 kOhm.
+While enable is low, mode_driver holds enable_on low and enable_off high. pfet shunts hold vbp, vbt, vpm and vpc at vdd, an nfet shunt holds slope_ref's tail gate at vss, nfet shunts hold vbn and the NMOS diode and cascode gates of cascode_bias at vss, and the switches MSU4 and MSA4 open the start-up's pull on vbp and slope_ref's pull on vbt, so neither can fight its shunt. vpc's and vbt's capacitors sit behind series switches (an nfet on enable_on for vpc, a wide pfet_01v8_lvt on enable_off for vbt) that open while enable is low, so both keep their charge and their nodes restart near their working level. Every output then sources only leakage into its load.
+
+When enable rises, the core sits in its zero-current state and the start-up releases it as it does after a supply ramp. Its pull on vbp is limited to about three times Ib by a 32 kOhm res_high_po in series, so vbp does not overshoot its level while the amplifier takes over, and vpm and vpc arrive together: vpc restarts from its kept level, and after a start with its capacitor empty (a supply ramp, or the first wake after a ramp with enable low) a slew path pulls vpc down while it sits above its level. The outputs therefore rise to their final current without a surge (peak_ratio rows below). The powerdown rows come from one bench that ramps the supply with enable low, raises enable, lowers it, raises it again and then pulses it low for 100 ns, 20 ns and 1 us, with every output into a replica tail and the other pins driven from the supply, so the supply readings include any current they take. Every other row is judged with enable tied to vdd through 1 kOhm.
 
 ## Curves
 
@@ -135,7 +139,7 @@ Change of out1 per volt of supply ripple against frequency, range 0, outputs at 
 
 ![Supply rejection](supply_rejection.png)
 
-out1 around the enable edges, range 0, outputs into replica tails (`make plots`):
+out1 around the enable edges, range 0, outputs into replica tails, after enable low and after the 100 ns pulse (`make plots`):
 
 ![Power-down and wake](powerdown.png)
 
