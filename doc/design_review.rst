@@ -256,7 +256,7 @@ The second cut, with the core drawn and extracted, was reviewed for what its row
 Review of the third cut and of the repairs plan
 -----------------------------------------------
 
-The third cut was reviewed for what its rows did not show (H1 to H6), and the plan of its repairs and of the drawn IP was reviewed before design work (P1 to P5). Only P4 is fixed in the fourth cut, which adds the temperature slope. Each stands in signoff/pending under the key named, and the fourth cut's figures that bear on it are given.
+The third cut was reviewed for what its rows did not show (H1 to H6), and the plan of its repairs and of the drawn IP was reviewed before design work (P1 to P5). The fourth cut, which adds the temperature slope, fixed P4. The fifth cut fixes H1 to H4, H6, P2, P3 and P5, and D19 to D22 are changes that its simulation forced. H5 and P1 wait for the drawn IP and stand in signoff/pending. Unless an entry says otherwise, the fifth cut's figures come from the CI run named in README.md (``.ci/run`` on a clean clone at commit d90c7e7, 2026-12-26, core extracted, the other blocks from their schematics).
 
 .. list-table::
    :header-rows: 1
@@ -270,23 +270,23 @@ The third cut was reviewed for what its rows did not show (H1 to H6), and the pl
    * - H1
      - Every wake and start-up drives the outputs to several times their final current (11.3 times at ff_cold, range 1, after a 100 ns enable pulse), through the start-up's strong pull on vbp and through vpm collapsing while vpc slews down.
      - breaks a user's circuit
-     - Open. The plan limits the pull with a res_high_po in series and makes vpm and vpc arrive together.
-     - signoff/pending: wake_peak.
+     - Fixed (P3). MSU3 is W = 0.42, L = 0.5 under a 32 kOhm res_high_po_0p35 (L = 35), so the pull is about three times Ib and follows R, and vsu's load is a few fF. vpc's capacitor keeps its charge behind a series switch (H3), and a slew path pulls vpc down while it sits above its level after a start with the capacitor empty (D19). Neither alone was enough (doc/design_notes.md, fifth cut).
+     - Rows startup_peak, startup_peak_code3, zero_state_peak, powerdown_peak, powerdown_peak_code3, brownout_peak and pins_peak, at most 1.5 at every locked corner: startup at most 1.05 times (code 0) and 1.04 (code 3), zero_state at most 1.26 (ff_cold, range 1), powerdown at most 1.23 (ff_cold, range 1, after the 20 ns pulse) and 1.12 at code 3 (ss_hot), brownout at most 1.28 (ff_cold, range 1), pins at most 1.05 (tt), against 11.3 times in the review. The fault reads 1.55 to 12.4 times. Fault startup_pull_unlimited (MSU3 back at W = 1, L = 1 without RSU) fails zero_state_peak.
    * - H2
      - The digital pins have no defined state when open, and enable has no hysteresis.
      - risk to a user's circuit
-     - Open. The plan adds a keeper on each pin and a Schmitt trigger on enable. slope1 and slope0, added in the fourth cut, are plain CMOS inputs like range.
-     - signoff/pending: open_pins.
+     - Fixed (P2). Every pin (enable, range, slope1, slope0) has a keeper, an nfet W = 0.42, L = 4 gated by the pin's own inverted buffer, and 208 fF of MIM to vss, so an open pin starts low through the ramp. enable enters mode_driver through a six-device Schmitt trigger with 0.34 V to 0.53 V of hysteresis over the five corners (scratch decks of mode_driver, not kept).
+     - pins bench, every corner: with every pin open the IP draws 1.73 nA at tt and at most 129.6 nA (ff_hot); enable_on crosses mid-rail once on the 1 ms ramp at every corner, with out1 peaking at most 1.05 times.
    * - H3
      - The wake waits on the large capacitors that the power-down discharges, vbt's among them in the fourth cut.
      - risks the wake rows at code 3
-     - Open. The plan keeps each large capacitor's charge through power-down behind a series switch.
-     - powerdown_wake_code3: at most 19.04 us (ss_cold, range 1) against 20 us; signoff/pending: kept_charge.
+     - Fixed. vpc's capacitor sits behind an nfet on enable_on (W = 4, L = 0.5, D22) and vbt's behind a pfet_01v8_lvt on enable_off (W = 64, L = 0.35, D21), both open while enable is low.
+     - powerdown_wake and powerdown_wake_code3: at most 9.43 us at code 0 and 8.89 us at code 3 (ff_hot, range 0, after the 100 ns pulse, D20), against 19.04 us at code 3 before the fourth cut's slew path.
    * - H4
      - Brown-out recovery has lost margin and no bench covers it.
      - risks the start-up limit after a brown-out
-     - Open. The plan adds a brownout bench.
-     - signoff/pending: brownout.
+     - Fixed. The brownout bench dips the supply from the corner's vdd to 0 V, 0.6 V and 1.0 V for 5 us with 1 us edges, both ranges. The 0.6 V dip leaves vbn above the start-up's trip, so the core comes back through the amplifier alone, and that recovery is the longest.
+     - brownout_recovery, brownout_final and brownout_peak, every corner: recovery at most 16.54 us (ss_cold, range 0, the 0.6 V dip), every output back within 1% of its current before the dip, peak at most 1.28 times (ff_cold, range 1).
    * - H5
      - The two large capacitors still to be drawn would double the IP's area.
      - area
@@ -295,8 +295,8 @@ The third cut was reviewed for what its rows did not show (H1 to H6), and the pl
    * - H6
      - Several records are untrue or stale (review entry R3, the start-up fault's comment, the shunt comments, a plot label, five tests that cannot fail on a wrong figure, Magic's chatter in make main, rsync missing from the README's tools).
      - record quality
-     - Open.
-     - signoff/pending: records.
+     - Fixed. R3, R4, R11, C1, C2 and F2 are corrected against runs that they name, the start-up fault's comment says the startup bench fails too, the shunt comments count the charge that each moves, the plots name the commit of their runs, the datasheet stands without the plan, every fault patch applies without fuzz or offset, the five tests assert the figure they guard, Magic's output goes to build/magic.log, and the README names rsync.
+     - ``make test``; ``patch -p1 --dry-run`` of every patch in tests/faults on the fifth cut.
    * - P1
      - Listing the drawn top cell alone in the models configuration stops the loop, start-up, zero-state and model benches.
      - breaks several rows
@@ -305,13 +305,13 @@ The third cut was reviewed for what its rows did not show (H1 to H6), and the pl
    * - P2
      - Pull-downs on the digital pins would break the power-down rows.
      - breaks the power-down rows
-     - Open, with H2: keepers rather than pull-downs.
-     - powerdown_current_code3 (both code pins high in power-down): at most 128 nA (ff_hot); signoff/pending: open_pins.
+     - Fixed with H2: keepers, which draw no current in either driven state. The powerdown bench drives range and the code pins from the supply through 1 kOhm, so its supply readings include any current that they take.
+     - powerdown_current_code3_typical (code 3, range 1: every pin but enable high): 3.85 to 3.86 nA at tt against 20 nA.
    * - P3
      - A narrow, long start-up device cannot meet a peak row and 20 us together.
      - breaks the peak row or the brown-out row
-     - Open, with H1.
-     - signoff/pending: wake_peak.
+     - Fixed with H1: the pull is set by RSU, a res_high_po_0p35 strip, and the device that vsu gates is W = 0.42, L = 0.5.
+     - startup and zero_state at every corner; brownout at ss_cold: startup_time at most 7.20 us and zero_state_release at most 6.98 us (ss_cold); the 0.6 V brown-out at ss_cold recovers in 16.54 us (18.2 us in the review).
    * - P4
      - Kept charge does not help a start from empty capacitors: vbt slews its capacitor on an Ib/4 tail.
      - breaks the code 3 start-up and wake rows at the cold corners
@@ -320,5 +320,25 @@ The third cut was reviewed for what its rows did not show (H1 to H6), and the pl
    * - P5
      - A standard switch or an lvt MOS capacitor on vbt has no headroom.
      - breaks slope_ref's phase margin at ss_cold
-     - vbt's capacitor is MIM. No switch sits on vbt in the fourth cut. A switch added with H3 must be a wide pfet_01v8_lvt inside the slope_loop bench.
-     - slope_loop; signoff/pending: kept_charge.
+     - Fixed. vbt's capacitor stays MIM and its switch is a pfet_01v8_lvt on enable_off inside the slope_loop bench. At W = 32, L = 0.5 the switch read 13.4 kOhm at ss_cold and the phase margin 52.6 degrees, so it is W = 64, L = 0.35 (D21).
+     - slope_ref_phase_margin, every corner: 72.22 degrees (ss_hot) to 88.86 degrees (ss_cold).
+   * - D19
+     - A start with vpc's capacitor empty (a supply ramp, the first wake after a ramp with enable low, a brown-out to 0 V) still slews vpc from vdd on the Ib sink, and the reference slice's 2 Ib sink pulls vpm far under its level meanwhile: the 1 us start-up peaked at 4.2 to 5.0 times with the limited pull and the kept charge in.
+     - breaks the peak rows
+     - A slew path in cascode_bias: a sense pfet MSS (an eighth of MP6) on vpc against an Ib/32 sink MSK on gn, an inverter, and MSL (nfet W = 0.42, L = 2) from vpc to vss, with MSH holding the sense node high while enable is low. It pulls vpc down while vpc sits above its level and lets go near it, and adds about Ib/32 of supply current.
+     - startup_peak and powerdown_peak at every corner: startup_peak at most 1.05 times and powerdown_peak at most 1.23; startup_time at most 7.20 us and startup_time_code3 at most 7.79 us (ss_cold).
+   * - D20
+     - On the extracted core at ff_cold, range 1, out1 peaked at 1.52 times after the 20 ns enable pulse: the vbn shunt (W = 2, L = 0.5) emptied vbn within the pulse, the start-up fired on a core that was still running, and vbp went under its level.
+     - breaks powerdown_peak at ff_cold
+     - The vbn shunt is W = 0.42, L = 4, so a 20 ns pulse leaves vbn above the start-up's trip. At the hot corners a 100 ns pulse then wakes through the amplifier alone, in 9.43 us at ff_hot against about 5 us before.
+     - powerdown at ff_cold (``signoff sim``, extracted core, commit 5a8ff0a): 1.23 times after the 20 ns pulse; powerdown_wake at most 9.43 us (ff_hot, range 0) in the CI run.
+   * - D21
+     - vbt's switch as a pfet_01v8_lvt W = 32, L = 0.5 read 13.4 kOhm with 0.82 V on its channel at ss_cold, and slope_ref's phase margin fell to 52.6 degrees there.
+     - breaks slope_ref_phase_margin at ss_cold
+     - W = 64, L = 0.35, about 1.2 kOhm at ss_cold, because the lvt threshold falls steeply towards the least length.
+     - slope_ref_phase_margin: 72.22 degrees (ss_hot) to 88.86 degrees (ss_cold).
+   * - D22
+     - vpc's switch adds its junction to the node whose coupling to vdd sets the supply-ripple peak at ss_cold: on the schematic core the peak read 10.17 %/V with the switch at W = 8 and 10.23 at W = 24.
+     - risks supply_ripple
+     - An nfet on enable_on (vpc sits 0.35 V to 1.1 V above vss, too low for a pfet at ss_cold) of W = 4, L = 0.5, about 1.5 kOhm.
+     - supply_ripple at ss_cold: at most 9.90 %/V on the extracted core (CI run); 10.15 %/V on the schematic core (signoff/pending). vpc moves up to 166 mV on a range change (ss_hot) against 96 mV before (``make plots`` at d90c7e7), and range_settling reads at most 1.77 us.

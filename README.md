@@ -32,8 +32,8 @@ Every row of signoff/cgm_bias.toml (the specification's locked rows and the proj
 
 signoff labels the rows of a models configuration "met on the schematic" while any listed cell is still a schematic, even though cgm_core is simulated from its extraction. After a run the extracted core's netlist is build/signoff/cgm_bias/netlists/cgm_core.spice, and a schematic cell's is CELL.schematic.spice in the same folder.
 
-- Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit 12bdf99 (SIGNOFF PASS: every row met, all four faults of this configuration caught), and again at commit 3f04771, which changed only records and the plot script, and at commit 4a6dc57, which changed only how the model bench calls the slope measurement, both with the same figures.
-- Schematic core: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state output_resistance supply_ripple supply_step powerdown slope slope_loop code_step model --schematic -j 8`, 2026-12-26, at the same commit 12bdf99.
+- Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit d90c7e7 (SIGNOFF PASS: every row met, all five faults of this configuration caught).
+- Schematic core: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state output_resistance supply_ripple supply_step powerdown slope slope_loop code_step brownout pins model --schematic -j 6`, 2026-12-26, at commit 14df6cd, whose design, layout, benches, measurements and rows equal those of d90c7e7 (between the two only documents, plot and report scripts, tests, the Makefile, a fault patch's header lines and comments of signoff/cgm_bias.toml changed).
 
 The tt columns give the range over every case at tt, and "worst" the value nearest the limit over the five locked corners and every case (range, output level, ramp, code), with where it was taken. A row limited to tt has no worst column. Rows after model_agreement are the project's own, and every locked row is judged at slope code 0 with enable tied to vdd through 1 kOhm. The model bench's figures (model_agreement, model_slope_agreement, noise_model) compare the model with the core of their column.
 
@@ -44,58 +44,73 @@ From the two runs named above.
 | Row | Limit | Unit | Schematic: tt | Schematic: worst | Extracted: tt | Extracted: worst |
 |---|---|---|---|---|---|---|
 | iout_typical: Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | % | -0.1056 to -0.00665 |  | 0.06625 to 0.1653 |  |
-| range_ratio: Output current at range 1 over range 0, every output | at least 3.92, at most 4.08 |  | 4 | 4 (tt output_high=0) | 4 | 4 (ss_hot output_high=0) |
-| gmr_typical: gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | % | -0.1818 to -0.134 |  | -0.1029 to -0.05625 |  |
-| gmr: gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | % | -0.1818 to -0.134 | 4.772 (ff_cold output_high=0 range=0) | -0.1029 to -0.05625 | 4.802 (ff_cold output_high=0 range=0) |
+| range_ratio: Output current at range 1 over range 0, every output | at least 3.92, at most 4.08 |  | 4 | 4 (ss_hot output_high=0) | 4 | 4 (tt output_high=0) |
+| gmr_typical: gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | % | -0.1818 to -0.1352 |  | -0.1029 to -0.05489 |  |
+| gmr: gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | % | -0.1818 to -0.1352 | 4.772 (ff_cold output_high=0 range=0) | -0.1029 to -0.05489 | 4.802 (ff_cold output_high=0 range=0) |
 | line: Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | % | 0.04491 to 0.07415 | 0.1694 (ff_cold output_high=0 range=1) | 0.04483 to 0.07404 | 0.1693 (ff_cold output_high=0 range=0) |
 | line_stretch: Line regulation, stretch goal | at most 0.3 % (stretch) | % | 0.04491 to 0.07415 | 0.1694 (ff_cold output_high=0 range=1) | 0.04483 to 0.07404 | 0.1693 (ff_cold output_high=0 range=0) |
-| mismatch: Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | % | 0.2879 to 0.4738 | 0.6148 (ff_cold output_high=0 range=0, sigma of 30 samples) | 0.247 to 0.6092 | 0.7921 (ff_cold output_high=0 range=0, sigma of 30 samples) |
-| supply_current: Supply current less the output currents | at most 100 uA, tt only | uA | 85.4 |  | 85.48 |  |
-| startup_time: Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | us | 0 to 4.681 | 6.944 (ss_cold ramp_us=1 range=1) | 0 to 4.729 | 6.795 (ss_cold ramp_us=1 range=1) |
+| mismatch: Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | % | 0.1989 to 0.5614 | 0.7303 (ff_cold output_high=0 range=0, sigma of 30 samples) | 0.2231 to 0.6089 | 0.7917 (ff_cold output_high=0 range=0, sigma of 30 samples) |
+| supply_current: Supply current less the output currents | at most 100 uA, tt only | uA | 85.75 |  | 85.83 |  |
+| startup_time: Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | us | 0 to 5.602 | 7.077 (ss_cold ramp_us=1 range=1) | 0 to 5.696 | 7.204 (ss_cold ramp_us=1 range=1) |
 | startup_lock: Final output current over its nominal value, so no zero-current lock | at least 0.25 |  | 0.9996 | 0.6002 (ff_cold ramp_us=1 range=0) | 1.001 | 0.6005 (ff_cold ramp_us=1 range=0) |
 | startup_current: Start-up current after start over the core current | at most 1 % | % | 0.04258 | 0.4117 (ff_cold ramp_us=1 range=0) | 0.04258 | 0.4117 (ff_cold ramp_us=1 range=0) |
-| phase_margin: Phase margin of the regulation loop | at least 60 deg | deg | 76.79 | 76.22 (ss_hot range=0) | 76.32 | 75.66 (ss_hot range=0) |
-| range_settling: Time for every output to settle within 1% after a range change, both directions | at most 2 us | us | 0.7289 to 1.183 | 1.793 (ss_cold output_high=1) | 0.728 to 1.181 | 1.786 (ss_cold output_high=1) |
+| phase_margin: Phase margin of the regulation loop | at least 60 deg | deg | 76.79 | 76.22 (ss_hot range=0) | 76.32 | 75.65 (ss_hot range=0) |
+| range_settling: Time for every output to settle within 1% after a range change, both directions | at most 2 us | us | 0.7293 to 1.155 | 1.775 (ss_cold output_high=1) | 0.7283 to 1.153 | 1.769 (ss_cold output_high=1) |
 | model_agreement: Model against transistors on the 20 uA output | at least -2 %, at most 2 % | % | -0.0393 | 0.2783 (ss_cold) | -0.211 | -0.275 (ff_cold) |
-| noise: Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | pA/rtHz | 14.7 | 9.669 to 23.97 | 14.71 | 9.657 to 24.02 |
-| noise_model: Model noise estimate against .noise at 100 kHz | reported (stretch) | % | 15.11 | 7.359 to 23.41 | 15.03 | 7.126 to 23.55 |
-| gmr_mismatch: gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | % | -2.045 to 1.549 | 7.176 (ff_cold output_high=0 range=0, 3sigma of 30 samples) | -1.721 to 2.208 | 7.995 (ff_cold output_high=0 range=0, 3sigma of 30 samples) |
-| zero_state_release: Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | us | 4.679 to 4.722 | 6.174 (ff_cold range=0) | 4.687 to 4.731 | 6.175 (ff_cold range=0) |
+| noise: Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | pA/rtHz | 14.7 | 9.667 to 23.97 | 14.71 | 9.655 to 24.02 |
+| noise_model: Model noise estimate against .noise at 100 kHz | reported (stretch) | % | 15.12 | 7.364 to 23.43 | 15.04 | 7.131 to 23.58 |
+| gmr_mismatch: gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | % | -1.797 to 1.528 | 7.256 (ff_cold output_high=0 range=0, 3sigma of 30 samples) | -2.02 to 2.055 | 7.858 (ff_cold output_high=0 range=0, 3sigma of 30 samples) |
+| zero_state_release: Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | us | 5.651 to 5.687 | 6.951 (ss_cold range=0) | 5.674 to 5.712 | 6.982 (ss_cold range=0) |
 | zero_state_lock: Final output current over its nominal value after a start from the zero-current state | at least 0.25 |  | 0.9996 to 0.9996 | 0.6002 (ff_cold range=1) | 1.001 | 0.6005 (ff_cold range=0) |
 | loop_gain: DC gain of the regulation loop, so the amplifier holds both drains equal at hot and low supply | at least 30 dB | dB | 40.41 | 39.22 (ff_hot range=0) | 40.41 | 39.22 (ff_hot range=0) |
-| output_resistance: out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | V | 499.5 to 1575 | 263.8 (ss_hot output_high=1 range=0) | 500.3 to 1571 | 263.1 (ss_hot output_high=1 range=0) |
-| supply_ripple: Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | %/V | 5.155 to 6.95 | 10.16 (ss_cold output_high=0 range=0) (missed) | 6.009 to 6.61 | 9.873 (ss_cold output_high=0 range=0) |
-| supply_step: Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | us | 0.4271 to 0.5 | 0.9174 (ss_cold output_high=1 range=0) | 0.7819 to 0.8495 | 1.377 (ff_cold output_high=1 range=0) |
-| powerdown_current: Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | nA | 3.107 to 3.421 | 125.3 (ff_hot range=0) | 3.342 to 3.656 | 128.7 (ff_hot range=0) |
-| powerdown_current_typical: Supply current with enable low at the typical corner | at most 20 nA, tt only | nA | 3.107 to 3.421 |  | 3.342 to 3.656 |  |
-| powerdown_ramp_current: Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | nA | 0.5679 to 1.381 | 125.7 (ff_hot range=0) | 0.6849 to 1.498 | 129 (ff_hot range=0) |
-| powerdown_ramp_current_typical: Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | nA | 0.5679 to 1.381 |  | 0.6849 to 1.498 |  |
-| powerdown_output: Each output current with enable low, after the ramp and after enable falls | at most 20 nA | nA | 0.03827 to 0.436 | 0.6537 (ss_hot range=0) | 0.03827 to 0.436 | 0.6537 (ss_hot range=0) |
-| powerdown_off_time: Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | us | 0.1458 to 0.1637 | 0.2637 (ss_cold range=0) | 0.1456 to 0.1632 | 0.2636 (ss_cold range=0) |
-| powerdown_wake: Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after a 100 ns low pulse | at most 20 us | us | 4.527 to 4.731 | 6.889 (ss_cold range=1) | 4.539 to 4.732 | 6.178 (ff_cold range=0) |
+| output_resistance: out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | V | 499.5 to 1569 | 263.5 (ss_hot output_high=1 range=1) | 500.3 to 1571 | 263.3 (ss_hot output_high=1 range=1) |
+| supply_ripple: Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | %/V | 5.158 to 6.944 | 10.15 (ss_cold output_high=0 range=0) (missed) | 6.036 to 6.634 | 9.897 (ss_cold output_high=0 range=0) |
+| supply_step: Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | us | 0.4323 to 0.5057 | 0.9198 (ss_cold output_high=1 range=0) | 0.7881 to 0.8568 | 1.386 (ff_cold output_high=1 range=0) |
+| powerdown_current: Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | nA | 3.55 to 3.557 | 125.7 (ff_hot range=1) | 3.845 to 3.851 | 129.2 (ff_hot range=1) |
+| powerdown_current_typical: Supply current with enable low at the typical corner | at most 20 nA, tt only | nA | 3.55 to 3.557 |  | 3.845 to 3.851 |  |
+| powerdown_ramp_current: Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | nA | 0.5955 to 1.407 | 126 (ff_hot range=0) | 0.7261 to 1.537 | 129.3 (ff_hot range=0) |
+| powerdown_ramp_current_typical: Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | nA | 0.5955 to 1.407 |  | 0.7261 to 1.537 |  |
+| powerdown_output: Each output current with enable low, after the ramp and after enable falls | at most 20 nA | nA | 0.03827 to 0.436 | 0.7791 (ff_cold range=0) | 0.03827 to 0.436 | 0.7788 (ff_cold range=0) |
+| powerdown_off_time: Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | us | 0.0747 to 0.0887 | 0.1222 (ss_cold range=0) | 0.075 to 0.0887 | 0.1222 (ss_cold range=0) |
+| powerdown_wake: Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | us | 4.262 to 5.823 | 9.212 (ff_hot range=0) | 4.023 to 5.883 | 9.425 (ff_hot range=0) |
 | powerdown_lock: Final output current over its nominal value after each wake, so no zero-current lock | at least 0.25 |  | 0.9996 | 0.6002 (ff_cold range=0) | 1.001 | 0.6005 (ff_cold range=0) |
-| startup_time_code3: Start-up time at slope code 3, where the outputs also wait for vbt | at most 20 us | us | 0 to 6.83 | 8.62 (ss_cold code=3 ramp_us=1 range=1) | 0 to 6.889 | 8.681 (ss_cold code=3 ramp_us=1 range=1) |
+| startup_time_code3: Start-up time at slope code 3, where the outputs also wait for vbt | at most 20 us | us | 0 to 5.446 | 7.637 (ss_cold code=3 ramp_us=1 range=0) | 0 to 5.525 | 7.791 (ss_cold code=3 ramp_us=1 range=0) |
 | startup_lock_code3: Final output current over its nominal value after start-up at slope code 3 | at least 0.25 |  | 1.153 | 1.083 (ff_cold code=3 ramp_us=1 range=0) | 1.154 | 1.083 (ff_cold code=3 ramp_us=1 range=0) |
-| powerdown_current_code3: Supply current with enable low at slope code 3, both code pins high | at most 2000 nA | nA | 3.11 to 3.424 | 125.3 (ff_hot code=3 range=0) | 3.345 to 3.659 | 128.6 (ff_hot code=3 range=0) |
-| powerdown_wake_code3: Wake-up time at slope code 3 after the ramp with enable low, after enable low and after a 100 ns low pulse | at most 20 us | us | 3.225 to 6.88 | 8.681 (ss_cold code=3 range=1) | 3.249 to 6.76 | 8.456 (ss_cold code=3 range=1) |
+| powerdown_current_code3: Supply current with enable low at slope code 3, both code pins high | at most 2000 nA | nA | 3.558 to 3.563 | 125.7 (ff_hot code=3 range=1) | 3.852 to 3.858 | 129.2 (ff_hot code=3 range=1) |
+| powerdown_wake_code3: Wake-up time at slope code 3 after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | us | 3.101 to 5.647 | 8.684 (ss_hot code=3 range=0) | 3.21 to 5.632 | 8.894 (ff_hot code=3 range=0) |
 | powerdown_lock_code3: Final output current over its nominal value after each wake at slope code 3 | at least 0.25 |  | 1.153 | 1.083 (ff_cold code=3 range=0) | 1.154 | 1.083 (ff_cold code=3 range=0) |
+| startup_peak: Largest output current over its final value from the supply crossing 1.62 V until the end of the run | at most 1.5 |  | 1.001 to 1.046 | 1.046 (tt ramp_us=1 range=1) | 1.001 to 1.052 | 1.052 (tt ramp_us=1 range=1) |
+| startup_peak_code3: Largest output current over its final value after start-up at slope code 3 | at most 1.5 |  | 1 to 1.006 | 1.037 (ss_hot code=3 ramp_us=1 range=1) | 1 to 1.006 | 1.039 (ss_hot code=3 ramp_us=1 range=1) |
+| zero_state_peak: Largest output current over its final value after the release from the zero-current state | at most 1.5 |  | 1.092 to 1.122 | 1.189 (ff_cold range=1) | 1.123 to 1.16 | 1.258 (ff_cold range=1) |
+| powerdown_peak: Largest output current over its final value after each wake: after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 1.5 |  | 1 to 1.057 | 1.146 (ss_hot range=1) | 1 to 1.07 | 1.227 (ff_cold range=1) |
+| powerdown_peak_code3: Largest output current over its final value after each wake at slope code 3 | at most 1.5 |  | 1 to 1.011 | 1.114 (ss_hot code=3 range=1) | 1 to 1.011 | 1.118 (ss_hot code=3 range=1) |
+| powerdown_current_code3_typical: Supply current with enable low at slope code 3 at the typical corner; at range 1 every pin but enable is held high | at most 20 nA, tt only | nA | 3.558 to 3.563 |  | 3.852 to 3.858 |  |
 | slope_flat_typical: Code 2: largest change of out1 from its 27 C value over -40 C to 125 C, at the typical corner | at least -3 %, at most 3 %, tt only | % | -1.323 |  | -1.316 |  |
-| slope_flat: Code 2: largest change of out1 from its 27 C value over -40 C to 125 C | at least -6 %, at most 6 % | % | -1.323 | -5.038 (ff_cold) | -1.316 | -5.04 (ff_cold) |
+| slope_flat: Code 2: largest change of out1 from its 27 C value over -40 C to 125 C | at least -6 %, at most 6 % | % | -1.323 | -5.038 (ff_cold) | -1.316 | -5.039 (ff_cold) |
 | slope_step: Least fall of the temperature slope of out1 from each code to the next | at least 1000 ppm/K | ppm/K | 1506 | 1377 (ff_cold) | 1506 | 1376 (ff_cold) |
 | slope_code0: Temperature slope of out1 at code 0, the constant-gm current | reported (stretch) | ppm/K | 3399 | 3040 to 3954 | 3394 | 3038 to 3946 |
-| slope_ref_phase_margin: Phase margin of slope_ref's loop, vbt loaded by the three vbt units of cascode_bias | at least 60 deg | deg | 73.79 | 71.31 (ss_hot) | 73.77 | 71.26 (ss_hot) |
-| code_settling: Time for every output to settle within 1% after slope code 0 to 3 and back | at most 5 us | us | 0.6654 to 0.7595 | 1.473 (ff_cold range=0) | 0.662 to 0.7574 | 1.472 (ff_cold range=0) |
-| model_slope_agreement: Model against transistors on out1 at every slope code at -40 C, 27 C and 125 C, the largest disagreement | at least -3 %, at most 3 % | % | -0.2497 | -0.3869 (ff_hot) | -0.3042 | -0.3816 (ff_hot) |
+| slope_ref_phase_margin: Phase margin of slope_ref's loop, vbt loaded by the three vbt units of cascode_bias | at least 60 deg | deg | 74.49 | 72.26 (ss_hot) | 74.47 | 72.22 (ss_hot) |
+| code_settling: Time for every output to settle within 1% after slope code 0 to 3 and back | at most 5 us | us | 0.586 to 0.7641 | 1.46 (ff_cold range=0) | 0.5815 to 0.762 | 1.459 (ff_cold range=0) |
+| model_slope_agreement: Model against transistors on out1 at every slope code at -40 C, 27 C and 125 C, the largest disagreement | at least -3 %, at most 3 % | % | -0.2491 | -0.3865 (ff_hot) | -0.3037 | -0.3811 (ff_hot) |
+| brownout_recovery: Time from the supply's return to vdd after a 5 us dip to 0 V, 0.6 V or 1.0 V until every output stays within 1% of its current before the dip | at most 20 us | us | 0.2433 to 9.281 | 17.31 (ss_cold range=0) | 0.1967 to 9.094 | 16.54 (ss_cold range=0) |
+| brownout_final: Output current at the end of each recovery window over its current before the dip | at least 0.99, at most 1.01 |  | 1 | 1 (tt range=0) | 1 | 1 (tt range=0) |
+| brownout_peak: Largest output current from the start of the supply's rise out of each dip to the end of its recovery window, over its current before the dip | at most 1.5 |  | 1 to 1.002 | 1.176 (ff_cold range=1) | 1 to 1.009 | 1.281 (ff_cold range=1) |
+| pins_open_current: Supply current after a supply ramp with every pin left open and 10 nA of leakage towards vdd on each, so the IP stays off | at most 2000 nA | nA | 1.59 | 126.3 (ff_hot) | 1.731 | 129.6 (ff_hot) |
+| pins_open_current_typical: Supply current with every pin left open at the typical corner | at most 20 nA, tt only | nA | 1.59 |  | 1.731 |  |
+| pins_enable_crossings: Crossings of mid-rail by enable_on while enable rises from 0 V to vdd over 1 ms with 10 ohm under the IP's vss, so a slow edge wakes the IP once | at least 1, at most 1 |  | 1 | 1 (tt) | 1 | 1 (tt) |
+| pins_peak: Largest output current over its final value from the wake on the slow enable edge to the end of the ramp | at most 1.5 |  | 1.036 | 1.036 (tt) | 1.046 | 1.046 (tt) |
 
 <!-- end of results -->
 
-The schematic core misses supply_ripple at ss_cold by 0.16 %/V at the 1 MHz end of the band (out1 at 0.4 V, range 0), while the extracted core, which the sign-off judges, peaks at 9.87 %/V there. The same end of the band misses at the crossing sf_cold_low on the extracted core (doc/crossings.md), which node probes put down to the lag of vpm and the displacement current of out1's capacitance to vdd (doc/design_notes.md). Both misses stand in signoff/pending. The noise figure includes the thermal noise of the core resistor.
+The schematic core misses supply_ripple at ss_cold by 0.15 %/V at the 1 MHz end of the band (out1 at 0.4 V, range 0), while the extracted core, which the sign-off judges, peaks at 9.90 %/V there. The same end of the band misses at the crossing sf_cold_low on the extracted core, 11.03 %/V (`signoff sim crossings/crossings.toml supply_ripple --corner sf_cold_low` at commit 14df6cd), which node probes put down to the lag of vpm and the displacement current of out1's capacitance to vdd (doc/design_notes.md). Both misses stand in signoff/pending. The noise figure includes the thermal noise of the core resistor.
 
-signoff/cgm_bias_cases.toml runs the start-up and the power-down at ff, 125 C and 1.98 V with the resistor high and low, a corner that the locked five leave out (extracted core, the same CI run at 12bdf99): startup_current_hot 0.47% against 1%, startup_time_hot at most 6.26 us against 20 us, powerdown_current_hot 130.8 nA against 2000 nA, powerdown_output_hot at most 0.62 nA against 20 nA and powerdown_wake_hot at most 6.30 us against 20 us (SIGNOFF PASS). signoff/cgm_core.toml signs off the drawn core alone (same CI run): SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched (32 devices, 9 ports), 35,457 um2 (131 by 270 um), 2,571 fF of extracted wiring, and core_phase_margin, the core's loop loaded by the input devices of cascode_bias and slope_ref, 75.65 deg (ss_hot) to 77.22 deg against 60 deg.
+No output passes 1.5 times its final current at start-up, on the release from the zero-current state, on any wake, after a brown-out or on a 1 ms enable ramp (the peak rows, at most 1.28 times). The longest recovery is from a 5 us dip of the supply to 0.6 V at ss_cold, 16.54 us against 20 us, because that dip leaves vbn above the start-up's trip and the core comes back through the amplifier alone. For the same reason a 100 ns enable pulse at the hot corners wakes in up to 9.43 us.
 
-The five faults are caught in the same run: the start-up pull-down's gate on vss fails zero_state_lock, two of the four M2 copies left out (K = 2) fail model_agreement, the start-up's enable switch gated by enable_off fails powerdown_current, mix and mix_n swapped at every steering switch of cascode_bias fail slope_step (-1880 ppm/K at ff_cold), and the amplifier's inputs crossed in the layout fail LVS.
+signoff/cgm_bias_cases.toml runs the start-up and the power-down at ff, 125 C and 1.98 V with the resistor high and low, a corner that the locked five leave out (extracted core, the same CI run at d90c7e7): startup_current_hot 0.47% against 1%, startup_time_hot at most 6.55 us against 20 us, powerdown_current_hot 131.2 nA against 2000 nA, powerdown_output_hot at most 0.62 nA against 20 nA and powerdown_wake_hot at most 7.22 us against 20 us (SIGNOFF PASS). signoff/cgm_core.toml signs off the drawn core alone (same CI run): SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched (33 devices, 9 ports), 36,224 um2 (133 by 273 um), 2,588 fF of extracted wiring, and core_phase_margin, the core's loop loaded by the input devices of cascode_bias and slope_ref, 75.65 deg (ss_hot) to 77.21 deg against 60 deg.
 
-The ten crossings of the specification's ranges outside the locked corners are in doc/crossings.md, and 300-sample mismatch runs in doc/design_notes.md. doc/cgm_core_layout.png shows the drawn core.
+The six faults are caught in the same run: the start-up pull-down's gate on vss fails zero_state_lock, MSU3 back at W = 1, L = 1 without its limiting resistor fails zero_state_peak (12.4 times at ff_cold, range 1), two of the four M2 copies left out (K = 2) fail model_agreement, the start-up's enable switch gated by enable_off fails powerdown_current, mix and mix_n swapped at every steering switch of cascode_bias fail slope_step (-1881 ppm/K at ff_cold), and the amplifier's inputs crossed in the layout fail LVS.
+
+The ten crossings of the specification's ranges outside the locked corners are in doc/crossings.md (from commit 12bdf99, before the fifth cut), and 300-sample mismatch runs in doc/design_notes.md. doc/cgm_core_layout.png shows the drawn core.
 
 ## Model
 
@@ -154,7 +169,7 @@ The project needs GNU make, rsync, Python 3 with numpy, scipy and pytest (requir
 | `make picture` | draws doc/cgm_core_layout.png from the GDS |
 | `make crossings` | outside CI: every bench once at the crossings of the specification's ranges, and the schematic's device margins (doc/crossings.md); `JOBS=N` sets its cores, 3 by default, as for `make mismatch300` |
 | `make sweep` | outside CI: the model's long record over temperature at each locked corner (doc/model_sweep.md) |
-| `make plots` | the datasheet's curves in doc/ from the long record and from start-up, range, supply-ripple, power-down and slope runs (needs matplotlib, doc/requirements.txt, and `make sweep` first) |
+| `make plots` | the datasheet's curves in doc/ from the long record and from start-up, range, supply-ripple, power-down and slope runs (needs matplotlib, doc/requirements.txt, and `make sweep` first); `RECORD_JOBS=N` sets the cores of both, 5 by default |
 | `python3 doc/characteristics.py build/signoff "LABEL"` | after `make signoff`, writes the electrical characteristics of doc/datasheet.md from that run, LABEL naming it |
 | `python3 doc/results.py SCHEMATIC_RUN build/signoff/cgm_bias "LABEL"` | after `make signoff` and a `signoff sim ... --schematic --out SCHEMATIC_RUN` of every bench, writes the results table of this README |
 | `make mismatch300` | outside CI: the mismatch and gmr benches with 300 fixed-seed samples at tt and at the worst corners (doc/design_notes.md) |

@@ -6,7 +6,7 @@ A beta multiplier with K = 4 sets the bias. Its branch current is
 
     Ib = 2 (1 - 1/sqrt(K))^2 / (beta1 R^2)
 
-in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v8, W = 8 um, L = 8 um) and R is one res_high_po_1p41 strip of L = 50.8 um. The gm of a device at M1's current density is then 2 (1 - 1/sqrt(K)) / R, independent of mobility. An error amplifier with an nfet_01v8_lvt input pair holds the drains of the two branches at the same voltage, so channel-length modulation and the supply do not move Ib. A three-device start-up pulls the amplifier's output down while the core carries no current. The cascode bias generator copies Ib into a wide-swing NMOS reference and sets the mirror (vpm) and cascode (vpc) gates of the output bank, where each output is four equal slices, one always on and three switched by range. Each output carries 2 Ib in range 0 and 8 Ib in range 1. The enable pin turns the whole IP off: shunts hold every bias line at the rail that turns its devices off, and when enable rises the start-up releases the core from its zero-current state. The pins slope1 and slope0 choose the temperature slope of every output. Code 0 feeds the NMOS diode of the cascode bias generator with Ib, the constant-gm current. Codes 1 to 3 replace one to three quarters of it with unit copies of It = VBE/Rt, made by a vertical pnp at Ib/4 whose VBE an amplifier forces across a second res_high_po, Rt. It falls with temperature, so each code lowers the slope by about 1600 ppm/K at tt.
+in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v8, W = 8 um, L = 8 um) and R is one res_high_po_1p41 strip of L = 50.8 um. The gm of a device at M1's current density is then 2 (1 - 1/sqrt(K)) / R, independent of mobility. An error amplifier with an nfet_01v8_lvt input pair holds the drains of the two branches at the same voltage, so channel-length modulation and the supply do not move Ib. A three-device start-up pulls the amplifier's output down while the core carries no current, through a 32 kOhm res_high_po that limits the pull to about three times Ib. The cascode bias generator copies Ib into a wide-swing NMOS reference and sets the mirror (vpm) and cascode (vpc) gates of the output bank, where each output is four equal slices, one always on and three switched by range. Each output carries 2 Ib in range 0 and 8 Ib in range 1. The enable pin turns the whole IP off: shunts hold every bias line at the rail that turns its devices off, and when enable rises the start-up releases the core from its zero-current state. The pins slope1 and slope0 choose the temperature slope of every output. Code 0 feeds the NMOS diode of the cascode bias generator with Ib, the constant-gm current. Codes 1 to 3 replace one to three quarters of it with unit copies of It = VBE/Rt, made by a vertical pnp at Ib/4 whose VBE an amplifier forces across a second res_high_po, Rt. It falls with temperature, so each code lowers the slope by about 1600 ppm/K at tt.
 
 ## Pins
 
@@ -47,65 +47,78 @@ The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passiv
 
 <!-- characteristics: written by doc/characteristics.py -->
 
-Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit 12bdf99. The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
+Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit d90c7e7. The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
 
 | Row | Characteristic | Limit | Min | Typ | Max | Unit | Run and source |
 |---|---|---|---|---|---|---|---|
 | iout_typical | Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | 0.06625 | 0.1158 | 0.1653 | % | cgm_bias, extracted core |
 | range_ratio | Output current at range 1 over range 0, every output | at least 3.92, at most 4.08 | 4 | 4 | 4 |  | cgm_bias, extracted core |
-| gmr_typical | gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | -0.1029 | -0.07909 | -0.05625 | % | cgm_bias, extracted core |
-| gmr | gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | -4.441 | -0.07909 | 4.802 | % | cgm_bias, extracted core |
-| line | Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | 0.0006094 | 0.07079 | 0.1693 | % | cgm_bias, extracted core |
-| line_stretch | Line regulation, stretch goal | at most 0.3 % (stretch) | 0.0006094 | 0.07079 | 0.1693 | % | cgm_bias, extracted core |
-| mismatch | Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | 0.1834 | 0.4276 | 0.7921 | % | cgm_bias, extracted core |
-| supply_current | Supply current less the output currents | at most 100 uA, tt only | 85.48 | 85.48 | 85.48 | uA | cgm_bias, extracted core |
-| startup_time | Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | 0 | 2.358 | 6.795 | us | cgm_bias, extracted core |
+| gmr_typical | gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | -0.1029 | -0.07893 | -0.05489 | % | cgm_bias, extracted core |
+| gmr | gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | -4.44 | -0.07893 | 4.802 | % | cgm_bias, extracted core |
+| line | Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | 0.0006772 | 0.07079 | 0.1693 | % | cgm_bias, extracted core |
+| line_stretch | Line regulation, stretch goal | at most 0.3 % (stretch) | 0.0006772 | 0.07079 | 0.1693 | % | cgm_bias, extracted core |
+| mismatch | Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | 0.1656 | 0.4155 | 0.7917 | % | cgm_bias, extracted core |
+| supply_current | Supply current less the output currents | at most 100 uA, tt only | 85.83 | 85.83 | 85.83 | uA | cgm_bias, extracted core |
+| startup_time | Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | 0 | 2.838 | 7.204 | us | cgm_bias, extracted core |
 | startup_lock | Final output current over its nominal value, so no zero-current lock | at least 0.25 | 0.6005 | 1.001 | 1.969 |  | cgm_bias, extracted core |
-| startup_current | Start-up current after start over the core current | at most 1 % | 0.0006398 | 0.04258 | 0.4117 | % | cgm_bias, extracted core |
-| phase_margin | Phase margin of the regulation loop | at least 60 deg | 75.66 | 76.32 | 77.22 | deg | cgm_bias, extracted core |
-| range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.5038 | 0.9515 | 1.786 | us | cgm_bias, extracted core |
+| startup_current | Start-up current after start over the core current | at most 1 % | 0.0006493 | 0.04258 | 0.4117 | % | cgm_bias, extracted core |
+| phase_margin | Phase margin of the regulation loop | at least 60 deg | 75.65 | 76.32 | 77.22 | deg | cgm_bias, extracted core |
+| range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.5044 | 0.9379 | 1.769 | us | cgm_bias, extracted core |
 | model_agreement | Model against transistors on the 20 uA output | at least -2 %, at most 2 % | -0.275 | -0.211 | -0.1761 | % | cgm_bias, model against the extracted core |
-| noise | Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | 9.657 | 14.71 | 24.02 | pA/rtHz | cgm_bias, extracted core |
-| noise_model | Model noise estimate against .noise at 100 kHz | reported (stretch) | 7.126 | 15.03 | 23.55 | % | cgm_bias, model against the extracted core |
-| gmr_mismatch | gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | -5.659 | 0.2551 | 7.995 | % | cgm_bias, extracted core |
-| zero_state_release | Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | 3.47 | 4.709 | 6.175 | us | cgm_bias, extracted core |
+| noise | Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | 9.655 | 14.71 | 24.02 | pA/rtHz | cgm_bias, extracted core |
+| noise_model | Model noise estimate against .noise at 100 kHz | reported (stretch) | 7.131 | 15.04 | 23.58 | % | cgm_bias, model against the extracted core |
+| gmr_mismatch | gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | -5.81 | 0.02838 | 7.858 | % | cgm_bias, extracted core |
+| zero_state_release | Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | 4.556 | 5.693 | 6.982 | us | cgm_bias, extracted core |
 | zero_state_lock | Final output current over its nominal value after a start from the zero-current state | at least 0.25 | 0.6005 | 1.001 | 1.969 |  | cgm_bias, extracted core |
 | loop_gain | DC gain of the regulation loop, so the amplifier holds both drains equal at hot and low supply | at least 30 dB | 39.22 | 40.41 | 40.41 | dB | cgm_bias, extracted core |
-| output_resistance | out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | 263.1 | 1033 | 1713 | V | cgm_bias, extracted core |
-| supply_ripple | Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | 4.168 | 6.326 | 9.873 | %/V | cgm_bias, extracted core |
-| supply_step | Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | 0.3118 | 0.8155 | 1.377 | us | cgm_bias, extracted core |
-| powerdown_current | Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | 2.76 | 3.499 | 128.7 | nA | cgm_bias, extracted core |
-| powerdown_current_typical | Supply current with enable low at the typical corner | at most 20 nA, tt only | 3.342 | 3.499 | 3.656 | nA | cgm_bias, extracted core |
-| powerdown_ramp_current | Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | 0.298 | 1.091 | 129 | nA | cgm_bias, extracted core |
-| powerdown_ramp_current_typical | Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | 0.6849 | 1.091 | 1.498 | nA | cgm_bias, extracted core |
-| powerdown_output | Each output current with enable low, after the ramp and after enable falls | at most 20 nA | 0.005176 | 0.3439 | 0.6537 | nA | cgm_bias, extracted core |
-| powerdown_off_time | Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | 0.1281 | 0.1544 | 0.2636 | us | cgm_bias, extracted core |
-| powerdown_wake | Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after a 100 ns low pulse | at most 20 us | 2.992 | 4.678 | 6.178 | us | cgm_bias, extracted core |
+| output_resistance | out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | 263.3 | 1033 | 1698 | V | cgm_bias, extracted core |
+| supply_ripple | Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | 4.188 | 6.337 | 9.897 | %/V | cgm_bias, extracted core |
+| supply_step | Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | 0.3214 | 0.8221 | 1.386 | us | cgm_bias, extracted core |
+| powerdown_current | Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | 2.897 | 3.848 | 129.2 | nA | cgm_bias, extracted core |
+| powerdown_current_typical | Supply current with enable low at the typical corner | at most 20 nA, tt only | 3.845 | 3.848 | 3.851 | nA | cgm_bias, extracted core |
+| powerdown_ramp_current | Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | 0.334 | 1.132 | 129.3 | nA | cgm_bias, extracted core |
+| powerdown_ramp_current_typical | Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | 0.7261 | 1.132 | 1.537 | nA | cgm_bias, extracted core |
+| powerdown_output | Each output current with enable low, after the ramp and after enable falls | at most 20 nA | 0.005176 | 0.4097 | 0.7788 | nA | cgm_bias, extracted core |
+| powerdown_off_time | Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | 0.0713 | 0.08185 | 0.1222 | us | cgm_bias, extracted core |
+| powerdown_wake | Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | 3.041 | 5.505 | 9.425 | us | cgm_bias, extracted core |
 | powerdown_lock | Final output current over its nominal value after each wake, so no zero-current lock | at least 0.25 | 0.6005 | 1.001 | 1.969 |  | cgm_bias, extracted core |
-| startup_time_code3 | Start-up time at slope code 3, where the outputs also wait for vbt | at most 20 us | 0 | 3.256 | 8.681 | us | cgm_bias, extracted core |
+| startup_time_code3 | Start-up time at slope code 3, where the outputs also wait for vbt | at most 20 us | 0 | 2.659 | 7.791 | us | cgm_bias, extracted core |
 | startup_lock_code3 | Final output current over its nominal value after start-up at slope code 3 | at least 0.25 | 1.083 | 1.154 | 1.265 |  | cgm_bias, extracted core |
-| powerdown_current_code3 | Supply current with enable low at slope code 3, both code pins high | at most 2000 nA | 2.77 | 3.502 | 128.6 | nA | cgm_bias, extracted core |
-| powerdown_wake_code3 | Wake-up time at slope code 3 after the ramp with enable low, after enable low and after a 100 ns low pulse | at most 20 us | 2.732 | 6.357 | 8.456 | us | cgm_bias, extracted core |
+| powerdown_current_code3 | Supply current with enable low at slope code 3, both code pins high | at most 2000 nA | 2.904 | 3.855 | 129.2 | nA | cgm_bias, extracted core |
+| powerdown_wake_code3 | Wake-up time at slope code 3 after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | 2.58 | 4.182 | 8.894 | us | cgm_bias, extracted core |
 | powerdown_lock_code3 | Final output current over its nominal value after each wake at slope code 3 | at least 0.25 | 1.083 | 1.154 | 1.265 |  | cgm_bias, extracted core |
+| startup_peak | Largest output current over its final value from the supply crossing 1.62 V until the end of the run | at most 1.5 | 1 | 1.019 | 1.052 |  | cgm_bias, extracted core |
+| startup_peak_code3 | Largest output current over its final value after start-up at slope code 3 | at most 1.5 | 1 | 1.001 | 1.039 |  | cgm_bias, extracted core |
+| zero_state_peak | Largest output current over its final value after the release from the zero-current state | at most 1.5 | 1 | 1.141 | 1.258 |  | cgm_bias, extracted core |
+| powerdown_peak | Largest output current over its final value after each wake: after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 1.5 | 1 | 1.029 | 1.227 |  | cgm_bias, extracted core |
+| powerdown_peak_code3 | Largest output current over its final value after each wake at slope code 3 | at most 1.5 | 1 | 1.004 | 1.118 |  | cgm_bias, extracted core |
+| powerdown_current_code3_typical | Supply current with enable low at slope code 3 at the typical corner; at range 1 every pin but enable is held high | at most 20 nA, tt only | 3.852 | 3.855 | 3.858 | nA | cgm_bias, extracted core |
 | slope_flat_typical | Code 2: largest change of out1 from its 27 C value over -40 C to 125 C, at the typical corner | at least -3 %, at most 3 %, tt only | -1.316 | -1.316 | -1.316 | % | cgm_bias, extracted core |
-| slope_flat | Code 2: largest change of out1 from its 27 C value over -40 C to 125 C | at least -6 %, at most 6 % | -5.04 | -1.316 | 4.738 | % | cgm_bias, extracted core |
+| slope_flat | Code 2: largest change of out1 from its 27 C value over -40 C to 125 C | at least -6 %, at most 6 % | -5.039 | -1.316 | 4.738 | % | cgm_bias, extracted core |
 | slope_step | Least fall of the temperature slope of out1 from each code to the next | at least 1000 ppm/K | 1376 | 1506 | 1702 | ppm/K | cgm_bias, extracted core |
 | slope_code0 | Temperature slope of out1 at code 0, the constant-gm current | reported (stretch) | 3038 | 3394 | 3946 | ppm/K | cgm_bias, extracted core |
-| slope_ref_phase_margin | Phase margin of slope_ref's loop, vbt loaded by the three vbt units of cascode_bias | at least 60 deg | 71.26 | 73.77 | 75.21 | deg | cgm_bias, extracted core |
-| code_settling | Time for every output to settle within 1% after slope code 0 to 3 and back | at most 5 us | 0.6478 | 0.7119 | 1.472 | us | cgm_bias, extracted core |
-| model_slope_agreement | Model against transistors on out1 at every slope code at -40 C, 27 C and 125 C, the largest disagreement | at least -3 %, at most 3 % | -0.3816 | -0.3042 | -0.2686 | % | cgm_bias, model against the extracted core |
+| slope_ref_phase_margin | Phase margin of slope_ref's loop, vbt loaded by the three vbt units of cascode_bias | at least 60 deg | 72.22 | 74.47 | 88.86 | deg | cgm_bias, extracted core |
+| code_settling | Time for every output to settle within 1% after slope code 0 to 3 and back | at most 5 us | 0.5815 | 0.675 | 1.459 | us | cgm_bias, extracted core |
+| model_slope_agreement | Model against transistors on out1 at every slope code at -40 C, 27 C and 125 C, the largest disagreement | at least -3 %, at most 3 % | -0.3811 | -0.3037 | -0.2691 | % | cgm_bias, model against the extracted core |
+| brownout_recovery | Time from the supply's return to vdd after a 5 us dip to 0 V, 0.6 V or 1.0 V until every output stays within 1% of its current before the dip | at most 20 us | 0.1967 | 3.461 | 16.54 | us | cgm_bias, extracted core |
+| brownout_final | Output current at the end of each recovery window over its current before the dip | at least 0.99, at most 1.01 | 1 | 1 | 1 |  | cgm_bias, extracted core |
+| brownout_peak | Largest output current from the start of the supply's rise out of each dip to the end of its recovery window, over its current before the dip | at most 1.5 | 1 | 1.003 | 1.281 |  | cgm_bias, extracted core |
+| pins_open_current | Supply current after a supply ramp with every pin left open and 10 nA of leakage towards vdd on each, so the IP stays off | at most 2000 nA | 1.055 | 1.731 | 129.6 | nA | cgm_bias, extracted core |
+| pins_open_current_typical | Supply current with every pin left open at the typical corner | at most 20 nA, tt only | 1.731 | 1.731 | 1.731 | nA | cgm_bias, extracted core |
+| pins_enable_crossings | Crossings of mid-rail by enable_on while enable rises from 0 V to vdd over 1 ms with 10 ohm under the IP's vss, so a slow edge wakes the IP once | at least 1, at most 1 | 1 | 1 | 1 |  | cgm_bias, extracted core |
+| pins_peak | Largest output current over its final value from the wake on the slow enable edge to the end of the ramp | at most 1.5 | 1 | 1.046 | 1.046 |  | cgm_bias, extracted core |
 | model.iout_ua | Output current, 20 uA range, into a replica tail | reported | 12.01 | 20.03 | 39.38 | uA | cgm_bias model bench, extracted core |
 | model.model_iout_ua | Output current, 20 uA range, predicted | reported | 11.98 | 19.98 | 39.28 | uA | cgm_bias model bench, model |
 | model.gmr | gm*R of the replica tail, 20 uA range, R's material at 10 uA | reported | 1.549 | 1.617 | 1.695 |  | cgm_bias model bench, extracted core |
 | model.model_gmr | gm*R of the replica, 20 uA range, predicted | reported | 1.543 | 1.613 | 1.693 |  | cgm_bias model bench, model |
-| startup_current_hot | Start-up current after start over the core current at 125 C and 1.98 V, where the start-up pfet is strongest | at most 1 % | 0.1263 |  | 0.4721 | % | cgm_bias_cases, extracted core |
-| startup_time_hot | Start-up time at 125 C and 1.98 V | at most 20 us | 0 |  | 6.262 | us | cgm_bias_cases, extracted core |
-| powerdown_current_hot | Supply current with enable low at 125 C and 1.98 V | at most 2000 nA | 130.7 |  | 130.8 | nA | cgm_bias_cases, extracted core |
-| powerdown_output_hot | Each output current with enable low at 125 C and 1.98 V | at most 20 nA | 0.4565 |  | 0.6191 | nA | cgm_bias_cases, extracted core |
-| powerdown_wake_hot | Wake-up time at 125 C and 1.98 V | at most 20 us | 3.383 |  | 6.295 | us | cgm_bias_cases, extracted core |
-| core_phase_margin | Phase margin of the regulation loop of the core alone, loaded on vbp by the input devices of cascode_bias | at least 60 deg | 75.65 | 76.31 | 77.22 | deg | cgm_core, extracted core |
-| cgm_core.area_um2 | Area of the drawn core | reported | | 35457 | | um2 | cgm_core, extracted core |
-| cgm_core.wiring_fF | Extracted wiring capacitance of the core | reported | | 2571 | | fF | cgm_core, extracted core |
+| startup_current_hot | Start-up current after start over the core current at 125 C and 1.98 V, where the start-up pfet is strongest | at most 1 % | 0.1263 |  | 0.4723 | % | cgm_bias_cases, extracted core |
+| startup_time_hot | Start-up time at 125 C and 1.98 V | at most 20 us | 0 |  | 6.545 | us | cgm_bias_cases, extracted core |
+| powerdown_current_hot | Supply current with enable low at 125 C and 1.98 V | at most 2000 nA | 131 |  | 131.2 | nA | cgm_bias_cases, extracted core |
+| powerdown_output_hot | Each output current with enable low at 125 C and 1.98 V | at most 20 nA | 0.4663 |  | 0.6191 | nA | cgm_bias_cases, extracted core |
+| powerdown_wake_hot | Wake-up time at 125 C and 1.98 V | at most 20 us | 2.827 |  | 7.217 | us | cgm_bias_cases, extracted core |
+| core_phase_margin | Phase margin of the regulation loop of the core alone, loaded on vbp by the input devices of cascode_bias | at least 60 deg | 75.65 | 76.31 | 77.21 | deg | cgm_core, extracted core |
+| cgm_core.area_um2 | Area of the drawn core | reported | | 36224 | | um2 | cgm_core, extracted core |
+| cgm_core.wiring_fF | Extracted wiring capacitance of the core | reported | | 2588 | | fF | cgm_core, extracted core |
 
 <!-- end of characteristics -->
 
@@ -119,9 +132,11 @@ The drawn core holds the beta multiplier, the amplifier, the start-up with its e
 
 While enable is low, mode_driver holds enable_on low and enable_off high. pfet shunts hold vbp, vbt, vpm and vpc at vdd, an nfet shunt holds slope_ref's tail gate at vss, nfet shunts hold vbn and the NMOS diode and cascode gates of cascode_bias at vss, and the switches MSU4 and MSA4 open the start-up's pull on vbp and slope_ref's pull on vbt, so neither can fight its shunt. vpc's and vbt's capacitors sit behind series switches (an nfet on enable_on for vpc, a wide pfet_01v8_lvt on enable_off for vbt) that open while enable is low, so both keep their charge and their nodes restart near their working level. Every output then sources only leakage into its load.
 
-When enable rises, the core sits in its zero-current state and the start-up releases it as it does after a supply ramp. Its pull on vbp is limited to about three times Ib by a 32 kOhm res_high_po in series, so vbp does not overshoot its level while the amplifier takes over, and vpm and vpc arrive together: vpc restarts from its kept level, and after a start with its capacitor empty (a supply ramp, or the first wake after a ramp with enable low) a slew path pulls vpc down while it sits above its level. The outputs therefore rise to their final current without a surge (peak_ratio rows below). The powerdown rows come from one bench that ramps the supply with enable low, raises enable, lowers it, raises it again and then pulses it low for 100 ns, 20 ns and 1 us, with every output into a replica tail and the other pins driven from the supply, so the supply readings include any current they take. Every other row is judged with enable tied to vdd through 1 kOhm.
+When enable rises, the core sits in its zero-current state and the start-up releases it as it does after a supply ramp. Its pull on vbp is limited to about three times Ib by a 32 kOhm res_high_po in series, so vbp does not overshoot its level while the amplifier takes over, and vpm and vpc arrive together: vpc restarts from its kept level, and after a start with its capacitor empty (a supply ramp, or the first wake after a ramp with enable low) a slew path pulls vpc down while it sits above its level. The outputs therefore rise to their final current without a surge (the peak rows in the table above). The powerdown rows come from one bench that ramps the supply with enable low, raises enable, lowers it, raises it again and then pulses it low for 100 ns, 20 ns and 1 us, with every output into a replica tail and the other pins driven from the supply, so the supply readings include any current they take. Every other row is judged with enable tied to vdd through 1 kOhm.
 
 ## Curves
+
+The curves come from `make sweep` and `make plots` on 2026-12-26 at commit d90c7e7, with the core extracted and the other blocks from their schematics. The plots' labels read "with uncommitted changes" because doc/design_review.rst was being edited in the same tree, and no design file differed from the commit.
 
 The model's output current and gm*R against temperature at the five corners, with transistor runs of the whole circuit at -40 C, 27 C and 125 C at both supply ends (`make sweep`, doc/model_sweep.md):
 
@@ -155,11 +170,10 @@ The drawn core (`make picture`):
 
 Every binding row of the specification and of the project's own is met at the five locked corners with the extracted core. signoff/pending lists what is not met or not built, and what the sign-off does not cover is listed here.
 
-- supply_ripple, a row of the project's own, misses at the crossing sf_cold_low (sf, -40 C, 1.62 V, passives high, outside CI): 11.06 %/V at the 1 MHz end of the band with out1 held at 0.4 V in range 0, and 10.60 %/V in range 1 (`make crossings` at commit 12bdf99, doc/crossings.md). The schematic core misses it at ss_cold at the same end of the band, 10.16 %/V against 9.87 %/V for the extracted core (the schematic run of README.md's results and the CI run named above, both at commit 12bdf99). Above 1 MHz the response rises further, to about 61 %/V at 10 MHz at ss_cold with out1 at 0.4 V, because the bench holds out1 at a fixed voltage while vdd ripples and the output's capacitance to vdd carries the difference.
-- At start-up and on every wake the outputs overshoot before they settle, because the start-up pulls vbp down hard until the amplifier takes over. In the `make plots` runs of the design at commit 12bdf99 (run at 45c4cef, which changed only records; range 0, out1 into a replica tail, extracted core; the largest out1 over its final value, read from their traces) out1 peaks at code 0 at up to 6.1 times its final current on the 1 us ramp, 6.8 times when enable rises after the ramp and 9.7 times after a 100 ns enable pulse, all at ff_cold (3.8 to 4.1 times at tt), for about a microsecond. At code 3 the peaks are up to 4.2 times (ff_cold). No row bounds the overshoot yet (signoff/pending: wake_peak).
-- A range change kicks the outputs for some tens of nanoseconds. In the same `make plots` runs (outputs at 0.4 V, extracted core) the highest current after a step is up to 1.20 times the final value (ff_hot) and the lowest after a step down 0.61 times it (ss_cold). vpc moves up to 96 mV on a range change (ss_hot). No row bounds either, and every output settles within 1% in under 2 us.
+- supply_ripple, a row of the project's own, misses at the crossing sf_cold_low (sf, -40 C, 1.62 V, passives high, outside CI): 11.03 %/V at the 1 MHz end of the band with out1 held at 0.4 V in range 0, 10.59 %/V in range 1, and 10.15 %/V in range 1 with out1 at vdd - 0.4 V (`signoff sim crossings/crossings.toml supply_ripple --corner sf_cold_low` at commit 14df6cd, extracted core; the whole crossing run of doc/crossings.md is from commit 12bdf99). The schematic core misses it at ss_cold at the same end of the band, 10.15 %/V against 9.90 %/V for the extracted core (the schematic run of README.md's results at commit 14df6cd and the CI run named above). Above 1 MHz the response rises further, to about 61 %/V at 10 MHz at ss_cold with out1 at 0.4 V, because the bench holds out1 at a fixed voltage while vdd ripples and the output's capacitance to vdd carries the difference.
+- A range change kicks the outputs for some tens of nanoseconds. In the `make plots` runs named under Curves (outputs at 0.4 V, extracted core) the highest current after a step is up to 1.26 times the final value (ff_hot) and the lowest after a step down 0.61 times it (ff_cold). vpc moves up to 166 mV on a range change (ss_hot), against 96 mV before vpc's capacitor was put behind its power-down switch, whose 1.5 kOhm delays the capacitor's hold. No row bounds either, and every output settles within 1% in under 2 us.
+- A 5 us dip of the supply to 0.6 V leaves vbn above the start-up's trip, so the core comes back through the amplifier alone: at ss_cold, range 0, every output is back within 1% 16.54 us after the supply returns, against the 20 us row and the 10 us that the start-up and wake aim at. For the same reason a 100 ns enable pulse at the hot corners wakes in up to 9.43 us (ff_hot).
 - slope_ref, cascode_bias, the output bank, range_driver and mode_driver are simulated from their schematics with estimated wiring loads. The supply rejection relies on vpm and vpc running over a vdd shield when they are drawn (270 fF of each to vdd and 30 fF to vss in the estimate).
-- slope1 and slope0, like range and enable, have no keeper, so an open pin has no defined state.
 - The slope codes are untrimmed, so code 2 spreads by up to about 5% over temperature at the passives' corners, where mobility and Rt move the ratio of It to Ib.
 - The noise is an estimate from .noise at the operating point. The model's estimate is printed beside it (noise_model) and gates nothing. It reads 7.1% to 23.6% high (the CI run named above), because the model takes the amplifier's gain as infinite while the loop now crosses unity at 97 to 170 kHz, close to the 100 kHz of the figure.
 - The model has no supply term and takes the amplifier's gain as infinite, so it does not predict line regulation or supply rejection.

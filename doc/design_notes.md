@@ -290,7 +290,7 @@ A pfet_01v8_lvt W = 32, L = 0.5 on enable_off in series with vbt's capacitor bro
 
 ### vpc's switch and supply ripple
 
-vpc's switch sits on the node whose coupling to vdd sets the supply-ripple peak at ss_cold. On the schematic core the peak read 10.17 %/V with the switch at W = 8, 10.23 at W = 24 and 10.14 at W = 3 (10.16 before the switch), so the switch's junction on vpc counts for more than its resistance. It is W = 4, L = 0.5, about 1.5 kohm. The extracted core reads 9.90 %/V there against 9.87 before.
+vpc's switch sits on the node whose coupling to vdd sets the supply-ripple peak at ss_cold. On the schematic core the peak read 10.17 %/V with the switch at W = 8, 10.23 at W = 24 and 10.14 at W = 3 (10.16 before the switch), so the switch's junction on vpc counts for more than its resistance. It is W = 4, L = 0.5, about 1.5 kohm. The extracted core reads 9.90 %/V there against 9.87 before. The switch's resistance delays C1's hold on a range change, so vpc now moves up to 166 mV (ss_hot) against 96 mV before, and out1 peaks at up to 1.26 times after the step up (ff_hot) against 1.20, while every output still settles within 1.77 us (`make plots` range runs at commit d90c7e7, outputs at 0.4 V, extracted core).
 
 ### The 20 ns enable pulse with a strong vbn shunt
 
