@@ -271,7 +271,7 @@ The third cut was reviewed for what its rows did not show (H1 to H6), and the pl
      - Every wake and start-up drives the outputs to several times their final current (11.3 times at ff_cold, range 1, after a 100 ns enable pulse), through the start-up's strong pull on vbp and through vpm collapsing while vpc slews down.
      - breaks a user's circuit
      - Fixed (P3). MSU3 is W = 0.42, L = 0.5 under a 32 kOhm res_high_po_0p35 (L = 35), so the pull is about three times Ib and follows R, and vsu's load is a few fF. vpc's capacitor keeps its charge behind a series switch (H3), and a slew path pulls vpc down while it sits above its level after a start with the capacitor empty (D19). Neither alone was enough (doc/design_notes.md, fifth cut).
-     - Rows startup_peak, startup_peak_code3, zero_state_peak, powerdown_peak, powerdown_peak_code3, brownout_peak and pins_peak, at most 1.5 at every locked corner: startup at most 1.05 times (code 0) and 1.04 (code 3), zero_state at most 1.26 (ff_cold, range 1), powerdown at most 1.23 (ff_cold, range 1, after the 20 ns pulse) and 1.12 at code 3 (ss_hot), brownout at most 1.28 (ff_cold, range 1), pins at most 1.05 (tt), against 11.3 times in the review. The fault reads 1.55 to 12.4 times. Fault startup_pull_unlimited (MSU3 back at W = 1, L = 1 without RSU) fails zero_state_peak.
+     - Rows startup_peak, startup_peak_code3, zero_state_peak, powerdown_peak, powerdown_peak_code3, brownout_peak and pins_peak, at most 1.5 at every locked corner: startup at most 1.05 times (code 0) and 1.04 (code 3), zero_state at most 1.26 (ff_cold, range 1), powerdown at most 1.23 (ff_cold, range 1, after the 20 ns pulse) and 1.12 at code 3 (ss_hot), brownout at most 1.28 (ff_cold, range 1), pins at most 1.05 (tt), against 11.3 times in the review. Fault startup_pull_unlimited (MSU3 back at W = 1, L = 1 without RSU) fails zero_state_peak, 1.55 to 12.4 times over the corners.
    * - H2
      - The digital pins have no defined state when open, and enable has no hysteresis.
      - risk to a user's circuit
@@ -285,7 +285,7 @@ The third cut was reviewed for what its rows did not show (H1 to H6), and the pl
    * - H4
      - Brown-out recovery has lost margin and no bench covers it.
      - risks the start-up limit after a brown-out
-     - Fixed. The brownout bench dips the supply from the corner's vdd to 0 V, 0.6 V and 1.0 V for 5 us with 1 us edges, both ranges. The 0.6 V dip leaves vbn above the start-up's trip, so the core comes back through the amplifier alone, and that recovery is the longest.
+     - Fixed. The brownout bench dips the supply from the corner's vdd to 0 V, 0.6 V and 1.0 V for 5 us with 1 us edges, both ranges. The 0.6 V dip leaves vbn above the start-up's trip, so the core comes back through the amplifier alone, and that recovery is the longest (node probes of a copy of the ss_cold deck at commit 3c6e20d, before the fifth cut, whose inverter MSU1 and MSU2 it did not change).
      - brownout_recovery, brownout_final and brownout_peak, every corner: recovery at most 16.54 us (ss_cold, range 0, the 0.6 V dip), every output back within 1% of its current before the dip, peak at most 1.28 times (ff_cold, range 1).
    * - H5
      - The two large capacitors still to be drawn would double the IP's area.
