@@ -1,6 +1,5 @@
 import numpy as np
 
-from . import settle
 from .table import MeasureError
 
 # levels are read this long before the edge that ends them, clear of the edge's first step
@@ -27,13 +26,3 @@ def level_before(time, signal, edge):
         raise MeasureError("level read before the start of the trace")
     return float(np.interp(edge - READ_BEFORE, time, signal))
 
-
-def peak_over(time, signal, start, stop, level):
-    """Largest magnitude of signal within [start, stop] over the magnitude of level."""
-    time, signal = settle.check_trace(time, signal)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError("window outside the trace")
-    if level == 0:
-        raise MeasureError("level is zero, so the ratio has no scale")
-    window = (time >= start) & (time <= stop)
-    return float(np.max(np.abs(signal[window])) / abs(level))

@@ -199,13 +199,12 @@ def powerdown(folder):
     rises = [on, on_again] + pulse_ends
     ends = [off] + pulses + [time[-1]]
     for number, current in enumerate(outputs, start=1):
-        for end in ends:
-            lines.append(f"final_fraction = {np.interp(end - FINAL_BEFORE, time, current) / nominal:.5g}")
-        for start, stop in zip(rises, ends):
+        finals = [np.interp(end - FINAL_BEFORE, time, current) for end in ends]
+        lines += [f"final_fraction = {final / nominal:.5g}" for final in finals]
+        for start, stop, final in zip(rises, ends, finals):
             span = time <= stop
             lines += timed("wake_us", number, current[span][-1], nominal, "locked", "not_settled",
                            settle.settle_time, time[span], current[span], start)
-            final = np.interp(stop - FINAL_BEFORE, time, current)
             if abs(final) < 0.01 * nominal:
                 lines.append("peak_ratio = nan")
             else:
@@ -251,7 +250,7 @@ def brownout(folder):
             lines += timed("settle_us", number, after, nominal, "off", "not_settled", recovery_time,
                            time[span], current[span], back, before)
             lines.append(f"final_fraction = {after / before:.5g}")
-            lines.append(f"peak_ratio = {dips.peak_over(time, current, rise, stop, before):.4f}")
+            lines.append(f"peak_ratio = {settle.peak_ratio(time, current, rise, stop, final=before):.4f}")
     return lines
 
 

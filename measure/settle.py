@@ -102,15 +102,16 @@ def step_extremes(time, signal, start, stop):
     return float(peak), float(floor)
 
 
-def peak_ratio(time, signal, start, stop=None):
-    """Largest magnitude of signal within [start, stop] over its magnitude at stop (the end of
-    the trace by default), so a clean rise gives 1 and an overshoot to twice the final 2."""
+def peak_ratio(time, signal, start, stop=None, final=None):
+    """Largest magnitude of signal within [start, stop] over the magnitude of final, which is the
+    signal at stop (the end of the trace) unless given, so a clean rise gives 1 and an overshoot
+    to twice the final 2."""
     time, signal = check_trace(time, signal)
     if stop is None:
         stop = time[-1]
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError("window outside the trace")
-    final = abs(np.interp(stop, time, signal))
+    final = abs(np.interp(stop, time, signal) if final is None else final)
     if final == 0:
         raise MeasureError("final value is zero, so the ratio has no scale")
     window = (time >= start) & (time <= stop)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.dips import peak_over, windows
+from measure.dips import windows
+from measure.settle import peak_ratio
 from measure.table import MeasureError
 from postrun import run_post
 
@@ -91,10 +92,10 @@ def test_dip_edges_out_of_order_fail():
         windows([], [], [], 100e-6)
 
 
-def test_peak_over_reads_magnitude_against_the_level():
+def test_peak_ratio_reads_magnitude_against_a_given_level():
     time = np.linspace(0, 10e-6, 1001)
     signal = -20e-6 * (1 + 0.5 * np.exp(-(((time - 5e-6) / 0.5e-6) ** 2)))
-    assert peak_over(time, signal, 2e-6, 8e-6, -20e-6) == pytest.approx(1.5, rel=1e-6)
-    assert peak_over(time, signal, 6.5e-6, 8e-6, 20e-6) == pytest.approx(1 + 0.5 * np.exp(-9), rel=1e-6)
+    assert peak_ratio(time, signal, 2e-6, 8e-6, final=-20e-6) == pytest.approx(1.5, rel=1e-6)
+    assert peak_ratio(time, signal, 6.5e-6, 8e-6, final=20e-6) == pytest.approx(1 + 0.5 * np.exp(-9), rel=1e-6)
     with pytest.raises(MeasureError):
-        peak_over(time, signal, 2e-6, 8e-6, 0.0)
+        peak_ratio(time, signal, 2e-6, 8e-6, final=0.0)
