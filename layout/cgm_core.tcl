@@ -205,6 +205,33 @@ proc single {name type w l x_left y left gate right ring} {
     return [expr {$y_gate + 0.5}]
 }
 
+# a resistor strip laid along x above y, its left end on left at the strip's height and its right
+# end led round below to right; the ring is tapped beside the left end when that is on ring
+proc strip {name type l y left right ring} {
+    global x0
+    lassign [frame $type [list l $l]] half_height half_width
+    set y_right [expr {$y + 0.5}]
+    set yc [expr {$y_right + 1.2 + $half_height}]
+    set cx [expr {$x0 + $half_width}]
+    place $name $type $cx $yc [list l $l] 90
+    set end [expr {$l / 2.0 + 1.0}]
+    via via1 [expr {$cx - $end}] $yc
+    bus $left $yc [expr {$cx - $end + 0.2}]
+    if {$ring eq $left} {
+        tap $x0 $yc
+    } else {
+        set y_ring [expr {$yc - $half_height}]
+        tap $x0 $y_ring
+        bus $ring $y_ring [expr {$x0 + 0.2}]
+    }
+    set x_turn [expr {$cx + $half_width + 1.0}]
+    via via1 [expr {$cx + $end}] $yc
+    rect m2 [expr {$cx + $end}] [expr {$yc - 0.2}] [expr {$x_turn + 0.2}] [expr {$yc + 0.2}]
+    rect m2 [expr {$x_turn - 0.2}] $y_right [expr {$x_turn + 0.2}] [expr {$yc + 0.2}]
+    bus $right $y_right [expr {$x_turn + 0.2}]
+    return [expr {$yc + $half_height + 1.5}]
+}
+
 # compensation capacitor from its lower left corner, top plates on vbp and bottom plates on vdd
 proc capacitor {x y} {
     global size trunk reach
@@ -246,46 +273,16 @@ set y [expr {$y + 1.0}]
 set y [single xmsu4 sky130_fd_pr__nfet_01v8 $size(msu4_w) $size(msu4_l) $x0 $y vss_startup enable_on pull vss]
 set y [single xmsu3 sky130_fd_pr__nfet_01v8 $size(msu3_w) $size(msu3_l) $x0 $y limit vsu vbp vss]
 
-# the pull's limit, a strip laid along x from pull to limit, its ring tapped on vss
-lassign [frame sky130_fd_pr__res_high_po_0p35 [list l $size(rsu_l)]] half_height half_width
-set y_right [expr {$y + 0.5}]
-set yc [expr {$y_right + 1.2 + $half_height}]
-set cx [expr {$x0 + $half_width}]
-place xrsu sky130_fd_pr__res_high_po_0p35 $cx $yc [list l $size(rsu_l)] 90
-set end [expr {$size(rsu_l) / 2.0 + 1.0}]
-via via1 [expr {$cx - $end}] $yc
-bus pull $yc [expr {$cx - $end + 0.2}]
-set y_ring [expr {$yc - $half_height}]
-tap $x0 $y_ring
-bus vss $y_ring [expr {$x0 + 0.2}]
-set x_turn [expr {$cx + $half_width + 1.0}]
-via via1 [expr {$cx + $end}] $yc
-rect m2 [expr {$cx + $end}] [expr {$yc - 0.2}] [expr {$x_turn + 0.2}] [expr {$yc + 0.2}]
-rect m2 [expr {$x_turn - 0.2}] $y_right [expr {$x_turn + 0.2}] [expr {$yc + 0.2}]
-bus limit $y_right [expr {$x_turn + 0.2}]
-set y [expr {$yc + $half_height + 1.5}]
+# the pull's limit, its ring tapped on vss
+set y [strip xrsu sky130_fd_pr__res_high_po_0p35 $size(rsu_l) $y pull limit vss]
 
 set y [single xmsu1 sky130_fd_pr__nfet_01v8 $size(msu1_w) $size(msu1_l) $x0 $y vss_startup vbn vsu vss]
 set y [expr {$y + 1.0}]
 set y [single xmsu2 sky130_fd_pr__pfet_01v8 $size(msu2_w) $size(msu2_l) $x0 $y vdd_startup vbn vsu vdd_startup]
 set y [expr {$y + 1.0}]
 
-# resistor, one straight strip laid along x
-lassign [frame sky130_fd_pr__res_high_po_1p41 [list l $size(r_l)]] half_height half_width
-set y_right [expr {$y + 0.5}]
-set yc [expr {$y_right + 1.2 + $half_height}]
-set cx [expr {$x0 + $half_width}]
-place xr1 sky130_fd_pr__res_high_po_1p41 $cx $yc [list l $size(r_l)] 90
-set end [expr {$size(r_l) / 2.0 + 1.0}]
-via via1 [expr {$cx - $end}] $yc
-tap $x0 $yc
-bus vss $yc [expr {$cx - $end + 0.2}]
-set x_turn [expr {$cx + $half_width + 1.0}]
-via via1 [expr {$cx + $end}] $yc
-rect m2 [expr {$cx + $end}] [expr {$yc - 0.2}] [expr {$x_turn + 0.2}] [expr {$yc + 0.2}]
-rect m2 [expr {$x_turn - 0.2}] $y_right [expr {$x_turn + 0.2}] [expr {$yc + 0.2}]
-bus vr $y_right [expr {$x_turn + 0.2}]
-set y [expr {$yc + $half_height + 1.5}]
+# resistor, its lower end and ring on vss
+set y [strip xr1 sky130_fd_pr__res_high_po_1p41 $size(r_l) $y vss vr vss]
 
 # M1 in the middle of the four M2 units, then the amplifier tail and the vbn capacitor
 set half_height [lindex [frame sky130_fd_pr__nfet_01v8 [mos $size(mcn_w) $size(mcn_l)]] 1]
