@@ -32,7 +32,7 @@ Every row of signoff/cgm_bias.toml (the specification's locked rows and the proj
 
 signoff labels the rows of a models configuration "met on the schematic" while any listed cell is still a schematic, even though cgm_core is simulated from its extraction. After a run the extracted core's netlist is build/signoff/cgm_bias/netlists/cgm_core.spice, and a schematic cell's is CELL.schematic.spice in the same folder.
 
-- Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit d90c7e7 (SIGNOFF PASS: every row met, all five faults of this configuration caught).
+- Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit d90c7e7 (SIGNOFF PASS: every row met, all five faults of this configuration caught), and again at commit 06bef11, which changed only how the brown-out peak and the layout's two resistor strips are written (the GDS unchanged), with the same figures.
 - Schematic core: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state output_resistance supply_ripple supply_step powerdown slope slope_loop code_step brownout pins model --schematic -j 6`, 2026-12-26, at commit 14df6cd, whose design, layout, benches, measurements and rows equal those of d90c7e7 (between the two only documents, plot and report scripts, tests, the Makefile, a fault patch's header lines and comments of signoff/cgm_bias.toml changed).
 
 The tt columns give the range over every case at tt, and "worst" the value nearest the limit over the five locked corners and every case (range, output level, ramp, code), with where it was taken. A row limited to tt has no worst column. Rows after model_agreement are the project's own, and every locked row is judged at slope code 0 with enable tied to vdd through 1 kOhm. The model bench's figures (model_agreement, model_slope_agreement, noise_model) compare the model with the core of their column.

@@ -47,7 +47,7 @@ The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passiv
 
 <!-- characteristics: written by doc/characteristics.py -->
 
-Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit d90c7e7. The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
+Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit d90c7e7, and again at commit 06bef11, which changed only how the brown-out peak and the layout's two resistor strips are written, with the same figures. The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
 
 | Row | Characteristic | Limit | Min | Typ | Max | Unit | Run and source |
 |---|---|---|---|---|---|---|---|
