@@ -45,7 +45,7 @@ build/spice/cgm_core.spice: design/cgm_core.spice $(CORE_LEAVES:%=build/lvs/%.sp
 
 # Magic prints harmless errors on every run, so its output goes to build/magic.log and is shown
 # only when Magic fails; the old GDS is removed first, so that a run that writes none fails
-build/gds/cgm_core.gds: layout/cgm_core.tcl | kit
+build/gds/cgm_core.gds: layout/cgm_core.tcl layout/lib.tcl | kit
 	@mkdir -p build/gds
 	@rm -f $@
 	@echo "magic $< > build/magic.log"
