@@ -11,6 +11,8 @@ CORE_LEAVES := beta_multiplier error_amp startup
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
+# the blocks drawn in layout/, each by its own Magic script
+DRAWN := cgm_core
 CONFIG := signoff/cgm_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -23,7 +25,7 @@ kit:
 
 netlists: $(NETLISTS)
 
-layout: build/gds/cgm_core.gds
+layout: $(DRAWN:%=build/gds/%.gds)
 
 lvs_netlist: build/spice/cgm_core.spice
 
@@ -43,14 +45,14 @@ build/spice/cgm_core.spice: design/cgm_core.spice $(CORE_LEAVES:%=build/lvs/%.sp
 	@mkdir -p build/spice
 	cat $^ > $@
 
-# Magic prints harmless errors on every run, so its output goes to build/magic.log and is shown
-# only when Magic fails; the old GDS is removed first, so that a run that writes none fails
-build/gds/cgm_core.gds: layout/cgm_core.tcl layout/lib.tcl | kit
+# Magic prints harmless errors on every run, so its output goes to build/magic_CELL.log and is
+# shown only when Magic fails; the old GDS is removed first, so that a run that writes none fails
+build/gds/%.gds: layout/%.tcl layout/lib.tcl | kit
 	@mkdir -p build/gds
 	@rm -f $@
-	@echo "magic $< > build/magic.log"
-	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/magic.log 2>&1 || { cat build/magic.log >&2; exit 1; }
-	@test -s $@ || { echo "Magic wrote no $@ (build/magic.log)" >&2; exit 1; }
+	@echo "magic $< > build/magic_$*.log"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/magic_$*.log 2>&1 || { cat build/magic_$*.log >&2; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@ (build/magic_$*.log)" >&2; exit 1; }
 
 # needs KLayout's Python module, as in $PYTHON_EXE
 picture: build/gds/cgm_core.gds
