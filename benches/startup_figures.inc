@@ -22,25 +22,7 @@ meas tran vsu_bottom min v(xcore.xstartup.vsu) from=125u to=145u
 let vsu_swing = (vsu_top - vsu_bottom) * 1e3
 echo "vsu_final_v = $&vsu_final"
 echo "vsu_swing_mv = $&vsu_swing"
+.endc
 
 * final fractions and the trace
-let i_out1 = i(vload1)
-let i_out2 = i(vload2)
-let i_out3 = i(vload3)
-let i_out4 = i(vload4)
-meas tran final1 find i_out1 at=144.9u
-meas tran final2 find i_out2 at=144.9u
-meas tran final3 find i_out3 at=144.9u
-meas tran final4 find i_out4 at=144.9u
-let fraction = final1 / nominal
-echo "final_fraction = $&fraction"
-let fraction = final2 / nominal
-echo "final_fraction = $&fraction"
-let fraction = final3 / nominal
-echo "final_fraction = $&fraction"
-let fraction = final4 / nominal
-echo "final_fraction = $&fraction"
-set wr_singlescale
-set wr_vecnames
-wrdata startup.txt i_out1 i_out2 i_out3 i_out4
-.endc
+.include benches/startup_outputs.inc
