@@ -256,10 +256,14 @@ C {devices/lab_pin.sym} 820 630 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l62 lab=gt}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l63 lab=vss}
 T {the diode's size, ib/4 tail} 740 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l64 lab=vbt_keep}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l65 lab=vdd}
-T {about 30 pf on vbt, mim because an lvt mos capacitor there is barely inverted} -60 950 0 0 0.2 0.2 {}
+T {about 30 pf on vbt with c2, mim because an lvt mos capacitor there is barely inverted} -60 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 200 900 0 0 {name=C2 model=cap_mim_m3_2 W=30 L=30 MF=8 spiceprefix=X}
+C {devices/lab_pin.sym} 200 870 0 1 {name=l74 lab=vdd}
+C {devices/lab_pin.sym} 200 930 0 1 {name=l75 lab=vbt_keep}
+T {stacked over c1, its m4 bottom plate is c1's top} 140 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MPS
 W=4
 L=0.5
