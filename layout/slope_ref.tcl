@@ -244,6 +244,7 @@ set x [units sky130_fd_pr__pfet_01v8_lvt $w $size(mp_l) $x0 $yc {
     {xmpbb vbp ve vdd}
     {xmp_copy_dummy_right dummy vdd}
 } $sd $gates]
+# the switch stands 8 um off the copies, which brings the cell to 180 um, the width of the column
 set x [expr {$x + 8.0}]
 tap_on $x [dict get $sd vdd]
 set w [expr {$size(mtw_w) / 4.0}]
