@@ -1,8 +1,8 @@
 # Drawing procedures that every layout script of the IP sources: rectangles, vias and via stacks,
 # guard rings and their taps, the kit's generated devices placed by their centre, a row of unit
 # devices with dummies (and a band: a row between its buses), a lone device or resistor strip led
-# out to the buses, and the m3 trunk a net that each script's m2 buses start from. No routing:
-# every wire is written in the script where it runs.
+# out to the buses, and the m3 trunk a net that each script's m2 buses start from, or buses that
+# span only their own vias. No routing: every wire is written in the script where it runs.
 #
 # Sizes are in um. A script sets, before it sources this file:
 #   top    the cell it draws (cell_of goes back to it after generating a device)
@@ -20,9 +20,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# one minimum via centred on x, y, with the kit's enclosures
+# one minimum via centred on x, y, with the kit's enclosures (via4 with its m4 and m5)
 proc via {kind x y} {
-    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $kind]
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16 via4 0.59} $kind]
     box values [i [expr {$x - $half}]] [i [expr {$y - $half}]] \
         [i [expr {$x + $half}]] [i [expr {$y + $half}]]
     sky130::${kind}_draw
@@ -280,4 +280,101 @@ proc trunks {ports} {
             port make [expr {$index + 1}]
         }
     }
+}
+
+# the first and last via on each bus height, so that every bus ends at its last device
+proc reached {y x} {
+    global far near
+    set key [format %.3f $y]
+    if {![info exists far($key)] || $far($key) < $x} {
+        set far($key) $x
+    }
+    if {![info exists near($key)] || $near($key) > $x} {
+        set near($key) $x
+    }
+}
+
+# m2 buses at the heights in buses, from the net's trunk to the last via; a net without a trunk runs
+# from its first via to its last, and a height with no via gets no bus
+proc buses {buses} {
+    global far near trunk
+    dict for {net y} $buses {
+        set key [format %.3f $y]
+        if {![info exists far($key)]} {
+            continue
+        }
+        if {[info exists trunk($net)]} {
+            bus $net $y [expr {$far($key) + 0.4}]
+        } else {
+            rect m2 [expr {$near($key) - 0.4}] [expr {$y - 0.2}] [expr {$far($key) + 0.4}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+# the tap and the row, with their vias reached
+proc tap_on {x y} {
+    tap $x $y
+    reached $y $x
+}
+
+proc units {type w l x_left yc units sd gates} {
+    lassign [frame $type [mos $w $l]] half_width
+    set strip [expr {$l / 2.0 + 0.145}]
+    set cx [expr {$x_left + $half_width}]
+    foreach unit $units {
+        lassign $unit name gate left right
+        if {$gate eq "dummy"} {
+            reached [dict get $sd $left] $cx
+        } else {
+            reached [dict get $sd $left] [expr {$cx - $strip}]
+            reached [dict get $sd $right] [expr {$cx + $strip}]
+            reached [dict get $gates $gate] $cx
+        }
+        set cx [expr {$cx + 2 * $half_width}]
+    }
+    return [row $type $w $l $x_left $yc $units $sd $gates]
+}
+
+# a lone device whose source and drain are led out sideways beyond its ring and then up or down in m1
+# to the buses in buses, its gate straight up or down to its own bus; a side on the ring's net ties the ring
+proc lone {name type w l cx yc left gate right ring buses} {
+    lassign [frame $type [mos $w $l]] half_width
+    set strip [expr {$l / 2.0 + 0.145}]
+    place $name $type $cx $yc [mos $w $l]
+
+    foreach side {-1 1} net [list $left $right] {
+        set x_strip [expr {$cx + $side * $strip}]
+        set x_ring [expr {$cx + $side * $half_width}]
+        set x_lead [expr {$cx + $side * ($half_width + 0.6)}]
+        set y_bus [dict get $buses $net]
+        rect m1 $x_strip [expr {$yc - 0.115}] [expr {$x_lead + $side * 0.15}] [expr {$yc + 0.115}]
+        rect m1 [expr {$x_lead - 0.15}] [expr {min($yc, $y_bus) - 0.115}] [expr {$x_lead + 0.15}] [expr {max($yc, $y_bus) + 0.115}]
+        via via1 $x_lead $y_bus
+        reached $y_bus $x_lead
+        if {$net eq $ring} {
+            via mcon $x_ring $yc
+        }
+    }
+
+    set reach_gate [expr {$w / 2.0 + [gate_offset $type]}]
+    set y_bus [dict get $buses $gate]
+    set side [expr {$y_bus > $yc ? 1 : -1}]
+    set y_used [expr {$yc + $side * $reach_gate}]
+    rect m1 [expr {$cx - 0.15}] [expr {min($y_used, $y_bus)}] [expr {$cx + 0.15}] [expr {max($y_used, $y_bus)}]
+    via via1 $cx $y_bus
+    reached $y_bus $cx
+
+    # the unused gate contact is under the m1 area rule, so it is widened
+    set y_unused [expr {$yc - $side * $reach_gate}]
+    rect m1 [expr {$cx - 0.15}] [expr {$y_unused - 0.115 - 0.215 * ($side > 0)}] \
+        [expr {$cx + 0.15}] [expr {$y_unused + 0.115 + 0.215 * ($side < 0)}]
+    return [expr {$cx + $half_width + 0.75}]
+}
+
+# a ring tied in m1 from x, y on its side to the bus at y_bus
+proc tie {x y y_bus} {
+    via mcon $x $y
+    rect m1 [expr {$x - 0.15}] [expr {min($y, $y_bus) - 0.115}] [expr {$x + 0.15}] [expr {max($y, $y_bus) + 0.115}]
+    via via1 $x $y_bus
+    reached $y_bus $x
 }

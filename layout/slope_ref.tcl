@@ -22,94 +22,6 @@ set ports {vdd vss enable_on enable_off vbp vbt vbt_loop}
 source layout/lib.tcl
 set x0 [trunks_at 0.0]
 
-# a lone device whose source and drain are led out sideways beyond its ring and then up or down in m1
-# to the buses in buses, its gate straight up or down to its own bus; a side on the ring's net ties the ring
-proc lone {name type w l cx yc left gate right ring buses} {
-    lassign [frame $type [mos $w $l]] half_width
-    set strip [expr {$l / 2.0 + 0.145}]
-    place $name $type $cx $yc [mos $w $l]
-
-    foreach side {-1 1} net [list $left $right] {
-        set x_strip [expr {$cx + $side * $strip}]
-        set x_ring [expr {$cx + $side * $half_width}]
-        set x_lead [expr {$cx + $side * ($half_width + 0.6)}]
-        set y_bus [dict get $buses $net]
-        rect m1 $x_strip [expr {$yc - 0.115}] [expr {$x_lead + $side * 0.15}] [expr {$yc + 0.115}]
-        rect m1 [expr {$x_lead - 0.15}] [expr {min($yc, $y_bus) - 0.115}] [expr {$x_lead + 0.15}] [expr {max($yc, $y_bus) + 0.115}]
-        via via1 $x_lead $y_bus
-        reached $y_bus $x_lead
-        if {$net eq $ring} {
-            via mcon $x_ring $yc
-        }
-    }
-
-    set reach_gate [expr {$w / 2.0 + [gate_offset $type]}]
-    set y_bus [dict get $buses $gate]
-    set side [expr {$y_bus > $yc ? 1 : -1}]
-    set y_used [expr {$yc + $side * $reach_gate}]
-    rect m1 [expr {$cx - 0.15}] [expr {min($y_used, $y_bus)}] [expr {$cx + 0.15}] [expr {max($y_used, $y_bus)}]
-    via via1 $cx $y_bus
-    reached $y_bus $cx
-
-    # the unused gate contact is under the m1 area rule, so it is widened
-    set y_unused [expr {$yc - $side * $reach_gate}]
-    rect m1 [expr {$cx - 0.15}] [expr {$y_unused - 0.115 - 0.215 * ($side > 0)}] \
-        [expr {$cx + 0.15}] [expr {$y_unused + 0.115 + 0.215 * ($side < 0)}]
-    return [expr {$cx + $half_width + 0.75}]
-}
-
-# the farthest via on each bus height, so that every bus ends at its last device
-proc reached {y x} {
-    global far
-    set key [format %.3f $y]
-    if {![info exists far($key)] || $far($key) < $x} {
-        set far($key) $x
-    }
-}
-
-# m2 buses from their trunks to their last via, at the heights in buses; a height with no via gets none
-proc buses {buses} {
-    global far
-    dict for {net y} $buses {
-        set key [format %.3f $y]
-        if {[info exists far($key)]} {
-            bus $net $y [expr {$far($key) + 0.4}]
-        }
-    }
-}
-
-# a ring tied in m1 from x, y on its side to the bus at y_bus
-proc tie {x y y_bus} {
-    via mcon $x $y
-    rect m1 [expr {$x - 0.15}] [expr {min($y, $y_bus) - 0.115}] [expr {$x + 0.15}] [expr {max($y, $y_bus) + 0.115}]
-    via via1 $x $y_bus
-    reached $y_bus $x
-}
-
-# the lib's tap and row, with their vias reached
-proc tap_on {x y} {
-    tap $x $y
-    reached $y $x
-}
-
-proc units {type w l x_left yc units sd gates} {
-    lassign [frame $type [mos $w $l]] half_width
-    set strip [expr {$l / 2.0 + 0.145}]
-    set cx [expr {$x_left + $half_width}]
-    foreach unit $units {
-        lassign $unit name gate left right
-        if {$gate eq "dummy"} {
-            reached [dict get $sd $left] $cx
-        } else {
-            reached [dict get $sd $left] [expr {$cx - $strip}]
-            reached [dict get $sd $right] [expr {$cx + $strip}]
-            reached [dict get $gates $gate] $cx
-        }
-        set cx [expr {$cx + 2 * $half_width}]
-    }
-    return [row $type $w $l $x_left $yc $units $sd $gates]
-}
-
 load slope_ref
 
 # band C: Rt, the pnp and the small switches, each with its own ring
@@ -297,8 +209,7 @@ box values [i [expr {$x_island - 1.3}]] [i [expr {$y_island - 1.3}]] [i [expr {$
 erase m4
 rect m4 [expr {$x_island - 0.7}] [expr {$y_island - 0.7}] [expr {$x_island + 0.7}] [expr {$y_island + 0.7}]
 via via3 $x_island $y_island
-box values [i [expr {$x_island - 0.59}]] [i [expr {$y_island - 0.59}]] [i [expr {$x_island + 0.59}]] [i [expr {$y_island + 0.59}]]
-sky130::via4_draw
+via via4 $x_island $y_island
 for {set column 1} {$column <= $size(c_columns)} {incr column} {
     set x_via [expr {$column < $size(c_columns) ? $x_cap + $column * ($size(c_w) + $gap) - $gap / 2.0 : $x_island}]
     via via2 $x_via $y_vdd_a
