@@ -17,7 +17,7 @@ array set size {
 
 # one vertical m3 trunk a net on the left, every device band to its right
 set top slope_ref
-set nets {vdd vss enable_on enable_off vbp vbt vbt_loop ve vr va vt gt vbt_keep vsa sa_en}
+set nets {vdd vss enable_on enable_off vbp vbt vbt_loop ve vt gt vbt_keep vsa sa_en}
 set ports {vdd vss enable_on enable_off vbp vbt vbt_loop}
 source layout/lib.tcl
 set x0 [trunks_at 0.0]
@@ -42,6 +42,10 @@ proc next {type w l x} {
 # the slew sense sits at Rt's vr end, so that vr, the second pole of the loop, stays short
 set cx [next sky130_fd_pr__nfet_01v8_lvt $size(msa1_w) $size(msa1_l) [expr {$x0 + 0.7}]]
 set x [lone xmsa1 sky130_fd_pr__nfet_01v8_lvt $size(msa1_w) $size(msa1_l) $cx $yc vss vr vsa vss $band_c]
+
+# vr has no trunk: one m3 line over the slew sense's gate joins its three buses, clear of the plates
+set x_vr $cx
+via via2 $x_vr $y_vr
 
 # Rt's eight strips lie along x and are joined end to end in m1, so its two ends are both on the left,
 # the lowest strip on vr and the highest on vss
@@ -113,7 +117,28 @@ set x [units sky130_fd_pr__nfet_01v8_lvt [expr {$size(mn_w) / 4.0}] $size(mn_l) 
     {xmn1d vr vt va}
     {xmn_dummy_right dummy vss}
 } $sd $gates]
-set x [expr {$x + 2.0}]
+set x_pair $x
+via via2 $x_vr [dict get $gates vr]
+reached [dict get $gates vr] $x_vr
+
+# the mirror right beside the pair, and va joined in m1 between them, so that va spans only these two
+set x [expr {$x + 3.0}]
+set x_va [expr {$x_pair + 1.2}]
+foreach net {sd gates} {
+    set y_va [dict get [set $net] va]
+    via via1 $x_va $y_va
+    reached $y_va $x_va
+}
+rect m1 [expr {$x_va - 0.15}] [expr {[dict get $sd va] - 0.115}] [expr {$x_va + 0.15}] [expr {[dict get $gates va] + 0.115}]
+tap_on $x [dict get $sd vdd]
+set x [units sky130_fd_pr__pfet_01v8_lvt $size(ma_w) $size(ma_l) $x $yc {
+    {xmp_dummy_left dummy vdd}
+    {xmp1 va vdd va}
+    {xmp2 va vbt vdd}
+    {xmp_dummy_right dummy vdd}
+} $sd $gates]
+
+set x [expr {$x + 3.0}]
 tap_on $x [dict get $sd vss]
 set tail [list {xmnd_dummy_left dummy vss}]
 foreach group {a b c d} {
@@ -122,14 +147,6 @@ foreach group {a b c d} {
 }
 lappend tail {xmnd_dummy_right dummy vss}
 set x [units sky130_fd_pr__nfet_01v8 [expr {$size(mnd_w) / 8.0}] $size(mnd_l) $x $yc $tail $sd $gates]
-set x [expr {$x + 3.0}]
-tap_on $x [dict get $sd vdd]
-set x [units sky130_fd_pr__pfet_01v8_lvt $size(ma_w) $size(ma_l) $x $yc {
-    {xmp_dummy_left dummy vdd}
-    {xmp1 va vdd va}
-    {xmp2 va vbt vdd}
-    {xmp_dummy_right dummy vdd}
-} $sd $gates]
 buses $sd
 buses $gates
 set y [expr {[dict get $gates va] + 1.0}]
@@ -157,7 +174,7 @@ set x [units sky130_fd_pr__pfet_01v8_lvt $w $size(mp_l) $x0 $yc {
     {xmp_copy_dummy_right dummy vdd}
 } $sd $gates]
 # the switch stands 8 um off the copies, which brings the cell to 180 um, the width of the column
-set x [expr {$x + 8.0}]
+set x [expr {$x + 11.2}]
 tap_on $x [dict get $sd vdd]
 set w [expr {$size(mtw_w) / 4.0}]
 set x_left $x
@@ -175,11 +192,16 @@ for {set cx [expr {$x_left + $half_width}]} {$cx < $x} {set cx [expr {$cx + 2 * 
     rect m1 [expr {$cx - 0.15}] [expr {$y_unused - 0.33}] [expr {$cx + 0.15}] [expr {$y_unused + 0.115}]
 }
 set y_keep [dict get $sd vbt_keep]
+via via2 $x_vr [dict get $sd vr]
+reached [dict get $sd vr] $x_vr
+rect m3 [expr {$x_vr - 0.25}] [expr {$y_vr - 0.25}] [expr {$x_vr + 0.25}] [expr {[dict get $sd vr] + 0.25}]
 set y_vdd_a [dict get $sd vdd]
 
 # vbt's capacitor over the devices: cap_mim_m3_2 units stacked on cap_mim_m3_1 units, the m3 bottom
 # plates one vdd sheet, the m4 between them one vbt_keep sheet and the m5 top plates one vdd sheet
-set x_cap [expr {$x0 + 1.0}]
+# the array ends at the switch's right ring side, so that the left ends of the bands, where vr and va
+# run, lie under no plate
+set x_cap [expr {$x - 131.0}]
 set y_cap 0.7
 set gap 1.6
 set x_cap_end [expr {$x_cap + $size(c_columns) * $size(c_w) + ($size(c_columns) - 1) * $gap}]
