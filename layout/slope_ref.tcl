@@ -43,9 +43,12 @@ proc next {type w l x} {
 set cx [next sky130_fd_pr__nfet_01v8_lvt $size(msa1_w) $size(msa1_l) [expr {$x0 + 0.7}]]
 set x [lone xmsa1 sky130_fd_pr__nfet_01v8_lvt $size(msa1_w) $size(msa1_l) $cx $yc vss vr vsa vss $band_c]
 
-# vr has no trunk: one m3 line over the slew sense's gate joins its three buses, clear of the plates
-set x_vr $cx
+# vr has no trunk: one m3 line joins its three buses, clear of the plates, midway between the slew
+# sense's gate and the vr strip of the first copy in band A, where the three buses are shortest
+lassign [frame sky130_fd_pr__pfet_01v8_lvt [mos [expr {$size(mp_w) / 2.0}] $size(mp_l)]] copy_half_width
+set x_vr [expr {($cx + $x0 + 3 * $copy_half_width + $size(mp_l) / 2.0 + 0.145) / 2.0}]
 via via2 $x_vr $y_vr
+reached $y_vr $x_vr
 
 # Rt's eight strips lie along x and are joined end to end in m1, so its two ends are both on the left,
 # the lowest strip on vr and the highest on vss
@@ -173,7 +176,7 @@ set x [units sky130_fd_pr__pfet_01v8_lvt $w $size(mp_l) $x0 $yc {
     {xmpbb vbp ve vdd}
     {xmp_copy_dummy_right dummy vdd}
 } $sd $gates]
-# the switch stands 8 um off the copies, which brings the cell to 180 um, the width of the column
+# the switch stands 11.2 um off the copies, which brings the cell to 180 um, the width of the column
 set x [expr {$x + 11.2}]
 tap_on $x [dict get $sd vdd]
 set w [expr {$size(mtw_w) / 4.0}]
