@@ -17,98 +17,10 @@ array set size {
 
 # one vertical m3 trunk a net on the left, every device band to its right
 set top slope_ref
-set nets {vdd vss enable_on enable_off vbp vbt vbt_loop ve vr va vt gt vbt_keep vsa sa_en}
+set nets {vdd vss enable_on enable_off vbp vbt vbt_loop ve vt gt vbt_keep vsa sa_en}
 set ports {vdd vss enable_on enable_off vbp vbt vbt_loop}
 source layout/lib.tcl
 set x0 [trunks_at 0.0]
-
-# a lone device whose source and drain are led out sideways beyond its ring and then up or down in m1
-# to the buses in buses, its gate straight up or down to its own bus; a side on the ring's net ties the ring
-proc lone {name type w l cx yc left gate right ring buses} {
-    lassign [frame $type [mos $w $l]] half_width
-    set strip [expr {$l / 2.0 + 0.145}]
-    place $name $type $cx $yc [mos $w $l]
-
-    foreach side {-1 1} net [list $left $right] {
-        set x_strip [expr {$cx + $side * $strip}]
-        set x_ring [expr {$cx + $side * $half_width}]
-        set x_lead [expr {$cx + $side * ($half_width + 0.6)}]
-        set y_bus [dict get $buses $net]
-        rect m1 $x_strip [expr {$yc - 0.115}] [expr {$x_lead + $side * 0.15}] [expr {$yc + 0.115}]
-        rect m1 [expr {$x_lead - 0.15}] [expr {min($yc, $y_bus) - 0.115}] [expr {$x_lead + 0.15}] [expr {max($yc, $y_bus) + 0.115}]
-        via via1 $x_lead $y_bus
-        reached $y_bus $x_lead
-        if {$net eq $ring} {
-            via mcon $x_ring $yc
-        }
-    }
-
-    set reach_gate [expr {$w / 2.0 + [gate_offset $type]}]
-    set y_bus [dict get $buses $gate]
-    set side [expr {$y_bus > $yc ? 1 : -1}]
-    set y_used [expr {$yc + $side * $reach_gate}]
-    rect m1 [expr {$cx - 0.15}] [expr {min($y_used, $y_bus)}] [expr {$cx + 0.15}] [expr {max($y_used, $y_bus)}]
-    via via1 $cx $y_bus
-    reached $y_bus $cx
-
-    # the unused gate contact is under the m1 area rule, so it is widened
-    set y_unused [expr {$yc - $side * $reach_gate}]
-    rect m1 [expr {$cx - 0.15}] [expr {$y_unused - 0.115 - 0.215 * ($side > 0)}] \
-        [expr {$cx + 0.15}] [expr {$y_unused + 0.115 + 0.215 * ($side < 0)}]
-    return [expr {$cx + $half_width + 0.75}]
-}
-
-# the farthest via on each bus height, so that every bus ends at its last device
-proc reached {y x} {
-    global far
-    set key [format %.3f $y]
-    if {![info exists far($key)] || $far($key) < $x} {
-        set far($key) $x
-    }
-}
-
-# m2 buses from their trunks to their last via, at the heights in buses; a height with no via gets none
-proc buses {buses} {
-    global far
-    dict for {net y} $buses {
-        set key [format %.3f $y]
-        if {[info exists far($key)]} {
-            bus $net $y [expr {$far($key) + 0.4}]
-        }
-    }
-}
-
-# a ring tied in m1 from x, y on its side to the bus at y_bus
-proc tie {x y y_bus} {
-    via mcon $x $y
-    rect m1 [expr {$x - 0.15}] [expr {min($y, $y_bus) - 0.115}] [expr {$x + 0.15}] [expr {max($y, $y_bus) + 0.115}]
-    via via1 $x $y_bus
-    reached $y_bus $x
-}
-
-# the lib's tap and row, with their vias reached
-proc tap_on {x y} {
-    tap $x $y
-    reached $y $x
-}
-
-proc units {type w l x_left yc units sd gates} {
-    lassign [frame $type [mos $w $l]] half_width
-    set strip [expr {$l / 2.0 + 0.145}]
-    set cx [expr {$x_left + $half_width}]
-    foreach unit $units {
-        lassign $unit name gate left right
-        if {$gate eq "dummy"} {
-            reached [dict get $sd $left] $cx
-        } else {
-            reached [dict get $sd $left] [expr {$cx - $strip}]
-            reached [dict get $sd $right] [expr {$cx + $strip}]
-            reached [dict get $gates $gate] $cx
-        }
-        set cx [expr {$cx + 2 * $half_width}]
-    }
-    return [row $type $w $l $x_left $yc $units $sd $gates]
-}
 
 load slope_ref
 
@@ -130,6 +42,13 @@ proc next {type w l x} {
 # the slew sense sits at Rt's vr end, so that vr, the second pole of the loop, stays short
 set cx [next sky130_fd_pr__nfet_01v8_lvt $size(msa1_w) $size(msa1_l) [expr {$x0 + 0.7}]]
 set x [lone xmsa1 sky130_fd_pr__nfet_01v8_lvt $size(msa1_w) $size(msa1_l) $cx $yc vss vr vsa vss $band_c]
+
+# vr has no trunk: one m3 line joins its three buses, clear of the plates, midway between the slew
+# sense's gate and the vr strip of the first copy in band A, where the three buses are shortest
+lassign [frame sky130_fd_pr__pfet_01v8_lvt [mos [expr {$size(mp_w) / 2.0}] $size(mp_l)]] copy_half_width
+set x_vr [expr {($cx + $x0 + 3 * $copy_half_width + $size(mp_l) / 2.0 + 0.145) / 2.0}]
+via via2 $x_vr $y_vr
+reached $y_vr $x_vr
 
 # Rt's eight strips lie along x and are joined end to end in m1, so its two ends are both on the left,
 # the lowest strip on vr and the highest on vss
@@ -201,7 +120,28 @@ set x [units sky130_fd_pr__nfet_01v8_lvt [expr {$size(mn_w) / 4.0}] $size(mn_l) 
     {xmn1d vr vt va}
     {xmn_dummy_right dummy vss}
 } $sd $gates]
-set x [expr {$x + 2.0}]
+set x_pair $x
+via via2 $x_vr [dict get $gates vr]
+reached [dict get $gates vr] $x_vr
+
+# the mirror right beside the pair, and va joined in m1 between them, so that va spans only these two
+set x [expr {$x + 3.0}]
+set x_va [expr {$x_pair + 1.2}]
+foreach net {sd gates} {
+    set y_va [dict get [set $net] va]
+    via via1 $x_va $y_va
+    reached $y_va $x_va
+}
+rect m1 [expr {$x_va - 0.15}] [expr {[dict get $sd va] - 0.115}] [expr {$x_va + 0.15}] [expr {[dict get $gates va] + 0.115}]
+tap_on $x [dict get $sd vdd]
+set x [units sky130_fd_pr__pfet_01v8_lvt $size(ma_w) $size(ma_l) $x $yc {
+    {xmp_dummy_left dummy vdd}
+    {xmp1 va vdd va}
+    {xmp2 va vbt vdd}
+    {xmp_dummy_right dummy vdd}
+} $sd $gates]
+
+set x [expr {$x + 3.0}]
 tap_on $x [dict get $sd vss]
 set tail [list {xmnd_dummy_left dummy vss}]
 foreach group {a b c d} {
@@ -210,14 +150,6 @@ foreach group {a b c d} {
 }
 lappend tail {xmnd_dummy_right dummy vss}
 set x [units sky130_fd_pr__nfet_01v8 [expr {$size(mnd_w) / 8.0}] $size(mnd_l) $x $yc $tail $sd $gates]
-set x [expr {$x + 3.0}]
-tap_on $x [dict get $sd vdd]
-set x [units sky130_fd_pr__pfet_01v8_lvt $size(ma_w) $size(ma_l) $x $yc {
-    {xmp_dummy_left dummy vdd}
-    {xmp1 va vdd va}
-    {xmp2 va vbt vdd}
-    {xmp_dummy_right dummy vdd}
-} $sd $gates]
 buses $sd
 buses $gates
 set y [expr {[dict get $gates va] + 1.0}]
@@ -244,8 +176,8 @@ set x [units sky130_fd_pr__pfet_01v8_lvt $w $size(mp_l) $x0 $yc {
     {xmpbb vbp ve vdd}
     {xmp_copy_dummy_right dummy vdd}
 } $sd $gates]
-# the switch stands 8 um off the copies, which brings the cell to 180 um, the width of the column
-set x [expr {$x + 8.0}]
+# the switch stands 11.2 um off the copies, which brings the cell to 180 um, the width of the column
+set x [expr {$x + 11.2}]
 tap_on $x [dict get $sd vdd]
 set w [expr {$size(mtw_w) / 4.0}]
 set x_left $x
@@ -263,11 +195,16 @@ for {set cx [expr {$x_left + $half_width}]} {$cx < $x} {set cx [expr {$cx + 2 * 
     rect m1 [expr {$cx - 0.15}] [expr {$y_unused - 0.33}] [expr {$cx + 0.15}] [expr {$y_unused + 0.115}]
 }
 set y_keep [dict get $sd vbt_keep]
+via via2 $x_vr [dict get $sd vr]
+reached [dict get $sd vr] $x_vr
+rect m3 [expr {$x_vr - 0.25}] [expr {$y_vr - 0.25}] [expr {$x_vr + 0.25}] [expr {[dict get $sd vr] + 0.25}]
 set y_vdd_a [dict get $sd vdd]
 
 # vbt's capacitor over the devices: cap_mim_m3_2 units stacked on cap_mim_m3_1 units, the m3 bottom
 # plates one vdd sheet, the m4 between them one vbt_keep sheet and the m5 top plates one vdd sheet
-set x_cap [expr {$x0 + 1.0}]
+# the array ends at the switch's right ring side, so that the left ends of the bands, where vr and va
+# run, lie under no plate
+set x_cap [expr {$x - 131.0}]
 set y_cap 0.7
 set gap 1.6
 set x_cap_end [expr {$x_cap + $size(c_columns) * $size(c_w) + ($size(c_columns) - 1) * $gap}]
@@ -297,8 +234,7 @@ box values [i [expr {$x_island - 1.3}]] [i [expr {$y_island - 1.3}]] [i [expr {$
 erase m4
 rect m4 [expr {$x_island - 0.7}] [expr {$y_island - 0.7}] [expr {$x_island + 0.7}] [expr {$y_island + 0.7}]
 via via3 $x_island $y_island
-box values [i [expr {$x_island - 0.59}]] [i [expr {$y_island - 0.59}]] [i [expr {$x_island + 0.59}]] [i [expr {$y_island + 0.59}]]
-sky130::via4_draw
+via via4 $x_island $y_island
 for {set column 1} {$column <= $size(c_columns)} {incr column} {
     set x_via [expr {$column < $size(c_columns) ? $x_cap + $column * ($size(c_w) + $gap) - $gap / 2.0 : $x_island}]
     via via2 $x_via $y_vdd_a
