@@ -18,6 +18,9 @@ def run_deck(text, folder):
     assert ngspice, "ngspice is not on PATH"
     deck = folder / "deck.sp"
     deck.write_text(text)
+    # the fragments include each other by their path from the project's root, where signoff runs
+    if not (folder / "benches").exists():
+        (folder / "benches").symlink_to(ROOT / "benches")
     result = subprocess.run(
         [ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120
     )
