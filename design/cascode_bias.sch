@@ -40,7 +40,7 @@ T {vbp unit, a quarter of m3, always into gn} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1
 W=256
 L=8
-nf=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=dn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=gn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {wide diode at ib, low overdrive, long so its gate area filters supply ripple near 500 khz} 340 50 0 0 0.2 0.2 {}
+T {wide diode at ib, low overdrive, long so its gate area filters supply ripple near 500 khz; fingers of 32 as drawn} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2
 W=32
 L=1
@@ -116,7 +116,7 @@ T {narrow long diode, sink vds margin} -60 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN4
 W=512
 L=8
-nf=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -154,7 +154,7 @@ T {twice the diode cascode} 740 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN6
 W=256
 L=8
-nf=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

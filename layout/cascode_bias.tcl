@@ -1,0 +1,307 @@
+# sizes in um, as drawn in design/cascode_bias.sch
+array set size {
+    unit_w 40   unit_l 16
+    sink_w 32   sink_l 8
+    cas_w 8     cas_l 1
+    mp4_w 30    mp4_l 2.2   mp4_nf 10
+    mp5_w 25    mp5_l 1     mp5_nf 4
+    mp6_w 32    mp6_l 4
+    mp3_w 20    mp3_l 16
+    c1_w 30     c1_l 30     c1_units 18  c1_columns 5
+}
+
+# ports get an m3 trunk on the left, inner nets an m1 trunk just right of them
+set top cascode_bias
+set ports {vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc}
+set nets $ports
+set inner {gn dn cn sm sp rm bp1 bp2 bp3 bt1 bt2 bt3 vpc_keep slew_sense slew_on}
+source layout/lib.tcl
+set x_inner [trunks_at 0.0]
+foreach net $inner {
+    set trunk($net) [expr {$x_inner + 1.0 * [lsearch $inner $net]}]
+}
+set x0 [expr {$x_inner + 1.0 * [llength $inner] + 1.0}]
+
+# a bus of an inner net starts from its m1 trunk through via1
+rename bus bus_m3
+proc bus {net y x_end} {
+    global inner trunk reach
+    if {[lsearch $inner $net] < 0} {
+        bus_m3 $net $y $x_end
+        return
+    }
+    rect m2 [expr {$trunk($net) - 0.3}] [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
+    via via1 $trunk($net) $y
+    lappend reach($net) $y
+}
+
+proc inner_trunks {} {
+    global inner trunk reach
+    foreach net $inner {
+        set low [tcl::mathfunc::min {*}$reach($net)]
+        set high [tcl::mathfunc::max {*}$reach($net)]
+        rect m1 [expr {$trunk($net) - 0.2}] [expr {$low - 0.3}] [expr {$trunk($net) + 0.2}] [expr {$high + 0.3}]
+    }
+}
+
+# m2 bus levels from y upwards, one a net; returns the dict and the y above the last
+proc levels {y nets {pitch 0.9}} {
+    set result [dict create]
+    foreach net $nets {
+        dict set result $net $y
+        set y [expr {$y + $pitch}]
+    }
+    return [list $result [expr {$y - $pitch}]]
+}
+
+# one multi-finger device with its frame's left side at x_left: even strips on left, odd on right,
+# the gate pads joined along the side of the gate bus; returns the frame's right side
+proc fingers {name type w l nf x_left yc left gate right sd gates} {
+    set params [list w $w l $l nf $nf guard 1]
+    lassign [frame $type $params] half_width
+    set cx [expr {$x_left + $half_width}]
+    place $name $type $cx $yc $params
+    set pitch [expr {$l + 0.29}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        via via1 $x [dict get $sd [expr {$k % 2 ? $right : $left}]]
+    }
+    set y_bus [dict get $gates $gate]
+    set reach_gate [expr {$w / 2.0 + [gate_offset $type]}]
+    set y_pad [expr {$y_bus > $yc ? $yc + $reach_gate : $yc - $reach_gate}]
+    set x_first [expr {$cx - ($nf / 2.0 - 0.5) * $pitch}]
+    rect m1 [expr {$x_first - $l / 2.0 + 0.02}] [expr {$y_pad - 0.115}] [expr {2 * $cx - $x_first + $l / 2.0 - 0.02}] [expr {$y_pad + 0.115}]
+    rect m1 [expr {$cx - 0.15}] $y_pad [expr {$cx + 0.15}] $y_bus
+    via via1 $cx $y_bus
+    return [expr {$cx + $half_width}]
+}
+
+# a band of rows and devices side by side, gate buses below and above, source and drain buses at
+# offsets from the row centre; items are {gap row type w l ring units} or
+# {gap fingers type w l nf ring name left gate right}, and a ring is tapped where a gap opens it
+proc group {y below offsets above items} {
+    global x0
+    set half_height 0
+    foreach item $items {
+        lassign $item gap kind type w l
+        set params [expr {$kind eq "row" ? [mos $w $l] : [list w $w l $l nf [lindex $item 5] guard 1]}]
+        set half_height [expr {max($half_height, [lindex [frame $type $params] 1])}]
+    }
+    lassign [levels [expr {$y + 0.5}] $below] gates y_low
+    set yc [expr {$y_low + 1.0 + $half_height}]
+    lassign [levels [expr {$yc + $half_height + 1.0}] $above] high y_high
+    set gates [dict merge $gates $high]
+    set sd [dict create]
+    dict for {net offset} $offsets {
+        dict set sd $net [expr {$yc + $offset}]
+    }
+    set x $x0
+    foreach item $items {
+        lassign $item gap kind type w l
+        set x [expr {$x + $gap}]
+        if {$gap > 0 || $x == $x0} {
+            set ring [lindex $item 5]
+            if {$kind eq "fingers"} {
+                set ring [lindex $item 6]
+            }
+            tap $x [dict get $sd $ring]
+        }
+        if {$kind eq "row"} {
+            set x [row $type $w $l $x $yc [lindex $item 6] $sd $gates]
+        } else {
+            lassign [lrange $item 5 end] nf ring name left gate right
+            set x [fingers $name $type $w $l $nf $x $yc $left $gate $right $sd $gates]
+        }
+    }
+    foreach buses [list $sd $gates] {
+        dict for {net y_bus} $buses {
+            bus $net $y_bus [expr {$x + 0.5}]
+        }
+    }
+    return [list $x [expr {$y_high + 1.5}]]
+}
+
+# a small device whose strips leave sideways at its centre and drop on m1 to buses below, its gate
+# rising to a bus above and its ring tapped from below; returns the x of the next one
+proc lone {name type w l x y_c left gate right ring below above} {
+    lassign [frame $type [mos $w $l]] half_width half_height
+    set cx [expr {$x + 0.6 + $half_width}]
+    set strip [expr {$l / 2.0 + 0.145}]
+    place $name $type $cx $y_c [mos $w $l]
+    foreach net [list $left $right] side {-1 1} {
+        set x_stub [expr {$cx + $side * ($half_width + 0.6)}]
+        set y_bus [dict get $below $net]
+        rect m1 [expr {$cx + $side * $strip}] [expr {$y_c - 0.115}] [expr {$x_stub - $side * 0.15}] [expr {$y_c + 0.115}]
+        rect m1 [expr {$x_stub - 0.15}] $y_bus [expr {$x_stub + 0.15}] [expr {$y_c + 0.115}]
+        via via1 $x_stub $y_bus
+    }
+    set reach_gate [expr {$w / 2.0 + [gate_offset $type]}]
+    set y_bus [dict get $above $gate]
+    rect m1 [expr {$cx - 0.15}] [expr {$y_c + $reach_gate}] [expr {$cx + 0.15}] $y_bus
+    via via1 $cx $y_bus
+    set y_ring [expr {$y_c - $half_height}]
+    set y_bus [dict get $below $ring]
+    via mcon $cx $y_ring
+    rect m1 [expr {$cx - 0.15}] $y_bus [expr {$cx + 0.15}] [expr {$y_ring + 0.15}]
+    via via1 $cx $y_bus
+    return [expr {$cx + $half_width + 1.4}]
+}
+
+# vpc's capacitor over the devices from its lower left corner: top plates strapped on m4 to a bus above,
+# bottom plates chained on m4 to a bus below, each bus taken down to m2 beside the trunks
+proc capacitor {x y y_bottom y_top x_bottom_stack x_top_stack} {
+    global size
+    set w $size(c1_w)
+    set l $size(c1_l)
+    set columns $size(c1_columns)
+    set per_column [expr {($size(c1_units) + $columns - 1) / $columns}]
+    set pitch_x [expr {$w + 3.06}]
+    set pitch_y [expr {$l + 1.6}]
+    set cy0 [expr {$y + $l / 2.0 + 0.2}]
+    set unit 0
+    for {set column 0} {$column < $columns} {incr column} {
+        set rows [expr {min($per_column, $size(c1_units) - $unit)}]
+        for {set k 0} {$k < $rows} {incr k} {
+            set cx [expr {$x + $w / 2.0 + 0.2 + $column * $pitch_x}]
+            set cy [expr {$cy0 + $k * $pitch_y}]
+            incr unit
+            place xc1_$unit sky130_fd_pr__cap_mim_m3_1 $cx $cy [list w $w l $l]
+            rect m4 [expr {$cx - 0.5}] $cy [expr {$cx + 0.5}] $y_top
+            set x_bottom [expr {$cx + $w / 2.0 + 1.16}]
+            rect m4 $x_bottom $cy [expr {$x_bottom + 0.48}] [expr {$k ? $cy - $pitch_y : $y_bottom}]
+        }
+    }
+    rect m4 [expr {$x_top_stack - 0.5}] [expr {$y_top - 0.5}] [expr {$cx + 0.5}] [expr {$y_top + 0.5}]
+    stack $x_top_stack $y_top m2 m4
+    rect m4 [expr {$x_bottom_stack - 0.5}] [expr {$y_bottom - 0.5}] [expr {$x_bottom + 0.48}] [expr {$y_bottom + 0.5}]
+    stack $x_bottom_stack $y_bottom m2 m4
+}
+
+load cascode_bias
+set y 0.0
+
+# switches, shunts and the slew path, nfets then pfets
+lassign [levels [expr {$y + 0.5}] {vss vdd gn cn bp1 bp2 bp3 bt1 bt2 bt3 vpc vpc_keep vpm slew_sense slew_on}] below y_low
+set y_c [expr {$y_low + 1.0 + 4.8}]
+lassign [levels [expr {$y_c + 4.8 + 1.0}] {mix1 mix2 mix3 mix1_n mix2_n mix3_n enable_on enable_off slew_sense slew_on cn gn vpc}] above y_high
+set x [expr {$x0 + 0.5}]
+foreach device {
+    {xmsb1 4 0.5 bp1 mix1_n gn}
+    {xmdb1 1 0.5 bp1 mix1 vss}
+    {xmst1 4 0.5 bt1 mix1 gn}
+    {xmdt1 1 0.5 bt1 mix1_n vss}
+    {xmsb2 4 0.5 bp2 mix2_n gn}
+    {xmdb2 1 0.5 bp2 mix2 vss}
+    {xmst2 4 0.5 bt2 mix2 gn}
+    {xmdt2 1 0.5 bt2 mix2_n vss}
+    {xmsb3 4 0.5 bp3 mix3_n gn}
+    {xmdb3 1 0.5 bp3 mix3 vss}
+    {xmst3 4 0.5 bt3 mix3 gn}
+    {xmdt3 1 0.5 bt3 mix3_n vss}
+    {xmnd2 2 0.5 gn enable_off vss}
+    {xmnd3 1 0.5 cn enable_off vss}
+    {xmn3 0.5 2 cn cn vss}
+    {xmsk 8 8 slew_sense gn vss}
+    {xmsw 4 0.5 vpc enable_on vpc_keep}
+    {xmsin 0.42 0.5 slew_on slew_sense vss}
+    {xmsl 0.42 2 vpc slew_on vss}
+} {
+    lassign $device name w l left gate right
+    set x [lone $name sky130_fd_pr__nfet_01v8 $w $l $x $y_c $left $gate $right vss $below $above]
+}
+set x [expr {$x + 1.5}]
+foreach device {
+    {xmpd2 4 0.5 vdd enable_on vpm}
+    {xmpd3 2 0.5 vdd enable_on vpc}
+    {xmsh 0.42 0.5 vdd enable_on slew_sense}
+    {xmsip 0.42 0.5 vdd slew_sense slew_on}
+    {xmss 4 4 vdd vpc slew_sense}
+} {
+    lassign $device name w l left gate right
+    set x [lone $name sky130_fd_pr__pfet_01v8 $w $l $x $y_c $left $gate $right vdd $below $above]
+}
+foreach buses [list $below $above] {
+    dict for {net y_bus} $buses {
+        bus $net $y_bus $x
+    }
+}
+set y [expr {$y_high + 1.5}]
+
+# the capacitor's bottom plates reach vdd on a bus of their own
+set y_c1_bottom [expr {$y + 0.5}]
+bus vdd $y_c1_bottom [expr {$x_inner + 0.5}]
+set y [expr {$y + 1.5}]
+set y_c1 $y
+
+# diode and sinks, 32 units of 32/8 in three rows whose common centroid is the middle of the group
+# (a: mn4 into sm, d: mn1 into dn, p: mn6 into sp), the cascode units of 8/1 beside the first two
+set unit_names {a xmn4 d xmn1 p xmn6 m xmn5 g xmn2 c xmn7}
+set drains {a sm d dn p sp m vpm g gn c vpc}
+set sources {a vss d vss p vss m sm g dn c sp}
+set count [dict create]
+proc units {pattern} {
+    global unit_names drains sources count
+    set units {}
+    set half [expr {[llength $pattern] / 2}]
+    foreach kind $pattern {
+        dict incr count $kind
+        set name [dict get $unit_names $kind]_[dict get $count $kind]
+        set gate [expr {$kind in {m g c} ? "cn" : "gn"}]
+        if {[llength $units] < $half} {
+            lappend units [list $name $gate [dict get $sources $kind] [dict get $drains $kind]]
+        } else {
+            lappend units [list $name $gate [dict get $drains $kind] [dict get $sources $kind]]
+        }
+    }
+    return $units
+}
+proc dummies {units left right net} {
+    return [concat [list [list $left dummy $net]] $units [list [list $right dummy $net]]]
+}
+
+set offsets {vss -3.6 dn -2.4 sm -1.2 sp 0 gn 1.2 vpm 2.4 vpc 3.6}
+foreach index {1 2} pattern {{a d a p a d a p a d a p} {p a d a p a d a p a d a}} {
+    set sinks [dummies [units $pattern] xmns_dummy_${index}_left xmns_dummy_${index}_right vss]
+    set cascodes [dummies [units {m g m c c m g m}] xmnc_dummy_${index}_left xmnc_dummy_${index}_right vss]
+    lassign [group $y gn $offsets cn [list \
+        [list 0 row sky130_fd_pr__nfet_01v8 $size(sink_w) $size(sink_l) vss $sinks] \
+        [list 0 row sky130_fd_pr__nfet_01v8 $size(cas_w) $size(cas_l) vss $cascodes] \
+    ]] x y
+}
+
+# the last sink row, the replica of the slice (mp4, mp5), the vpc diode mp6 and mp3 on cn
+set sinks [dummies [units {a d a p p a d a}] xmns_dummy_3_left xmns_dummy_3_right vss]
+lassign [group $y gn {vss -4.8 dn -3.6 sm -2.4 sp -1.2 vdd 0 rm 1.2 vpm 2.4 vpc 3.6 cn 4.8} {vpm vpc vbp} [list \
+    [list 0 row sky130_fd_pr__nfet_01v8 $size(sink_w) $size(sink_l) vss $sinks] \
+    [list 2.0 fingers sky130_fd_pr__pfet_01v8 $size(mp4_w) $size(mp4_l) $size(mp4_nf) vdd xmp4 vdd vpm rm] \
+    [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp5_w) $size(mp5_l) $size(mp5_nf) vdd xmp5 rm vpc vpm] \
+    [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp6_w) $size(mp6_l) 1 vdd xmp6 vdd vpc vpc] \
+    [list 0 fingers sky130_fd_pr__pfet_01v8_lvt $size(mp3_w) $size(mp3_l) 1 vdd xmp3 vdd vbp cn] \
+]] x y
+
+# unit copies of vbp (b) and vbt (t) in common centroid, b t b t b t b; mpb0 always feeds gn
+set units {}
+foreach name {xmpb0 xmpt1 xmpb1 xmpt2 xmpb2 xmpt3 xmpb3} drain {gn bt1 bp1 bt2 bp2 bt3 bp3} {
+    set gate [expr {[string match xmpb* $name] ? "vbp" : "vbt"}]
+    if {[llength $units] < 3} {
+        lappend units [list $name $gate vdd $drain]
+    } else {
+        lappend units [list $name $gate $drain vdd]
+    }
+}
+set units [dummies $units xmpu_dummy_left xmpu_dummy_right vdd]
+lassign [group $y vbp {vdd -5.25 gn -3.75 bp1 -2.25 bp2 -0.75 bp3 0.75 bt1 2.25 bt2 3.75 bt3 5.25} vbt [list \
+    [list 0 row sky130_fd_pr__pfet_01v8_lvt $size(unit_w) $size(unit_l) vdd $units] \
+]] x y
+
+# capacitor over the rows, its top plates on vpc_keep through a bus along the top
+set y_c1_top [expr {$y + 0.5}]
+capacitor $x_inner [expr {$y_c1 + 1.5}] $y_c1_bottom $y_c1_top [expr {$x_inner - 1.0}] [expr {$trunk(vpc_keep) + 1.0}]
+bus vpc_keep $y_c1_top [expr {$trunk(vpc_keep) + 1.25}]
+
+inner_trunks
+trunks $ports
+
+file mkdir build/gds
+gds write build/gds/cascode_bias.gds
+quit -noprompt
