@@ -246,10 +246,25 @@ C {devices/lab_pin.sym} 1220 570 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l47 lab=vpc}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l48 lab=vdd}
 T {long low-density diode sets mirror vsd and follows the cascode over temperature} 1140 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=18 spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 1 {name=l49 lab=vpc_keep}
-C {devices/lab_pin.sym} 0 930 0 1 {name=l50 lab=vdd}
-T {33 pf holds vpc on range change, through msw} -60 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=C1
+W=222
+L=20
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l50 lab=vpc_keep}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l52 lab=vdd}
+T {33 pf holds vpc on range change, through msw; lvt gate capacitance, since vpc sits a pfet_01v8 vsg below vdd and inverts it at every corner (7.3 to 7.6 ff/um2)} -60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MPD2
 W=4
 L=0.5

@@ -7,14 +7,15 @@ array set size {
     mp5_w 25    mp5_l 1     mp5_nf 4
     mp6_w 32    mp6_l 4
     mp3_w 20    mp3_l 16
-    c1_w 30     c1_l 30     c1_units 18  c1_columns 5
+    c1_w 37     c1_l 20     c1_units 6
 }
 
-# ports get an m3 trunk on the left, inner nets an m1 trunk just right of them
+# ports get an m3 trunk on the left, inner nets an m1 trunk just right of them; the nets that follow
+# vdd come first, beside vpm and vpc, and the quiet slew nets keep them from those that feed gn
 set top cascode_bias
 set ports {vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc}
 set nets $ports
-set inner {gn dn cn sm sp rm bp1 bp2 bp3 bt1 bt2 bt3 vpc_keep slew_sense slew_on}
+set inner {vpc_keep rm slew_on slew_sense cn sm sp dn gn bp1 bp2 bp3 bt1 bt2 bt3}
 source layout/lib.tcl
 set x_inner [trunks_at 0.0]
 foreach net $inner {
@@ -78,7 +79,9 @@ proc fingers {name type w l nf x_left yc left gate right sd gates} {
 
 # a band of rows and devices side by side, gate buses below and above, source and drain buses at
 # offsets from the row centre; items are {gap row type w l ring units} or
-# {gap fingers type w l nf ring name left gate right}, and a ring is tapped where a gap opens it
+# {gap fingers type w l nf ring name left gate right}, and a ring is tapped where a gap opens it.
+# Each bus stops at the last device on its net, so that a line runs beside no other net further than
+# it must.
 proc group {y below offsets above items} {
     global x0
     set half_height 0
@@ -95,35 +98,64 @@ proc group {y below offsets above items} {
     dict for {net offset} $offsets {
         dict set sd $net [expr {$yc + $offset}]
     }
+    set sd_ends [dict create]
+    set gate_ends [dict create]
     set x $x0
     foreach item $items {
         lassign $item gap kind type w l
         set x [expr {$x + $gap}]
-        if {$gap > 0 || $x == $x0} {
+        if {$kind eq "row"} {
             set ring [lindex $item 5]
-            if {$kind eq "fingers"} {
-                set ring [lindex $item 6]
+            set sd_nets [list $ring]
+            set gate_nets {}
+            foreach unit [lindex $item 6] {
+                lassign $unit name gate left right
+                if {$gate eq "dummy"} {
+                    lappend sd_nets $left
+                } else {
+                    lappend sd_nets $left $right
+                    lappend gate_nets $gate
+                }
             }
+        } else {
+            lassign [lrange $item 5 end] nf ring name left gate right
+            set sd_nets [list $ring $left $right]
+            set gate_nets [list $gate]
+        }
+        if {$gap > 0 || $x == $x0} {
             tap $x [dict get $sd $ring]
         }
         if {$kind eq "row"} {
             set x [row $type $w $l $x $yc [lindex $item 6] $sd $gates]
         } else {
-            lassign [lrange $item 5 end] nf ring name left gate right
             set x [fingers $name $type $w $l $nf $x $yc $left $gate $right $sd $gates]
         }
+        foreach net $sd_nets {
+            dict set sd_ends $net [expr {$x + 0.5}]
+        }
+        foreach net $gate_nets {
+            dict set gate_ends $net [expr {$x + 0.5}]
+        }
     }
-    foreach buses [list $sd $gates] {
+    foreach buses [list $sd $gates] ends [list $sd_ends $gate_ends] {
         dict for {net y_bus} $buses {
-            bus $net $y_bus [expr {$x + 0.5}]
+            bus $net $y_bus [dict get $ends $net]
         }
     }
     return [list $x [expr {$y_high + 1.5}]]
 }
 
+proc extend {side net x} {
+    global lone_ends
+    if {![dict exists $lone_ends $side $net] || [dict get $lone_ends $side $net] < $x} {
+        dict set lone_ends $side $net $x
+    }
+}
+
 # a small device whose strips leave sideways at its centre and drop on m1 to buses below, its gate
 # rising to a bus above and its ring tapped from below; returns the x of the next one
 proc lone {name type w l x y_c left gate right ring below above} {
+    global lone_ends
     lassign [frame $type [mos $w $l]] half_width half_height
     set cx [expr {$x + 0.6 + $half_width}]
     set strip [expr {$l / 2.0 + 0.145}]
@@ -134,58 +166,35 @@ proc lone {name type w l x y_c left gate right ring below above} {
         rect m1 [expr {$cx + $side * $strip}] [expr {$y_c - 0.115}] [expr {$x_stub - $side * 0.15}] [expr {$y_c + 0.115}]
         rect m1 [expr {$x_stub - 0.15}] $y_bus [expr {$x_stub + 0.15}] [expr {$y_c + 0.115}]
         via via1 $x_stub $y_bus
+        extend below $net [expr {$x_stub + 0.3}]
     }
     set reach_gate [expr {$w / 2.0 + [gate_offset $type]}]
     set y_bus [dict get $above $gate]
     rect m1 [expr {$cx - 0.15}] [expr {$y_c + $reach_gate}] [expr {$cx + 0.15}] $y_bus
     via via1 $cx $y_bus
+    extend above $gate [expr {$cx + 0.3}]
     set y_ring [expr {$y_c - $half_height}]
     set y_bus [dict get $below $ring]
     via mcon $cx $y_ring
     rect m1 [expr {$cx - 0.15}] $y_bus [expr {$cx + 0.15}] [expr {$y_ring + 0.15}]
     via via1 $cx $y_bus
+    extend below $ring [expr {$cx + 0.3}]
     return [expr {$cx + $half_width + 1.4}]
-}
-
-# vpc's capacitor over the devices from its lower left corner: top plates strapped on m4 to a bus above,
-# bottom plates chained on m4 to a bus below, each bus taken down to m2 beside the trunks
-proc capacitor {x y y_bottom y_top x_bottom_stack x_top_stack} {
-    global size
-    set w $size(c1_w)
-    set l $size(c1_l)
-    set columns $size(c1_columns)
-    set per_column [expr {($size(c1_units) + $columns - 1) / $columns}]
-    set pitch_x [expr {$w + 3.06}]
-    set pitch_y [expr {$l + 1.6}]
-    set cy0 [expr {$y + $l / 2.0 + 0.2}]
-    set unit 0
-    for {set column 0} {$column < $columns} {incr column} {
-        set rows [expr {min($per_column, $size(c1_units) - $unit)}]
-        for {set k 0} {$k < $rows} {incr k} {
-            set cx [expr {$x + $w / 2.0 + 0.2 + $column * $pitch_x}]
-            set cy [expr {$cy0 + $k * $pitch_y}]
-            incr unit
-            place xc1_$unit sky130_fd_pr__cap_mim_m3_1 $cx $cy [list w $w l $l]
-            rect m4 [expr {$cx - 0.5}] $cy [expr {$cx + 0.5}] $y_top
-            set x_bottom [expr {$cx + $w / 2.0 + 1.16}]
-            rect m4 $x_bottom $cy [expr {$x_bottom + 0.48}] [expr {$k ? $cy - $pitch_y : $y_bottom}]
-        }
-    }
-    rect m4 [expr {$x_top_stack - 0.5}] [expr {$y_top - 0.5}] [expr {$cx + 0.5}] [expr {$y_top + 0.5}]
-    stack $x_top_stack $y_top m2 m4
-    rect m4 [expr {$x_bottom_stack - 0.5}] [expr {$y_bottom - 0.5}] [expr {$x_bottom + 0.48}] [expr {$y_bottom + 0.5}]
-    stack $x_bottom_stack $y_bottom m2 m4
 }
 
 load cascode_bias
 set y 0.0
 
-# switches, shunts and the slew path, nfets then pfets
-lassign [levels [expr {$y + 0.5}] {vss vdd gn cn bp1 bp2 bp3 bt1 bt2 bt3 vpc vpc_keep vpm slew_sense slew_on}] below y_low
+# switches, shunts and the slew path, nfets then pfets; gn lies between vss and the devices, away
+# from vdd, vpm and vpc
+set lone_ends [dict create]
+lassign [levels [expr {$y + 0.5}] {vdd vpm vpc vpc_keep slew_on slew_sense bt3 bt2 bt1 bp3 bp2 bp1 cn vss gn}] below y_low
 set y_c [expr {$y_low + 1.0 + 4.8}]
-lassign [levels [expr {$y_c + 4.8 + 1.0}] {mix1 mix2 mix3 mix1_n mix2_n mix3_n enable_on enable_off slew_sense slew_on cn gn vpc}] above y_high
+lassign [levels [expr {$y_c + 4.8 + 1.0}] {gn cn mix1 mix2 mix3 mix1_n mix2_n mix3_n enable_off enable_on slew_sense slew_on vpc}] above y_high
 set x [expr {$x0 + 0.5}]
 foreach device {
+    {xmsk 8 8 slew_sense gn vss}
+    {xmnd2 2 0.5 gn enable_off vss}
     {xmsb1 4 0.5 bp1 mix1_n gn}
     {xmdb1 1 0.5 bp1 mix1 vss}
     {xmst1 4 0.5 bt1 mix1 gn}
@@ -198,43 +207,37 @@ foreach device {
     {xmdb3 1 0.5 bp3 mix3 vss}
     {xmst3 4 0.5 bt3 mix3 gn}
     {xmdt3 1 0.5 bt3 mix3_n vss}
-    {xmnd2 2 0.5 gn enable_off vss}
     {xmnd3 1 0.5 cn enable_off vss}
     {xmn3 0.5 2 cn cn vss}
-    {xmsk 8 8 slew_sense gn vss}
-    {xmsw 4 0.5 vpc enable_on vpc_keep}
     {xmsin 0.42 0.5 slew_on slew_sense vss}
     {xmsl 0.42 2 vpc slew_on vss}
+    {xmsw 4 0.5 vpc enable_on vpc_keep}
 } {
     lassign $device name w l left gate right
     set x [lone $name sky130_fd_pr__nfet_01v8 $w $l $x $y_c $left $gate $right vss $below $above]
 }
 set x [expr {$x + 1.5}]
 foreach device {
-    {xmpd2 4 0.5 vdd enable_on vpm}
-    {xmpd3 2 0.5 vdd enable_on vpc}
+    {xmss 4 4 vdd vpc slew_sense}
     {xmsh 0.42 0.5 vdd enable_on slew_sense}
     {xmsip 0.42 0.5 vdd slew_sense slew_on}
-    {xmss 4 4 vdd vpc slew_sense}
+    {xmpd3 2 0.5 vdd enable_on vpc}
+    {xmpd2 4 0.5 vdd enable_on vpm}
 } {
     lassign $device name w l left gate right
     set x [lone $name sky130_fd_pr__pfet_01v8 $w $l $x $y_c $left $gate $right vdd $below $above]
 }
-foreach buses [list $below $above] {
+foreach side {below above} buses [list $below $above] {
     dict for {net y_bus} $buses {
-        bus $net $y_bus $x
+        bus $net $y_bus [dict get $lone_ends $side $net]
     }
 }
 set y [expr {$y_high + 1.5}]
 
-# the capacitor's bottom plates reach vdd on a bus of their own
-set y_c1_bottom [expr {$y + 0.5}]
-bus vdd $y_c1_bottom [expr {$x_inner + 0.5}]
-set y [expr {$y + 1.5}]
-set y_c1 $y
-
 # diode and sinks, 32 units of 32/8 in three rows whose common centroid is the middle of the group
-# (a: mn4 into sm, d: mn1 into dn, p: mn6 into sp), the cascode units of 8/1 beside the first two
+# (a: mn4 into sm, d: mn1 into dn, p: mn6 into sp), the cascode units of 8/1 beside the first two.
+# Neighbouring units are mirrored, so that the cascode drains on vpm and vpc face each other and not
+# a node that feeds gn
 set unit_names {a xmn4 d xmn1 p xmn6 m xmn5 g xmn2 c xmn7}
 set drains {a sm d dn p sp m vpm g gn c vpc}
 set sources {a vss d vss p vss m sm g dn c sp}
@@ -247,11 +250,18 @@ proc units {pattern} {
         dict incr count $kind
         set name [dict get $unit_names $kind]_[dict get $count $kind]
         set gate [expr {$kind in {m g c} ? "cn" : "gn"}]
-        if {[llength $units] < $half} {
-            lappend units [list $name $gate [dict get $sources $kind] [dict get $drains $kind]]
+        set pair [list [dict get $sources $kind] [dict get $drains $kind]]
+        set index [llength $units]
+        if {$index >= $half} {
+            set index [expr {[llength $pattern] - 1 - $index}]
+            set flip [expr {$index % 2}]
         } else {
-            lappend units [list $name $gate [dict get $drains $kind] [dict get $sources $kind]]
+            set flip [expr {$index % 2 == 0}]
         }
+        if {$flip} {
+            set pair [lreverse $pair]
+        }
+        lappend units [list $name $gate {*}$pair]
     }
     return $units
 }
@@ -259,45 +269,47 @@ proc dummies {units left right net} {
     return [concat [list [list $left dummy $net]] $units [list [list $right dummy $net]]]
 }
 
-set offsets {vss -3.6 dn -2.4 sm -1.2 sp 0 gn 1.2 vpm 2.4 vpc 3.6}
+set offsets {vpc -3.6 vpm -2.4 vss -1.2 gn 0 dn 1.2 sm 2.4 sp 3.6}
 foreach index {1 2} pattern {{a d a p a d a p a d a p} {p a d a p a d a p a d a}} {
     set sinks [dummies [units $pattern] xmns_dummy_${index}_left xmns_dummy_${index}_right vss]
-    set cascodes [dummies [units {m g m c c m g m}] xmnc_dummy_${index}_left xmnc_dummy_${index}_right vss]
+    set cascodes [dummies [units {g m m c c m m g}] xmnc_dummy_${index}_left xmnc_dummy_${index}_right vss]
     lassign [group $y gn $offsets cn [list \
-        [list 0 row sky130_fd_pr__nfet_01v8 $size(sink_w) $size(sink_l) vss $sinks] \
         [list 0 row sky130_fd_pr__nfet_01v8 $size(cas_w) $size(cas_l) vss $cascodes] \
+        [list 0 row sky130_fd_pr__nfet_01v8 $size(sink_w) $size(sink_l) vss $sinks] \
     ]] x y
 }
 
-# the last sink row, the replica of the slice (mp4, mp5), the vpc diode mp6 and mp3 on cn
+# the replica of the slice (mp4, mp5), the vpc diode mp6, mp3 on cn, then the last sink row
 set sinks [dummies [units {a d a p p a d a}] xmns_dummy_3_left xmns_dummy_3_right vss]
-lassign [group $y gn {vss -4.8 dn -3.6 sm -2.4 sp -1.2 vdd 0 rm 1.2 vpm 2.4 vpc 3.6 cn 4.8} {vpm vpc vbp} [list \
-    [list 0 row sky130_fd_pr__nfet_01v8 $size(sink_w) $size(sink_l) vss $sinks] \
-    [list 2.0 fingers sky130_fd_pr__pfet_01v8 $size(mp4_w) $size(mp4_l) $size(mp4_nf) vdd xmp4 vdd vpm rm] \
+lassign [group $y gn {vpc -4.8 vpm -3.6 rm -2.4 vdd -1.2 vss 0 cn 1.2 dn 2.4 sm 3.6 sp 4.8} {vpm vpc vbp} [list \
+    [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp4_w) $size(mp4_l) $size(mp4_nf) vdd xmp4 vdd vpm rm] \
     [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp5_w) $size(mp5_l) $size(mp5_nf) vdd xmp5 rm vpc vpm] \
     [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp6_w) $size(mp6_l) 1 vdd xmp6 vdd vpc vpc] \
     [list 0 fingers sky130_fd_pr__pfet_01v8_lvt $size(mp3_w) $size(mp3_l) 1 vdd xmp3 vdd vbp cn] \
+    [list 2.0 row sky130_fd_pr__nfet_01v8 $size(sink_w) $size(sink_l) vss $sinks] \
 ]] x y
 
-# unit copies of vbp (b) and vbt (t) in common centroid, b t b t b t b; mpb0 always feeds gn
+# unit copies of vbp (b) and vbt (t) in common centroid, b t b t b t b; mpb0 always feeds gn. Drains
+# face drains and sources face sources, so that no drain that feeds gn runs beside vdd
 set units {}
 foreach name {xmpb0 xmpt1 xmpb1 xmpt2 xmpb2 xmpt3 xmpb3} drain {gn bt1 bp1 bt2 bp2 bt3 bp3} {
-    set gate [expr {[string match xmpb* $name] ? "vbp" : "vbt"}]
-    if {[llength $units] < 3} {
-        lappend units [list $name $gate vdd $drain]
+    if {[string match xmpb* $name]} {
+        lappend units [list $name vbp vdd $drain]
     } else {
-        lappend units [list $name $gate $drain vdd]
+        lappend units [list $name vbt $drain vdd]
     }
 }
 set units [dummies $units xmpu_dummy_left xmpu_dummy_right vdd]
-lassign [group $y vbp {vdd -5.25 gn -3.75 bp1 -2.25 bp2 -0.75 bp3 0.75 bt1 2.25 bt2 3.75 bt3 5.25} vbt [list \
+lassign [group $y vbp {gn -9 bp1 -7.5 bp2 -6 bp3 -4.5 bt1 -3 bt2 -1.5 bt3 0 vdd 9} vbt [list \
     [list 0 row sky130_fd_pr__pfet_01v8_lvt $size(unit_w) $size(unit_l) vdd $units] \
 ]] x y
 
-# capacitor over the rows, its top plates on vpc_keep through a bus along the top
-set y_c1_top [expr {$y + 0.5}]
-capacitor $x_inner [expr {$y_c1 + 1.5}] $y_c1_bottom $y_c1_top [expr {$x_inner - 1.0}] [expr {$trunk(vpc_keep) + 1.0}]
-bus vpc_keep $y_c1_top [expr {$trunk(vpc_keep) + 1.25}]
+# vpc's capacitor, inverted lvt gates on vpc_keep over a channel and well on vdd
+set units {}
+for {set unit 1} {$unit <= $size(c1_units)} {incr unit} {
+    lappend units [list xc1_$unit vpc_keep vdd vdd]
+}
+lassign [band sky130_fd_pr__pfet_01v8_lvt $size(c1_w) $size(c1_l) $y vdd $units {vdd 0} {} vpc_keep] x y
 
 inner_trunks
 trunks $ports
