@@ -47,12 +47,6 @@ cwire4 load4 0 100f
 .control
 set num_threads=1
 save i(vout1) i(vout2) i(vout3) i(vout4) i(vload1) i(vload2) i(vload3) i(vload4)
-save @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vdsat]
 tran 20n 90u
 meas tran held_low1 avg i(vout1) from=50u to=54u
 meas tran held_high1 avg i(vout1) from=85u to=89u
@@ -87,25 +81,5 @@ let change = abs(tail_high3 / tail_low3 - 1) * 100
 echo "line_pct = $&change"
 let change = abs(tail_high4 / tail_low4 - 1) * 100
 echo "line_pct = $&change"
-
-* saturation margin of each cascode_bias sink at 1.62 V
-let margin = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran margin_mn1 find margin at=54u
-echo "sink_margin_mn1_v = $&margin_mn1"
-let margin = @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran margin_mn2 find margin at=54u
-echo "sink_margin_mn2_v = $&margin_mn2"
-let margin = @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran margin_mn4 find margin at=54u
-echo "sink_margin_mn4_v = $&margin_mn4"
-let margin = @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran margin_mn5 find margin at=54u
-echo "sink_margin_mn5_v = $&margin_mn5"
-let margin = @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran margin_mn6 find margin at=54u
-echo "sink_margin_mn6_v = $&margin_mn6"
-let margin = @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran margin_mn7 find margin at=54u
-echo "sink_margin_mn7_v = $&margin_mn7"
 .endc
 .end

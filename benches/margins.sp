@@ -1,4 +1,4 @@
-* margins: saturation margin of the core's amplifier devices, schematic only
+* margins: saturation margin of the core's amplifier devices and of cascode_bias's sinks, schematic only
 
 .include design/output_bank.spice
 .include design/cgm_bias.spice
@@ -29,6 +29,12 @@ save @m.xdut.xcore.xamp.xma2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xam
 save @m.xdut.xcore.xamp.xma1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xamp.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xbeta.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xbeta.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vdsat]
 tran 20n 30u
 
 let margin = @m.xdut.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vdsat]
@@ -48,5 +54,25 @@ echo "m3_margin_v = $&m3"
 let margin = @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 meas tran m4 find margin at=29u
 echo "m4_margin_v = $&m4"
+
+* cascode_bias's sinks and their cascodes
+let margin = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran margin_mn1 find margin at=29u
+echo "sink_margin_mn1_v = $&margin_mn1"
+let margin = @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran margin_mn2 find margin at=29u
+echo "sink_margin_mn2_v = $&margin_mn2"
+let margin = @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran margin_mn4 find margin at=29u
+echo "sink_margin_mn4_v = $&margin_mn4"
+let margin = @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran margin_mn5 find margin at=29u
+echo "sink_margin_mn5_v = $&margin_mn5"
+let margin = @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran margin_mn6 find margin at=29u
+echo "sink_margin_mn6_v = $&margin_mn6"
+let margin = @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran margin_mn7 find margin at=29u
+echo "sink_margin_mn7_v = $&margin_mn7"
 .endc
 .end

@@ -20,7 +20,7 @@ END = re.compile(r"^Not a sign-off\. (?P<what>.*)$")
 SHOW = {
     "iout": ["iout_error_pct", "iout_ua", "range_ratio"],
     "gmr": ["gmr_error_pct", "gmr", "iout1_ua"],
-    "line": ["line_pct", "sink_margin_mn6_v", "sink_margin_mn7_v"],
+    "line": ["line_pct"],
     "supply": ["idd_ua"],
     "startup": ["settle_us", "final_fraction", "startup_pct", "vsu_final_v", "peak_ratio"],
     "zero_state": ["settle_us", "final_fraction", "startup_pct", "overshoot_v", "vsu_final_v", "peak_ratio"],
@@ -34,7 +34,7 @@ SHOW = {
     "slope": ["spread_code2_pct", "step_ppm_c", "slope_code0_ppm_c", "slope_code3_ppm_c"],
     "slope_loop": ["pm_deg", "it_ratio", "tail_vds_v"],
     "code_step": ["settle_us"],
-    "margins": ["tail_margin_v", "pair_margin_v", "pair_diode_side_margin_v", "m3_margin_v", "m4_margin_v"],
+    "margins": ["tail_margin_v", "pair_margin_v", "pair_diode_side_margin_v", "m3_margin_v", "m4_margin_v", "sink_margin_mn6_v", "sink_margin_mn7_v"],
 }
 
 
