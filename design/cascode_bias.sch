@@ -40,7 +40,7 @@ T {vbp unit, a quarter of m3, always into gn} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1
 W=256
 L=8
-nf=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=dn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=gn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {wide diode at ib, low overdrive, long so its gate area filters supply ripple near 500 khz} 340 50 0 0 0.2 0.2 {}
+T {wide diode at ib, low overdrive, long so its gate area filters supply ripple near 500 khz; fingers of 32 as drawn} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2
 W=32
 L=1
@@ -116,7 +116,7 @@ T {narrow long diode, sink vds margin} -60 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN4
 W=512
 L=8
-nf=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -154,7 +154,7 @@ T {twice the diode cascode} 740 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN6
 W=256
 L=8
-nf=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -246,10 +246,25 @@ C {devices/lab_pin.sym} 1220 570 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l47 lab=vpc}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l48 lab=vdd}
 T {long low-density diode sets mirror vsd and follows the cascode over temperature} 1140 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=18 spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 1 {name=l49 lab=vpc_keep}
-C {devices/lab_pin.sym} 0 930 0 1 {name=l50 lab=vdd}
-T {33 pf holds vpc on range change, through msw} -60 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=C1
+W=222
+L=20
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l50 lab=vpc_keep}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l52 lab=vdd}
+T {33 pf holds vpc on range change, through msw; lvt gate capacitance, since vpc sits a pfet_01v8 vsg below vdd and inverts it at every corner (7.3 to 7.6 ff/um2)} -60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MPD2
 W=4
 L=0.5
