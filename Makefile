@@ -8,11 +8,12 @@ endif
 
 LEAVES := beta_multiplier error_amp startup slope_ref cascode_bias output_slice range_driver mode_driver
 CORE_LEAVES := beta_multiplier error_amp startup
+BANK_LEAVES := output_slice range_driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
 # the blocks drawn in layout/, each by its own Magic script
-DRAWN := cgm_core
+DRAWN := cgm_core output_bank
 CONFIG := signoff/cgm_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -27,7 +28,7 @@ netlists: $(NETLISTS)
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-lvs_netlist: build/spice/cgm_core.spice
+lvs_netlist: build/spice/cgm_core.spice build/spice/output_bank.spice
 
 # parallel xschem runs need a private undo store
 build/spice/%.spice: design/%.sch | kit
@@ -42,6 +43,10 @@ build/lvs/%.spice: design/%.sch | kit
 	@test -s $@
 
 build/spice/cgm_core.spice: design/cgm_core.spice $(CORE_LEAVES:%=build/lvs/%.spice)
+	@mkdir -p build/spice
+	cat $^ > $@
+
+build/spice/output_bank.spice: design/output_bank.spice $(BANK_LEAVES:%=build/lvs/%.spice)
 	@mkdir -p build/spice
 	cat $^ > $@
 

@@ -29,13 +29,4 @@ xs4b vdd vss vpm vpc on on_n out4 output_slice
 xs4c vdd vss vpm vpc on on_n out4 output_slice
 xs4d vdd vss vpm vpc on on_n out4 output_slice
 
-* estimated routing load
-* vpm and vpc run over a vdd shield, because every femtofarad from vpm to vss turns supply
-* ripple into output current; a tenth of their wiring capacitance is left to vss for fringe
-Cwire_vpm vpm vdd 270f
-Cwire_vpm_fringe vpm vss 30f
-Cwire_vpc vpc vdd 270f
-Cwire_vpc_fringe vpc vss 30f
-Cwire_on on vss 100f
-Cwire_on_n on_n vss 100f
 .ends output_bank
