@@ -205,8 +205,8 @@ set order [concat $always $switched]
 set x_switches [expr {$x_end + 1.8}]
 set half_switch [lindex [frame sky130_fd_pr__nfet_01v8 [mos 1 0.5]] 0]
 set x_switch_end [expr {$x_switches + 32 * $half_switch}]
-set x_on 185.85
-set x_on_n 186.4
+set x_on 187.15
+set x_on_n 187.7
 
 # m1 buses from the bottom: vpc under the nfets, their gates, vpc under the first pfets, their
 # gates, vdd under the second pfets, their gates
@@ -252,7 +252,7 @@ foreach device $rows {
 set y_mn1 [expr {1.2 + [lindex [frame sky130_fd_pr__nfet_01v8 [list w 1 l 0.5 nf 1 guard 1 botc 0]] 1]}]
 tap $x_switches $y_mn1
 bus vss $y_mn1 [expr {$x_switches + 0.2}]
-rect nwell [expr {$x_switches - 1.0}] 4.5 [expr {$x_switch_end + 0.6}] 13.0
+rect nwell $x_end 4.5 [expr {$x_switch_end + 0.6}] 13.0
 set y_mp4 [expr {9.5 + [lindex [frame sky130_fd_pr__pfet_01v8 [list w 1 l 0.5 nf 1 guard 1 botc 0]] 1]}]
 tap $x_switches $y_mp4
 rect m1 [expr {$x_switches - 0.13}] [expr {$y_vdd_p - 0.15}] [expr {$x_switches + 0.13}] [expr {$y_gate_p4 + 0.15}]
@@ -288,11 +288,11 @@ foreach place_index [lsearch -all $order *] {
     set name $slice([lindex $order $place_index])
     set x_spine [expr {$x_switches + (2 * $place_index + 1) * $half_switch + 0.395}]
     set x_strip [expr {$x_strips + ($place_index - 7.5) * 0.83}]
-    rect m2 [expr {$x_spine - 0.15}] [expr {$spine_y($place_index) - 0.2}] [expr {$x_spine + 0.15}] [expr {$y_level + 0.15}]
-    rect m2 [expr {$x_strip - 0.15}] [expr {$y_level - 0.15}] [expr {$x_spine + 0.15}] [expr {$y_level + 0.15}]
-    rect m2 [expr {$x_strip - 0.15}] [expr {$y_level - 0.15}] [expr {$x_strip + 0.15}] $y_pad_low
+    rect m2 [expr {$x_spine - 0.15}] [expr {$spine_y($place_index) - 0.2}] [expr {$x_spine + 0.15}] [expr {$y_level + 0.13}]
+    rect m2 [expr {$x_strip - 0.13}] [expr {$y_level - 0.13}] [expr {$x_spine + 0.15}] [expr {$y_level + 0.13}]
+    rect m2 [expr {$x_strip - 0.13}] [expr {$y_level - 0.13}] [expr {$x_strip + 0.13}] $y_pad_low
     via via1 $x_strip $y_pad_low
-    set y_level [expr {$y_level + 0.4}]
+    set y_level [expr {$y_level + 0.45}]
 
     # upper strip end down to the slice's cg track, over the strip
     set y_cg $cg_y($name)
@@ -310,7 +310,7 @@ set riser_nets {{set clear} {set_n clear_n} range range_n range_buf vdd vss on o
 set index 0
 foreach group $riser_nets {
     foreach net $group {
-        set riser($net) [expr {182.0 + 0.55 * $index}]
+        set riser($net) [expr {183.3 + 0.55 * $index}]
     }
     incr index
 }
@@ -327,6 +327,21 @@ proc logic {y_top columns p_gates sd n_gates} {
     global x_driver
     set pitch 0.7
     set half_switch [lindex [frame sky130_fd_pr__nfet_01v8 [mos 1 0.5]] 0]
+    # a device of another width gets a ring of its own, because rings of unequal height clash where
+    # they overlap
+    set xs {}
+    set x [expr {$x_driver + $half_switch}]
+    set widths {}
+    foreach column $columns {
+        set column_widths [list [lindex $column 1] [lindex $column 6]]
+        if {$widths ne "" && $column_widths ne $widths} {
+            set x [expr {$x + 0.6}]
+        }
+        set widths $column_widths
+        lappend xs $x
+        set x [expr {$x + 2 * $half_switch}]
+    }
+    set x_last $x
     set y_bus [dict create]
     set y [expr {$y_top - 0.3}]
     foreach net $p_gates {
@@ -337,8 +352,7 @@ proc logic {y_top columns p_gates sd n_gates} {
     # pfet row, gate contacts on top, tops of the frames level
     set p_top [expr {$y + $pitch - 0.6}]
     set p_bottom $p_top
-    set x [expr {$x_driver + $half_switch}]
-    foreach column $columns {
+    foreach column $columns x $xs {
         lassign $column name w gate left right
         set yd($name) [expr {$p_top - $w / 2.0 - 0.83}]
         lassign [place_one_sided $name sky130_fd_pr__pfet_01v8 $w 0.5 $x $yd($name) top] bottom
@@ -346,8 +360,8 @@ proc logic {y_top columns p_gates sd n_gates} {
         if {$x == $x_driver + $half_switch} {
             set p_tap $bottom
         }
-        set x [expr {$x + 2 * $half_switch}]
     }
+    rect nwell [expr {$x_driver - 0.265}] [expr {$p_bottom - 0.265}] [expr {$x_last - 2 * $half_switch + 0.265}] [expr {$p_top + 0.265}]
     set y [expr {$p_bottom - 0.6}]
     foreach net $sd {
         dict set y_bus sd.$net $y
@@ -357,8 +371,7 @@ proc logic {y_top columns p_gates sd n_gates} {
     # nfet row, gate contacts below, tops of the frames level
     set n_top [expr {$y + $pitch - 0.6}]
     set n_bottom $n_top
-    set x [expr {$x_driver + $half_switch}]
-    foreach column $columns {
+    foreach column $columns x $xs {
         set name [lindex $column 5]
         set w [lindex $column 6]
         if {$name ne ""} {
@@ -369,7 +382,6 @@ proc logic {y_top columns p_gates sd n_gates} {
                 set n_tap $top
             }
         }
-        set x [expr {$x + 2 * $half_switch}]
     }
     set y [expr {$n_bottom - 0.6}]
     foreach net $n_gates {
@@ -378,8 +390,7 @@ proc logic {y_top columns p_gates sd n_gates} {
     }
 
     # wiring: gates straight to their buses, strips through the ring to theirs
-    set x [expr {$x_driver + $half_switch}]
-    foreach column $columns {
+    foreach column $columns x $xs {
         foreach {name w gate left right} $column kind {p n} {
             if {$name eq ""} {
                 continue
@@ -403,7 +414,6 @@ proc logic {y_top columns p_gates sd n_gates} {
                 via via1 $x_strip $y_sd
             }
         }
-        set x [expr {$x + 2 * $half_switch}]
     }
 
     # rings tapped at their left ends onto the outermost supply buses
@@ -417,7 +427,7 @@ proc logic {y_top columns p_gates sd n_gates} {
         if {$net ni {n3 n6}} {
             riser_bus $net $y [expr {$x_driver - 0.3}]
         } else {
-            m2 [expr {$x_driver - 0.3}] [expr {$x - 2 * $half_switch + 0.6}] $y
+            m2 [expr {$x_driver - 0.3}] [expr {$x_last - 2 * $half_switch + 0.6}] $y
         }
     }
     return [expr {$y + $pitch - 0.3}]
@@ -426,16 +436,16 @@ proc logic {y_top columns p_gates sd n_gates} {
 set y [logic $y_top {
     {xmp1 1.3 range vdd range_n     xmn1 0.65 range vss range_n}
     {xmp2 1.3 range_n vdd range_buf xmn2 0.65 range_n vss range_buf}
+    {xmp4 1.3 set vdd set_n         xmn4 0.65 set vss set_n}
     {xmp3a 1.3 range_n vdd set      xmn3a 1 range_n n3 set}
     {xmp3b 1.3 on_n set vdd         xmn3b 1 on_n n3 vss}
-    {xmp4 1.3 set vdd set_n         xmn4 0.65 set vss set_n}
     {xmp5 2 set_n vdd on            xmn5 1 set_n vss on}
 } {range range_n on_n set set_n} {vdd range_n range_buf set set_n on n3 vss} {range range_n on_n set set_n}]
 
 set y [logic [expr {$y - 1.0}] {
+    {xmp7 1.3 clear vdd clear_n     xmn7 0.65 clear vss clear_n}
     {xmp6a 1.3 range_buf vdd clear  xmn6a 1 range_buf n6 clear}
     {xmp6b 1.3 on clear vdd         xmn6b 1 on n6 vss}
-    {xmp7 1.3 clear vdd clear_n     xmn7 0.65 clear vss clear_n}
     {xmp8 2 clear_n vdd on_n        xmn8 1 clear_n vss on_n}
 } {range_buf on clear clear_n} {vdd clear clear_n on_n n6 vss} {range_buf on clear clear_n}]
 
