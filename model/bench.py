@@ -12,7 +12,8 @@ from .characterise import Pnp, Resistor, SimulationError, UnitCurves
 from .records import worst
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ("design/output_bank.spice", "design/cgm_bias.spice")
+# output_bank comes with $SIGNOFF_NETLIST, drawn or from its schematic, so only the top level is added
+LEVELS = ("design/cgm_bias.spice",)
 CIRCUIT = "model/circuit.sp"
 CIRCUIT_SLOPE = "model/circuit_slope.sp"
 SLOPE_LINE = re.compile(r"^circuit_slope (\S+) (\S+) (\S+) (\S+)\s*$")
