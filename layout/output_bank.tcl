@@ -1,7 +1,9 @@
 # sizes in um, as drawn in design/output_slice.sch, range_driver.sch and output_bank.spice
 set mirror {w 30 l 2.2 nf 10 guard 1}
 set mirror_dummy {w 30 l 2.2 nf 1 guard 1}
-set cascode {w 25 l 1 nf 4 guard 1}
+# the drain strips of the cascodes carry m1 only round their vias, because m1 along the whole
+# finger couples out to the gate and source of each slice, which sit at vdd in a switched slice
+set cascode {w 25 l 1 nf 4 guard 1 viasrc 20 full_metal 0}
 set strips {l 100 nx 16}
 
 # one m3 trunk a net on the left; vpc, vdd and vpm last, over the bank's n-well
