@@ -1,4 +1,4 @@
-* margins: saturation margin of the core's amplifier devices, schematic only
+* margins: saturation margin of the core's amplifier devices and of out1's always-on slice, schematic only
 
 .include design/output_bank.spice
 .include design/cgm_bias.spice
@@ -29,6 +29,8 @@ save @m.xdut.xcore.xamp.xma2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xam
 save @m.xdut.xcore.xamp.xma1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xamp.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xbeta.xm3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xbeta.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20n 30u
 
 let margin = @m.xdut.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vdsat]
@@ -48,5 +50,11 @@ echo "m3_margin_v = $&m3"
 let margin = @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xbeta.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 meas tran m4 find margin at=29u
 echo "m4_margin_v = $&m4"
+let margin = @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+meas tran mirror find margin at=29u
+echo "mirror_margin_v = $&mirror"
+let margin = @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
+meas tran cascode find margin at=29u
+echo "cascode_margin_v = $&cascode"
 .endc
 .end

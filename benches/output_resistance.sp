@@ -28,8 +28,6 @@ xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 set num_threads=1
 set numdgt=8
 save v(out1) i(vout1)
-save @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20n 50u
 meas tran hold_current avg i(vout1) from=25u to=29u
 meas tran hold_voltage avg v(out1) from=25u to=29u
@@ -42,11 +40,5 @@ echo "step_v = $&step_voltage"
 * the change is some ppm of the current, so it is printed apart
 let change = step_current - hold_current
 echo "step_change_a = $&change"
-
-* bsim4 reports pfet vds and vdsat as magnitudes
-let margin = @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
-meas tran mirror_margin_v find margin at=29u
-let margin = @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
-meas tran cascode_margin_v find margin at=29u
 .endc
 .end

@@ -28,13 +28,14 @@ SHOW = {
     "range": ["settle_us", "peak_ratio", "floor_ratio", "vpm_step_mv"],
     "noise": ["noise_pa_rthz"],
     "supply_ripple": ["ripple_pct_v", "ripple_peak_hz", "ripple_10meg_pct_v"],
-    "output_resistance": ["rout_v", "mirror_margin_v", "cascode_margin_v"],
+    "output_resistance": ["rout_v"],
     "powerdown": ["idd_off_na", "idd_ramp_off_na", "out_off_na", "off_us", "wake_us", "final_fraction", "peak_ratio"],
     "supply_step": ["settle_us", "departure_pct"],
     "slope": ["spread_code2_pct", "step_ppm_c", "slope_code0_ppm_c", "slope_code3_ppm_c"],
     "slope_loop": ["pm_deg", "it_ratio", "tail_vds_v"],
     "code_step": ["settle_us"],
-    "margins": ["tail_margin_v", "pair_margin_v", "pair_diode_side_margin_v", "m3_margin_v", "m4_margin_v"],
+    "margins": ["tail_margin_v", "pair_margin_v", "pair_diode_side_margin_v", "m3_margin_v", "m4_margin_v", "mirror_margin_v",
+                "cascode_margin_v"],
 }
 
 
