@@ -159,30 +159,21 @@ for {set row 0} {$row < 4} {incr row} {
     }
 }
 
-# vpm: the mirror gate contacts of two facing rows share one m1 plate over the ring between them
+# vpm: the mirror gate contacts of two facing rows share one m1 plate over the ring between them;
+# the outer contacts of the first and last rows stay open, because a plate and bus there would give
+# vpm fringe capacitance to the substrate beyond the n-well
 set x_gate_first [expr {[finger_x [expr {$x_mirrors + 2 * $half_dummy + $half_mirror}] 2.2 10 0] - 1.08}]
 set x_gate_last [expr {[finger_x [expr {$x_end - 2 * $half_dummy - $half_mirror}] 2.2 10 9] + 1.08}]
-for {set boundary 0} {$boundary <= 4} {incr boundary} {
+for {set boundary 1} {$boundary <= 3} {incr boundary} {
     set y [expr {2 * $boundary * $half_row}]
-    if {$boundary == 0} {
-        set y_low -0.25
-        set y_high 0.625
-    } elseif {$boundary == 4} {
-        set y_low [expr {$y - 0.625}]
-        set y_high [expr {$y + 0.25}]
-    } else {
-        set y_low [expr {$y - 0.625}]
-        set y_high [expr {$y + 0.625}]
-    }
-    rect m1 $x_gate_first $y_low $x_gate_last $y_high
-    set y_bus [expr {($y_low + $y_high) / 2.0}]
+    rect m1 $x_gate_first [expr {$y - 0.625}] $x_gate_last [expr {$y + 0.625}]
     for {set column 0} {$column < 4} {incr column} {
         set cx [expr {$x_mirrors + 2 * $half_dummy + (2 * $column + 1) * $half_mirror}]
         for {set k 0} {$k < 10} {incr k} {
-            via via1 [finger_x $cx 2.2 10 $k] $y_bus
+            via via1 [finger_x $cx 2.2 10 $k] $y
         }
     }
-    bus vpm $y_bus $x_gate_last
+    bus vpm $y $x_gate_last
 }
 
 # one n-well under the array and the trunks of vpc, vdd and vpm, so that those lines see vdd below
