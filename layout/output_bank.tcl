@@ -49,7 +49,6 @@ proc place_one_sided {name type w l xc yd side} {
 
 load output_bank
 
-# ---------------------------------------------------------------------------------------------
 # mirror and cascode array
 
 lassign [frame sky130_fd_pr__pfet_01v8 $mirror] half_mirror half_row
@@ -179,7 +178,6 @@ for {set boundary 1} {$boundary <= 3} {incr boundary} {
 # one n-well under the array and the trunks of vpc, vdd and vpm, so that those lines see vdd below
 rect nwell [expr {$trunk(vpc) - 1.0}] -0.265 [expr {$x_end + 0.265}] [expr {$y_top + 0.265}]
 
-# ---------------------------------------------------------------------------------------------
 # cascode gate switches: always-on slices in the first four columns, then the switched ones
 
 set switched {}
@@ -261,7 +259,6 @@ rect m1 [expr {$x_vpc - 0.15}] [expr {$y_vpc_n - 0.15}] [expr {$x_vpc + 0.15}] [
 bus vpc $y_vpc_p [expr {$x_vpc + 0.2}]
 via via1 $x_vpc $y_vpc_p
 
-# ---------------------------------------------------------------------------------------------
 # cascode gate resistors, one strip a slice in the order of the switch columns
 
 lassign [frame sky130_fd_pr__res_high_po_0p35 $strips] half_strips half_height
@@ -294,7 +291,6 @@ foreach place_index [lsearch -all $order *] {
     m2 $cg_start($name) [expr {$x_strip + 0.2}] $y_cg
 }
 
-# ---------------------------------------------------------------------------------------------
 # range driver: two blocks of pfets over nfets, gates from buses outside each pair of rows, sources
 # and drains from buses between them, every bus led to an m1 riser of its net on the right
 
