@@ -12,8 +12,10 @@ BANK_LEAVES := output_slice range_driver
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
-# the blocks drawn in layout/, each by its own Magic script
-DRAWN := cgm_core mode_driver slope_ref cascode_bias output_bank
+# the blocks drawn in layout/, each by its own Magic script; the top cell places the leaves
+LEAF_LAYOUTS := cgm_core mode_driver slope_ref cascode_bias output_bank
+DRAWN := $(LEAF_LAYOUTS) cgm_bias
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/cgm_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -28,7 +30,7 @@ netlists: $(NETLISTS)
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-lvs_netlist: build/spice/cgm_core.spice build/spice/output_bank.spice
+lvs_netlist: build/spice/cgm_core.spice build/spice/cgm_bias.spice
 
 # parallel xschem runs need a private undo store
 build/spice/%.spice: design/%.sch | kit
@@ -58,6 +60,17 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl | kit
 	@echo "magic $< > build/magic_$*.log"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/magic_$*.log 2>&1 || { cat build/magic_$*.log >&2; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@ (build/magic_$*.log)" >&2; exit 1; }
+
+# the top cell reads the m3 trunk under every port of the leaves, and Magic writes its LEF beside the GDS
+build/gds/ports.tcl: layout/ports.py $(LEAF_LAYOUTS:%=build/gds/%.gds)
+	$(LAYOUT_PYTHON) layout/ports.py $@ $(filter %.gds,$^)
+
+build/gds/cgm_bias.gds: build/gds/ports.tcl $(LEAF_LAYOUTS:%=build/gds/%.gds)
+
+# the wire loads are ideal capacitors, which fail LVS, so the top cell's schematic leaves them out
+build/spice/cgm_bias.spice: design/cgm_bias.spice build/spice/cgm_core.spice build/spice/output_bank.spice $(addprefix build/lvs/,slope_ref.spice cascode_bias.spice mode_driver.spice)
+	@mkdir -p build/spice
+	grep -v '^Cwire' design/cgm_bias.spice | cat - $(filter-out design/%,$^) > $@
 
 # needs KLayout's Python module, as in $PYTHON_EXE
 picture: build/gds/cgm_core.gds
