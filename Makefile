@@ -19,7 +19,7 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/cgm_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all kit netlists layout lvs_netlist picture deps main test signoff crossings mismatch300 sweep sweep_record plots clean
+.PHONY: all kit netlists layout lvs_netlist picture deps main test signoff crossings mismatch300 sweep sweep_record plots clean wire_loads
 
 all: netlists layout lvs_netlist
 
@@ -70,7 +70,15 @@ build/gds/cgm_bias.gds: build/gds/ports.tcl $(LEAF_LAYOUTS:%=build/gds/%.gds)
 # the wire loads are ideal capacitors, which fail LVS, so the top cell's schematic leaves them out
 build/spice/cgm_bias.spice: design/cgm_bias.spice build/spice/cgm_core.spice build/spice/output_bank.spice $(addprefix build/lvs/,slope_ref.spice cascode_bias.spice mode_driver.spice)
 	@mkdir -p build/spice
-	grep -v '^Cwire' design/cgm_bias.spice | cat - $(filter-out design/%,$^) > $@
+	grep -v '^xwiring' design/cgm_bias.spice | cat - $(filter-out design/%,$^) > $@
+
+# the wiring between the leaves, from the top cell's extraction less the leaves' own, into
+# design/cgm_bias_wiring.spice (committed; rerun after the layout changes)
+wire_loads: all
+	signoff extract $(CONFIG)
+	signoff extract signoff/cgm_bias_top.toml cgm_bias
+	python3 layout/wire_loads.py build/extracted/cgm_bias.spice design/cgm_bias.spice build/extracted \
+		design/cgm_bias_wiring.spice "$$($(RUN_COMMIT))"
 
 # needs KLayout's Python module, as in $PYTHON_EXE
 picture: build/gds/cgm_core.gds

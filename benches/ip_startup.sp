@@ -2,6 +2,7 @@
 
 .include design/output_bank.spice
 .include design/cgm_bias.spice
+.include design/cgm_bias_wiring.spice
 
 .param code = 0
 .param units = {1 + 3*range}

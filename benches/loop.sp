@@ -1,6 +1,7 @@
 * loop: regulation loop gain through a Tian probe between vbp and vbp_loop
 
 .include design/output_bank.spice
+.include design/cgm_bias_wiring.spice
 
 .param units = {1 + 3*range}
 .param series = 1
@@ -21,14 +22,8 @@ xslope vdd vss enable_on enable_off vbp vbt vbt slope_ref
 xbias vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
 
-* estimated routing load between slope_ref, mode_driver and cascode_bias, as in cgm_bias
-cwire_vbt vbt vdd 100f
-cwire_mix1 mix1 vss 20f
-cwire_mix2 mix2 vss 20f
-cwire_mix3 mix3 vss 20f
-cwire_mix1_n mix1_n vss 20f
-cwire_mix2_n mix2_n vss 20f
-cwire_mix3_n mix3_n vss 20f
+* wiring between the leaves, as in cgm_bias
+xwiring vdd vss enable range slope1 slope0 out1 out2 out3 out4 enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n vbn vbp vbt vpm vpc cgm_bias_wiring
 
 * probe: series source from the amplifier side, shunt source into it
 vprobe vbp vbp_loop dc 0 ac {series}

@@ -2,6 +2,7 @@
 
 .include design/output_bank.spice
 .include design/cgm_bias.spice
+.include design/cgm_bias_wiring.spice
 
 .param hold = {0.4 - 0.8*output_high}
 

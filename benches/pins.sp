@@ -2,6 +2,7 @@
 
 .include design/output_bank.spice
 .include design/cgm_bias.spice
+.include design/cgm_bias_wiring.spice
 
 vsup vdd 0 pwl(0 0 10u {vdd})
 rground vss 0 10

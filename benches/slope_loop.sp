@@ -4,6 +4,7 @@
 .param shunt = 0
 
 .include design/output_bank.spice
+.include design/cgm_bias_wiring.spice
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -26,14 +27,8 @@ vout4 out4 0 0.4
 vslope vdd vdd_slope 0
 xslope vdd_slope vss enable_on enable_off vbp vbt vbt_loop slope_ref
 
-* estimated routing load between slope_ref, mode_driver and cascode_bias, as in cgm_bias
-cwire_vbt vbt vdd 100f
-cwire_mix1 mix1 vss 20f
-cwire_mix2 mix2 vss 20f
-cwire_mix3 mix3 vss 20f
-cwire_mix1_n mix1_n vss 20f
-cwire_mix2_n mix2_n vss 20f
-cwire_mix3_n mix3_n vss 20f
+* wiring between the leaves, as in cgm_bias
+xwiring vdd vss enable range slope1 slope0 out1 out2 out3 out4 enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n vbn vbp vbt vpm vpc cgm_bias_wiring
 
 * probe: series source from the amplifier side, shunt source into it
 vprobe vbt vbt_loop dc 0 ac {series}

@@ -1,6 +1,7 @@
 * startup: supply ramp of ramp_us, every output into a replica CML tail
 
 .include design/output_bank.spice
+.include design/cgm_bias_wiring.spice
 
 .param code = 0
 .param units = {1 + 3*range}
@@ -30,14 +31,8 @@ xslope vdd vss enable_on enable_off vbp vbt vbt slope_ref
 xbias vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc cascode_bias
 xbank vdd vss vpm vpc range out1 out2 out3 out4 output_bank
 
-* estimated routing load between slope_ref, mode_driver and cascode_bias, as in cgm_bias
-cwire_vbt vbt vdd 100f
-cwire_mix1 mix1 vss 20f
-cwire_mix2 mix2 vss 20f
-cwire_mix3 mix3 vss 20f
-cwire_mix1_n mix1_n vss 20f
-cwire_mix2_n mix2_n vss 20f
-cwire_mix3_n mix3_n vss 20f
+* wiring between the leaves, as in cgm_bias
+xwiring vdd vss enable range slope1 slope0 out1 out2 out3 out4 enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n vbn vbp vbt vpm vpc cgm_bias_wiring
 
 * replica tails: nfet_01v8 at M1's L and current density, 100 fF of wiring
 vload1 out1 tail1 0

@@ -12,9 +12,10 @@ load cgm_bias
 
 # channel between the columns, one m3 track a net; the supplies are wide
 set supplies {vdd vss}
-set track_nets {enable slope1 slope0 vdd vss vbp enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n vbt vpm vpc range out1 out2 out3 out4}
+# the gate lines that follow vdd (vbp, vpm, vpc, vbt) sit between vdd and the static logic lines, off vss
+set track_nets {vss vdd vbp vpm vpc vbt enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n}
 set track_width 0.6
-set track_pitch 1.2
+set track_pitch 1.0
 set supply_width 2.0
 set gap 2.0
 
@@ -147,12 +148,12 @@ proc supply_straps {instance net target} {
 
 set links {
     xcore {vbp vbp vbp_loop vbp enable_on enable_on enable_off enable_off}
-    xmode {enable enable slope1 slope1 slope0 slope0 enable_on enable_on enable_off enable_off
-           mix1 mix1 mix2 mix2 mix3 mix3 mix1_n mix1_n mix2_n mix2_n mix3_n mix3_n}
+    xmode {enable_on enable_on enable_off enable_off mix1 mix1 mix2 mix2 mix3 mix3 mix1_n mix1_n mix2_n mix2_n
+           mix3_n mix3_n}
     xslope {vbp vbp vbt vbt vbt_loop vbt enable_on enable_on enable_off enable_off}
     xbias {vbp vbp vbt vbt enable_on enable_on enable_off enable_off vpm vpm vpc vpc
            mix1 mix1 mix2 mix2 mix3 mix3 mix1_n mix1_n mix2_n mix2_n mix3_n mix3_n}
-    xbank {vpm vpm vpc vpc range range out1 out1 out2 out2 out3 out3 out4 out4}
+    xbank {vpm vpm vpc vpc}
 }
 # the shortest trunks first, since they leave the fewest heights free
 set requests {}
@@ -174,30 +175,59 @@ foreach instance {xcore xmode xslope xbias xbank} {
 supply_straps xcore vdd_startup vdd
 supply_straps xcore vss_startup vss
 
-# tracks, the pins' tracks run to the cell's edge: outputs, range and supplies at the top,
-# enable and the code pins at the bottom
-set top_pins {vdd vss range out1 out2 out3 out4}
-set bottom_pins {enable slope1 slope0}
+# tracks, each from its lowest strap to its highest; the supplies' run to the top edge, where they are pins
 foreach net $track_nets {
-    set low [tcl::mathfunc::min {*}$reach($net)]
-    set high [tcl::mathfunc::max {*}$reach($net)]
-    if {[lsearch $top_pins $net] >= 0} {
+    set low [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.5}]
+    set high [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
+    if {[lsearch $supplies $net] >= 0} {
         set high $height
-    } elseif {[lsearch $bottom_pins $net] >= 0} {
-        set low 0.0
-    } else {
-        set low [expr {$low - 0.5}]
-        set high [expr {$high + 0.5}]
     }
     rect m3 [expr {$track($net) - $track_half($net)}] $low [expr {$track($net) + $track_half($net)}] $high
-    set index [lsearch $ports $net]
-    if {$index >= 0} {
-        set y_pin [expr {$high == $height ? $height - 1.0 : 0.0}]
-        box values [i [expr {$track($net) - $track_half($net)}]] [i $y_pin] \
-            [i [expr {$track($net) + $track_half($net)}]] [i [expr {$y_pin + 1.0}]]
-        label $net c metal3
-        port make [expr {$index + 1}]
+}
+
+# m2 sheet on vdd under the channel, so the tracks' capacitance goes to the rail that vbp, vpm and vpc
+# follow rather than to the substrate
+set sheet_left [expr {$left_width + 0.5}]
+set sheet_right [expr {$x_right - 0.5}]
+rect m2 $sheet_left 0.5 $sheet_right [expr {$height - 0.5}]
+for {set y [expr {[tcl::mathfunc::min {*}$reach(vdd)] + 1.0}]} {$y < $height - 2.0} {set y [expr {$y + 10.0}]} {
+    via via2 $track(vdd) $y
+}
+
+# a pin on its leaf's trunk, carried straight to the cell's edge in m3: the bank's at the top,
+# mode_driver's at the bottom
+proc pin_from {instance net edge} {
+    global placed trunk_of height
+    set cell [lindex $placed($instance) 0]
+    lassign $trunk_of($cell,$net) x1 y1 x2 y2
+    lassign [to_top $instance $x1 $y1] ax ay
+    lassign [to_top $instance $x2 $y2] bx by
+    set left [expr {min($ax, $bx)}]
+    set right [expr {max($ax, $bx)}]
+    if {$edge eq "top"} {
+        rect m3 $left [expr {$by - 0.5}] $right $height
+    } else {
+        rect m3 $left 0.0 $right [expr {$ay + 0.5}]
     }
+    return [list $left $right]
+}
+
+proc pin_label {net left right edge} {
+    global ports height
+    set y [expr {$edge eq "top" ? $height - 1.0 : 0.0}]
+    box values [i $left] [i $y] [i $right] [i [expr {$y + 1.0}]]
+    label $net c metal3
+    port make [expr {[lsearch $ports $net] + 1}]
+}
+
+foreach net $supplies {
+    pin_label $net [expr {$track($net) - $track_half($net)}] [expr {$track($net) + $track_half($net)}] top
+}
+foreach net {range out1 out2 out3 out4} {
+    pin_label $net {*}[pin_from xbank $net top] top
+}
+foreach net {enable slope1 slope0} {
+    pin_label $net {*}[pin_from xmode $net bottom] bottom
 }
 
 file mkdir build/gds

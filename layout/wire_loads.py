@@ -1,10 +1,11 @@
 """Wire loads between the leaves, from the whole ip's extraction less the leaves' own.
 
-Usage: wire_loads.py TOP.spice LEVEL.spice EXTRACTED_DIR
+Usage: wire_loads.py TOP.spice LEVEL.spice EXTRACTED_DIR OUT.spice SOURCE
 TOP.spice is Magic's flat extraction of cgm_bias, LEVEL.spice the SPICE level that places the leaves
 (design/cgm_bias.spice) and EXTRACTED_DIR holds each leaf's own extraction (CELL.spice). For every
 pair of the level's nets, the capacitance in the whole ip less that which the leaves hold between the
-same nets is the wiring that the top cell adds; pairs of at least 0.5 fF are printed as Cwire lines.
+same nets is the wiring that the top cell adds; pairs of at least 0.5 fF become Cwire lines of the
+subcircuit cgm_bias_wiring, written to OUT.spice with SOURCE (the commit of the layout) in its header.
 """
 
 import re
@@ -13,6 +14,7 @@ from collections import defaultdict
 from pathlib import Path
 
 THRESHOLD_F = 0.5e-15
+WIRING = "cgm_bias_wiring"
 SKIPPED = {frozenset(("vdd", "vss"))}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
@@ -73,11 +75,22 @@ def instances(path, name):
             inside = True
         elif inside and words[0].lower() == ".ends":
             break
-        elif inside and words[0][0] in "xX":
+        elif inside and words[0][0] in "xX" and words[-1] != WIRING:
             placed.append((words[0], words[-1], words[1:-1]))
     if not placed:
         raise LoadError(f"{path}: no instances in {name}")
     return placed
+
+
+def level_nets(level_path):
+    """The level's ports, then its other nets in the order they first appear."""
+    ports, _ = subcircuit(level_path, "cgm_bias")
+    nets = list(ports)
+    for _, _, connected in instances(level_path, "cgm_bias"):
+        for net in connected:
+            if net not in nets:
+                nets.append(net)
+    return nets
 
 
 def wire_loads(top_path, level_path, extracted):
@@ -113,13 +126,27 @@ def cwire_lines(loads):
     return lines
 
 
+def wiring_file(loads, nets, source):
+    lines = [
+        "* wiring between the leaves of cgm_bias, written by layout/wire_loads.py (make wire_loads) from",
+        f"* the extraction of the top cell less each leaf's own, layout at commit {source}; not edited by hand",
+        "",
+        f".subckt {WIRING} {' '.join(nets)}",
+    ]
+    lines += cwire_lines(loads)
+    lines.append(f".ends {WIRING}")
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments):
-    if len(arguments) != 3:
-        raise SystemExit("usage: wire_loads.py TOP.spice LEVEL.spice EXTRACTED_DIR")
+    if len(arguments) != 5:
+        raise SystemExit("usage: wire_loads.py TOP.spice LEVEL.spice EXTRACTED_DIR OUT.spice SOURCE")
+    top, level, extracted, out, source = arguments
     try:
-        print("\n".join(cwire_lines(wire_loads(*arguments))))
+        text = wiring_file(wire_loads(top, level, extracted), level_nets(level), source)
     except (LoadError, OSError) as error:
         raise SystemExit(f"wire_loads.py: {error}")
+    Path(out).write_text(text)
 
 
 if __name__ == "__main__":

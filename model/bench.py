@@ -13,7 +13,7 @@ from .records import worst
 
 ROOT = Path(__file__).resolve().parent.parent
 # output_bank comes with $SIGNOFF_NETLIST, drawn or from its schematic, so only the top level is added
-LEVELS = ("design/cgm_bias.spice",)
+LEVELS = ("design/cgm_bias.spice", "design/cgm_bias_wiring.spice")
 CIRCUIT = "model/circuit.sp"
 CIRCUIT_SLOPE = "model/circuit_slope.sp"
 SLOPE_LINE = re.compile(r"^circuit_slope (\S+) (\S+) (\S+) (\S+)\s*$")

@@ -64,3 +64,13 @@ def test_top_without_the_cell_fails(tmp_path):
     (tmp_path / "top.spice").write_text(".subckt other a b\n.ends\n")
     with pytest.raises(wire_loads.LoadError, match="no subcircuit cgm_bias"):
         wire_loads.wire_loads(*paths)
+
+
+def test_wiring_file_lists_the_level_nets_and_skips_its_own_instance(tmp_path):
+    level = LEVEL.replace(".ends cgm_bias", "xwiring vdd vss out1 vbt cgm_bias_wiring\n.ends cgm_bias")
+    paths = write(tmp_path, "Cw0 vbt vdd 150f\n", "Cw0 vbt vdd 30f\n", "", level=level)
+    loads = wire_loads.wire_loads(*paths)
+    text = wire_loads.wiring_file(loads, wire_loads.level_nets(paths[1]), "abc1234")
+    assert ".subckt cgm_bias_wiring vdd vss out1 vbt\n" in text
+    assert "Cwire_vbt_vdd vbt vdd 120.0f\n" in text
+    assert "commit abc1234" in text and text.endswith(".ends cgm_bias_wiring\n")
