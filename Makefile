@@ -81,8 +81,8 @@ wire_loads: all
 		design/cgm_bias_wiring.spice "$$($(RUN_COMMIT))"
 
 # needs KLayout's Python module, as in $PYTHON_EXE
-picture: build/gds/cgm_core.gds
-	$(or $(PYTHON_EXE),python3) layout/picture.py
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py
 
 clean:
 	rm -rf build

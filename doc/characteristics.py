@@ -1,8 +1,8 @@
 """Writes the electrical characteristics of doc/datasheet.md from a sign-off run:
 python3 doc/characteristics.py RUN_FOLDER LABEL
 
-RUN_FOLDER holds signoff's output folders (cgm_bias, cgm_bias_cases and cgm_core under it, as
-build/signoff/ after `make signoff`); LABEL names that run in the datasheet."""
+RUN_FOLDER holds signoff's output folders (one for each configuration in CONFIGS, as build/signoff/
+after `make signoff`); LABEL names that run in the datasheet."""
 import csv
 import json
 import re
@@ -17,12 +17,14 @@ sys.path.insert(0, str(ROOT))
 from measure.table import MeasureError, read_figures  # noqa: E402
 from model.records import spread  # noqa: E402
 
-CONFIGS = ("cgm_bias", "cgm_bias_cases", "cgm_core")
+CONFIGS = ("cgm_bias", "cgm_bias_cases", "cgm_bias_top", "cgm_core", "cascode_bias", "slope_ref", "output_bank",
+           "mode_driver")
+DRAWN = ("cgm_bias", "cgm_core", "cascode_bias", "slope_ref", "output_bank", "mode_driver")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 DATASHEET = ROOT / "doc" / "datasheet.md"
 START = "<!-- characteristics: written by doc/characteristics.py -->"
 END = "<!-- end of characteristics -->"
-EXTRACTED = "* cgm_core, extracted by Magic"
+HEADER = re.compile(r"^\* (\w+)(, extracted by Magic)?$")
 
 
 def rows_of(config):
@@ -37,17 +39,31 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
-def core_source(folder, bench):
-    """Whether every run of a bench simulated the extracted core or its schematic."""
-    headers = [path.read_text().splitlines()[1:2] for path in (Path(folder) / "spec" / bench).glob("*/cells.spice")]
-    if not headers:
-        raise MeasureError(f"{folder}: no runs of bench {bench}")
-    extracted = [header == [EXTRACTED] for header in headers]
-    if all(extracted):
-        return "extracted core"
-    if not any(extracted):
-        return "schematic core"
-    return "extracted and schematic core"
+def cells_of(text):
+    """cell -> whether extracted, from the headers that signoff writes above each cell of cells.spice."""
+    lines = text.splitlines()
+    cells = {}
+    for line, following in zip(lines, lines[1:] + [""]):
+        match = HEADER.match(line)
+        if match and following.split()[:1] == [".subckt"]:
+            cells[match.group(1)] = bool(match.group(2))
+    return cells
+
+
+def layout_source(folder, bench):
+    """Whether every run of a bench simulated extracted layout, and of which cells, or schematics."""
+    runs = [cells_of(path.read_text()) for path in sorted((Path(folder) / "spec" / bench).glob("*/cells.spice"))]
+    if not runs or not all(runs):
+        raise MeasureError(f"{folder}: no runs of bench {bench}, or a run without cells")
+    if any(run != runs[0] for run in runs):
+        return "extracted and schematic cells"
+    cells = runs[0]
+    if not any(cells.values()):
+        return "schematic"
+    if all(cells.values()):
+        return "extracted whole ip" if list(cells) == ["cgm_bias"] else "extracted leaves"
+    drawn = [name for name, extracted in cells.items() if extracted]
+    return f"extracted {', '.join(drawn)}, the rest schematic"
 
 
 def values_of(folder):
@@ -91,7 +107,8 @@ def row_line(config, folder, row, entries):
     low, high = spread(figures)
     typical = [value for where, value, _ in entries if where.split()[0] == "tt"]
     typical_text = number(statistics.median(typical)) if typical else ""
-    source = core_source(folder, row["figure"].split(".")[0])
+    bench = row["figure"].split(".")[0]
+    source = "layout" if bench in DRAWN else layout_source(folder, bench)
     if row["figure"].startswith("model."):
         source = f"model against the {source}"
     return (f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | {number(low)} | {typical_text} | "
@@ -112,9 +129,9 @@ def model_lines(folder):
                 typical[name] = found[name][0]
     lines = []
     for name, about, source in (
-        ("iout_ua", "Output current, 20 uA range, into a replica tail", "extracted core"),
+        ("iout_ua", "Output current, 20 uA range, into a replica tail", "extracted leaves"),
         ("model_iout_ua", "Output current, 20 uA range, predicted", "model"),
-        ("gmr", "gm*R of the replica tail, 20 uA range, R's material at 10 uA", "extracted core"),
+        ("gmr", "gm*R of the replica tail, 20 uA range, R's material at 10 uA", "extracted leaves"),
         ("model_gmr", "gm*R of the replica, 20 uA range, predicted", "model"),
     ):
         low, high = spread(figures[name])
@@ -124,16 +141,18 @@ def model_lines(folder):
     return lines
 
 
-def area_lines(folder):
-    """The drawn core's area and extracted wiring, as signoff's report gives them."""
-    with open(Path(folder) / "report.json") as handle:
-        figures = json.load(handle)["figures"]
+def area_lines(run_folder):
+    """Each drawn cell's area and extracted wiring, as signoff's report of its configuration gives them."""
     lines = []
-    for name, about, unit in (("cgm_core.area_um2", "Area of the drawn core", "um2"),
-                              ("cgm_core.wiring_fF", "Extracted wiring capacitance of the core", "fF")):
-        if name not in figures:
-            raise MeasureError(f"{folder}/report.json: figure {name} missing")
-        lines.append(f"| {name} | {about} | reported | | {figures[name]:.0f} | | {unit} | cgm_core, extracted core |")
+    for cell in DRAWN:
+        config = "cgm_bias_top" if cell == "cgm_bias" else cell
+        with open(Path(run_folder) / config / "report.json") as handle:
+            figures = json.load(handle)["figures"]
+        for name, about, unit in ((f"{cell}.area_um2", f"Area of {cell}'s bounding box", "um2"),
+                                  (f"{cell}.wiring_fF", f"Extracted wiring capacitance of {cell}", "fF")):
+            if name not in figures:
+                raise MeasureError(f"{run_folder}/{config}/report.json: figure {name} missing")
+            lines.append(f"| {name} | {about} | reported | | {figures[name]:.0f} | | {unit} | {config}, layout |")
     return lines
 
 
@@ -143,7 +162,7 @@ def table(run_folder, label):
         "",
         f"Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row "
         f"runs (range, output level, ramp), from {label}. The last column names the configuration and "
-        "whether the figure comes from the extracted core, the schematic or the model.",
+        "whether the figure comes from the extracted leaves, the extracted whole ip, the schematic or the model.",
         "",
         "| Row | Characteristic | Limit | Min | Typ | Max | Unit | Run and source |",
         "|---|---|---|---|---|---|---|---|",
@@ -159,7 +178,7 @@ def table(run_folder, label):
             lines.append(row_line(config, folder, row, values[row["name"]]))
         if config == "cgm_bias":
             lines += model_lines(folder)
-    lines += area_lines(Path(run_folder) / "cgm_core")
+    lines += area_lines(run_folder)
     return "\n".join(lines + ["", END])
 
 

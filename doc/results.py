@@ -1,9 +1,10 @@
-"""Writes the results table of README.md from two runs of signoff/cgm_bias.toml:
-python3 doc/results.py SCHEMATIC_RUN EXTRACTED_RUN LABEL
+"""Writes the results table of README.md from runs of signoff/cgm_bias.toml and signoff/cgm_bias_top.toml:
+python3 doc/results.py SCHEMATIC_RUN EXTRACTED_RUN TOP_RUN LABEL
 
 SCHEMATIC_RUN is the --out folder of `signoff sim signoff/cgm_bias.toml BENCHES --schematic`, EXTRACTED_RUN
-build/signoff/cgm_bias after `make signoff`; LABEL names both runs in README.md. Each column gives the
-range of a row's values at tt and its value nearest the limit, with where it was taken."""
+build/signoff/cgm_bias and TOP_RUN build/signoff/cgm_bias_top after `make signoff`; LABEL names the runs in
+README.md. Each column gives the range of a row's values at tt and its value nearest the limit, with where it
+was taken; the whole ip's columns hold the rows that its configuration runs, and its own rows follow."""
 import sys
 from pathlib import Path
 
@@ -50,24 +51,35 @@ def worst_text(row, entries):
     return f"{number(value)} ({where}){missed}"
 
 
-def table(schematic, extracted, label):
+def cells(row, values):
+    entries = values.get(row["name"])
+    return [typical_text(entries), worst_text(row, entries)] if entries else ["not run", ""]
+
+
+def table(schematic, extracted, top, label):
     schematic_values = values_of(schematic)
     extracted_values = values_of(extracted)
+    top_values = values_of(top)
     lines = [START, "", f"From {label}.", "",
-             "| Row | Limit | Unit | Schematic: tt | Schematic: worst | Extracted: tt | Extracted: worst |",
-             "|---|---|---|---|---|---|---|"]
+             "| Row | Limit | Unit | Schematic: tt | Schematic: worst | Extracted leaves: tt | Extracted leaves: worst "
+             "| Whole ip extracted: tt | Whole ip extracted: worst |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    names = set()
     for row in rows_of("cgm_bias"):
-        cells = []
-        for values in (schematic_values, extracted_values):
-            entries = values.get(row["name"])
-            cells += [typical_text(entries), worst_text(row, entries)] if entries else ["not run", ""]
+        names.add(row["name"])
+        columns = cells(row, schematic_values) + cells(row, extracted_values)
+        columns += cells(row, top_values) if row["name"] in top_values else ["", ""]
         lines.append(f"| {row['name']}: {row.get('about', '')} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + " |")
+                     + " | ".join(columns) + " |")
+    for row in rows_of("cgm_bias_top"):
+        if row["name"] not in names:
+            lines.append(f"| {row['name']}: {row.get('about', '')} | {limit_text(row)} | {row.get('unit', '')} | "
+                         + " | ".join(["", "", "", ""] + cells(row, top_values)) + " |")
     return "\n".join(lines + ["", END])
 
 
 def main():
-    write_between("results", README, START, END, table, ("schematic_run", "extracted_run", "label"))
+    write_between("results", README, START, END, table, ("schematic_run", "extracted_run", "top_run", "label"))
 
 
 if __name__ == "__main__":

@@ -30,12 +30,30 @@ def test_a_miss_is_marked():
 def test_missing_run_fails(tmp_path):
     missing = tmp_path / "schematic" / "spec" / "values.csv"
     with pytest.raises(MeasureError, match=f"^{re.escape(str(missing))}: no such file$"):
-        table(tmp_path / "schematic", tmp_path / "extracted", "no run")
+        table(tmp_path / "schematic", tmp_path / "extracted", tmp_path / "top", "no run")
 
 
 def test_garbled_values_fail(tmp_path):
-    for name in ("schematic", "extracted"):
+    for name in ("schematic", "extracted", "top"):
         (tmp_path / name / "spec").mkdir(parents=True)
         (tmp_path / name / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngmr,tt,x,%,schematic\n")
     with pytest.raises(MeasureError):
-        table(tmp_path / "schematic", tmp_path / "extracted", "garbled")
+        table(tmp_path / "schematic", tmp_path / "extracted", tmp_path / "top", "garbled")
+
+
+def test_whole_ip_column_and_its_own_rows(tmp_path):
+    runs = {
+        "schematic": "iout_typical,tt output_high=0,0.1,%,schematic\n",
+        "extracted": "iout_typical,tt output_high=0,0.2,%,layout\n",
+        "top": "iout_typical,tt output_high=0,0.3,%,layout\narea,tt,110000,um2,layout\n",
+    }
+    for name, rows in runs.items():
+        (tmp_path / name / "spec").mkdir(parents=True)
+        (tmp_path / name / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + rows)
+    text = table(tmp_path / "schematic", tmp_path / "extracted", tmp_path / "top", "three runs")
+    iout = next(line for line in text.splitlines() if line.startswith("| iout_typical:"))
+    assert iout.endswith("| 0.1 |  | 0.2 |  | 0.3 |  |")
+    line = next(line for line in text.splitlines() if line.startswith("| line:"))
+    assert line.endswith("| not run |  | not run |  |  |  |")
+    area = next(line for line in text.splitlines() if line.startswith("| area:"))
+    assert area.endswith("|  |  |  |  | 1.1e+05 | 1.1e+05 (tt) |")
