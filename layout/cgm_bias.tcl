@@ -16,8 +16,9 @@ set supplies {vdd vss}
 set track_nets {vss vdd vbp vpm vpc vbt enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n}
 set track_width 0.6
 set track_pitch 1.0
-set supply_width 2.0
+set supply_width 1.4
 set gap 2.0
+set channel_gap 1.0
 
 # left column flipped, so the core's and mode_driver's trunks face the channel
 proc size_of {cell} {
@@ -58,7 +59,7 @@ put xmode mode_driver [expr {$left_width - $mode_width}] 0.0 1
 put xcore cgm_core [expr {$left_width - $core_width}] [expr {$mode_height + $gap}] 1
 set left_height [expr {$mode_height + $gap + $core_height}]
 
-set x_track [expr {$left_width + $gap}]
+set x_track [expr {$left_width + $channel_gap}]
 foreach net $track_nets {
     set half [expr {([lsearch $supplies $net] >= 0 ? $supply_width : $track_width) / 2.0}]
     set x_track [expr {$x_track + $half}]
@@ -66,7 +67,7 @@ foreach net $track_nets {
     set track_half($net) $half
     set x_track [expr {$x_track + $half + $track_pitch - $track_width}]
 }
-set x_right [expr {$x_track + $gap}]
+set x_right [expr {$x_track + $channel_gap}]
 
 # right column from the bottom: slope_ref, cascode_bias, then the output bank under the output pins
 set y 0.0
