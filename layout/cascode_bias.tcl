@@ -17,6 +17,14 @@ set ports {vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix
 set nets $ports
 set inner {vpc_keep rm slew_on slew_sense cn sm sp dn gn bp1 bp2 bp3 bt1 bt2 bt3}
 source layout/lib.tcl
+
+# extra generator parameters for the rows that follow
+rename mos mos_plain
+set mos_extra {}
+proc mos {w l} {
+    global mos_extra
+    return [concat [mos_plain $w $l] $mos_extra]
+}
 set x_inner [trunks_at 0.0]
 foreach net $inner {
     set trunk($net) [expr {$x_inner + 1.0 * [lsearch $inner $net]}]
@@ -289,20 +297,21 @@ lassign [group $y gn {vpc -4.8 vpm -3.6 rm -2.4 vdd -1.2 vss 0 cn 1.2 dn 2.4 sm 
     [list 2.0 row sky130_fd_pr__nfet_01v8 $size(sink_w) $size(sink_l) vss $sinks] \
 ]] x y
 
-# unit copies of vbp (b) and vbt (t) in common centroid, b t b t b t b; mpb0 always feeds gn. Drains
-# face drains and sources face sources, so that no drain that feeds gn runs beside vdd
+# unit copies of vbp (b) and vbt (t) in common centroid, b t b t b t b; mpb0 always feeds gn. The
+# generator puts the drain on the left; its m1 is cut to the middle quarter of the strip, where the
+# drain buses run, because a full strip fringes onto the copy's own gate and n-well (both follow vdd)
+# and every femtofarad there reaches the sinks' gate through the switches
 set units {}
 foreach name {xmpb0 xmpt1 xmpb1 xmpt2 xmpb2 xmpt3 xmpb3} drain {gn bt1 bp1 bt2 bp2 bt3 bp3} {
-    if {[string match xmpb* $name]} {
-        lappend units [list $name vbp vdd $drain]
-    } else {
-        lappend units [list $name vbt $drain vdd]
-    }
+    set gate [expr {[string match xmpb* $name] ? "vbp" : "vbt"}]
+    lappend units [list $name $gate $drain vdd]
 }
 set units [dummies $units xmpu_dummy_left xmpu_dummy_right vdd]
-lassign [group $y vbp {gn -9 bp1 -7.5 bp2 -6 bp3 -4.5 bt1 -3 bt2 -1.5 bt3 0 vdd 9} vbt [list \
+set mos_extra {viadrn 25}
+lassign [group $y vbp {gn -3.6 bp1 -2.4 bp2 -1.2 bp3 0 bt1 1.2 bt2 2.4 bt3 3.6 vdd 9} vbt [list \
     [list 0 row sky130_fd_pr__pfet_01v8_lvt $size(unit_w) $size(unit_l) vdd $units] \
 ]] x y
+set mos_extra {}
 
 # vpc's capacitor, inverted lvt gates on vpc_keep over a channel and well on vdd
 set units {}
