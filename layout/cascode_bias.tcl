@@ -297,21 +297,71 @@ lassign [group $y gn {vpc -4.8 vpm -3.6 rm -2.4 vdd -1.2 vss 0 cn 1.2 dn 2.4 sm 
     [list 2.0 row sky130_fd_pr__nfet_01v8 $size(sink_w) $size(sink_l) vss $sinks] \
 ]] x y
 
-# unit copies of vbp (b) and vbt (t) in common centroid, b t b t b t b; mpb0 always feeds gn. The
-# generator puts the drain on the left; its m1 is cut to the middle quarter of the strip, where the
-# drain buses run, because a full strip fringes onto the copy's own gate and n-well (both follow vdd)
-# and every femtofarad there reaches the sinks' gate through the switches
+# unit copies of vbp (b) and vbt (t) in common centroid, b t b t b t b; mpb0 always feeds gn. Every
+# drain leaves at the top of its strip, over the ring, to its own level above the row, so that no
+# drain bus runs over the n-well, the source strips or the gates, which all follow vdd; the drain m1
+# is cut to the top tenth of the strip for the same reason
 set units {}
 foreach name {xmpb0 xmpt1 xmpb1 xmpt2 xmpb2 xmpt3 xmpb3} drain {gn bt1 bp1 bt2 bp2 bt3 bp3} {
     set gate [expr {[string match xmpb* $name] ? "vbp" : "vbt"}]
     lappend units [list $name $gate $drain vdd]
 }
 set units [dummies $units xmpu_dummy_left xmpu_dummy_right vdd]
-set mos_extra {viadrn 25}
-lassign [group $y vbp {gn -3.6 bp1 -2.4 bp2 -1.2 bp3 0 bt1 1.2 bt2 2.4 bt3 3.6 vdd 9} vbt [list \
-    [list 0 row sky130_fd_pr__pfet_01v8_lvt $size(unit_w) $size(unit_l) vdd $units] \
-]] x y
+set mos_extra {viadrn -10}
+set type sky130_fd_pr__pfet_01v8_lvt
+set w $size(unit_w)
+set l $size(unit_l)
+lassign [frame $type [mos $w $l]] half_width half_height
+set strip [expr {$l / 2.0 + 0.145}]
+set reach_gate [expr {$w / 2.0 + [gate_offset $type]}]
+set y_vbp [expr {$y + 0.5}]
+set yc [expr {$y_vbp + 1.0 + $half_height}]
+set y_vdd [expr {$yc + 9.0}]
+lassign [levels [expr {$yc + $half_height + 1.2}] {gn bp1 bp2 bp3 bt1 bt2 bt3 vbt}] high y_high
+set y_drain [expr {$yc + $w / 2.0 - 1.0}]
+set y_out [expr {$yc + $half_height + 0.6}]
+tap $x0 $y_vdd
+set cx [expr {$x0 + $half_width}]
+set ends [dict create vbp 0 vdd 0]
+foreach unit $units {
+    lassign $unit name gate drain source
+    place $name $type $cx $yc [mos $w $l]
+    if {$gate eq "dummy"} {
+        rect m1 [expr {$cx - $strip - 0.115}] [expr {$yc - $reach_gate - 0.115}] \
+            [expr {$cx + $strip + 0.115}] [expr {$yc + $reach_gate + 0.115}]
+        via via1 $cx $y_vdd
+    } else {
+        via via1 [expr {$cx + $strip}] $y_vdd
+        set x_drain [expr {$cx - $strip}]
+        via via1 $x_drain $y_drain
+        rect m2 [expr {$x_drain - 0.2}] [expr {$y_drain - 0.2}] [expr {$x_drain + 0.2}] [expr {$y_out + 0.2}]
+        via via1 $x_drain $y_out
+        set y_level [dict get $high $drain]
+        rect m1 [expr {$x_drain - 0.15}] [expr {$y_out - 0.15}] [expr {$x_drain + 0.15}] [expr {$y_level + 0.15}]
+        via via1 $x_drain $y_level
+        dict set ends $drain [expr {$x_drain + 0.4}]
+        if {$gate eq "vbp"} {
+            set y_gate $y_vbp
+            set y_pad [expr {$yc - $reach_gate}]
+        } else {
+            set y_gate [dict get $high vbt]
+            set y_pad [expr {$yc + $reach_gate}]
+        }
+        rect m1 [expr {$cx - 0.15}] [expr {min($y_pad, $y_gate)}] [expr {$cx + 0.15}] [expr {max($y_pad, $y_gate)}]
+        via via1 $cx $y_gate
+        dict set ends $gate [expr {$cx + 0.5}]
+    }
+    dict set ends vdd [expr {$cx + $half_width + 0.5}]
+    set cx [expr {$cx + 2 * $half_width}]
+}
 set mos_extra {}
+bus vbp $y_vbp [dict get $ends vbp]
+bus vdd $y_vdd [dict get $ends vdd]
+dict for {net y_level} $high {
+    bus $net $y_level [dict get $ends $net]
+}
+set x [expr {$cx - $half_width}]
+set y [expr {$y_high + 1.5}]
 
 # vpc's capacitor, inverted lvt gates on vpc_keep over a channel and well on vdd
 set units {}
