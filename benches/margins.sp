@@ -1,4 +1,4 @@
-* margins: saturation margin of the core's amplifier devices and of cascode_bias's sinks, schematic only
+* margins: saturation margin of the core's amplifier devices, of cascode_bias's sinks and of out1's always-on slice, schematic only
 
 .include design/output_bank.spice
 .include design/cgm_bias.spice
@@ -35,6 +35,8 @@ save @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn4.msky130
 save @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn6.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20n 30u
 
 let margin = @m.xdut.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xamp.xma5.msky130_fd_pr__nfet_01v8[vdsat]
@@ -74,5 +76,11 @@ echo "sink_margin_mn6_v = $&margin_mn6"
 let margin = @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn7.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran margin_mn7 find margin at=29u
 echo "sink_margin_mn7_v = $&margin_mn7"
+let margin = @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xs1a.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+meas tran mirror find margin at=29u
+echo "mirror_margin_v = $&mirror"
+let margin = @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbank.xs1a.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
+meas tran cascode find margin at=29u
+echo "cascode_margin_v = $&cascode"
 .endc
 .end
