@@ -15,7 +15,7 @@ array set size {
 set top cascode_bias
 set ports {vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc}
 set nets $ports
-set inner {vpc_keep rm slew_on slew_sense cn sm sp dn gn bp1 bp2 bp3 bt1 bt2 bt3}
+set inner {rm slew_on slew_sense cn sm sp dn gn bp1 bp2 bp3 bt1 bt2 bt3 vpc_keep}
 source layout/lib.tcl
 
 # extra generator parameters for the rows that follow
@@ -289,6 +289,7 @@ foreach index {1 2} pattern {{a d a p a d a p a d a p} {p a d a p a d a p a d a}
 
 # the replica of the slice (mp4, mp5), the vpc diode mp6, mp3 on cn, then the last sink row
 set sinks [dummies [units {a d a p p a d a}] xmns_dummy_3_left xmns_dummy_3_right vss]
+set y_pfets $y
 lassign [group $y gn {vpc -4.8 vpm -3.6 rm -2.4 vdd -1.2 vss 0 cn 1.2 dn 2.4 sm 3.6 sp 4.8} {vpm vpc vbp} [list \
     [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp4_w) $size(mp4_l) $size(mp4_nf) vdd xmp4 vdd vpm rm] \
     [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp5_w) $size(mp5_l) $size(mp5_nf) vdd xmp5 rm vpc vpm] \
@@ -363,12 +364,45 @@ dict for {net y_level} $high {
 set x [expr {$cx - $half_width}]
 set y [expr {$y_high + 1.5}]
 
-# vpc's capacitor, inverted lvt gates on vpc_keep over a channel and well on vdd
-set units {}
+# vpc's capacitor, inverted lvt gates on vpc_keep over a channel and well on vdd, turned so that
+# its units stack under the trunks. Their contacts stay in li, since the inner m1 trunks pass over
+# them; vpc_keep's trunk lies on the right gate contacts and the ring meets vdd's trunk on the left
+set type sky130_fd_pr__pfet_01v8_lvt
+set params [list w $size(c1_w) l $size(c1_l) nf 1 guard 1 viasrc 0 viadrn 0 viagate 0]
+lassign [frame $type $params] half_height half_width
+set reach_gate [expr {$size(c1_w) / 2.0 + [gate_offset $type]}]
+set cx [expr {$trunk(vpc_keep) - $reach_gate}]
+set strip [expr {$size(c1_l) / 2.0 + 0.145}]
+set cy $half_height
 for {set unit 1} {$unit <= $size(c1_units)} {incr unit} {
-    lappend units [list xc1_$unit vpc_keep vdd vdd]
+    place xc1_$unit $type $cx $cy $params 90
+    foreach side {-1 1} {
+        set y_strip [expr {$cy + $side * $strip}]
+        set y_ring [expr {$cy + $side * $half_height}]
+        foreach dx {-12.0 0.0 12.0} {
+            rect li [expr {$cx + $dx - 0.3}] [expr {min($y_strip, $y_ring) - 0.085}] \
+                [expr {$cx + $dx + 0.3}] [expr {max($y_strip, $y_ring) + 0.085}]
+        }
+        set clear 1
+        foreach y_bus $reach(vdd) {
+            if {abs($y_bus - $y_ring) < 1.0} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            stack $trunk(vdd) $y_ring li m3
+            lappend reach(vdd) $y_ring
+        }
+    }
+    foreach dy {-8.0 -4.0 0.0 4.0 8.0} {
+        via mcon $trunk(vpc_keep) [expr {$cy + $dy}]
+    }
+    lappend reach(vpc_keep) [expr {$cy - 8.5}] [expr {$cy + 8.5}]
+    set cy [expr {$cy + 2 * $half_height}]
 }
-lassign [band sky130_fd_pr__pfet_01v8_lvt $size(c1_w) $size(c1_l) $y vdd $units {vdd 0} {} vpc_keep] x y
+
+# the capacitor's well runs into the pfets' well beside it, both on vdd
+rect nwell [expr {$cx + $half_width}] $y_pfets [expr {$x0 - 0.1}] [expr {$cy - $half_height + 0.27}]
 
 inner_trunks
 trunks $ports
