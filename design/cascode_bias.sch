@@ -40,7 +40,7 @@ T {vbp unit, a quarter of m3, always into gn} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1
 W=256
 L=8
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=dn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=gn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {wide diode at ib, low overdrive, long so its gate area filters supply ripple near 500 khz; fingers of 32 as drawn} 340 50 0 0 0.2 0.2 {}
+T {wide diode at ib, low overdrive, long so its gate area filters supply ripple near 500 khz; fingers of 16 as drawn, since wider ones leave the diffusion too far from its tap} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN2
 W=32
 L=1
@@ -78,7 +78,7 @@ T {diode cascode, sets its vds} 740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP3
 W=20
 L=16
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -116,7 +116,7 @@ T {narrow long diode, sink vds margin} -60 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN4
 W=512
 L=8
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -154,7 +154,7 @@ T {twice the diode cascode} 740 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN6
 W=256
 L=8
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -192,7 +192,7 @@ T {the diode cascode's size} -60 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP4
 W=300
 L=2.2
-nf=10
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -211,7 +211,7 @@ T {replica of slice mirror} 340 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP5
 W=100
 L=1
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -230,7 +230,7 @@ T {replica of slice cascode} 740 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP6
 W=32
 L=4
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -247,8 +247,8 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l47 lab=vpc}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l48 lab=vdd}
 T {long low-density diode sets mirror vsd and follows the cascode over temperature} 1140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=C1
-W=222
-L=20
+W=204
+L=21.76
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

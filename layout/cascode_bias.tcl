@@ -1,13 +1,13 @@
 # sizes in um, as drawn in design/cascode_bias.sch
 array set size {
     unit_w 40   unit_l 16
-    sink_w 32   sink_l 8
+    sink_w 16   sink_l 8
     cas_w 8     cas_l 1
-    mp4_w 30    mp4_l 2.2   mp4_nf 10
-    mp5_w 25    mp5_l 1     mp5_nf 4
-    mp6_w 32    mp6_l 4
-    mp3_w 20    mp3_l 16
-    c1_w 37     c1_l 20     c1_units 6
+    mp4_w 15    mp4_l 2.2   mp4_nf 20
+    mp5_w 12.5  mp5_l 1     mp5_nf 8
+    mp6_w 8     mp6_l 4     mp6_nf 4
+    mp3_w 10    mp3_l 16    mp3_nf 2
+    c1_w 34     c1_l 21.76  c1_units 6
 }
 
 # ports get an m3 trunk on the left, inner nets an m1 trunk just right of them; the nets that follow
@@ -27,9 +27,9 @@ proc mos {w l} {
 }
 set x_inner [trunks_at 0.0]
 foreach net $inner {
-    set trunk($net) [expr {$x_inner + 1.0 * [lsearch $inner $net]}]
+    set trunk($net) [expr {$x_inner + 0.8 * [lsearch $inner $net]}]
 }
-set x0 [expr {$x_inner + 1.0 * [llength $inner] + 1.0}]
+set x0 [expr {$x_inner + 0.8 * [llength $inner] + 1.8}]
 
 # a bus of an inner net starts from its m1 trunk through via1
 rename bus bus_m3
@@ -162,7 +162,7 @@ proc extend {side net x} {
 
 # a small device whose strips leave sideways at its centre and drop on m1 to buses below, its gate
 # rising to a bus above and its ring tapped from below; returns the x of the next one
-proc lone {name type w l x y_c left gate right ring below above} {
+proc switch_device {name type w l x y_c left gate right ring below above} {
     global lone_ends
     lassign [frame $type [mos $w $l]] half_width half_height
     set cx [expr {$x + 0.6 + $half_width}]
@@ -222,7 +222,7 @@ foreach device {
     {xmsw 4 0.5 vpc enable_on vpc_keep}
 } {
     lassign $device name w l left gate right
-    set x [lone $name sky130_fd_pr__nfet_01v8 $w $l $x $y_c $left $gate $right vss $below $above]
+    set x [switch_device $name sky130_fd_pr__nfet_01v8 $w $l $x $y_c $left $gate $right vss $below $above]
 }
 set x [expr {$x + 1.5}]
 foreach device {
@@ -233,7 +233,7 @@ foreach device {
     {xmpd2 4 0.5 vdd enable_on vpm}
 } {
     lassign $device name w l left gate right
-    set x [lone $name sky130_fd_pr__pfet_01v8 $w $l $x $y_c $left $gate $right vdd $below $above]
+    set x [switch_device $name sky130_fd_pr__pfet_01v8 $w $l $x $y_c $left $gate $right vdd $below $above]
 }
 foreach side {below above} buses [list $below $above] {
     dict for {net y_bus} $buses {
@@ -242,60 +242,86 @@ foreach side {below above} buses [list $below $above] {
 }
 set y [expr {$y_high + 1.5}]
 
-# diode and sinks, 32 units of 32/8 in three rows whose common centroid is the middle of the group
-# (a: mn4 into sm, d: mn1 into dn, p: mn6 into sp), the cascode units of 8/1 beside the first two.
-# Neighbouring units are mirrored, so that the cascode drains on vpm and vpc face each other and not
-# a node that feeds gn
-set unit_names {a xmn4 d xmn1 p xmn6 m xmn5 g xmn2 c xmn7}
-set drains {a sm d dn p sp m vpm g gn c vpc}
-set sources {a vss d vss p vss m sm g dn c sp}
-set count [dict create]
-proc units {pattern} {
-    global unit_names drains sources count
-    set units {}
-    set half [expr {[llength $pattern] / 2}]
-    foreach kind $pattern {
-        dict incr count $kind
-        set name [dict get $unit_names $kind]_[dict get $count $kind]
-        set gate [expr {$kind in {m g c} ? "cn" : "gn"}]
-        set pair [list [dict get $sources $kind] [dict get $drains $kind]]
-        set index [llength $units]
-        if {$index >= $half} {
-            set index [expr {[llength $pattern] - 1 - $index}]
-            set flip [expr {$index % 2}]
-        } else {
-            set flip [expr {$index % 2 == 0}]
-        }
-        if {$flip} {
-            set pair [lreverse $pair]
-        }
-        lappend units [list $name $gate {*}$pair]
-    }
-    return $units
-}
 proc dummies {units left right net} {
     return [concat [list [list $left dummy $net]] $units [list [list $right dummy $net]]]
 }
 
-set offsets {vpc -3.6 vpm -2.4 vss -1.2 gn 0 dn 1.2 sm 2.4 sp 3.6}
-foreach index {1 2} pattern {{a d a p a d a p a d a p} {p a d a p a d a p a d a}} {
-    set sinks [dummies [units $pattern] xmns_dummy_${index}_left xmns_dummy_${index}_right vss]
-    set cascodes [dummies [units {g m m c c m m g}] xmnc_dummy_${index}_left xmnc_dummy_${index}_right vss]
-    lassign [group $y gn $offsets cn [list \
-        [list 0 row sky130_fd_pr__nfet_01v8 $size(cas_w) $size(cas_l) vss $cascodes] \
-        [list 0 row sky130_fd_pr__nfet_01v8 $size(sink_w) $size(sink_l) vss $sinks] \
-    ]] x y
+# one multi-finger device whose strips and gates each take their own net, so that several devices
+# share one diffusion; a finger whose gate is the ring's net is a dummy, its gate tied to its outer strip
+proc comb {name type w l x_left yc strips gates ring sd buses} {
+    set nf [llength $gates]
+    set params [list w $w l $l nf $nf guard 1]
+    lassign [frame $type $params] half_width
+    set cx [expr {$x_left + $half_width}]
+    place $name $type $cx $yc $params
+    set pitch [expr {$l + 0.29}]
+    set reach_gate [expr {$w / 2.0 + [gate_offset $type]}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        set y_bus [dict get $sd [lindex $strips $k]]
+        via via1 $x $y_bus
+        reached $y_bus $x
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}]
+        set gate [lindex $gates $k]
+        if {$gate eq $ring} {
+            set x_strip [expr {$cx + ($k < $nf / 2 ? $k : $k + 1) * $pitch - $nf / 2.0 * $pitch}]
+            set y_pad [expr {$yc + $reach_gate}]
+            rect m1 [expr {min($x, $x_strip) - 0.115}] [expr {$y_pad - 0.6}] [expr {max($x, $x_strip) + 0.115}] [expr {$y_pad + 0.115}]
+            continue
+        }
+        set y_bus [dict get $buses $gate]
+        set y_pad [expr {$y_bus > $yc ? $yc + $reach_gate : $yc - $reach_gate}]
+        rect m1 [expr {$x - 0.15}] [expr {min($y_pad, $y_bus)}] [expr {$x + 0.15}] [expr {max($y_pad, $y_bus)}]
+        via via1 $x $y_bus
+        reached $y_bus $x
+    }
+    return [expr {$cx + $half_width}]
 }
 
-# the replica of the slice (mp4, mp5), the vpc diode mp6, mp3 on cn, then the last sink row
-set sinks [dummies [units {a d a p p a d a}] xmns_dummy_3_left xmns_dummy_3_right vss]
-set y_pfets $y
-lassign [group $y gn {vpc -4.8 vpm -3.6 rm -2.4 vdd -1.2 vss 0 cn 1.2 dn 2.4 sm 3.6 sp 4.8} {vpm vpc vbp} [list \
-    [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp4_w) $size(mp4_l) $size(mp4_nf) vdd xmp4 vdd vpm rm] \
+# diode and sinks, 64 fingers of 16/8 in four rows on one diffusion each, their drains in common
+# centroid (a: mn4 into sm, d: mn1 into dn, p: mn6 into sp) and a dummy finger at each end. Fingers
+# of 32 would leave the middle of the diffusion more than 15 um from the ring. Each pair of rows
+# shares its middle ring, so their gates leave at the outer sides
+set type sky130_fd_pr__nfet_01v8
+set drains {a sm d dn p sp}
+lassign [frame $type [list w $size(sink_w) l $size(sink_l) nf 18 guard 1]] half_width half_height
+set y_low [expr {$y + 0.5}]
+set yc [expr {$y_low + 1.0 + $half_height}]
+foreach row {1 2 3 4} pattern {{a d a p p a d a} {p a d a a d a p} {p a d a a d a p} {a d a p p a d a}} {
+    set strips {vss vss}
+    foreach kind $pattern {
+        lappend strips [dict get $drains $kind] vss
+    }
+    lappend strips vss
+    set gates [concat vss [lrepeat 16 gn] vss]
+    set sd [dict create vss [expr {$yc - 4.5}] dn [expr {$yc - 1.5}] sm [expr {$yc + 1.5}] sp [expr {$yc + 4.5}]]
+    set y_gate [expr {$row % 2 ? $y_low : $yc + $half_height + 1.0}]
+    tap_on $x0 [dict get $sd vss]
+    set x [comb xmns_$row $type $size(sink_w) $size(sink_l) $x0 $yc $strips $gates vss $sd [dict create gn $y_gate]]
+    buses $sd
+    buses [dict create gn $y_gate]
+    if {$row % 2} {
+        set yc [expr {$yc + 2 * $half_height}]
+    } else {
+        set y_low [expr {$y_gate + 1.5}]
+        set yc [expr {$y_low + 1.0 + $half_height}]
+    }
+}
+set y [expr {$y_gate + 2.0}]
+
+# cascodes beside the replica of the slice (mp4, mp5), the vpc diode mp6 and mp3 on cn; vss runs
+# between the vpm and vpc buses and those of the gn side
+set type sky130_fd_pr__nfet_01v8
+lassign [group $y {} {rm -3.6 vdd -2.8 vpc -2.0 vpm -1.2 vss -0.4 sp 0.4 sm 1.2 dn 2.0 gn 2.8 cn 3.6} {vpm vpc vbp cn} [list \
+    [list 0 fingers $type $size(cas_w) $size(cas_l) 4 vss xmn2 dn cn gn] \
+    [list 0 fingers $type $size(cas_w) $size(cas_l) 8 vss xmn5 sm cn vpm] \
+    [list 0 fingers $type $size(cas_w) $size(cas_l) 4 vss xmn7 sp cn vpc] \
+    [list 2.0 fingers sky130_fd_pr__pfet_01v8 $size(mp4_w) $size(mp4_l) $size(mp4_nf) vdd xmp4 vdd vpm rm] \
     [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp5_w) $size(mp5_l) $size(mp5_nf) vdd xmp5 rm vpc vpm] \
-    [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp6_w) $size(mp6_l) 1 vdd xmp6 vdd vpc vpc] \
-    [list 0 fingers sky130_fd_pr__pfet_01v8_lvt $size(mp3_w) $size(mp3_l) 1 vdd xmp3 vdd vbp cn] \
-    [list 2.0 row sky130_fd_pr__nfet_01v8 $size(sink_w) $size(sink_l) vss $sinks] \
+    [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp6_w) $size(mp6_l) $size(mp6_nf) vdd xmp6 vdd vpc vpc] \
+    [list 0 fingers sky130_fd_pr__pfet_01v8_lvt $size(mp3_w) $size(mp3_l) $size(mp3_nf) vdd xmp3 vdd vbp cn] \
 ]] x y
 
 # unit copies of vbp (b) and vbt (t) in common centroid, b t b t b t b; mpb0 always feeds gn. Every
@@ -391,6 +417,7 @@ for {set unit 1} {$unit <= $size(c1_units)} {incr unit} {
         }
         if {$clear} {
             stack $trunk(vdd) $y_ring li m3
+            rect li [expr {$cx - $half_width - 0.085}] [expr {$y_ring - 0.15}] $trunk(vdd) [expr {$y_ring + 0.15}]
             lappend reach(vdd) $y_ring
         }
     }
@@ -401,8 +428,6 @@ for {set unit 1} {$unit <= $size(c1_units)} {incr unit} {
     set cy [expr {$cy + 2 * $half_height}]
 }
 
-# the capacitor's well runs into the pfets' well beside it, both on vdd
-rect nwell [expr {$cx + $half_width}] $y_pfets [expr {$x0 - 0.1}] [expr {$cy - $half_height + 0.27}]
 
 inner_trunks
 trunks $ports
