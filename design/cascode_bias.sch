@@ -247,9 +247,9 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l47 lab=vpc}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l48 lab=vdd}
 T {long low-density diode sets mirror vsd and follows the cascode over temperature} 1140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=C1
-W=204
-L=21.76
-nf=6
+W=238
+L=18.65
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -7,7 +7,7 @@ array set size {
     mp5_w 12.5  mp5_l 1     mp5_nf 8
     mp6_w 8     mp6_l 4     mp6_nf 4
     mp3_w 10    mp3_l 16    mp3_nf 2
-    c1_w 34     c1_l 21.76  c1_units 6
+    c1_w 34     c1_l 18.65  c1_units 7
 }
 
 # ports get an m3 trunk on the left, inner nets an m1 trunk just right of them; the nets that follow
