@@ -7,15 +7,16 @@ array set size {
     mp5_w 12.5  mp5_l 1     mp5_nf 8
     mp6_w 8     mp6_l 4     mp6_nf 4
     mp3_w 10    mp3_l 16    mp3_nf 2
-    c1_w 34     c1_l 18.65  c1_units 7
+    c1_w 34     c1_l 18.65  c1_units 7  c1_contacts 40
 }
 
-# ports get an m3 trunk on the left, inner nets an m1 trunk just right of them; the nets that follow
-# vdd come first, beside vpm and vpc, and the quiet slew nets keep them from those that feed gn
+# ports get an m3 trunk on the left, inner nets an m1 trunk just right of them. slew_on, low in
+# operation, keeps slew_sense from cn, and rm's short trunk keeps bt3 from vpc_keep, whose trunk
+# runs the full height on the capacitor's gate contacts
 set top cascode_bias
 set ports {vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc}
 set nets $ports
-set inner {rm slew_on slew_sense cn sm sp dn gn bp1 bp2 bp3 bt1 bt2 bt3 vpc_keep}
+set inner {slew_sense slew_on cn sm sp dn gn bp1 bp2 bp3 bt1 bt2 bt3 rm vpc_keep}
 source layout/lib.tcl
 
 # extra generator parameters for the rows that follow
@@ -311,23 +312,25 @@ foreach row {1 2 3 4} pattern {{a d a p p a d a} {p a d a a d a p} {p a d a a d 
 }
 set y [expr {$y_gate + 2.0}]
 
-# cascodes beside the replica of the slice (mp4, mp5), the vpc diode mp6 and mp3 on cn; vss runs
-# between the vpm and vpc buses and those of the gn side
+# cascodes, then mp3 on cn, the replica of the slice (mp4, mp5) and the vpc diode mp6; vss runs
+# between the vpm and vpc buses and those of the gn side. cn's gate bus lies below the row, and
+# mp3 comes first among the pfets, so that no cn bus runs beside vpm, vpc or vbp
 set type sky130_fd_pr__nfet_01v8
-lassign [group $y {} {rm -3.6 vdd -2.8 vpc -2.0 vpm -1.2 vss -0.4 sp 0.4 sm 1.2 dn 2.0 gn 2.8 cn 3.6} {vpm vpc vbp cn} [list \
+lassign [group $y {cn} {rm -3.6 vdd -2.8 vpc -2.0 vpm -1.2 vss -0.4 sp 0.4 sm 1.2 dn 2.0 gn 2.8 cn 3.6} {vpm vpc vbp} [list \
     [list 0 fingers $type $size(cas_w) $size(cas_l) 4 vss xmn2 dn cn gn] \
     [list 0 fingers $type $size(cas_w) $size(cas_l) 8 vss xmn5 sm cn vpm] \
     [list 0 fingers $type $size(cas_w) $size(cas_l) 4 vss xmn7 sp cn vpc] \
-    [list 2.0 fingers sky130_fd_pr__pfet_01v8 $size(mp4_w) $size(mp4_l) $size(mp4_nf) vdd xmp4 vdd vpm rm] \
+    [list 2.0 fingers sky130_fd_pr__pfet_01v8_lvt $size(mp3_w) $size(mp3_l) $size(mp3_nf) vdd xmp3 vdd vbp cn] \
+    [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp4_w) $size(mp4_l) $size(mp4_nf) vdd xmp4 vdd vpm rm] \
     [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp5_w) $size(mp5_l) $size(mp5_nf) vdd xmp5 rm vpc vpm] \
     [list 0 fingers sky130_fd_pr__pfet_01v8 $size(mp6_w) $size(mp6_l) $size(mp6_nf) vdd xmp6 vdd vpc vpc] \
-    [list 0 fingers sky130_fd_pr__pfet_01v8_lvt $size(mp3_w) $size(mp3_l) $size(mp3_nf) vdd xmp3 vdd vbp cn] \
 ]] x y
 
 # unit copies of vbp (b) and vbt (t) in common centroid, b t b t b t b; mpb0 always feeds gn. Every
 # drain leaves at the top of its strip, over the ring, to its own level above the row, so that no
 # drain bus runs over the n-well, the source strips or the gates, which all follow vdd; the drain m1
-# is cut to the top tenth of the strip for the same reason
+# is cut to the top tenth of the strip for the same reason. Both gate buses lie below the row, so
+# that vbt runs beside no drain level
 set units {}
 foreach name {xmpb0 xmpt1 xmpb1 xmpt2 xmpb2 xmpt3 xmpb3} drain {gn bt1 bp1 bt2 bp2 bt3 bp3} {
     set gate [expr {[string match xmpb* $name] ? "vbp" : "vbt"}]
@@ -341,15 +344,16 @@ set l $size(unit_l)
 lassign [frame $type [mos $w $l]] half_width half_height
 set strip [expr {$l / 2.0 + 0.145}]
 set reach_gate [expr {$w / 2.0 + [gate_offset $type]}]
-set y_vbp [expr {$y + 0.5}]
+set y_vbt [expr {$y + 0.5}]
+set y_vbp [expr {$y_vbt + 0.9}]
 set yc [expr {$y_vbp + 1.0 + $half_height}]
 set y_vdd [expr {$yc + 9.0}]
-lassign [levels [expr {$yc + $half_height + 1.2}] {gn bp1 bp2 bp3 bt1 bt2 bt3 vbt}] high y_high
+lassign [levels [expr {$yc + $half_height + 1.2}] {gn bp1 bp2 bp3 bt1 bt2 bt3}] high y_high
 set y_drain [expr {$yc + $w / 2.0 - 1.0}]
 set y_out [expr {$yc + $half_height + 0.6}]
 tap $x0 $y_vdd
 set cx [expr {$x0 + $half_width}]
-set ends [dict create vbp 0 vdd 0]
+set ends [dict create vbp 0 vbt 0 vdd 0]
 foreach unit $units {
     lassign $unit name gate drain source
     place $name $type $cx $yc [mos $w $l]
@@ -371,8 +375,8 @@ foreach unit $units {
             set y_gate $y_vbp
             set y_pad [expr {$yc - $reach_gate}]
         } else {
-            set y_gate [dict get $high vbt]
-            set y_pad [expr {$yc + $reach_gate}]
+            set y_gate $y_vbt
+            set y_pad [expr {$yc - $reach_gate}]
         }
         rect m1 [expr {$cx - 0.15}] [expr {min($y_pad, $y_gate)}] [expr {$cx + 0.15}] [expr {max($y_pad, $y_gate)}]
         via via1 $cx $y_gate
@@ -383,6 +387,7 @@ foreach unit $units {
 }
 set mos_extra {}
 bus vbp $y_vbp [dict get $ends vbp]
+bus vbt $y_vbt [dict get $ends vbt]
 bus vdd $y_vdd [dict get $ends vdd]
 dict for {net y_level} $high {
     bus $net $y_level [dict get $ends $net]
@@ -392,9 +397,11 @@ set y [expr {$y_high + 1.5}]
 
 # vpc's capacitor, inverted lvt gates on vpc_keep over a channel and well on vdd, turned so that
 # its units stack under the trunks. Their contacts stay in li, since the inner m1 trunks pass over
-# them; vpc_keep's trunk lies on the right gate contacts and the ring meets vdd's trunk on the left
+# them; vpc_keep's trunk lies on the right gate contacts and the ring meets vdd's trunk on the left.
+# The channel contacts cover only the middle 40 % of each side, left of the inner trunks, so that
+# a vss shield in li can lie under those trunks over the gate and the channel's ends alike
 set type sky130_fd_pr__pfet_01v8_lvt
-set params [list w $size(c1_w) l $size(c1_l) nf 1 guard 1 viasrc 0 viadrn 0 viagate 0]
+set params [list w $size(c1_w) l $size(c1_l) nf 1 guard 1 viasrc 0 viadrn 0 viagate 0 diffcov $size(c1_contacts)]
 lassign [frame $type $params] half_height half_width
 set reach_gate [expr {$size(c1_w) / 2.0 + [gate_offset $type]}]
 set cx [expr {$trunk(vpc_keep) - $reach_gate}]
@@ -405,7 +412,7 @@ for {set unit 1} {$unit <= $size(c1_units)} {incr unit} {
     foreach side {-1 1} {
         set y_strip [expr {$cy + $side * $strip}]
         set y_ring [expr {$cy + $side * $half_height}]
-        foreach dx {-12.0 0.0 12.0} {
+        foreach dx {-4.0 0.0 4.0} {
             rect li [expr {$cx + $dx - 0.3}] [expr {min($y_strip, $y_ring) - 0.085}] \
                 [expr {$cx + $dx + 0.3}] [expr {max($y_strip, $y_ring) + 0.085}]
         }
@@ -424,6 +431,29 @@ for {set unit 1} {$unit <= $size(c1_units)} {incr unit} {
     foreach dy {-8.0 -4.0 0.0 4.0 8.0} {
         via mcon $trunk(vpc_keep) [expr {$cy + $dy}]
     }
+
+    # vss shield in li between the gate and the inner trunks, tied to vss's trunk in m1 at a
+    # height that no vdd bus takes
+    set x_right [expr {$trunk(vpc_keep) - 0.5}]
+    set x_contacts [expr {$cx + $size(c1_w) * $size(c1_contacts) / 200.0 + 0.5}]
+    rect li [expr {$x_inner - 1.4}] [expr {$cy - $strip + 0.4}] $x_right [expr {$cy + $strip - 0.4}]
+    rect li $x_contacts [expr {$cy - $half_height + 0.5}] $x_right [expr {$cy + $half_height - 0.5}]
+    foreach dy {0.0 0.5 -0.5 1.0 -1.0 1.5 -1.5 2.0 -2.0 2.5 -2.5 3.0 -3.0 3.5 -3.5 4.0 -4.0 4.5 -4.5 5.0 -5.0} {
+        set y_tie [expr {$cy + $dy}]
+        set clear 1
+        foreach y_bus $reach(vdd) {
+            if {abs($y_bus - $y_tie) < 0.8} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            break
+        }
+    }
+    via mcon [expr {$x_inner - 1.1}] $y_tie
+    rect m1 $trunk(vss) [expr {$y_tie - 0.15}] [expr {$x_inner - 0.95}] [expr {$y_tie + 0.15}]
+    stack $trunk(vss) $y_tie m1 m3
+    lappend reach(vss) $y_tie
     lappend reach(vpc_keep) [expr {$cy - 8.5}] [expr {$cy + 8.5}]
     set cy [expr {$cy + 2 * $half_height}]
 }
