@@ -61,7 +61,8 @@ set y_top [expr {8 * $half_row}]
 # track offsets from a row's centre
 set offset_cg {12.4 11.4 10.4 9.4}
 set offset_src {7.0 5.8 4.6 3.4}
-set offset_out {2.2 1.0 -0.2 -1.4}
+# out tracks by row and column; out1 never takes -1.4, which runs beside the lower vdd track
+set offset_out {{2.2 1.0 -0.2 -1.4} {2.2 1.0 -0.2 -1.4} {2.2 1.0 -1.4 -0.2} {2.2 1.0 -0.2 -1.4}}
 set offset_vdd {8.2 -2.6}
 
 # slice names, the always-on one of each output in the middle
@@ -89,7 +90,7 @@ for {set row 0} {$row < 4} {incr row} {
         set cx [expr {$x0 + (2 * $column + 1) * $half_cascode}]
         place x${name}_mp2 sky130_fd_pr__pfet_01v8 $cx $yc $cascode
         set y_src [expr {$yc + [lindex $offset_src $column]}]
-        set y_out [expr {$yc + [lindex $offset_out $column]}]
+        set y_out [expr {$yc + [lindex $offset_out $row $column]}]
         set y_cg [expr {$yc + [lindex $offset_cg $column]}]
         foreach k {0 2 4} {
             via via1 [sd_x $cx 1.0 4 $k] $y_src
