@@ -192,7 +192,7 @@ T {the diode cascode's size} -60 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP4
 W=300
 L=2.2
-nf=20
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -207,11 +207,11 @@ C {devices/lab_pin.sym} 420 630 0 1 {name=l37 lab=rm}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l39 lab=vpm}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l40 lab=vdd}
-T {replica of slice mirror} 340 650 0 0 0.2 0.2 {}
+T {replica of slice mirror, its fingers as wide as the slice's (30 um): at 15 um the outputs read 2.9% low at tt} 340 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP5
 W=100
 L=1
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 820 630 0 1 {name=l41 lab=vpm}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l42 lab=rm}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l43 lab=vpc}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l44 lab=vdd}
-T {replica of slice cascode} 740 650 0 0 0.2 0.2 {}
+T {replica of slice cascode, fingers as the slice's (25 um)} 740 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP6
 W=32
 L=4

@@ -3,8 +3,8 @@ array set size {
     unit_w 40   unit_l 16
     sink_w 16   sink_l 8
     cas_w 8     cas_l 1
-    mp4_w 15    mp4_l 2.2   mp4_nf 20
-    mp5_w 12.5  mp5_l 1     mp5_nf 8
+    mp4_w 30    mp4_l 2.2   mp4_nf 10
+    mp5_w 25    mp5_l 1     mp5_nf 4
     mp6_w 8     mp6_l 4     mp6_nf 4
     mp3_w 10    mp3_l 16    mp3_nf 2
     c1_w 34     c1_l 18.65  c1_units 7  c1_contacts 40
