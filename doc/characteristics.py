@@ -61,7 +61,9 @@ def layout_source(folder, bench):
     if not any(cells.values()):
         return "schematic"
     if all(cells.values()):
-        return "extracted whole ip" if list(cells) == ["cgm_bias"] else "extracted leaves"
+        if list(cells) == ["cgm_bias"]:
+            return "extracted whole ip"
+        return f"extracted {next(iter(cells))}" if len(cells) == 1 else "extracted leaves"
     drawn = [name for name, extracted in cells.items() if extracted]
     return f"extracted {', '.join(drawn)}, the rest schematic"
 

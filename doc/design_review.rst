@@ -256,7 +256,7 @@ The second cut, with the core drawn and extracted, was reviewed for what its row
 Review of the third cut and of the repairs plan
 -----------------------------------------------
 
-The third cut was reviewed for what its rows did not show (H1 to H6), and the plan of its repairs and of the drawn IP was reviewed before design work (P1 to P5). The fourth cut, which adds the temperature slope, fixed P4. The fifth cut fixes H1 to H4, H6, P2, P3 and P5, and D19 to D22 are changes that its simulation forced. H5 and P1 wait for the drawn IP and stand in signoff/pending. Unless an entry says otherwise, the fifth cut's figures come from the CI run named in README.md (``.ci/run`` on a clean clone at commit d90c7e7, 2026-12-26, core extracted, the other blocks from their schematics).
+The third cut was reviewed for what its rows did not show (H1 to H6), and the plan of its repairs and of the drawn IP was reviewed before design work (P1 to P5). The fourth cut, which adds the temperature slope, fixed P4. The fifth cut fixes H1 to H4, H6, P2, P3 and P5, and D19 to D22 are changes that its simulation forced. The sixth cut, which draws the whole IP, fixes P1 and part of H5. Unless an entry says otherwise, the fifth cut's figures come from the CI run named in README.md (``.ci/run`` on a clean clone at commit d90c7e7, 2026-12-26, core extracted, the other blocks from their schematics).
 
 .. list-table::
    :header-rows: 1
@@ -290,8 +290,8 @@ The third cut was reviewed for what its rows did not show (H1 to H6), and the pl
    * - H5
      - The two large capacitors still to be drawn would double the IP's area.
      - area
-     - Open. vbt's capacitor is 16 MIM units of 30 um square in the fourth cut's schematic, to be drawn over slope_ref's own devices.
-     - signoff/pending: layout_rest.
+     - Partly fixed in the sixth cut (D23). vbt's capacitor is stacked MIM, eight cap_mim_m3_1 units under eight cap_mim_m3_2 units of 30 um, at slope_ref's right end (slope_ref 11,349 um2). vpc's is a pfet_01v8_lvt MOS capacitor in inversion, 4,439 um2 of gate under cascode_bias's trunk strip, since MIM over that block's rows coupled vdd into its diode. The whole IP is still 137,660 um2 against the 120,000 um2 row, because cascode_bias (39,852 um2) sets the height of the right column (doc/design_notes.md, sixth cut).
+     - Row area of signoff/cgm_bias_top.toml, in signoff/pending; each leaf's area in its own configuration.
    * - H6
      - Several records are untrue or stale (review entry R3, the start-up fault's comment, the shunt comments, a plot label, five tests that cannot fail on a wrong figure, Magic's chatter in make main, rsync missing from the README's tools).
      - record quality
@@ -300,8 +300,8 @@ The third cut was reviewed for what its rows did not show (H1 to H6), and the pl
    * - P1
      - Listing the drawn top cell alone in the models configuration stops the loop, start-up, zero-state and model benches.
      - breaks several rows
-     - Open (the top cell is not drawn yet). signoff/cgm_bias.toml lists the leaves, slope_ref among them.
-     - signoff/pending: layout_rest.
+     - Fixed in the sixth cut. signoff/cgm_bias.toml lists the five drawn leaves with their layouts, so every bench there runs on the extracted leaves, and the wiring between them enters as wire loads from the top cell's extraction (design/cgm_bias_wiring.spice, written by layout/wire_loads.py). signoff/cgm_bias_top.toml runs the rows that need only the IP's pins on the whole IP extracted flat: iout, range, supply_ripple, powerdown and ip_startup, a start-up deck on the pins, because the startup bench splits the start-up rails off the core.
+     - Every row at every locked corner in both configurations (README.md, results).
    * - P2
      - Pull-downs on the digital pins would break the power-down rows.
      - breaks the power-down rows
@@ -342,3 +342,49 @@ The third cut was reviewed for what its rows did not show (H1 to H6), and the pl
      - risks supply_ripple
      - An nfet on enable_on (vpc sits 0.35 V to 1.1 V above vss, too low for a pfet at ss_cold) of W = 4, L = 0.5, about 1.5 kOhm.
      - supply_ripple at ss_cold: at most 9.90 %/V on the extracted core (CI run); 10.15 %/V on the schematic core (signoff/pending). vpc moves up to 166 mV on a range change (ss_hot) against 96 mV before (``make plots`` at d90c7e7), and range_settling reads at most 1.77 us.
+
+
+Changes forced in the sixth cut
+-------------------------------
+
+The sixth cut draws cascode_bias, slope_ref, the output bank (its 16 slices and range_driver in one leaf) and mode_driver, and places them with the core in the top cell. These are the changes that its layout and simulation forced. Their figures come from ``signoff sim`` and ``signoff run`` on 2026-12-26 at the commits named in doc/design_notes.md (sixth cut), every leaf extracted unless an entry says otherwise, and from the CI run named in README.md (``.ci/run`` on a clean clone at commit a9bbb0d) where an entry says so. That run also shows three rows that the drawn leaves moved close to their limits without missing them: range_settling 1.93 us at ss_cold, supply_step 1.93 us at ff_cold and powerdown_peak_code3 1.47 times at ss_cold, range 1, whose causes have not been analysed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D23
+     - vpc's 33 pF drawn as MIM over cascode_bias's rows put its vdd plate over the diode side (252 fF from gn to vdd), and supply_ripple at tt rose from about 6.3 to 18.7 to 20.5 %/V.
+     - breaks supply_ripple
+     - vpc's capacitor is a pfet_01v8_lvt MOS capacitor in inversion (gate on vpc_keep, channel and well on vdd), seven units of W = 34, L = 18.65, written so in the schematic. vbt's stays MIM (P5), stacked in two layers to halve its area.
+     - cascode_bias's vpm_level and vpc_level rows at every corner; supply_ripple at most 8.86 %/V at tt (CI run at a9bbb0d).
+   * - D24
+     - Drawn slope_ref put about 110 fF of wiring on vr, the top of Rt and its loop's second pole, and the phase margin at ff_cold fell from 65.6 degrees (schematic) to 56.7.
+     - breaks slope_ref_phase_margin
+     - Layout only: buses end at their last via, vr is one m3 line beside the slew sense, va spans the pair and the mirror side by side, and the capacitor array sits at the cell's right end. vr carries 31.0 fF.
+     - slope_ref_loop_phase_margin of signoff/slope_ref.toml: 63.03 degrees at ff_cold, 71.64 to 84.49 elsewhere; slope_ref_phase_margin in the main configuration 70.85 degrees (ss_hot) to 87.40 (CI run at a9bbb0d).
+   * - D25
+     - The compact cascode_bias drew the reference slice's mirror MP4 as fingers of 15 um against the bank's 30 um, in another model bin, and every output read 2.9% low at tt.
+     - breaks iout_typical and model_agreement
+     - MP4 at nf = 10 (fingers of 30 um) and MP5 at nf = 4 (25 um), as the bank's slices, in the schematic and the layout.
+     - iout_typical 0.18 % at tt (-2.89 % before).
+   * - D26
+     - The line and output_resistance benches read device operating points inside cascode_bias and the bank, which extraction renumbers, and every run failed.
+     - stops two benches
+     - Those saturation margins move to benches/margins.sp, which ``make crossings`` runs on the schematic at every locked corner and crossing.
+     - line and output_resistance at every corner; doc/crossings_runs.md.
+   * - D27
+     - The top cell's first channel ran vbp, vpm, vpc and vbt over the substrate, 43.3 fF of vbp and 10.9 fF of vpm to vss, which turns supply ripple into gate drive.
+     - risks supply_ripple
+     - An m2 sheet on vdd under the channel, and those tracks beside vdd: 4.0 and 1.8 fF to vss.
+     - design/cgm_bias_wiring.spice from ``make wire_loads``.
+   * - D28
+     - With every leaf drawn and extracted, supply_ripple reads 11.43 to 13.00 %/V at ss_cold and 10.14 to 13.15 %/V at ff_cold against 10 (CI run at a9bbb0d); the schematic leaves gave 10.15 at ss_cold. vbp lags vdd near the core loop's crossover, the copies into cascode_bias's diode carry that lag, and the drawn diode side adds its coupling to nets that follow vdd.
+     - breaks supply_ripple at ss_cold and ff_cold
+     - None in this cut. Layout attempts on cascode_bias, the bank and the top cell took it from 15.26 to 13.00 %/V and brought tt back under the row, and more capacitance from vbp to vdd did not help (doc/design_notes.md). A fix needs the circuit.
+     - signoff/pending: cgm_bias:spec:supply_ripple and cgm_bias_top:spec:supply_ripple.

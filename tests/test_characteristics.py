@@ -9,6 +9,7 @@ from characteristics import cells_of, layout_source  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 
 EXTRACTED = "* The cells of bench iout\n* cgm_core, extracted by Magic\n.subckt cgm_core vdd\n.ends\n"
+BANK = "* output_bank, extracted by Magic\n.subckt output_bank vdd\n.ends\n"
 SCHEMATIC = "* slope_ref\n.subckt slope_ref vdd\n* probe\nR1 a b 1\n.ends\n"
 
 
@@ -25,7 +26,8 @@ def test_headers_name_only_cells():
 
 
 @pytest.mark.parametrize("texts, source", [
-    ((EXTRACTED, EXTRACTED), "extracted leaves"),
+    ((EXTRACTED + BANK, EXTRACTED + BANK), "extracted leaves"),
+    ((EXTRACTED,), "extracted cgm_core"),
     ((SCHEMATIC,), "schematic"),
     ((EXTRACTED + SCHEMATIC,), "extracted cgm_core, the rest schematic"),
     (("* cgm_bias, extracted by Magic\n.subckt cgm_bias vdd\n.ends\n",), "extracted whole ip"),

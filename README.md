@@ -1,6 +1,6 @@
 # domainbias: constant-gm bias generator for SKY130
 
-domainbias is a supply-independent constant-gm bias generator for the CML drivers and the TIA of a SKY130 optical-link transceiver. A beta multiplier with K = 4 and a res_high_po resistor sets gm*R of its loads. An error amplifier with an nfet_01v8_lvt input pair forces the two branch drains to the same voltage, so neither channel-length modulation nor the supply moves the current. A three-device start-up, with an enable switch and a limiting res_high_po under its pull-down, releases the zero-current state with a pull of about three times Ib, and a wide-swing cascode bias generator drives a PMOS cascode bank of four outputs that source 20 uA (range low) or 80 uA (range high) into diode-connected replica CML tails. The supply is 1.62 V to 1.98 V over -40 C to 125 C, with no trim. The output current follows mobility and the resistor over corners, and it is reported rather than bound. An enable pin powers the IP down: shunts hold every bias line at the rail that turns it off, the large capacitors on vpc and vbt keep their charge behind series switches, and the start-up brings the core back when enable rises, with no output passing 1.5 times its final current. Every digital pin reads low when left open, and enable enters through a Schmitt trigger. Two pins, slope1 and slope0, choose one of four temperature slopes of every output. Code 0 is the constant-gm current, and codes 1 to 3 mix in a current It = VBE/Rt from a vertical pnp, which falls with temperature.
+domainbias is a supply-independent constant-gm bias generator for the CML drivers and the TIA of a SKY130 optical-link transceiver. A beta multiplier with K = 4 and a res_high_po resistor sets gm*R of its loads. An error amplifier with an nfet_01v8_lvt input pair forces the two branch drains to the same voltage, so neither channel-length modulation nor the supply moves the current. A three-device start-up, with an enable switch and a limiting res_high_po under its pull-down, releases the zero-current state with a pull of about three times Ib, and a wide-swing cascode bias generator drives a PMOS cascode bank of four outputs that source 20 uA (range low) or 80 uA (range high) into diode-connected replica CML tails. The supply is 1.62 V to 1.98 V over -40 C to 125 C, with no trim. The output current follows mobility and the resistor over corners, and it is reported rather than bound. An enable pin powers the IP down: shunts hold every bias line at the rail that turns it off, the large capacitors on vpc and vbt keep their charge behind series switches, and the start-up brings the core back when enable rises, with no output passing 1.5 times its final current. Every digital pin reads low when left open, and enable enters through a Schmitt trigger. Two pins, slope1 and slope0, choose one of four temperature slopes of every output. Code 0 is the constant-gm current, and codes 1 to 3 mix in a current It = VBE/Rt from a vertical pnp, which falls with temperature. Every block is drawn, and the IP is one 345.8 um by 398.0 um block with a LEF written from the drawn cell.
 
 ```
                  vdd
@@ -28,14 +28,12 @@ domainbias is a supply-independent constant-gm bias generator for the CML driver
 ```
 ## Results
 
-Every row of signoff/cgm_bias.toml (the specification's locked rows and the project's own), with the core simulated from its schematic and from its drawn and extracted layout. slope_ref, cascode_bias, output_slice, range_driver and mode_driver are not drawn yet and are simulated from their schematics in both columns. Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off.
+Every row of signoff/cgm_bias.toml (the specification's locked rows and the project's own) with every leaf simulated from its schematic and with every leaf drawn and extracted, and, for the rows that need only the IP's pins, on the whole IP drawn and extracted flat (signoff/cgm_bias_top.toml), whose own area row ends the table. Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off.
 
-signoff labels the rows of a models configuration "met on the schematic" while any listed cell is still a schematic, even though cgm_core is simulated from its extraction. After a run the extracted core's netlist is build/signoff/cgm_bias/netlists/cgm_core.spice, and a schematic cell's is CELL.schematic.spice in the same folder.
+- Extracted leaves and whole IP: `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit a9bbb0d. cgm_bias ends SIGNOFF OPEN: 51 of its 52 rows met at the five locked corners and all five of its faults caught, supply_ripple missed and listed in signoff/pending. cgm_bias_top ends SIGNOFF OPEN with supply_ripple and area in signoff/pending. Every other configuration ends SIGNOFF PASS.
+- Schematic leaves: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state output_resistance supply_ripple supply_step powerdown slope slope_loop code_step brownout pins model --schematic --samples 0 -j 3`, 2026-12-26, on the design of a9bbb0d. With no mismatch samples its mismatch and gmr_mismatch cells read "not run". The output bank's and the core's schematics are their SPICE levels over the leaves' LVS netlists, which carry no junction areas, so those two blocks read a little better on the schematic than their xschem leaves would.
 
-- Extracted core: `signoff run signoff/cgm_bias.toml` in `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit d90c7e7 (SIGNOFF PASS: every row met, all five faults of this configuration caught), and again at commit 06bef11, which changed only how the brown-out peak and the layout's two resistor strips are written (the GDS unchanged), with the same figures.
-- Schematic core: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state output_resistance supply_ripple supply_step powerdown slope slope_loop code_step brownout pins model --schematic -j 6`, 2026-12-26, at commit 14df6cd, whose design, layout, benches, measurements and rows equal those of d90c7e7 (between the two only documents, plot and report scripts, tests, the Makefile, a fault patch's header lines and comments of signoff/cgm_bias.toml changed).
-
-The tt columns give the range over every case at tt, and "worst" the value nearest the limit over the five locked corners and every case (range, output level, ramp, code), with where it was taken. A row limited to tt has no worst column. Rows after model_agreement are the project's own, and every locked row is judged at slope code 0 with enable tied to vdd through 1 kOhm. The model bench's figures (model_agreement, model_slope_agreement, noise_model) compare the model with the core of their column.
+The tt columns give the range over every case at tt, and "worst" the value nearest the limit over the five locked corners and every case (range, output level, ramp, code), with where it was taken. A row limited to tt has no worst column. Rows after model_agreement are the project's own, and every locked row is judged at slope code 0 with enable tied to vdd through 1 kOhm. The model bench's figures (model_agreement, model_slope_agreement, noise_model) compare the model with the circuit of their column. After a run the leaves' extracted netlists are in build/signoff/cgm_bias/netlists and the whole IP's in build/signoff/cgm_bias_top/netlists/cgm_bias.spice.
 
 <!-- results: written by doc/results.py -->
 
@@ -102,15 +100,24 @@ From the two runs named above.
 
 <!-- end of results -->
 
-The schematic core misses supply_ripple at ss_cold by 0.15 %/V at the 1 MHz end of the band (out1 at 0.4 V, range 0), while the extracted core, which the sign-off judges, peaks at 9.90 %/V there. The same end of the band misses at the crossing sf_cold_low on the extracted core, 11.03 %/V (`signoff sim crossings/crossings.toml supply_ripple --corner sf_cold_low` at commit 14df6cd), which node probes put down to the lag of vpm and the displacement current of out1's capacitance to vdd (doc/design_notes.md). Both misses stand in signoff/pending. The noise figure includes the thermal noise of the core resistor.
+supply_ripple, a row of the project's own, misses with every leaf drawn: 13.15 %/V at worst (ff_cold, out1 at 0.4 V, range 0) and 13.00 %/V at ss_cold, every case at those two corners over 10 %/V, while tt reads at most 8.86 %/V. The schematic leaves missed it at ss_cold by 0.15 %/V. Near the core loop's crossover vbp lags vdd, the copies into cascode_bias's NMOS diode carry that lag, and the drawn diode side adds its own coupling to the nets that follow vdd; the layout attempts, which took the figure from 15.26 %/V down, are in doc/design_notes.md (sixth cut), and the row stands in signoff/pending. The whole IP extracted flat gives the same picture (13.20 %/V at ff_cold) and misses its area row, 137,660 um2 against 120,000 um2, also in signoff/pending. The noise figure includes the thermal noise of the core resistor.
 
-No output passes 1.5 times its final current at start-up, on the release from the zero-current state, on any wake, after a brown-out or on a 1 ms enable ramp (the peak rows, at most 1.28 times). The longest recovery is from a 5 us dip of the supply to 0.6 V at ss_cold, 16.54 us against 20 us, because that dip leaves vbn above the start-up's trip and the core comes back through the amplifier alone. For the same reason a 100 ns enable pulse at the hot corners wakes in up to 9.43 us.
+No output passes 1.5 times its final current at start-up, on the release from the zero-current state, on any wake, after a brown-out or on a 1 ms enable ramp, but the drawn leaves brought the wake at code 3 to 1.47 times (ss_cold, range 1, 1.12 times with the core alone drawn). The drawn leaves also moved range_settling to 1.93 us at ss_cold (1.77 us) and supply_step to 1.93 us at ff_cold (1.39 us), both against 2 us; their causes have not been analysed. The longest recovery is from a 5 us dip of the supply to 0.6 V at ss_cold, 16.13 us against 20 us, because that dip leaves vbn above the start-up's trip and the core comes back through the amplifier alone. For the same reason a 100 ns enable pulse at the hot corners wakes in up to 9.04 us.
 
-signoff/cgm_bias_cases.toml runs the start-up and the power-down at ff, 125 C and 1.98 V with the resistor high and low, a corner that the locked five leave out (extracted core, the same CI run at d90c7e7): startup_current_hot 0.47% against 1%, startup_time_hot at most 6.55 us against 20 us, powerdown_current_hot 131.2 nA against 2000 nA, powerdown_output_hot at most 0.62 nA against 20 nA and powerdown_wake_hot at most 7.22 us against 20 us (SIGNOFF PASS). signoff/cgm_core.toml signs off the drawn core alone (same CI run): SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched (33 devices, 9 ports), 36,224 um2 (133 by 273 um), 2,588 fF of extracted wiring, and core_phase_margin, the core's loop loaded by the input devices of cascode_bias and slope_ref, 75.65 deg (ss_hot) to 77.21 deg against 60 deg.
+The same CI run signs off the other configurations. signoff/cgm_bias_cases.toml runs the start-up and the power-down at ff, 125 C and 1.98 V with the resistor high and low, a corner that the locked five leave out: startup_current_hot 0.47% against 1%, startup_time_hot at most 6.56 us against 20 us, powerdown_current_hot 131.5 nA against 2000 nA, powerdown_output_hot at most 0.79 nA against 20 nA and powerdown_wake_hot at most 7.14 us against 20 us (SIGNOFF PASS). Each drawn block has its own configuration with DRC clean in KLayout and Magic, LVS matched and one row on the block alone, and each ends SIGNOFF PASS:
 
-The six faults are caught in the same run: the start-up pull-down's gate on vss fails zero_state_lock, MSU3 back at W = 1, L = 1 without its limiting resistor fails zero_state_peak (12.4 times at ff_cold, range 1), two of the four M2 copies left out (K = 2) fail model_agreement, the start-up's enable switch gated by enable_off fails powerdown_current, mix and mix_n swapped at every steering switch of cascode_bias fail slope_step (-1881 ppm/K at ff_cold), and the amplifier's inputs crossed in the layout fail LVS.
+| Configuration | Area | Extracted wiring | Row on the block alone |
+|---|---|---|---|
+| cgm_core | 36,224 um2 | 2,588 fF | core_phase_margin 75.65 deg (ss_hot) to 77.21 deg, at least 60 |
+| cascode_bias | 39,852 um2 | 3,605 fF | vdd - vpm 0.878 V (ff_hot) to 1.180 V, window 0.80 V to 1.27 V; vdd - vpc 1.073 V (ff_hot) to 1.316 V, window 1.02 V to 1.40 V |
+| slope_ref | 11,349 um2 | 2,467 fF | slope_ref_loop_phase_margin 63.03 deg (ff_cold) to 84.49 deg, at least 60 |
+| output_bank | 23,844 um2 | 4,416 fF | bank_pair_mismatch 0.46 % to 0.70 % (ff_cold), 30 samples, at most 0.85 % |
+| mode_driver | 2,686 um2 | 320 fF | enable_hysteresis 355 mV (ss_hot) to 596 mV, at least 100 mV |
+| cgm_bias_top (the whole IP) | 137,660 um2 | 14,057 fF | the pin rows of the table above, area, and a LEF check |
 
-The ten crossings of the specification's ranges outside the locked corners are in doc/crossings.md (from commit 12bdf99, before the fifth cut), and 300-sample mismatch runs in doc/design_notes.md. doc/cgm_core_layout.png shows the drawn core.
+The seven faults are caught in the same run: the start-up pull-down's gate on vss fails zero_state_lock, MSU3 back at W = 1, L = 1 without its limiting resistor fails zero_state_peak (12.3 times at ff_cold, range 1), two of the four M2 copies left out (K = 2) fail model_agreement, the start-up's enable switch gated by enable_off fails powerdown_current, mix and mix_n swapped at every steering switch of cascode_bias (in the schematic and the layout alike) fail slope_step (-1887 ppm/K at ss_cold), the amplifier's inputs crossed in the core's layout fail LVS of cgm_core, and the drains of one slice of out1 and one of out2 swapped in the bank's layout fail LVS of output_bank.
+
+The ten crossings of the specification's ranges outside the locked corners are in doc/crossings.md, and 300-sample mismatch runs in doc/design_notes.md.
 
 ## Model
 
@@ -128,17 +135,17 @@ model/ holds a Python model of the bias generator (numpy, scipy). model/design.p
 
 | Block | View | Ports |
 |---|---|---|
-| cgm_bias | SPICE, design/cgm_bias.spice | vdd vss enable range slope1 slope0 out1 out2 out3 out4 |
+| cgm_bias | SPICE, design/cgm_bias.spice with design/cgm_bias_wiring.spice; drawn by layout/cgm_bias.tcl, LEF build/lef/cgm_bias.lef | vdd vss enable range slope1 slope0 out1 out2 out3 out4 |
 | cgm_core | SPICE, design/cgm_core.spice; drawn by layout/cgm_core.tcl | vdd vdd_startup vss vss_startup enable_on enable_off vbn vbp vbp_loop |
 | beta_multiplier | xschem, design/beta_multiplier.sch | vdd vss vbp_loop vbn vreg |
 | error_amp | xschem, design/error_amp.sch | vdd vss vreg vbn vbp |
 | startup | xschem, design/startup.sch | vdd_startup vss vss_startup enable_on vbn vbp |
-| slope_ref | xschem, design/slope_ref.sch | vdd vss enable_on enable_off vbp vbt vbt_loop |
-| cascode_bias | xschem, design/cascode_bias.sch | vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc |
-| output_bank | SPICE, design/output_bank.spice | vdd vss vpm vpc range out1 out2 out3 out4 |
+| slope_ref | xschem, design/slope_ref.sch; drawn by layout/slope_ref.tcl | vdd vss enable_on enable_off vbp vbt vbt_loop |
+| cascode_bias | xschem, design/cascode_bias.sch; drawn by layout/cascode_bias.tcl | vdd vss enable_on enable_off vbp vbt mix1 mix2 mix3 mix1_n mix2_n mix3_n vpm vpc |
+| output_bank | SPICE, design/output_bank.spice; drawn by layout/output_bank.tcl | vdd vss vpm vpc range out1 out2 out3 out4 |
 | output_slice | xschem, design/output_slice.sch | vdd vss vpm vpc on on_n out |
 | range_driver | xschem, design/range_driver.sch | vdd vss range on on_n |
-| mode_driver | xschem, design/mode_driver.sch | vdd vss enable slope1 slope0 enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n |
+| mode_driver | xschem, design/mode_driver.sch; drawn by layout/mode_driver.tcl | vdd vss enable slope1 slope0 enable_on enable_off mix1 mix2 mix3 mix1_n mix2_n mix3_n |
 
 range high selects 80 uA, and enable high turns the IP on. While enable is low, mode_driver holds enable_on low and enable_off high, and shunts hold vbp, vpm and vpc at vdd and vbn and cascode_bias's NMOS diode gates at vss, so every current stops. An nfet in series with the start-up's pull-down (MSU4) opens while enable is low, so the start-up cannot fight the vbp shunt. When enable rises, the core is in its zero-current state and the start-up releases it. mode_driver and range_driver are static CMOS at L = 0.5 um, because L = 0.15 um pfets leak about 135 nA each at ff, 125 C. Every locked row is judged with enable tied to vdd through 1 kOhm.
 
@@ -155,23 +162,54 @@ The slope is the end-to-end change from -40 C to 125 C over the 27 C current, ou
 
 cgm_bias joins vbp_loop to vbp, vbt_loop to vbt, vdd_startup to vdd and vss_startup to vss; the start-up's own rails are ports so that its current reads apart on the extracted core. The reasons for the sizes are written beside each device in the schematics. doc/design_review.rst holds the review of the plan and the changes that simulation forced, and doc/design_notes.md the failures met on the way.
 
+## Layout
+
+Each drawn block is a Magic script in layout/ that sources layout/lib.tcl, the procedures that every script shares: rectangles, vias and via stacks, guard rings and their taps, the kit's devices placed by their centre, rows of unit devices with dummies, lone devices and resistor strips led to their buses, and one m3 trunk for each net. Every wire is written where it runs, with no router. Each block brings its ports out as m3 trunks in a strip at its left edge, labelled in the order of its schematic's ports, and keeps met4 and met5 off that strip.
+
+| Cell | Width by height | Area | Drawn as |
+|---|---|---|---|
+| cgm_core | 132.9 by 272.7 um | 36,224 um2 | M1 amid the four M2 units, M3 and M4 and the amplifier common-centroid, R as one strip, twelve MIM units on vbp |
+| cascode_bias | 195.4 by 204.0 um | 39,852 um2 | the vbp and vbt copies as one common-centroid row, the sinks as shared-diffusion rows with their drains in common centroid, vpc's MOS capacitor under the trunks |
+| slope_ref | 180.4 by 62.9 um | 11,349 um2 | the kit's pnp, Rt's eight strips side by side, the input pair common-centroid, vbt's capacitor as two stacked MIM arrays |
+| output_bank | 187.5 by 127.2 um | 23,844 um2 | the 16 slices in a 4 by 4 array in which every row and column holds each output once, range_driver beside it |
+| mode_driver | 73.0 by 36.8 um | 2,686 um2 | an nfet row and a pfet row at L = 0.5 um, the three pin capacitors as MIM over them |
+| cgm_bias | 345.8 by 398.0 um | 137,660 um2 | the five leaves and the channel between them |
+
+The top cell (layout/cgm_bias.tcl) places cgm_core and mode_driver, flipped so that their trunks face the channel, in the left column, and slope_ref, cascode_bias and the output bank in the right one. The channel holds one m3 track for each net between the leaves, on an m2 sheet tied to vdd, and met4 straps join each leaf's trunk to its track at the first free height; layout/ports.py reads the trunk under every port label of the leaves' GDS for the script. vdd and vss are wide tracks that every leaf taps every 20 um along its supply trunks. The wiring between the leaves enters the simulated netlists as design/cgm_bias_wiring.spice, which layout/wire_loads.py writes from the top cell's extraction less each leaf's own (`make wire_loads`). Magic writes the LEF (build/lef/cgm_bias.lef) with every pin on met3 and everything else as obstruction.
+
+| Pin | Edge | x, um | Layer |
+|---|---|---|---|
+| vdd | top | 135.66 to 137.06 | met3 |
+| vss | top | 133.86 to 135.26 | met3 |
+| out1 | top | 152.06 to 152.86 | met3 |
+| out2 | top | 153.66 to 154.46 | met3 |
+| out3 | top | 155.26 to 156.06 | met3 |
+| out4 | top | 156.86 to 157.66 | met3 |
+| range | top | 158.46 to 159.26 | met3 |
+| enable | bottom | 128.86 to 129.66 | met3 |
+| slope1 | bottom | 127.26 to 128.06 | met3 |
+| slope0 | bottom | 125.66 to 126.46 | met3 |
+
+doc/layout_cgm_bias.png shows the whole IP and doc/layout_CELL.png each leaf.
+
 ## Tools
 
-The project needs GNU make, rsync, Python 3 with numpy, scipy and pytest (requirements.txt), xschem, ngspice, Magic and netgen, the sky130A kit under $PDK_ROOT (/opt/pdk unless set), and `signoff`, the sign-off command installed on the machine, which the project needs for its sign-off. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `make picture` also needs KLayout's Python module ($PYTHON_EXE), and `make plots` needs matplotlib. `signoff run` builds nothing, so run `make` first.
+The project needs GNU make, rsync, Python 3 with numpy, scipy and pytest (requirements.txt), xschem, ngspice, Magic and netgen, the sky130A kit under $PDK_ROOT (/opt/pdk unless set), and `signoff`, the sign-off command installed on the machine, which the project needs for its sign-off. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `make` and `make picture` also need KLayout's Python module (the python3 on PATH, or $PYTHON_EXE where set), which reads the drawn leaves' ports for the top cell, and `make plots` needs matplotlib. `signoff run` builds nothing, so run `make` first.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf schematic with xschem into build/spice, draws cgm_core with Magic into build/gds/cgm_core.gds, and joins the core's LVS netlist |
+| `make` | netlists every leaf schematic with xschem into build/spice, draws every leaf and the top cell with Magic into build/gds (the top cell's LEF into build/lef), and joins the LVS netlists of cgm_core, output_bank and cgm_bias |
 | `make main` | builds, then simulates the whole circuit at tt with the extracted core and prints the four output currents at both ranges and gm*R (installs the Python packages if one is missing) |
 | `make test` | runs the tests of the project's own measurement code (installs numpy, scipy and pytest if one is missing) |
-| `make picture` | draws doc/cgm_core_layout.png from the GDS |
+| `make picture` | draws doc/layout_CELL.png of the whole IP and of each drawn leaf from the GDS |
+| `make wire_loads` | extracts the leaves and the top cell and writes the wiring between the leaves into design/cgm_bias_wiring.spice (committed; rerun after a layout change) |
 | `make crossings` | outside CI: every bench once at the crossings of the specification's ranges, and the schematic's device margins (doc/crossings.md); `JOBS=N` sets its cores, 3 by default, as for `make mismatch300` |
 | `make sweep` | outside CI: the model's long record over temperature at each locked corner (doc/model_sweep.md) |
 | `make plots` | the datasheet's curves in doc/ from the long record and from start-up, range, supply-ripple, power-down and slope runs (needs matplotlib, doc/requirements.txt, and `make sweep` first); `RECORD_JOBS=N` sets the cores of both, 5 by default |
 | `python3 doc/characteristics.py build/signoff "LABEL"` | after `make signoff`, writes the electrical characteristics of doc/datasheet.md from that run, LABEL naming it |
-| `python3 doc/results.py SCHEMATIC_RUN build/signoff/cgm_bias "LABEL"` | after `make signoff` and a `signoff sim ... --schematic --out SCHEMATIC_RUN` of every bench, writes the results table of this README |
+| `python3 doc/results.py SCHEMATIC_RUN build/signoff/cgm_bias build/signoff/cgm_bias_top "LABEL"` | after `make signoff` and a `signoff sim ... --schematic --out SCHEMATIC_RUN` of every bench, writes the results table of this README |
 | `make mismatch300` | outside CI: the mismatch and gmr benches with 300 fixed-seed samples at tt and at the worst corners (doc/design_notes.md) |
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
 | `.ci/run` | what CI runs: installs, builds, signs off every configuration in signoff/, prints signoff/pending and runs the tests |

@@ -28,7 +28,7 @@ in the square law, where beta1 is the transconductance parameter of M1 (nfet_01v
 
 Currents in the 20 uA range with out1 held at 0.4 V (the 80 uA range scales them by four). The slope is the change from -40 C to 125 C over the 27 C current, from the slope bench of the CI run named under Electrical characteristics. The least difference between neighbouring codes is 1376 ppm/K (ff_cold). Every other figure of this datasheet is at code 0 unless it names a code.
 
-Each digital pin has a keeper, a weak nfet (W = 0.42 um, L = 4 um) from the pin to vss gated by the pin's own inverted buffer, and 208 fF of MIM from the pin to vss, so an open pin starts low through a supply ramp and stays low against 10 nA of leakage towards vdd. A driven pin draws no static current in either state, and a driver behind 1 kOhm loses at most 26 mV to the keeper while it switches. enable's Schmitt trigger switches on at 0.93 V to 1.12 V and off at 0.45 V to 0.63 V, 0.34 V to 0.53 V of hysteresis over the five locked corners. These three figures come from scratch decks of mode_driver's schematic (enable through 1 kOhm on a slow triangle, 2026-12-26), which are not kept. The pins bench ramps the supply with every pin open and then raises enable on a 1 ms ramp with 10 Ohm between the IP's vss and ground, and its rows (pins_*) are in the table below.
+Each digital pin has a keeper, a weak nfet (W = 0.42 um, L = 4 um) from the pin to vss gated by the pin's own inverted buffer, and 208 fF of MIM from the pin to vss, so an open pin starts low through a supply ramp and stays low against 10 nA of leakage towards vdd. A driven pin draws no static current in either state, and a driver behind 1 kOhm loses at most 26 mV to the keeper while it switches. enable's Schmitt trigger switches on at 0.94 V to 1.15 V and off at 0.41 V to 0.62 V, 355 mV (ss_hot) to 596 mV (ss_cold) of hysteresis over the five locked corners, on the drawn mode_driver (its thresholds bench, enable through 1 kOhm on 200 us ramps, in the CI run named under Electrical characteristics). The pins bench ramps the supply with every pin open and then raises enable on a 1 ms ramp with 10 Ohm between the IP's vss and ground, and its rows (pins_*) are in the table below.
 
 ## Operating conditions
 
@@ -47,86 +47,112 @@ The locked sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passiv
 
 <!-- characteristics: written by doc/characteristics.py -->
 
-Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit d90c7e7, and again at commit 06bef11, which changed only how the brown-out peak and the layout's two resistor strips are written, with the same figures. The last column names the configuration and whether the figure comes from the extracted core, the schematic or the model.
+Minimum, typical (median at tt) and maximum over the five locked corners and every case that a row runs (range, output level, ramp), from `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit a9bbb0d. The last column names the configuration and whether the figure comes from the extracted leaves, the extracted whole ip, the schematic or the model.
 
 | Row | Characteristic | Limit | Min | Typ | Max | Unit | Run and source |
 |---|---|---|---|---|---|---|---|
-| iout_typical | Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | 0.06625 | 0.1158 | 0.1653 | % | cgm_bias, extracted core |
-| range_ratio | Output current at range 1 over range 0, every output | at least 3.92, at most 4.08 | 4 | 4 | 4 |  | cgm_bias, extracted core |
-| gmr_typical | gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | -0.1029 | -0.07893 | -0.05489 | % | cgm_bias, extracted core |
-| gmr | gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | -4.44 | -0.07893 | 4.802 | % | cgm_bias, extracted core |
-| line | Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | 0.0006772 | 0.07079 | 0.1693 | % | cgm_bias, extracted core |
-| line_stretch | Line regulation, stretch goal | at most 0.3 % (stretch) | 0.0006772 | 0.07079 | 0.1693 | % | cgm_bias, extracted core |
-| mismatch | Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | 0.1656 | 0.4155 | 0.7917 | % | cgm_bias, extracted core |
-| supply_current | Supply current less the output currents | at most 100 uA, tt only | 85.83 | 85.83 | 85.83 | uA | cgm_bias, extracted core |
-| startup_time | Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | 0 | 2.838 | 7.204 | us | cgm_bias, extracted core |
-| startup_lock | Final output current over its nominal value, so no zero-current lock | at least 0.25 | 0.6005 | 1.001 | 1.969 |  | cgm_bias, extracted core |
-| startup_current | Start-up current after start over the core current | at most 1 % | 0.0006493 | 0.04258 | 0.4117 | % | cgm_bias, extracted core |
-| phase_margin | Phase margin of the regulation loop | at least 60 deg | 75.65 | 76.32 | 77.22 | deg | cgm_bias, extracted core |
-| range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.5044 | 0.9379 | 1.769 | us | cgm_bias, extracted core |
-| model_agreement | Model against transistors on the 20 uA output | at least -2 %, at most 2 % | -0.275 | -0.211 | -0.1761 | % | cgm_bias, model against the extracted core |
-| noise | Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | 9.655 | 14.71 | 24.02 | pA/rtHz | cgm_bias, extracted core |
-| noise_model | Model noise estimate against .noise at 100 kHz | reported (stretch) | 7.131 | 15.04 | 23.58 | % | cgm_bias, model against the extracted core |
-| gmr_mismatch | gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | -5.81 | 0.02838 | 7.858 | % | cgm_bias, extracted core |
-| zero_state_release | Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | 4.556 | 5.693 | 6.982 | us | cgm_bias, extracted core |
-| zero_state_lock | Final output current over its nominal value after a start from the zero-current state | at least 0.25 | 0.6005 | 1.001 | 1.969 |  | cgm_bias, extracted core |
-| loop_gain | DC gain of the regulation loop, so the amplifier holds both drains equal at hot and low supply | at least 30 dB | 39.22 | 40.41 | 40.41 | dB | cgm_bias, extracted core |
-| output_resistance | out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | 263.3 | 1033 | 1698 | V | cgm_bias, extracted core |
-| supply_ripple | Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | 4.188 | 6.337 | 9.897 | %/V | cgm_bias, extracted core |
-| supply_step | Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | 0.3214 | 0.8221 | 1.386 | us | cgm_bias, extracted core |
-| powerdown_current | Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | 2.897 | 3.848 | 129.2 | nA | cgm_bias, extracted core |
-| powerdown_current_typical | Supply current with enable low at the typical corner | at most 20 nA, tt only | 3.845 | 3.848 | 3.851 | nA | cgm_bias, extracted core |
-| powerdown_ramp_current | Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | 0.334 | 1.132 | 129.3 | nA | cgm_bias, extracted core |
-| powerdown_ramp_current_typical | Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | 0.7261 | 1.132 | 1.537 | nA | cgm_bias, extracted core |
-| powerdown_output | Each output current with enable low, after the ramp and after enable falls | at most 20 nA | 0.005176 | 0.4097 | 0.7788 | nA | cgm_bias, extracted core |
-| powerdown_off_time | Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | 0.0713 | 0.08185 | 0.1222 | us | cgm_bias, extracted core |
-| powerdown_wake | Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | 3.041 | 5.505 | 9.425 | us | cgm_bias, extracted core |
-| powerdown_lock | Final output current over its nominal value after each wake, so no zero-current lock | at least 0.25 | 0.6005 | 1.001 | 1.969 |  | cgm_bias, extracted core |
-| startup_time_code3 | Start-up time at slope code 3, where the outputs also wait for vbt | at most 20 us | 0 | 2.659 | 7.791 | us | cgm_bias, extracted core |
-| startup_lock_code3 | Final output current over its nominal value after start-up at slope code 3 | at least 0.25 | 1.083 | 1.154 | 1.265 |  | cgm_bias, extracted core |
-| powerdown_current_code3 | Supply current with enable low at slope code 3, both code pins high | at most 2000 nA | 2.904 | 3.855 | 129.2 | nA | cgm_bias, extracted core |
-| powerdown_wake_code3 | Wake-up time at slope code 3 after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | 2.58 | 4.182 | 8.894 | us | cgm_bias, extracted core |
-| powerdown_lock_code3 | Final output current over its nominal value after each wake at slope code 3 | at least 0.25 | 1.083 | 1.154 | 1.265 |  | cgm_bias, extracted core |
-| startup_peak | Largest output current over its final value from the supply crossing 1.62 V until the end of the run | at most 1.5 | 1 | 1.019 | 1.052 |  | cgm_bias, extracted core |
-| startup_peak_code3 | Largest output current over its final value after start-up at slope code 3 | at most 1.5 | 1 | 1.001 | 1.039 |  | cgm_bias, extracted core |
-| zero_state_peak | Largest output current over its final value after the release from the zero-current state | at most 1.5 | 1 | 1.141 | 1.258 |  | cgm_bias, extracted core |
-| powerdown_peak | Largest output current over its final value after each wake: after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 1.5 | 1 | 1.029 | 1.227 |  | cgm_bias, extracted core |
-| powerdown_peak_code3 | Largest output current over its final value after each wake at slope code 3 | at most 1.5 | 1 | 1.004 | 1.118 |  | cgm_bias, extracted core |
-| powerdown_current_code3_typical | Supply current with enable low at slope code 3 at the typical corner; at range 1 every pin but enable is held high | at most 20 nA, tt only | 3.852 | 3.855 | 3.858 | nA | cgm_bias, extracted core |
-| slope_flat_typical | Code 2: largest change of out1 from its 27 C value over -40 C to 125 C, at the typical corner | at least -3 %, at most 3 %, tt only | -1.316 | -1.316 | -1.316 | % | cgm_bias, extracted core |
-| slope_flat | Code 2: largest change of out1 from its 27 C value over -40 C to 125 C | at least -6 %, at most 6 % | -5.039 | -1.316 | 4.738 | % | cgm_bias, extracted core |
-| slope_step | Least fall of the temperature slope of out1 from each code to the next | at least 1000 ppm/K | 1376 | 1506 | 1702 | ppm/K | cgm_bias, extracted core |
-| slope_code0 | Temperature slope of out1 at code 0, the constant-gm current | reported (stretch) | 3038 | 3394 | 3946 | ppm/K | cgm_bias, extracted core |
-| slope_ref_phase_margin | Phase margin of slope_ref's loop, vbt loaded by the three vbt units of cascode_bias | at least 60 deg | 72.22 | 74.47 | 88.86 | deg | cgm_bias, extracted core |
-| code_settling | Time for every output to settle within 1% after slope code 0 to 3 and back | at most 5 us | 0.5815 | 0.675 | 1.459 | us | cgm_bias, extracted core |
-| model_slope_agreement | Model against transistors on out1 at every slope code at -40 C, 27 C and 125 C, the largest disagreement | at least -3 %, at most 3 % | -0.3811 | -0.3037 | -0.2691 | % | cgm_bias, model against the extracted core |
-| brownout_recovery | Time from the supply's return to vdd after a 5 us dip to 0 V, 0.6 V or 1.0 V until every output stays within 1% of its current before the dip | at most 20 us | 0.1967 | 3.461 | 16.54 | us | cgm_bias, extracted core |
-| brownout_final | Output current at the end of each recovery window over its current before the dip | at least 0.99, at most 1.01 | 1 | 1 | 1 |  | cgm_bias, extracted core |
-| brownout_peak | Largest output current from the start of the supply's rise out of each dip to the end of its recovery window, over its current before the dip | at most 1.5 | 1 | 1.003 | 1.281 |  | cgm_bias, extracted core |
-| pins_open_current | Supply current after a supply ramp with every pin left open and 10 nA of leakage towards vdd on each, so the IP stays off | at most 2000 nA | 1.055 | 1.731 | 129.6 | nA | cgm_bias, extracted core |
-| pins_open_current_typical | Supply current with every pin left open at the typical corner | at most 20 nA, tt only | 1.731 | 1.731 | 1.731 | nA | cgm_bias, extracted core |
-| pins_enable_crossings | Crossings of mid-rail by enable_on while enable rises from 0 V to vdd over 1 ms with 10 ohm under the IP's vss, so a slow edge wakes the IP once | at least 1, at most 1 | 1 | 1 | 1 |  | cgm_bias, extracted core |
-| pins_peak | Largest output current over its final value from the wake on the slow enable edge to the end of the ramp | at most 1.5 | 1 | 1.046 | 1.046 |  | cgm_bias, extracted core |
-| model.iout_ua | Output current, 20 uA range, into a replica tail | reported | 12.01 | 20.03 | 39.38 | uA | cgm_bias model bench, extracted core |
+| iout_typical | Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | 0.07395 | 0.1845 | 0.1845 | % | cgm_bias, extracted leaves |
+| range_ratio | Output current at range 1 over range 0, every output | at least 3.92, at most 4.08 | 4 | 4 | 4 |  | cgm_bias, extracted leaves |
+| gmr_typical | gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | -0.09858 | -0.07313 | -0.04752 | % | cgm_bias, extracted leaves |
+| gmr | gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | -4.431 | -0.07313 | 4.826 | % | cgm_bias, extracted leaves |
+| line | Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | 0.00352 | 0.07447 | 0.1737 | % | cgm_bias, extracted leaves |
+| line_stretch | Line regulation, stretch goal | at most 0.3 % (stretch) | 0.00352 | 0.07447 | 0.1737 | % | cgm_bias, extracted leaves |
+| mismatch | Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | 0.2014 | 0.3447 | 0.544 | % | cgm_bias, extracted leaves |
+| supply_current | Supply current less the output currents | at most 100 uA, tt only | 85.83 | 85.83 | 85.83 | uA | cgm_bias, extracted leaves |
+| startup_time | Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | 0 | 5.743 | 7.424 | us | cgm_bias, extracted leaves |
+| startup_lock | Final output current over its nominal value, so no zero-current lock | at least 0.25 | 0.6007 | 1.002 | 1.969 |  | cgm_bias, extracted leaves |
+| startup_current | Start-up current after start over the core current | at most 1 % | 0.0006493 | 0.04258 | 0.4117 | % | cgm_bias, extracted leaves |
+| phase_margin | Phase margin of the regulation loop | at least 60 deg | 75.74 | 76.4 | 77.31 | deg | cgm_bias, extracted leaves |
+| range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.5205 | 1.01 | 1.934 | us | cgm_bias, extracted leaves |
+| model_agreement | Model against transistors on the 20 uA output | at least -2 %, at most 2 % | -0.3132 | -0.2269 | -0.1641 | % | cgm_bias, model against the extracted leaves |
+| noise | Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | 9.626 | 14.67 | 23.99 | pA/rtHz | cgm_bias, extracted leaves |
+| noise_model | Model noise estimate against .noise at 100 kHz | reported (stretch) | 7.262 | 15.29 | 23.95 | % | cgm_bias, model against the extracted leaves |
+| gmr_mismatch | gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | -5.635 | 0.157 | 7.847 | % | cgm_bias, extracted leaves |
+| zero_state_release | Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | 4.538 | 5.773 | 7.141 | us | cgm_bias, extracted leaves |
+| zero_state_lock | Final output current over its nominal value after a start from the zero-current state | at least 0.25 | 0.6007 | 1.002 | 1.969 |  | cgm_bias, extracted leaves |
+| loop_gain | DC gain of the regulation loop, so the amplifier holds both drains equal at hot and low supply | at least 30 dB | 39.22 | 40.41 | 40.41 | dB | cgm_bias, extracted leaves |
+| output_resistance | out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | 254.8 | 922.1 | 1576 | V | cgm_bias, extracted leaves |
+| supply_ripple | Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | 5.25 | 8.121 | 13.15 | %/V | cgm_bias, extracted leaves |
+| supply_step | Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | 0.5903 | 1.153 | 1.926 | us | cgm_bias, extracted leaves |
+| powerdown_current | Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | 3.23 | 4.333 | 129.2 | nA | cgm_bias, extracted leaves |
+| powerdown_current_typical | Supply current with enable low at the typical corner | at most 20 nA, tt only | 4.326 | 4.333 | 4.341 | nA | cgm_bias, extracted leaves |
+| powerdown_ramp_current | Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | 0.4733 | 1.616 | 130.5 | nA | cgm_bias, extracted leaves |
+| powerdown_ramp_current_typical | Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | 1.135 | 1.616 | 2.098 | nA | cgm_bias, extracted leaves |
+| powerdown_output | Each output current with enable low, after the ramp and after enable falls | at most 20 nA | 0.01923 | 0.4957 | 0.9233 | nA | cgm_bias, extracted leaves |
+| powerdown_off_time | Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | 0.0916 | 0.1053 | 0.1742 | us | cgm_bias, extracted leaves |
+| powerdown_wake | Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | 2.698 | 5.466 | 9.038 | us | cgm_bias, extracted leaves |
+| powerdown_lock | Final output current over its nominal value after each wake, so no zero-current lock | at least 0.25 | 0.6008 | 1.002 | 1.969 |  | cgm_bias, extracted leaves |
+| startup_time_code3 | Start-up time at slope code 3, where the outputs also wait for vbt | at most 20 us | 0 | 2.807 | 8.133 | us | cgm_bias, extracted leaves |
+| startup_lock_code3 | Final output current over its nominal value after start-up at slope code 3 | at least 0.25 | 1.083 | 1.156 | 1.268 |  | cgm_bias, extracted leaves |
+| powerdown_current_code3 | Supply current with enable low at slope code 3, both code pins high | at most 2000 nA | 3.234 | 4.34 | 129.2 | nA | cgm_bias, extracted leaves |
+| powerdown_wake_code3 | Wake-up time at slope code 3 after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | 2.21 | 4.239 | 8.485 | us | cgm_bias, extracted leaves |
+| powerdown_lock_code3 | Final output current over its nominal value after each wake at slope code 3 | at least 0.25 | 1.083 | 1.156 | 1.268 |  | cgm_bias, extracted leaves |
+| startup_peak | Largest output current over its final value from the supply crossing 1.62 V until the end of the run | at most 1.5 | 1 | 1.018 | 1.044 |  | cgm_bias, extracted leaves |
+| startup_peak_code3 | Largest output current over its final value after start-up at slope code 3 | at most 1.5 | 1 | 1.001 | 1.006 |  | cgm_bias, extracted leaves |
+| zero_state_peak | Largest output current over its final value after the release from the zero-current state | at most 1.5 | 1 | 1.133 | 1.231 |  | cgm_bias, extracted leaves |
+| powerdown_peak | Largest output current over its final value after each wake: after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 1.5 | 1 | 1.027 | 1.213 |  | cgm_bias, extracted leaves |
+| powerdown_peak_code3 | Largest output current over its final value after each wake at slope code 3 | at most 1.5 | 1 | 1.003 | 1.47 |  | cgm_bias, extracted leaves |
+| powerdown_current_code3_typical | Supply current with enable low at slope code 3 at the typical corner; at range 1 every pin but enable is held high | at most 20 nA, tt only | 4.332 | 4.34 | 4.348 | nA | cgm_bias, extracted leaves |
+| slope_flat_typical | Code 2: largest change of out1 from its 27 C value over -40 C to 125 C, at the typical corner | at least -3 %, at most 3 %, tt only | -1.347 | -1.347 | -1.347 | % | cgm_bias, extracted leaves |
+| slope_flat | Code 2: largest change of out1 from its 27 C value over -40 C to 125 C | at least -6 %, at most 6 % | -5.044 | -1.347 | 4.674 | % | cgm_bias, extracted leaves |
+| slope_step | Least fall of the temperature slope of out1 from each code to the next | at least 1000 ppm/K | 1376 | 1505 | 1701 | ppm/K | cgm_bias, extracted leaves |
+| slope_code0 | Temperature slope of out1 at code 0, the constant-gm current | reported (stretch) | 3038 | 3394 | 3947 | ppm/K | cgm_bias, extracted leaves |
+| slope_ref_phase_margin | Phase margin of slope_ref's loop, vbt loaded by the three vbt units of cascode_bias | at least 60 deg | 70.85 | 72.88 | 87.4 | deg | cgm_bias, extracted leaves |
+| code_settling | Time for every output to settle within 1% after slope code 0 to 3 and back | at most 5 us | 0.2648 | 0.6777 | 1.359 | us | cgm_bias, extracted leaves |
+| model_slope_agreement | Model against transistors on out1 at every slope code at -40 C, 27 C and 125 C, the largest disagreement | at least -3 %, at most 3 % | -0.5758 | -0.4382 | -0.4005 | % | cgm_bias, model against the extracted leaves |
+| brownout_recovery | Time from the supply's return to vdd after a 5 us dip to 0 V, 0.6 V or 1.0 V until every output stays within 1% of its current before the dip | at most 20 us | 0.3721 | 3.665 | 16.13 | us | cgm_bias, extracted leaves |
+| brownout_final | Output current at the end of each recovery window over its current before the dip | at least 0.99, at most 1.01 | 1 | 1 | 1 |  | cgm_bias, extracted leaves |
+| brownout_peak | Largest output current from the start of the supply's rise out of each dip to the end of its recovery window, over its current before the dip | at most 1.5 | 1 | 1.002 | 1.262 |  | cgm_bias, extracted leaves |
+| pins_open_current | Supply current after a supply ramp with every pin left open and 10 nA of leakage towards vdd on each, so the IP stays off | at most 2000 nA | 1.698 | 2.386 | 130.8 | nA | cgm_bias, extracted leaves |
+| pins_open_current_typical | Supply current with every pin left open at the typical corner | at most 20 nA, tt only | 2.386 | 2.386 | 2.386 | nA | cgm_bias, extracted leaves |
+| pins_enable_crossings | Crossings of mid-rail by enable_on while enable rises from 0 V to vdd over 1 ms with 10 ohm under the IP's vss, so a slow edge wakes the IP once | at least 1, at most 1 | 1 | 1 | 1 |  | cgm_bias, extracted leaves |
+| pins_peak | Largest output current over its final value from the wake on the slow enable edge to the end of the ramp | at most 1.5 | 1 | 1.04 | 1.04 |  | cgm_bias, extracted leaves |
+| model.iout_ua | Output current, 20 uA range, into a replica tail | reported | 12.02 | 20.03 | 39.38 | uA | cgm_bias model bench, extracted leaves |
 | model.model_iout_ua | Output current, 20 uA range, predicted | reported | 11.98 | 19.98 | 39.28 | uA | cgm_bias model bench, model |
-| model.gmr | gm*R of the replica tail, 20 uA range, R's material at 10 uA | reported | 1.549 | 1.617 | 1.695 |  | cgm_bias model bench, extracted core |
+| model.gmr | gm*R of the replica tail, 20 uA range, R's material at 10 uA | reported | 1.549 | 1.617 | 1.696 |  | cgm_bias model bench, extracted leaves |
 | model.model_gmr | gm*R of the replica, 20 uA range, predicted | reported | 1.543 | 1.613 | 1.693 |  | cgm_bias model bench, model |
-| startup_current_hot | Start-up current after start over the core current at 125 C and 1.98 V, where the start-up pfet is strongest | at most 1 % | 0.1263 |  | 0.4723 | % | cgm_bias_cases, extracted core |
-| startup_time_hot | Start-up time at 125 C and 1.98 V | at most 20 us | 0 |  | 6.545 | us | cgm_bias_cases, extracted core |
-| powerdown_current_hot | Supply current with enable low at 125 C and 1.98 V | at most 2000 nA | 131 |  | 131.2 | nA | cgm_bias_cases, extracted core |
-| powerdown_output_hot | Each output current with enable low at 125 C and 1.98 V | at most 20 nA | 0.4663 |  | 0.6191 | nA | cgm_bias_cases, extracted core |
-| powerdown_wake_hot | Wake-up time at 125 C and 1.98 V | at most 20 us | 2.827 |  | 7.217 | us | cgm_bias_cases, extracted core |
-| core_phase_margin | Phase margin of the regulation loop of the core alone, loaded on vbp by the input devices of cascode_bias | at least 60 deg | 75.65 | 76.31 | 77.21 | deg | cgm_core, extracted core |
-| cgm_core.area_um2 | Area of the drawn core | reported | | 36224 | | um2 | cgm_core, extracted core |
-| cgm_core.wiring_fF | Extracted wiring capacitance of the core | reported | | 2588 | | fF | cgm_core, extracted core |
+| startup_current_hot | Start-up current after start over the core current at 125 C and 1.98 V, where the start-up pfet is strongest | at most 1 % | 0.1263 |  | 0.4723 | % | cgm_bias_cases, extracted cgm_core, output_bank, the rest schematic |
+| startup_time_hot | Start-up time at 125 C and 1.98 V | at most 20 us | 0 |  | 6.561 | us | cgm_bias_cases, extracted cgm_core, output_bank, the rest schematic |
+| powerdown_current_hot | Supply current with enable low at 125 C and 1.98 V | at most 2000 nA | 131.2 |  | 131.5 | nA | cgm_bias_cases, extracted cgm_core, output_bank, the rest schematic |
+| powerdown_output_hot | Each output current with enable low at 125 C and 1.98 V | at most 20 nA | 0.5555 |  | 0.7941 | nA | cgm_bias_cases, extracted cgm_core, output_bank, the rest schematic |
+| powerdown_wake_hot | Wake-up time at 125 C and 1.98 V | at most 20 us | 2.853 |  | 7.145 | us | cgm_bias_cases, extracted cgm_core, output_bank, the rest schematic |
+| area | Area of the whole ip's bounding box | at most 120000 um2 | 1.377e+05 |  | 1.377e+05 | um2 | cgm_bias_top, layout |
+| iout_typical | Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | 0.07395 | 0.1845 | 0.1845 | % | cgm_bias_top, extracted whole ip |
+| range_settling | Time for every output to settle within 1% after a range change, both directions | at most 2 us | 0.5204 | 1.01 | 1.934 | us | cgm_bias_top, extracted whole ip |
+| supply_ripple | Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | 5.259 | 8.143 | 13.2 | %/V | cgm_bias_top, extracted whole ip |
+| startup_time | Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | 0 | 5.744 | 7.423 | us | cgm_bias_top, extracted whole ip |
+| startup_lock | Final output current over its nominal value after start-up, so no zero-current lock | at least 0.25 | 0.6007 | 1.002 | 1.969 |  | cgm_bias_top, extracted whole ip |
+| startup_peak | Largest output current over its final value from the supply crossing 1.62 V until the end of the run | at most 1.5 | 1 | 1.018 | 1.044 |  | cgm_bias_top, extracted whole ip |
+| powerdown_current | Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | 3.23 | 4.334 | 129.2 | nA | cgm_bias_top, extracted whole ip |
+| powerdown_current_typical | Supply current with enable low at the typical corner | at most 20 nA, tt only | 4.326 | 4.334 | 4.342 | nA | cgm_bias_top, extracted whole ip |
+| powerdown_wake | Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | 2.706 | 5.459 | 9.044 | us | cgm_bias_top, extracted whole ip |
+| powerdown_peak | Largest output current over its final value after each wake: after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 1.5 | 1 | 1.027 | 1.213 |  | cgm_bias_top, extracted whole ip |
+| core_phase_margin | Phase margin of the regulation loop of the core alone, loaded on vbp by the input devices of cascode_bias | at least 60 deg | 75.65 | 76.31 | 77.21 | deg | cgm_core, extracted cgm_core |
+| vpm_level | vdd less vpm, the slice mirror's gate drive, at code 0 | at least 0.8 V, at most 1.27 V | 0.8779 | 1.056 | 1.18 | V | cascode_bias, extracted cascode_bias |
+| vpc_level | vdd less vpc, the slice cascode's gate drive, at code 0 | at least 1.02 V, at most 1.4 V | 1.073 | 1.218 | 1.316 | V | cascode_bias, extracted cascode_bias |
+| slope_ref_loop_phase_margin | Phase margin of slope_ref's loop alone, vbp from a diode on 10 uA and vbt loaded by the three vbt units of cascode_bias | at least 60 deg | 63.03 | 71.64 | 84.49 | deg | slope_ref, extracted slope_ref |
+| bank_pair_mismatch | Sigma of (out1 - out2) over their mean on the bank alone, range low, outputs at 0.4 V, 30 seeded samples | at most 0.85 % | 0.4626 |  | 0.7009 | % | output_bank, extracted output_bank |
+| enable_hysteresis | Hysteresis of enable's Schmitt trigger, between the enable levels at which enable_on crosses half the supply on a slow rise and a slow fall | at least 100 mV | 355.4 | 452.9 | 596.1 | mV | mode_driver, extracted mode_driver |
+| cgm_bias.area_um2 | Area of cgm_bias's bounding box | reported | | 137658 | | um2 | cgm_bias_top, layout |
+| cgm_bias.wiring_fF | Extracted wiring capacitance of cgm_bias | reported | | 14057 | | fF | cgm_bias_top, layout |
+| cgm_core.area_um2 | Area of cgm_core's bounding box | reported | | 36224 | | um2 | cgm_core, layout |
+| cgm_core.wiring_fF | Extracted wiring capacitance of cgm_core | reported | | 2588 | | fF | cgm_core, layout |
+| cascode_bias.area_um2 | Area of cascode_bias's bounding box | reported | | 39852 | | um2 | cascode_bias, layout |
+| cascode_bias.wiring_fF | Extracted wiring capacitance of cascode_bias | reported | | 3605 | | fF | cascode_bias, layout |
+| slope_ref.area_um2 | Area of slope_ref's bounding box | reported | | 11349 | | um2 | slope_ref, layout |
+| slope_ref.wiring_fF | Extracted wiring capacitance of slope_ref | reported | | 2467 | | fF | slope_ref, layout |
+| output_bank.area_um2 | Area of output_bank's bounding box | reported | | 23844 | | um2 | output_bank, layout |
+| output_bank.wiring_fF | Extracted wiring capacitance of output_bank | reported | | 4416 | | fF | output_bank, layout |
+| mode_driver.area_um2 | Area of mode_driver's bounding box | reported | | 2686 | | um2 | mode_driver, layout |
+| mode_driver.wiring_fF | Extracted wiring capacitance of mode_driver | reported | | 320 | | fF | mode_driver, layout |
 
 <!-- end of characteristics -->
 
-The rows come from signoff/cgm_bias.toml (the specification's rows and the project's own), signoff/cgm_bias_cases.toml (ff, 125 C, 1.98 V with either resistor corner) and signoff/cgm_core.toml (the drawn core alone). The rows named model.* are figures that the model bench prints beside its rows: the output current and gm*R of the whole circuit into replica tails, and the model's prediction of each. The model is described in README.md and its long record over temperature is in doc/model_sweep.md.
+The rows come from signoff/cgm_bias.toml (the specification's rows and the project's own, every leaf extracted), signoff/cgm_bias_cases.toml (ff, 125 C, 1.98 V with either resistor corner), signoff/cgm_bias_top.toml (the whole IP extracted flat, the rows that need only its pins, and its area), and the configurations of the drawn blocks alone: cgm_core (its loop's phase margin), cascode_bias (the levels of vpm and vpc below vdd), slope_ref (its loop's phase margin), output_bank (the outputs' pair mismatch on the bank alone) and mode_driver (enable's hysteresis). The rows named model.* are figures that the model bench prints beside its rows: the output current and gm*R of the whole circuit into replica tails, and the model's prediction of each. The model is described in README.md and its long record over temperature is in doc/model_sweep.md. supply_ripple misses at ss_cold and ff_cold and the whole IP's area misses its row; both stand in signoff/pending (Known limitations).
 
 The slope rows judge out1 at -40 C, 27 C and 125 C at each corner's process, supply and passives (one deck that reruns its transient at each temperature). The code 3 rows of start-up and power-down hold the limits of code 0.
 
-The drawn core holds the beta multiplier, the amplifier, the start-up with its enable switch and its limiting resistor RSU, R, the compensation capacitor (twelve cap_mim_m3_1 units of 20 um square) and the vbp and vbn shunts. Its area (cgm_core.area_um2) is as signoff/cgm_core.toml reports it with DRC clean and LVS matched. slope_ref, cascode_bias, the output bank, range_driver and mode_driver are not drawn.
+Every block is drawn: the core (the beta multiplier, the amplifier, the start-up with its enable switch and its limiting resistor RSU, R, the compensation capacitor of twelve cap_mim_m3_1 units of 20 um square, and the vbp and vbn shunts), cascode_bias, slope_ref, the output bank with range_driver, and mode_driver. Each area is as its configuration reports it with DRC clean and LVS matched, and the whole IP's as signoff/cgm_bias_top.toml reports it.
 
 ## Power-down
 
@@ -162,19 +188,38 @@ out1 against temperature at the four slope codes at tt, out1 held at 0.4 V: the 
 
 ![out1 against temperature at each slope code](slope_codes.png)
 
-The drawn core (`make picture`):
+## Layout
 
-![cgm_core layout](cgm_core_layout.png)
+The IP is one block, cgm_bias, of 345.8 um by 398.0 um (137,660 um2), drawn in Magic with the kit's devices and checked by DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen) against its schematic. Its LEF (build/lef/cgm_bias.lef, written by Magic from the drawn cell, CLASS BLOCK) gives every pin on met3 and the rest of the cell as obstruction on every layer up to met5. All pins sit on the top and bottom edges near the middle of the cell, where the channel between the two columns of blocks runs.
+
+| Pin | Edge | x from the left edge, um | Layer |
+|---|---|---|---|
+| vss | top | 133.86 to 135.26 | met3 |
+| vdd | top | 135.66 to 137.06 | met3 |
+| out1 | top | 152.06 to 152.86 | met3 |
+| out2 | top | 153.66 to 154.46 | met3 |
+| out3 | top | 155.26 to 156.06 | met3 |
+| out4 | top | 156.86 to 157.66 | met3 |
+| range | top | 158.46 to 159.26 | met3 |
+| slope0 | bottom | 125.66 to 126.46 | met3 |
+| slope1 | bottom | 127.26 to 128.06 | met3 |
+| enable | bottom | 128.86 to 129.66 | met3 |
+
+The left column holds the core (bottom: mode_driver) and the right column slope_ref, the cascode bias generator and the output bank from the bottom up (`make picture`):
+
+![cgm_bias layout](layout_cgm_bias.png)
 
 ## Known limitations
 
-Every binding row of the specification and of the project's own is met at the five locked corners with the extracted core. signoff/pending lists what is not met or not built, and what the sign-off does not cover is listed here.
+Every binding row of the specification is met at the five locked corners with every block drawn and extracted, and so is every row of the project's own except two. signoff/pending lists what is not met or not built, and what the sign-off does not cover is listed here.
 
-- supply_ripple, a row of the project's own, misses at the crossing sf_cold_low (sf, -40 C, 1.62 V, passives high, outside CI): 11.03 %/V at the 1 MHz end of the band with out1 held at 0.4 V in range 0, 10.59 %/V in range 1, and 10.15 %/V in range 1 with out1 at vdd - 0.4 V (`signoff sim crossings/crossings.toml supply_ripple --corner sf_cold_low` at commit 14df6cd, extracted core; the whole crossing run of doc/crossings.md is from commit 12bdf99). The schematic core misses it at ss_cold at the same end of the band, 10.15 %/V against 9.90 %/V for the extracted core (the schematic run of README.md's results at commit 14df6cd and the CI run named above). Above 1 MHz the response rises further, to about 61 %/V at 10 MHz at ss_cold with out1 at 0.4 V, because the bench holds out1 at a fixed voltage while vdd ripples and the output's capacitance to vdd carries the difference.
+- supply_ripple, a row of the project's own, misses with every block drawn: at worst 13.15 %/V against 10 at ff_cold and 13.00 %/V at ss_cold, out1 held at 0.4 V in range 0, and every case at those two corners is over 10 %/V, while tt reads at most 8.86 %/V (the CI run named above; the whole IP extracted flat gives 13.20 %/V at ff_cold). Near the core loop's crossover vbp lags vdd, the copies into the cascode bias generator's NMOS diode carry that lag, and the drawn diode side adds its coupling to the nets that follow vdd. The schematic blocks gave 10.15 %/V at ss_cold. Above 1 MHz the response rises further, because the bench holds out1 at a fixed voltage while vdd ripples and the output's capacitance to vdd carries the difference.
+- The whole IP is 137,660 um2 against the project's area row of 120,000 um2 (aim 100,000). The cascode bias generator alone takes 39,852 um2, most of it the sinks' and copies' gate area and vpc's 33 pF MOS capacitor.
+- The drawn blocks took three rows close to their limits at one corner each: range_settling 1.93 us at ss_cold (1.77 us with the core alone drawn), supply_step 1.93 us at ff_cold (1.39 us) and the wake's peak at code 3 1.47 times at ss_cold, range 1 (1.12 times), against 2 us, 2 us and 1.5 times. The causes have not been analysed.
+- The curves under Curves come from runs of the fifth cut at commit d90c7e7, with the core drawn and the other blocks from their schematics, and have not been redrawn with every block extracted.
 - A range change kicks the outputs for some tens of nanoseconds. In the `make plots` runs named under Curves (outputs at 0.4 V, extracted core) the highest current after a step is up to 1.26 times the final value (ff_hot) and the lowest after a step down 0.61 times it (ff_cold). vpc moves up to 166 mV on a range change (ss_hot), against 96 mV before vpc's capacitor was put behind its power-down switch, whose 1.5 kOhm delays the capacitor's hold. No row bounds either, and every output settles within 1% in under 2 us.
-- A 5 us dip of the supply to 0.6 V leaves vbn above the start-up's trip, so the core comes back through the amplifier alone: at ss_cold, range 0, every output is back within 1% 16.54 us after the supply returns, against the 20 us row and the 10 us that the start-up and wake aim at. For the same reason a 100 ns enable pulse at the hot corners wakes in up to 9.43 us (ff_hot).
-- slope_ref, cascode_bias, the output bank, range_driver and mode_driver are simulated from their schematics with estimated wiring loads. The supply rejection relies on vpm and vpc running over a vdd shield when they are drawn (270 fF of each to vdd and 30 fF to vss in the estimate).
+- A 5 us dip of the supply to 0.6 V leaves vbn above the start-up's trip, so the core comes back through the amplifier alone: at ss_cold, range 0, every output is back within 1% 16.13 us after the supply returns, against the 20 us row and the 10 us that the start-up and wake aim at. For the same reason a 100 ns enable pulse at the hot corners wakes in up to 9.04 us (ff_hot).
 - The slope codes are untrimmed, so code 2 spreads by up to about 5% over temperature at the passives' corners, where mobility and Rt move the ratio of It to Ib.
-- The noise is an estimate from .noise at the operating point. The model's estimate is printed beside it (noise_model) and gates nothing. It reads 7.1% to 23.6% high (the CI run named above), because the model takes the amplifier's gain as infinite while the loop now crosses unity at 97 to 170 kHz, close to the 100 kHz of the figure.
+- The noise is an estimate from .noise at the operating point. The model's estimate is printed beside it (noise_model) and gates nothing. It reads 7.3% to 24.0% high (the CI run named above), because the model takes the amplifier's gain as infinite while the loop now crosses unity at 97 to 170 kHz, close to the 100 kHz of the figure.
 - The model has no supply term and takes the amplifier's gain as infinite, so it does not predict line regulation or supply rejection.
 - The kit's model reports no substrate current for the L = 1 output cascode, so the impact-ionisation part of line regulation is taken from the model as zero.

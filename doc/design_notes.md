@@ -295,3 +295,68 @@ vpc's switch sits on the node whose coupling to vdd sets the supply-ripple peak 
 ### The 20 ns enable pulse with a strong vbn shunt
 
 On the extracted core at ff_cold, range 1, out1 peaked at 1.52 times after the 20 ns enable pulse (`signoff sim signoff/cgm_bias.toml powerdown --corner ff_cold`). Node traces of a copy of that deck showed the vbn shunt (W = 2, L = 0.5) emptying vbn within the pulse while vbp rose by only 70 mV, so the start-up fired for about 0.5 us on a core that was still running and pulled vbp under its level. A vbn shunt of W = 0.42 and L = 4, 8 or 16 gave 1.23 times in the same copy. It is W = 0.42, L = 4. The price is at the hot corners: a 100 ns pulse now leaves vbn above the start-up's trip while the vbp shunt has lifted vbp to vdd, so the core comes back through the amplifier alone, and that wake takes 9.43 us at ff_hot and 9.29 us at ss_hot against about 5 us before (`signoff sim signoff/cgm_bias.toml powerdown` at the five corners, extracted core, commit 5a8ff0a with this shunt).
+
+## Sixth cut: the whole IP drawn
+
+These came while cascode_bias, slope_ref, the output bank and mode_driver were drawn and the top cell assembled. Unless an entry says otherwise, the figures come from `signoff sim signoff/cgm_bias.toml BENCH --corner C` on 2026-12-26 with the blocks named as extracted, or from `signoff run` of a block's own configuration, at the commit that the entry names. Node probes and added capacitors were tried in copies of the run decks, which were scratch work and are not kept.
+
+### slope_ref's pnp was empty in the layout
+
+Magic's pnp generator stops when Magic runs headless ("The box is in cell slope_ref, not in the edit cell") and leaves an empty cell, so LVS found no pnp. The layout script places the kit's cell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 directly. On the way two DRC errors were mended: via4 painted at 0.8 um left the upper capacitor array's top plates floating (via4 must be 1.18 um, as sky130::via4_draw draws it), and the unused lower gate contacts of the L = 0.35 switch units broke the m1 area rule and are widened as in cgm_core.
+
+### slope_ref's loop margin at ff_cold
+
+The first drawing gave 56.7 degrees at ff_cold against 65.6 on the schematic (row: at least 60). vr, the top of Rt and the loop's second pole, carried about 110 fF of wiring, because every bus ran the whole band and the slew sense's gate sat about 80 um away. Clearing all wiring capacitance in a copy of the extracted deck gave 65.5 degrees, and clearing vr's alone 64.7. Attempts, on the block's own configuration:
+
+| Change | vr | va | Margin at ff_cold |
+|---|---|---|---|
+| buses end at their last via, the slew sense beside Rt's vr end, the vbt master beside the trunks (6c1fd78) | 44.1 fF | 68.0 fF | 61.42 deg |
+| input pair and mirror side by side, va's trunk gone | 43.5 fF | 32.8 fF | 62.05 deg |
+| the capacitor array moved to the cell's right end, vr's trunk replaced by one m3 line over the slew sense's gate (5e190e3) | 33.3 fF | 29.2 fF | 62.85 deg |
+| that line midway between the slew sense and the first vbt copy (024ae8c) | 31.0 fF | 29.2 fF | 63.03 deg |
+
+About 12 fF of what remains on vr lies in the drain strips of the vbt copies themselves. In the main configuration slope_ref_phase_margin reads 72.9 degrees at tt and 73.8 at ff_cold with slope_ref extracted.
+
+### cascode_bias: vpc's capacitor over the rows
+
+vpc's 33 pF was first drawn as 18 MIM units over the block's own rows, DRC and LVS clean. Its bottom plate on vdd lay over the NMOS diode's side, 252 fF from gn to vdd with the drains and cascode nodes under it, and supply_ripple at tt rose from about 6.3 to 18.7 to 20.5 %/V. Swapping the plates would put vpc_keep there, which follows vdd just the same. The capacitor is a pfet_01v8_lvt MOS capacitor in inversion (its gate on vpc_keep, channel and well on vdd), 7.3 to 7.6 fF/um2 at each corner's vpc level, now seven units of W = 34, L = 18.65 (4,439 um2 of gate, 32.5 to 33.7 pF). At L = 21.76 ngspice found no model bin for pfet_01v8_lvt.
+
+### cascode_bias: couplings into the diode side
+
+Every femtofarad from a net that follows vdd (vdd and the n-wells, vbp, vbt, vpm, vpc, vpc_keep, rm) to the diode side (gn, the copies' drains bp1 to bp3 and bt1 to bt3, dn, sm, sp, cn) moves the sinks at 1 MHz, since gn carries about 70 pF of sink gate and the diode's gm. With every wiring capacitor removed from a copy of the extracted deck, the drawn devices alone read 10.11 %/V at ss_cold against 9.90 for the schematic block, because separate diffusions carry more junction than the schematic's ad and as. Attempts (supply_ripple with the core and this block extracted, bank from its schematic, until the bank was drawn):
+
+| Layout | Area | Diode side to vdd side | supply_ripple tt | ss_cold |
+|---|---|---|---|---|
+| first drawing, MIM replaced by the MOS capacitor, buses ending at their last device (56a5e0a) | 47,017 um2 | 124 fF | 8.88 to 9.74 %/V | 13.02 to 14.01 %/V |
+| copies' drain m1 cut to the middle quarter of the strip (45c645b) | 47,017 um2 | 112 fF | | 13.04 to 13.84 %/V |
+| copies' drains led up out of the ring to their own levels, no drain bus over an n-well (0971b61) | 48,300 um2 | 74 fF | 7.86 to 8.61 %/V | 11.76 to 12.56 %/V |
+| compact redraw: sinks as shared-diffusion rows, capacitor under the trunk strip (0a8ad68), every leaf extracted | 36,960 um2 | 181 fF | 8.05 to 10.48 %/V | 12.03 to 15.26 %/V |
+| vss shield in li over the capacitor under the inner trunks, cn's and vbt's gate buses moved, inner trunks reordered (e7a16dc), every leaf extracted | 36,921 um2 | 92 fF | 7.67 to 9.07 %/V | 11.47 to 13.33 %/V |
+
+### cascode_bias: the reference slice's finger width
+
+The compact redraw halved the width of the pfet fingers to lower their band, and MP4, the reference slice's mirror, became 20 fingers of 15 um against the bank's 10 fingers of 30 um. The two then fall in different model bins, and every output read 2.9% low at tt (iout_typical -2.89 % against its ±3 % row, schematic -2.94 %); MP4 at nf = 10 in a copy of the schematic netlist gave -0.05 %. MP4 is back at fingers of 30 um and MP5, the reference cascode, at the slice cascode's 25 um (fb12a50): iout_typical 0.18 % at tt, and the block grows to 39,852 um2.
+
+### cascode_bias: DRC on the way
+
+The sinks at fingers of W = 32 broke Magic's LU.2 rule (diffusion more than 15 um from a tap), so they are fingers of 16 um (MN1, MN4 and MN6 at nf 16, 32 and 16 in the schematic). The MOS capacitor's n-well came within 1.27 um of the pfet band's and the two wells were joined. Its contacts reached past the end of vpc_keep's trunk (m1 area) and one vdd stack sat beside a vdd bus (m2 spacing).
+
+### Benches that read devices inside a drawn block
+
+The line bench read the sinks' saturation margins and the output_resistance bench the mirror's and cascode's of out1's always-on slice by device name. Extraction renumbers devices, so with cascode_bias and the bank extracted every run of both benches failed ("no such vector as margin"). Those figures moved to benches/margins.sp, which `make crossings` runs on the schematic, and crossings/report.py lists them there.
+
+### The output bank and supply ripple
+
+With the bank extracted (cascode_bias from its schematic) supply_ripple at ss_cold read 11.92 %/V. Cutting the m1 of the cascode drain strips to the area round their vias took out1's coupling to the switched slices' gates and sources down by about 20 fF (11.11 %/V), and feeding the mirror gates of the outer rows from the inner plates only took vpm's capacitance to vss from 46.6 to 29.9 fF (10.63 %/V). The rest of vpm's 29.9 fF is the substrate capacitance of the mirror gate poly inside the generated cells. Moving out1's drain bus off the track beside vdd (a328541) took out1 to vdd from 7.74 to 6.56 fF and the figure with every leaf extracted from 14.497 to 14.490 %/V. In a copy of that deck 30 fF more or less from out1 to vdd moved the peak (363 kHz) by only 0.23 %/V, and the slice cascode is already four fingers with its two drains between gates, so two fingers would not lower its drain junction.
+
+### The top cell's channel and vbp
+
+The first top cell ran its tracks over the substrate, and the wiring between the leaves put 43.3 fF from vbp to vss and 10.9 fF from vpm to vss (layout/wire_loads.py on the top cell's extraction). An m2 sheet on vdd under the channel and the tracks of vbp, vpm, vpc and vbt placed beside vdd rather than beside vss took them to 4.0 and 1.8 fF; their capacitance now goes to vdd, which they follow.
+
+### Supply ripple with every leaf extracted
+
+With every leaf drawn, supply_ripple reads 11.43 to 13.00 %/V at ss_cold and 10.14 to 13.15 %/V at ff_cold (the CI run at a9bbb0d) against the schematic leaves' 10.15 at ss_cold and the row's 10. Node probes at the ss_cold peak (about 355 kHz, out1 at 0.4 V, range 0, the whole ip extracted) show vbp lagging vdd by 6.4 mV/V, gn moving 5.0 mV/V and vpm lagging 6.3 mV/V: the copies into cascode_bias's diode carry vbp's lag, and the drawn diode side adds its own coupling. Capacitance from vbp to vdd does not cure it: 3.2, 6.4 and 12.8 pF more in a copy of the deck gave 14.18, 13.86 and 13.35 %/V at the peak against 14.58, and raised the 1 MHz value. vpm to vss -30 fF gave 14.12 %/V and vbp to vss -30 fF 14.31 %/V (bank's copy of the deck). The layout attempts are in the two entries above and in "The top cell's channel and vbp". The row stands in signoff/pending with these figures; a fix needs the circuit (the lag of vbp near the loop's crossover and the diode side's sensitivity), which this cut did not change.
+
+### Area of the whole IP
+
+The leaves add up to about 112,000 um2 (cgm_core 36,224, cascode_bias 39,852, the bank 23,844, slope_ref 11,349, mode_driver 2,686), and the top cell places them in two columns either side of a channel of tracks, the core and mode_driver flipped so that their trunks face it. The right column (slope_ref, cascode_bias, the bank) is the taller one and sets the height. Attempts: the first placement, with cascode_bias at 47,017 um2 and the pins on channel tracks, gave 157,110 um2; pins led straight from the bank's and mode_driver's trunks to the edges and narrower supply tracks gave 150,360 um2; cascode_bias's compact redraw (36,921 um2) gave 132,470 um2, and the wider reference slice 137,660 um2 against the row's 120,000. Putting slope_ref or the bank in the left column makes it wider than the core and the whole larger (about 147,000 um2 by estimate). cascode_bias's gate area alone is about 20,200 um2 (sinks 8,192, copies 4,480, vpc's capacitor 4,440, dummies about 2,300), which leaves little of its 22,000 um2 budget for rings, buses and its 24 switches. The row stands in signoff/pending.
