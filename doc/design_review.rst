@@ -384,7 +384,7 @@ The sixth cut draws cascode_bias, slope_ref, the output bank (its 16 slices and 
      - An m2 sheet on vdd under the channel, and those tracks beside vdd: 4.0 and 1.8 fF to vss.
      - design/cgm_bias_wiring.spice from ``make wire_loads``.
    * - D28
-     - With every leaf drawn and extracted, supply_ripple reads 11.43 to 13.00 %/V at ss_cold and 10.14 to 13.15 %/V at ff_cold against 10 (CI run at a9bbb0d); the schematic leaves gave 10.15 at ss_cold. vbp lags vdd near the core loop's crossover, the copies into cascode_bias's diode carry that lag, and the drawn diode side adds its coupling to nets that follow vdd.
+     - With every leaf drawn and extracted, supply_ripple reads 11.43 to 13.00 %/V at ss_cold and 10.14 to 13.15 %/V at ff_cold against 10 (CI run at a9bbb0d); this cut's schematic leaves read at most 8.19 %/V (ss_cold). vbp lags vdd near the core loop's crossover, the copies into cascode_bias's diode carry that lag, and the drawn diode side adds its coupling to nets that follow vdd.
      - breaks supply_ripple at ss_cold and ff_cold
      - None in this cut. Layout attempts on cascode_bias, the bank and the top cell took it from 15.26 to 13.00 %/V and brought tt back under the row, and more capacitance from vbp to vdd did not help (doc/design_notes.md). A fix needs the circuit.
      - signoff/pending: cgm_bias:spec:supply_ripple and cgm_bias_top:spec:supply_ripple.

@@ -31,76 +31,77 @@ domainbias is a supply-independent constant-gm bias generator for the CML driver
 Every row of signoff/cgm_bias.toml (the specification's locked rows and the project's own) with every leaf simulated from its schematic and with every leaf drawn and extracted, and, for the rows that need only the IP's pins, on the whole IP drawn and extracted flat (signoff/cgm_bias_top.toml), whose own area row ends the table. Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off.
 
 - Extracted leaves and whole IP: `.ci/run` on a clean clone with an empty HOME, 2026-12-26, at commit a9bbb0d. cgm_bias ends SIGNOFF OPEN: 51 of its 52 rows met at the five locked corners and all five of its faults caught, supply_ripple missed and listed in signoff/pending. cgm_bias_top ends SIGNOFF OPEN with supply_ripple and area in signoff/pending. Every other configuration ends SIGNOFF PASS.
-- Schematic leaves: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state output_resistance supply_ripple supply_step powerdown slope slope_loop code_step brownout pins model --schematic --samples 0 -j 3`, 2026-12-26, on the design of a9bbb0d. With no mismatch samples its mismatch and gmr_mismatch cells read "not run". The output bank's and the core's schematics are their SPICE levels over the leaves' LVS netlists, which carry no junction areas, so those two blocks read a little better on the schematic than their xschem leaves would.
+- Schematic leaves: `signoff sim signoff/cgm_bias.toml iout gmr line mismatch supply startup loop range noise zero_state output_resistance supply_ripple supply_step powerdown slope slope_loop code_step brownout pins model --schematic --samples 0 -j 3`, 2026-12-26, on the design of a9bbb0d. With no mismatch samples its mismatch and gmr_mismatch cells read "not run", and signoff sim exits 1 for those two rows; every row that ran is met. The output bank's and the core's schematics are their SPICE levels over the leaves' LVS netlists, which carry no junction areas, so those two blocks read a little better on the schematic than their xschem leaves would.
 
 The tt columns give the range over every case at tt, and "worst" the value nearest the limit over the five locked corners and every case (range, output level, ramp, code), with where it was taken. A row limited to tt has no worst column. Rows after model_agreement are the project's own, and every locked row is judged at slope code 0 with enable tied to vdd through 1 kOhm. The model bench's figures (model_agreement, model_slope_agreement, noise_model) compare the model with the circuit of their column. After a run the leaves' extracted netlists are in build/signoff/cgm_bias/netlists and the whole IP's in build/signoff/cgm_bias_top/netlists/cgm_bias.spice.
 
 <!-- results: written by doc/results.py -->
 
-From the two runs named above.
+From the runs named above.
 
-| Row | Limit | Unit | Schematic: tt | Schematic: worst | Extracted: tt | Extracted: worst |
-|---|---|---|---|---|---|---|
-| iout_typical: Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | % | -0.1056 to -0.00665 |  | 0.06625 to 0.1653 |  |
-| range_ratio: Output current at range 1 over range 0, every output | at least 3.92, at most 4.08 |  | 4 | 4 (ss_hot output_high=0) | 4 | 4 (tt output_high=0) |
-| gmr_typical: gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | % | -0.1818 to -0.1352 |  | -0.1029 to -0.05489 |  |
-| gmr: gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | % | -0.1818 to -0.1352 | 4.772 (ff_cold output_high=0 range=0) | -0.1029 to -0.05489 | 4.802 (ff_cold output_high=0 range=0) |
-| line: Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | % | 0.04491 to 0.07415 | 0.1694 (ff_cold output_high=0 range=1) | 0.04483 to 0.07404 | 0.1693 (ff_cold output_high=0 range=0) |
-| line_stretch: Line regulation, stretch goal | at most 0.3 % (stretch) | % | 0.04491 to 0.07415 | 0.1694 (ff_cold output_high=0 range=1) | 0.04483 to 0.07404 | 0.1693 (ff_cold output_high=0 range=0) |
-| mismatch: Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | % | 0.1989 to 0.5614 | 0.7303 (ff_cold output_high=0 range=0, sigma of 30 samples) | 0.2231 to 0.6089 | 0.7917 (ff_cold output_high=0 range=0, sigma of 30 samples) |
-| supply_current: Supply current less the output currents | at most 100 uA, tt only | uA | 85.75 |  | 85.83 |  |
-| startup_time: Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | us | 0 to 5.602 | 7.077 (ss_cold ramp_us=1 range=1) | 0 to 5.696 | 7.204 (ss_cold ramp_us=1 range=1) |
-| startup_lock: Final output current over its nominal value, so no zero-current lock | at least 0.25 |  | 0.9996 | 0.6002 (ff_cold ramp_us=1 range=0) | 1.001 | 0.6005 (ff_cold ramp_us=1 range=0) |
-| startup_current: Start-up current after start over the core current | at most 1 % | % | 0.04258 | 0.4117 (ff_cold ramp_us=1 range=0) | 0.04258 | 0.4117 (ff_cold ramp_us=1 range=0) |
-| phase_margin: Phase margin of the regulation loop | at least 60 deg | deg | 76.79 | 76.22 (ss_hot range=0) | 76.32 | 75.65 (ss_hot range=0) |
-| range_settling: Time for every output to settle within 1% after a range change, both directions | at most 2 us | us | 0.7293 to 1.155 | 1.775 (ss_cold output_high=1) | 0.7283 to 1.153 | 1.769 (ss_cold output_high=1) |
-| model_agreement: Model against transistors on the 20 uA output | at least -2 %, at most 2 % | % | -0.0393 | 0.2783 (ss_cold) | -0.211 | -0.275 (ff_cold) |
-| noise: Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | pA/rtHz | 14.7 | 9.667 to 23.97 | 14.71 | 9.655 to 24.02 |
-| noise_model: Model noise estimate against .noise at 100 kHz | reported (stretch) | % | 15.12 | 7.364 to 23.43 | 15.04 | 7.131 to 23.58 |
-| gmr_mismatch: gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | % | -1.797 to 1.528 | 7.256 (ff_cold output_high=0 range=0, 3sigma of 30 samples) | -2.02 to 2.055 | 7.858 (ff_cold output_high=0 range=0, 3sigma of 30 samples) |
-| zero_state_release: Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | us | 5.651 to 5.687 | 6.951 (ss_cold range=0) | 5.674 to 5.712 | 6.982 (ss_cold range=0) |
-| zero_state_lock: Final output current over its nominal value after a start from the zero-current state | at least 0.25 |  | 0.9996 to 0.9996 | 0.6002 (ff_cold range=1) | 1.001 | 0.6005 (ff_cold range=0) |
-| loop_gain: DC gain of the regulation loop, so the amplifier holds both drains equal at hot and low supply | at least 30 dB | dB | 40.41 | 39.22 (ff_hot range=0) | 40.41 | 39.22 (ff_hot range=0) |
-| output_resistance: out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | V | 499.5 to 1569 | 263.5 (ss_hot output_high=1 range=1) | 500.3 to 1571 | 263.3 (ss_hot output_high=1 range=1) |
-| supply_ripple: Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | %/V | 5.158 to 6.944 | 10.15 (ss_cold output_high=0 range=0) (missed) | 6.036 to 6.634 | 9.897 (ss_cold output_high=0 range=0) |
-| supply_step: Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | us | 0.4323 to 0.5057 | 0.9198 (ss_cold output_high=1 range=0) | 0.7881 to 0.8568 | 1.386 (ff_cold output_high=1 range=0) |
-| powerdown_current: Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | nA | 3.55 to 3.557 | 125.7 (ff_hot range=1) | 3.845 to 3.851 | 129.2 (ff_hot range=1) |
-| powerdown_current_typical: Supply current with enable low at the typical corner | at most 20 nA, tt only | nA | 3.55 to 3.557 |  | 3.845 to 3.851 |  |
-| powerdown_ramp_current: Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | nA | 0.5955 to 1.407 | 126 (ff_hot range=0) | 0.7261 to 1.537 | 129.3 (ff_hot range=0) |
-| powerdown_ramp_current_typical: Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | nA | 0.5955 to 1.407 |  | 0.7261 to 1.537 |  |
-| powerdown_output: Each output current with enable low, after the ramp and after enable falls | at most 20 nA | nA | 0.03827 to 0.436 | 0.7791 (ff_cold range=0) | 0.03827 to 0.436 | 0.7788 (ff_cold range=0) |
-| powerdown_off_time: Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | us | 0.0747 to 0.0887 | 0.1222 (ss_cold range=0) | 0.075 to 0.0887 | 0.1222 (ss_cold range=0) |
-| powerdown_wake: Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | us | 4.262 to 5.823 | 9.212 (ff_hot range=0) | 4.023 to 5.883 | 9.425 (ff_hot range=0) |
-| powerdown_lock: Final output current over its nominal value after each wake, so no zero-current lock | at least 0.25 |  | 0.9996 | 0.6002 (ff_cold range=0) | 1.001 | 0.6005 (ff_cold range=0) |
-| startup_time_code3: Start-up time at slope code 3, where the outputs also wait for vbt | at most 20 us | us | 0 to 5.446 | 7.637 (ss_cold code=3 ramp_us=1 range=0) | 0 to 5.525 | 7.791 (ss_cold code=3 ramp_us=1 range=0) |
-| startup_lock_code3: Final output current over its nominal value after start-up at slope code 3 | at least 0.25 |  | 1.153 | 1.083 (ff_cold code=3 ramp_us=1 range=0) | 1.154 | 1.083 (ff_cold code=3 ramp_us=1 range=0) |
-| powerdown_current_code3: Supply current with enable low at slope code 3, both code pins high | at most 2000 nA | nA | 3.558 to 3.563 | 125.7 (ff_hot code=3 range=1) | 3.852 to 3.858 | 129.2 (ff_hot code=3 range=1) |
-| powerdown_wake_code3: Wake-up time at slope code 3 after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | us | 3.101 to 5.647 | 8.684 (ss_hot code=3 range=0) | 3.21 to 5.632 | 8.894 (ff_hot code=3 range=0) |
-| powerdown_lock_code3: Final output current over its nominal value after each wake at slope code 3 | at least 0.25 |  | 1.153 | 1.083 (ff_cold code=3 range=0) | 1.154 | 1.083 (ff_cold code=3 range=0) |
-| startup_peak: Largest output current over its final value from the supply crossing 1.62 V until the end of the run | at most 1.5 |  | 1.001 to 1.046 | 1.046 (tt ramp_us=1 range=1) | 1.001 to 1.052 | 1.052 (tt ramp_us=1 range=1) |
-| startup_peak_code3: Largest output current over its final value after start-up at slope code 3 | at most 1.5 |  | 1 to 1.006 | 1.037 (ss_hot code=3 ramp_us=1 range=1) | 1 to 1.006 | 1.039 (ss_hot code=3 ramp_us=1 range=1) |
-| zero_state_peak: Largest output current over its final value after the release from the zero-current state | at most 1.5 |  | 1.092 to 1.122 | 1.189 (ff_cold range=1) | 1.123 to 1.16 | 1.258 (ff_cold range=1) |
-| powerdown_peak: Largest output current over its final value after each wake: after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 1.5 |  | 1 to 1.057 | 1.146 (ss_hot range=1) | 1 to 1.07 | 1.227 (ff_cold range=1) |
-| powerdown_peak_code3: Largest output current over its final value after each wake at slope code 3 | at most 1.5 |  | 1 to 1.011 | 1.114 (ss_hot code=3 range=1) | 1 to 1.011 | 1.118 (ss_hot code=3 range=1) |
-| powerdown_current_code3_typical: Supply current with enable low at slope code 3 at the typical corner; at range 1 every pin but enable is held high | at most 20 nA, tt only | nA | 3.558 to 3.563 |  | 3.852 to 3.858 |  |
-| slope_flat_typical: Code 2: largest change of out1 from its 27 C value over -40 C to 125 C, at the typical corner | at least -3 %, at most 3 %, tt only | % | -1.323 |  | -1.316 |  |
-| slope_flat: Code 2: largest change of out1 from its 27 C value over -40 C to 125 C | at least -6 %, at most 6 % | % | -1.323 | -5.038 (ff_cold) | -1.316 | -5.039 (ff_cold) |
-| slope_step: Least fall of the temperature slope of out1 from each code to the next | at least 1000 ppm/K | ppm/K | 1506 | 1377 (ff_cold) | 1506 | 1376 (ff_cold) |
-| slope_code0: Temperature slope of out1 at code 0, the constant-gm current | reported (stretch) | ppm/K | 3399 | 3040 to 3954 | 3394 | 3038 to 3946 |
-| slope_ref_phase_margin: Phase margin of slope_ref's loop, vbt loaded by the three vbt units of cascode_bias | at least 60 deg | deg | 74.49 | 72.26 (ss_hot) | 74.47 | 72.22 (ss_hot) |
-| code_settling: Time for every output to settle within 1% after slope code 0 to 3 and back | at most 5 us | us | 0.586 to 0.7641 | 1.46 (ff_cold range=0) | 0.5815 to 0.762 | 1.459 (ff_cold range=0) |
-| model_slope_agreement: Model against transistors on out1 at every slope code at -40 C, 27 C and 125 C, the largest disagreement | at least -3 %, at most 3 % | % | -0.2491 | -0.3865 (ff_hot) | -0.3037 | -0.3811 (ff_hot) |
-| brownout_recovery: Time from the supply's return to vdd after a 5 us dip to 0 V, 0.6 V or 1.0 V until every output stays within 1% of its current before the dip | at most 20 us | us | 0.2433 to 9.281 | 17.31 (ss_cold range=0) | 0.1967 to 9.094 | 16.54 (ss_cold range=0) |
-| brownout_final: Output current at the end of each recovery window over its current before the dip | at least 0.99, at most 1.01 |  | 1 | 1 (tt range=0) | 1 | 1 (tt range=0) |
-| brownout_peak: Largest output current from the start of the supply's rise out of each dip to the end of its recovery window, over its current before the dip | at most 1.5 |  | 1 to 1.002 | 1.176 (ff_cold range=1) | 1 to 1.009 | 1.281 (ff_cold range=1) |
-| pins_open_current: Supply current after a supply ramp with every pin left open and 10 nA of leakage towards vdd on each, so the IP stays off | at most 2000 nA | nA | 1.59 | 126.3 (ff_hot) | 1.731 | 129.6 (ff_hot) |
-| pins_open_current_typical: Supply current with every pin left open at the typical corner | at most 20 nA, tt only | nA | 1.59 |  | 1.731 |  |
-| pins_enable_crossings: Crossings of mid-rail by enable_on while enable rises from 0 V to vdd over 1 ms with 10 ohm under the IP's vss, so a slow edge wakes the IP once | at least 1, at most 1 |  | 1 | 1 (tt) | 1 | 1 (tt) |
-| pins_peak: Largest output current over its final value from the wake on the slow enable edge to the end of the ramp | at most 1.5 |  | 1.036 | 1.036 (tt) | 1.046 | 1.046 (tt) |
+| Row | Limit | Unit | Schematic: tt | Schematic: worst | Extracted leaves: tt | Extracted leaves: worst | Whole ip extracted: tt | Whole ip extracted: worst |
+|---|---|---|---|---|---|---|---|---|
+| iout_typical: Output current against 20 uA and 80 uA, every output, both ranges | at least -3 %, at most 3 %, tt only | % | -0.07933 to 0.0309 |  | 0.07395 to 0.1845 |  | 0.07395 to 0.1845 |  |
+| range_ratio: Output current at range 1 over range 0, every output | at least 3.92, at most 4.08 |  | 4 | 4 (tt output_high=0) | 4 | 4 (ss_cold output_high=0) |  |  |
+| gmr_typical: gm*R of the replica input device against the bench's stated typical 27 C value | at least -0.2 %, at most 0.2 %, tt only | % | -0.1707 to -0.1167 |  | -0.09858 to -0.04752 |  |  |  |
+| gmr: gm*R of the replica input device, change from its typical 27 C value (9.8% here plus 0.2% in gmr_typical is the 10% of the specification) | at least -9.8 %, at most 9.8 % | % | -0.1707 to -0.1167 | 4.793 (ff_cold output_high=0 range=0) | -0.09858 to -0.04752 | 4.826 (ff_cold output_high=0 range=0) |  |  |
+| line: Output current change from 1.62 V to 1.98 V, worst output | at most 1 % | % | 0.04533 to 0.07798 | 0.1754 (ff_cold output_high=0 range=0) | 0.04543 to 0.07811 | 0.1737 (ff_cold output_high=0 range=0) |  |  |
+| line_stretch: Line regulation, stretch goal | at most 0.3 % (stretch) | % | 0.04533 to 0.07798 | 0.1754 (ff_cold output_high=0 range=0) | 0.04543 to 0.07811 | 0.1737 (ff_cold output_high=0 range=0) |  |  |
+| mismatch: Sigma of (out1 - out2) over their mean, schematic mismatch run | at most 1 % | % | not run |  | 0.2709 to 0.4191 | 0.544 (ff_cold output_high=0 range=0, sigma of 30 samples) |  |  |
+| supply_current: Supply current less the output currents | at most 100 uA, tt only | uA | 85.74 to 85.74 |  | 85.83 to 85.83 |  |  |  |
+| startup_time: Time from the supply crossing 1.62 V until every output stays within 1% of its final value | at most 20 us | us | 0 to 5.626 | 7.155 (ss_cold ramp_us=1 range=1) | 0 to 5.772 | 7.424 (ss_cold ramp_us=1 range=1) | 0 to 5.774 | 7.423 (ss_cold ramp_us=1 range=1) |
+| startup_lock: Final output current over its nominal value, so no zero-current lock | at least 0.25 |  | 1 to 1 | 0.6004 (ff_cold ramp_us=1 range=0) | 1.002 | 0.6007 (ff_cold ramp_us=1 range=0) | 1.002 | 0.6007 (ff_cold ramp_us=1 range=0) |
+| startup_current: Start-up current after start over the core current | at most 1 % | % | 0.04258 | 0.4117 (ff_cold ramp_us=1 range=0) | 0.04258 | 0.4117 (ff_cold ramp_us=1 range=0) |  |  |
+| phase_margin: Phase margin of the regulation loop | at least 60 deg | deg | 76.81 | 76.24 (ss_hot range=0) | 76.4 | 75.74 (ss_hot range=0) |  |  |
+| range_settling: Time for every output to settle within 1% after a range change, both directions | at most 2 us | us | 0.7258 to 1.181 | 1.812 (ss_cold output_high=1) | 0.7511 to 1.273 | 1.934 (ss_cold output_high=1) | 0.7511 to 1.273 | 1.934 (ss_cold output_high=1) |
+| model_agreement: Model against transistors on the 20 uA output | at least -2 %, at most 2 % | % | -0.0738 | -0.2669 (ff_hot) | -0.2269 | -0.3132 (ff_cold) |  |  |
+| noise: Output noise current density at 100 kHz, 20 uA range, estimate from .noise | reported (stretch) | pA/rtHz | 14.7 | 9.664 to 23.98 | 14.67 | 9.626 to 23.99 |  |  |
+| noise_model: Model noise estimate against .noise at 100 kHz | reported (stretch) | % | 15.11 | 7.303 to 23.47 | 15.29 | 7.262 to 23.95 |  |  |
+| gmr_mismatch: gm*R against its typical 27 C value at the mean plus and minus 3 sigma of 30 seeded samples, core, mirror and replica mismatch together | at least -9.8 %, at most 9.8 % | % | not run |  | -1.782 to 2.047 | 7.847 (ff_cold output_high=0 range=0, 3sigma of 30 samples) |  |  |
+| zero_state_release: Time for every output to settle within 1% when the supply is already up and every bias node starts in the zero-current state | at most 20 us | us | 5.666 to 5.702 | 6.981 (ss_cold range=0) | 5.753 to 5.794 | 7.141 (ss_cold range=0) |  |  |
+| zero_state_lock: Final output current over its nominal value after a start from the zero-current state | at least 0.25 |  | 1 to 1 | 0.6004 (ff_cold range=0) | 1.002 | 0.6007 (ff_cold range=0) |  |  |
+| loop_gain: DC gain of the regulation loop, so the amplifier holds both drains equal at hot and low supply | at least 30 dB | dB | 40.41 | 39.22 (ff_hot range=0) | 40.41 | 39.22 (ff_hot range=0) |  |  |
+| output_resistance: out1 current times its output resistance, from a 50 mV step of out1 at 0.4 V and at vdd - 0.4 V | at least 100 V | V | 454.2 to 1409 | 255 (ss_hot output_high=1 range=1) | 452.8 to 1401 | 254.8 (ss_hot output_high=1 range=1) |  |  |
+| supply_ripple: Peak out1 current change per volt of supply ripple from 10 kHz to 1 MHz, over its DC current, outputs held at 0.4 V or vdd - 0.4 V | at most 10 %/V | %/V | 4.631 to 5.689 | 8.188 (ss_cold output_high=0 range=0) | 7.637 to 8.861 | 13.15 (ff_cold output_high=0 range=0) (missed) | 7.651 to 8.894 | 13.2 (ff_cold output_high=0 range=0) (missed) |
+| supply_step: Time for every output to settle within 1% after a 10 ns supply step from 1.98 V to 1.62 V and after the step back | at most 2 us | us | 0.4525 to 0.5174 | 0.9522 (ss_cold output_high=1 range=0) | 1.097 to 1.209 | 1.926 (ff_cold output_high=1 range=0) |  |  |
+| powerdown_current: Supply current with enable low, outputs into replica tails, logic leakage included | at most 2000 nA | nA | 3.368 to 3.376 | 127.6 (ff_hot range=1) | 4.326 to 4.341 | 129.2 (ff_hot range=1) | 4.326 to 4.342 | 129.2 (ff_hot range=0) |
+| powerdown_current_typical: Supply current with enable low at the typical corner | at most 20 nA, tt only | nA | 3.368 to 3.376 |  | 4.326 to 4.341 |  | 4.326 to 4.342 |  |
+| powerdown_ramp_current: Supply current after a supply ramp with enable held low, so the IP stays off through power-up | at most 2000 nA | nA | 0.5504 to 1.099 | 124.9 (ff_hot range=0) | 1.135 to 2.098 | 130.5 (ff_hot range=0) |  |  |
+| powerdown_ramp_current_typical: Supply current after a supply ramp with enable held low, at the typical corner | at most 20 nA, tt only | nA | 0.5504 to 1.099 |  | 1.135 to 2.098 |  |  |  |
+| powerdown_output: Each output current with enable low, after the ramp and after enable falls | at most 20 nA | nA | 0.01629 to 0.3827 | 1.157 (ss_hot range=1) | 0.1386 to 0.5705 | 0.9233 (ff_cold range=0) |  |  |
+| powerdown_off_time: Time from enable falling until every output is under 1% of its value before the edge | at most 2 us | us | 0.072 to 0.0816 | 0.1115 (ss_cold range=0) | 0.0916 to 0.1201 | 0.1742 (ss_cold range=0) |  |  |
+| powerdown_wake: Time from enable rising until every output stays within 1% of its final value, after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | us | 4.308 to 5.706 | 9.111 (ff_hot range=0) | 3.367 to 5.78 | 9.038 (ff_hot range=0) | 3.961 to 5.78 | 9.044 (ff_hot range=0) |
+| powerdown_lock: Final output current over its nominal value after each wake, so no zero-current lock | at least 0.25 |  | 1 | 0.6004 (ff_cold range=0) | 1.002 | 0.6008 (ff_cold range=0) |  |  |
+| startup_time_code3: Start-up time at slope code 3, where the outputs also wait for vbt | at most 20 us | us | 0 to 5.439 | 7.619 (ss_cold code=3 ramp_us=1 range=0) | 0 to 5.804 | 8.133 (ss_cold code=3 ramp_us=1 range=0) |  |  |
+| startup_lock_code3: Final output current over its nominal value after start-up at slope code 3 | at least 0.25 |  | 1.154 | 1.083 (ff_cold code=3 ramp_us=1 range=0) | 1.156 | 1.083 (ff_cold code=3 ramp_us=1 range=0) |  |  |
+| powerdown_current_code3: Supply current with enable low at slope code 3, both code pins high | at most 2000 nA | nA | 3.375 to 3.382 | 127.6 (ff_hot code=3 range=1) | 4.332 to 4.348 | 129.2 (ff_hot code=3 range=1) |  |  |
+| powerdown_wake_code3: Wake-up time at slope code 3 after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 20 us | us | 3.092 to 5.512 | 8.566 (ff_hot code=3 range=0) | 3.577 to 5.792 | 8.485 (ff_hot code=3 range=0) |  |  |
+| powerdown_lock_code3: Final output current over its nominal value after each wake at slope code 3 | at least 0.25 |  | 1.154 | 1.083 (ff_cold code=3 range=0) | 1.156 | 1.083 (ff_cold code=3 range=0) |  |  |
+| startup_peak: Largest output current over its final value from the supply crossing 1.62 V until the end of the run | at most 1.5 |  | 1.001 to 1.043 | 1.043 (tt ramp_us=1 range=1) | 1.002 to 1.044 | 1.044 (tt ramp_us=1 range=1) | 1.002 to 1.044 | 1.044 (tt ramp_us=1 range=1) |
+| startup_peak_code3: Largest output current over its final value after start-up at slope code 3 | at most 1.5 |  | 1 to 1.004 | 1.008 (ss_hot code=3 ramp_us=1 range=1) | 1.001 to 1.003 | 1.006 (ss_hot code=3 ramp_us=1 range=1) |  |  |
+| zero_state_peak: Largest output current over its final value after the release from the zero-current state | at most 1.5 |  | 1.093 to 1.122 | 1.19 (ff_cold range=1) | 1.115 to 1.15 | 1.231 (ff_cold range=1) |  |  |
+| powerdown_peak: Largest output current over its final value after each wake: after the ramp with enable low, after enable low and after low pulses of 100 ns, 20 ns and 1 us | at most 1.5 |  | 1 to 1.048 | 1.109 (ff_cold range=1) | 1 to 1.054 | 1.213 (ff_cold range=1) | 1 to 1.054 | 1.213 (ff_cold range=1) |
+| powerdown_peak_code3: Largest output current over its final value after each wake at slope code 3 | at most 1.5 |  | 1 to 1.007 | 1.016 (ss_cold code=3 range=1) | 1 to 1.011 | 1.47 (ss_cold code=3 range=1) |  |  |
+| powerdown_current_code3_typical: Supply current with enable low at slope code 3 at the typical corner; at range 1 every pin but enable is held high | at most 20 nA, tt only | nA | 3.375 to 3.382 |  | 4.332 to 4.348 |  |  |  |
+| slope_flat_typical: Code 2: largest change of out1 from its 27 C value over -40 C to 125 C, at the typical corner | at least -3 %, at most 3 %, tt only | % | -1.332 |  | -1.347 |  |  |  |
+| slope_flat: Code 2: largest change of out1 from its 27 C value over -40 C to 125 C | at least -6 %, at most 6 % | % | -1.332 | -5.046 (ff_cold) | -1.347 | -5.044 (ff_cold) |  |  |
+| slope_step: Least fall of the temperature slope of out1 from each code to the next | at least 1000 ppm/K | ppm/K | 1506 | 1377 (ff_cold) | 1505 | 1376 (ff_cold) |  |  |
+| slope_code0: Temperature slope of out1 at code 0, the constant-gm current | reported (stretch) | ppm/K | 3399 | 3040 to 3955 | 3394 | 3038 to 3947 |  |  |
+| slope_ref_phase_margin: Phase margin of slope_ref's loop, vbt loaded by the three vbt units of cascode_bias | at least 60 deg | deg | 74.48 | 72.24 (ss_hot) | 72.88 | 70.85 (ss_hot) |  |  |
+| code_settling: Time for every output to settle within 1% after slope code 0 to 3 and back | at most 5 us | us | 0.5522 to 0.7611 | 1.442 (ff_cold range=0) | 0.2648 to 0.8263 | 1.359 (ff_cold range=0) |  |  |
+| model_slope_agreement: Model against transistors on out1 at every slope code at -40 C, 27 C and 125 C, the largest disagreement | at least -3 %, at most 3 % | % | -0.2759 | -0.417 (ff_hot) | -0.4382 | -0.5758 (ss_hot) |  |  |
+| brownout_recovery: Time from the supply's return to vdd after a 5 us dip to 0 V, 0.6 V or 1.0 V until every output stays within 1% of its current before the dip | at most 20 us | us | 0.2304 to 9.281 | 17.29 (ss_cold range=0) | 0.3721 to 9.003 | 16.13 (ss_cold range=0) |  |  |
+| brownout_final: Output current at the end of each recovery window over its current before the dip | at least 0.99, at most 1.01 |  | 1 | 1 (tt range=0) | 1 | 1 (tt range=0) |  |  |
+| brownout_peak: Largest output current from the start of the supply's rise out of each dip to the end of its recovery window, over its current before the dip | at most 1.5 |  | 1 to 1.005 | 1.176 (ff_cold range=1) | 1 to 1.036 | 1.262 (ff_cold range=1) |  |  |
+| pins_open_current: Supply current after a supply ramp with every pin left open and 10 nA of leakage towards vdd on each, so the IP stays off | at most 2000 nA | nA | 1.21 | 125.2 (ff_hot) | 2.386 | 130.8 (ff_hot) |  |  |
+| pins_open_current_typical: Supply current with every pin left open at the typical corner | at most 20 nA, tt only | nA | 1.21 |  | 2.386 |  |  |  |
+| pins_enable_crossings: Crossings of mid-rail by enable_on while enable rises from 0 V to vdd over 1 ms with 10 ohm under the IP's vss, so a slow edge wakes the IP once | at least 1, at most 1 |  | 1 | 1 (tt) | 1 | 1 (tt) |  |  |
+| pins_peak: Largest output current over its final value from the wake on the slow enable edge to the end of the ramp | at most 1.5 |  | 1.036 | 1.036 (tt) | 1.04 | 1.04 (tt) |  |  |
+| area: Area of the whole ip's bounding box | at most 120000 um2 | um2 |  |  |  |  |  | 1.377e+05 (the bounding box of cgm_bias) (missed) |
 
 <!-- end of results -->
 
-supply_ripple, a row of the project's own, misses with every leaf drawn: 13.15 %/V at worst (ff_cold, out1 at 0.4 V, range 0) and 13.00 %/V at ss_cold, every case at those two corners over 10 %/V, while tt reads at most 8.86 %/V. The schematic leaves missed it at ss_cold by 0.15 %/V. Near the core loop's crossover vbp lags vdd, the copies into cascode_bias's NMOS diode carry that lag, and the drawn diode side adds its own coupling to the nets that follow vdd; the layout attempts, which took the figure from 15.26 %/V down, are in doc/design_notes.md (sixth cut), and the row stands in signoff/pending. The whole IP extracted flat gives the same picture (13.20 %/V at ff_cold) and misses its area row, 137,660 um2 against 120,000 um2, also in signoff/pending. The noise figure includes the thermal noise of the core resistor.
+supply_ripple, a row of the project's own, misses with every leaf drawn: 13.15 %/V at worst (ff_cold, out1 at 0.4 V, range 0) and 13.00 %/V at ss_cold, every case at those two corners over 10 %/V, while tt reads at most 8.86 %/V. On the schematic leaves it reads at most 8.19 %/V (ss_cold), so the miss comes from the drawn layout. Near the core loop's crossover vbp lags vdd, the copies into cascode_bias's NMOS diode carry that lag, and the drawn diode side adds its own coupling to the nets that follow vdd; the layout attempts, which took the figure from 15.26 %/V down, are in doc/design_notes.md (sixth cut), and the row stands in signoff/pending. The whole IP extracted flat gives the same picture (13.20 %/V at ff_cold) and misses its area row, 137,660 um2 against 120,000 um2, also in signoff/pending. The noise figure includes the thermal noise of the core resistor.
 
 No output passes 1.5 times its final current at start-up, on the release from the zero-current state, on any wake, after a brown-out or on a 1 ms enable ramp, but the drawn leaves brought the wake at code 3 to 1.47 times (ss_cold, range 1, 1.12 times with the core alone drawn). The drawn leaves also moved range_settling to 1.93 us at ss_cold (1.77 us) and supply_step to 1.93 us at ff_cold (1.39 us), both against 2 us; their causes have not been analysed. The longest recovery is from a 5 us dip of the supply to 0.6 V at ss_cold, 16.13 us against 20 us, because that dip leaves vbn above the start-up's trip and the core comes back through the amplifier alone. For the same reason a 100 ns enable pulse at the hot corners wakes in up to 9.04 us.
 

@@ -355,7 +355,7 @@ The first top cell ran its tracks over the substrate, and the wiring between the
 
 ### Supply ripple with every leaf extracted
 
-With every leaf drawn, supply_ripple reads 11.43 to 13.00 %/V at ss_cold and 10.14 to 13.15 %/V at ff_cold (the CI run at a9bbb0d) against the schematic leaves' 10.15 at ss_cold and the row's 10. Node probes at the ss_cold peak (about 355 kHz, out1 at 0.4 V, range 0, the whole ip extracted) show vbp lagging vdd by 6.4 mV/V, gn moving 5.0 mV/V and vpm lagging 6.3 mV/V: the copies into cascode_bias's diode carry vbp's lag, and the drawn diode side adds its own coupling. Capacitance from vbp to vdd does not cure it: 3.2, 6.4 and 12.8 pF more in a copy of the deck gave 14.18, 13.86 and 13.35 %/V at the peak against 14.58, and raised the 1 MHz value. vpm to vss -30 fF gave 14.12 %/V and vbp to vss -30 fF 14.31 %/V (bank's copy of the deck). The layout attempts are in the two entries above and in "The top cell's channel and vbp". The row stands in signoff/pending with these figures; a fix needs the circuit (the lag of vbp near the loop's crossover and the diode side's sensitivity), which this cut did not change.
+With every leaf drawn, supply_ripple reads 11.43 to 13.00 %/V at ss_cold and 10.14 to 13.15 %/V at ff_cold (the CI run at a9bbb0d) against the row's 10; this cut's schematic leaves read at most 8.19 %/V at ss_cold (`signoff sim ... --schematic --samples 0` on the design of a9bbb0d), against 10.15 for the fifth cut's. Node probes at the ss_cold peak (about 355 kHz, out1 at 0.4 V, range 0, the whole ip extracted) show vbp lagging vdd by 6.4 mV/V, gn moving 5.0 mV/V and vpm lagging 6.3 mV/V: the copies into cascode_bias's diode carry vbp's lag, and the drawn diode side adds its own coupling. Capacitance from vbp to vdd does not cure it: 3.2, 6.4 and 12.8 pF more in a copy of the deck gave 14.18, 13.86 and 13.35 %/V at the peak against 14.58, and raised the 1 MHz value. vpm to vss -30 fF gave 14.12 %/V and vbp to vss -30 fF 14.31 %/V (bank's copy of the deck). The layout attempts are in the two entries above and in "The top cell's channel and vbp". The row stands in signoff/pending with these figures; a fix needs the circuit (the lag of vbp near the loop's crossover and the diode side's sensitivity), which this cut did not change.
 
 ### Area of the whole IP
 
