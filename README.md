@@ -118,7 +118,7 @@ The same CI run signs off the other configurations. signoff/cgm_bias_cases.toml 
 
 The seven faults are caught in the same run: the start-up pull-down's gate on vss fails zero_state_lock, MSU3 back at W = 1, L = 1 without its limiting resistor fails zero_state_peak (12.3 times at ff_cold, range 1), two of the four M2 copies left out (K = 2) fail model_agreement, the start-up's enable switch gated by enable_off fails powerdown_current, mix and mix_n swapped at every steering switch of cascode_bias (in the schematic and the layout alike) fail slope_step (-1887 ppm/K at ss_cold), the amplifier's inputs crossed in the core's layout fail LVS of cgm_core, and the drains of one slice of out1 and one of out2 swapped in the bank's layout fail LVS of output_bank.
 
-The ten crossings of the specification's ranges outside the locked corners are in doc/crossings.md, and 300-sample mismatch runs in doc/design_notes.md.
+The ten crossings of the specification's ranges outside the locked corners are in doc/crossings.md, which is still from commit 12bdf99 (core alone drawn): its rerun with every leaf drawn was stopped unfinished, and its finished runs show range_settling at 2.03 us against 2 us at sf_cold_low and sf_cold_high, listed in signoff/pending. 300-sample mismatch runs are in doc/design_notes.md.
 
 ## Model
 
@@ -154,12 +154,12 @@ slope1 and slope0 set the code 2 slope1 + slope0. mode_driver decodes it into th
 
 | Code | slope1 | slope0 | out1 at 27 C, tt | Slope of out1, tt |
 |---|---|---|---|---|
-| 0 | low | low | 20.03 uA | +3394 ppm/K |
-| 1 | low | high | 21.05 uA | +1575 ppm/K |
-| 2 | high | low | 22.07 uA | -76 ppm/K |
-| 3 | high | high | 23.08 uA | -1582 ppm/K |
+| 0 | low | low | 20.04 uA | +3394 ppm/K |
+| 1 | low | high | 21.06 uA | +1572 ppm/K |
+| 2 | high | low | 22.09 uA | -80 ppm/K |
+| 3 | high | high | 23.12 uA | -1586 ppm/K |
 
-The slope is the end-to-end change from -40 C to 125 C over the 27 C current, out1 held at 0.4 V in range 0, from the slope bench of the schematic-leaf run named under Results (core extracted). The 80 uA range scales every entry by four.
+The slope is the end-to-end change from -40 C to 125 C over the 27 C current, out1 held at 0.4 V in range 0, from the slope bench of the CI run named under Results (every leaf extracted). The 80 uA range scales every entry by four.
 
 cgm_bias joins vbp_loop to vbp, vbt_loop to vbt, vdd_startup to vdd and vss_startup to vss; the start-up's own rails are ports so that its current reads apart on the extracted core. The reasons for the sizes are written beside each device in the schematics. doc/design_review.rst holds the review of the plan and the changes that simulation forced, and doc/design_notes.md the failures met on the way.
 

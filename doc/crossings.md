@@ -1,5 +1,7 @@
 # Crossings of the specification's ranges
 
+This page is from commit 12bdf99, when only the core was drawn. A rerun with every leaf drawn and extracted (`make crossings JOBS=3` at commit a9bbb0d) was stopped unfinished, so no new report was written. Its finished runs, read from their run folders, show two misses: range_settling, a locked row, reads 2.03 us against 2 us at sf_cold_low and sf_cold_high (out1 at vdd - 0.4 V), and supply_ripple 15.39 %/V at sf_cold_low; both stand in signoff/pending.
+
 The five locked corners leave out crossings that the specification's ranges allow. Every bench of signoff/cgm_bias.toml except mismatch and model was run once at ten more corners, outside CI, by `make crossings`, with the core extracted from layout/cgm_core.tcl and the other blocks from their schematics. crossings/crossings.toml holds the corners:
 
 | Corner | Process | Supply | Temperature | Resistor and capacitor |
