@@ -360,3 +360,7 @@ With every leaf drawn, supply_ripple reads 11.43 to 13.00 %/V at ss_cold and 10.
 ### Area of the whole IP
 
 The leaves add up to about 112,000 um2 (cgm_core 36,224, cascode_bias 39,852, the bank 23,844, slope_ref 11,349, mode_driver 2,686), and the top cell places them in two columns either side of a channel of tracks, the core and mode_driver flipped so that their trunks face it. The right column (slope_ref, cascode_bias, the bank) is the taller one and sets the height. Attempts: the first placement, with cascode_bias at 47,017 um2 and the pins on channel tracks, gave 157,110 um2; pins led straight from the bank's and mode_driver's trunks to the edges and narrower supply tracks gave 150,360 um2; cascode_bias's compact redraw (36,921 um2) gave 132,470 um2, and the wider reference slice 137,660 um2 against the row's 120,000. Putting slope_ref or the bank in the left column makes it wider than the core and the whole larger (about 147,000 um2 by estimate). cascode_bias's gate area alone is about 20,200 um2 (sinks 8,192, copies 4,480, vpc's capacitor 4,440, dummies about 2,300), which leaves little of its 22,000 um2 budget for rings, buses and its 24 switches. The row stands in signoff/pending.
+
+### Range settling with every leaf drawn
+
+range_settling, a locked row, reads 1.93 us at ss_cold with every leaf extracted (the CI run at a9bbb0d) against 1.77 us with the core alone drawn, and the finished runs of the stopped `make crossings` at a9bbb0d read 2.03 us at sf_cold_low and sf_cold_high with out1 at vdd - 0.4 V, against 2 us (1.88 us there at 12bdf99). The crossings are outside CI. The drawn cascode_bias and bank carry more capacitance on vpm and vpc than the estimates did, which is the likely cause, but it has not been analysed and no attempt has been made yet; the miss stands in signoff/pending (range_settling_crossings).
