@@ -327,7 +327,7 @@ Every femtofarad from a net that follows vdd (vdd and the n-wells, vbp, vbt, vpm
 
 | Layout | Area | Diode side to vdd side | supply_ripple tt | ss_cold |
 |---|---|---|---|---|
-| first drawing, MIM replaced by the MOS capacitor, buses ending at their last device (56a5e0a) | 47,017 um2 | 124 fF | 8.88 to 9.74 %/V | 13.02 to 14.01 %/V |
+| first drawing, MIM replaced by the MOS capacitor, buses ending at their last device (56a5e0a) | 47,017 um2 | 124 fF | 8.88 to 9.74 %/V | 13.02 to 14.27 %/V (two runs) |
 | copies' drain m1 cut to the middle quarter of the strip (45c645b) | 47,017 um2 | 112 fF | | 13.04 to 13.84 %/V |
 | copies' drains led up out of the ring to their own levels, no drain bus over an n-well (0971b61) | 48,300 um2 | 74 fF | 7.86 to 8.61 %/V | 11.76 to 12.56 %/V |
 | compact redraw: sinks as shared-diffusion rows, capacitor under the trunk strip (0a8ad68), every leaf extracted | 36,960 um2 | 181 fF | 8.05 to 10.48 %/V | 12.03 to 15.26 %/V |
