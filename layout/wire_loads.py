@@ -44,39 +44,40 @@ def joined_lines(path):
     return lines
 
 
-def subcircuit(path, name):
-    """Ports and wiring capacitors (C lines) of one subcircuit."""
-    ports, caps, inside = None, defaultdict(float), False
+def body(path, name):
+    """Ports and the split lines of one subcircuit, between its .subckt and .ends lines."""
+    ports, lines, inside = None, [], False
     for line in joined_lines(path):
         words = line.split()
         if not words:
             continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+        if words[0].lower() == ".subckt" and words[1:2] == [name]:
             ports, inside = words[2:], True
         elif inside and words[0].lower() == ".ends":
             break
-        elif inside and words[0][0] in "cC" and len(words) >= 4:
+        elif inside:
+            lines.append(words)
+    if ports is None:
+        raise LoadError(f"{path}: no subcircuit {name}")
+    return ports, lines
+
+
+def subcircuit(path, name):
+    """Ports and wiring capacitors (C lines) of one subcircuit."""
+    ports, lines = body(path, name)
+    caps = defaultdict(float)
+    for words in lines:
+        if words[0][0] in "cC" and len(words) >= 4:
             pair = frozenset((words[1], words[2]))
             if len(pair) == 2:
                 caps[pair] += value_of(words[3])
-    if ports is None:
-        raise LoadError(f"{path}: no subcircuit {name}")
     return ports, caps
 
 
 def instances(path, name):
     """Instance name, cell and nets of every leaf in the level's subcircuit."""
-    placed, inside = [], False
-    for line in joined_lines(path):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and words[1] == name:
-            inside = True
-        elif inside and words[0].lower() == ".ends":
-            break
-        elif inside and words[0][0] in "xX" and words[-1] != WIRING:
-            placed.append((words[0], words[-1], words[1:-1]))
+    _, lines = body(path, name)
+    placed = [(words[0], words[-1], words[1:-1]) for words in lines if words[0][0] in "xX" and words[-1] != WIRING]
     if not placed:
         raise LoadError(f"{path}: no instances in {name}")
     return placed
