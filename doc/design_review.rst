@@ -388,3 +388,8 @@ The sixth cut draws cascode_bias, slope_ref, the output bank (its 16 slices and 
      - breaks supply_ripple at ss_cold and ff_cold
      - None in this cut. Layout attempts on cascode_bias, the bank and the top cell took it from 15.26 to 13.00 %/V and brought tt back under the row, and more capacitance from vbp to vdd did not help (doc/design_notes.md). A fix needs the circuit.
      - signoff/pending: cgm_bias:spec:supply_ripple and cgm_bias_top:spec:supply_ripple.
+   * - D29
+     - The slope_loop bench's meter puts a fourth unit gate directly on vbt, which the IP lacks, so slope_ref's margins read high, most at sf_cold_low.
+     - overstates slope_ref_phase_margin
+     - None yet; the bench is unchanged.
+     - signoff/pending: slope_ref_margin_crossings.

@@ -118,7 +118,7 @@ The same CI run signs off the other configurations. signoff/cgm_bias_cases.toml 
 
 The seven faults are caught in the same run: the start-up pull-down's gate on vss fails zero_state_lock, MSU3 back at W = 1, L = 1 without its limiting resistor fails zero_state_peak (12.3 times at ff_cold, range 1), two of the four M2 copies left out (K = 2) fail model_agreement, the start-up's enable switch gated by enable_off fails powerdown_current, mix and mix_n swapped at every steering switch of cascode_bias (in the schematic and the layout alike) fail slope_step (-1887 ppm/K at ss_cold), the amplifier's inputs crossed in the core's layout fail LVS of cgm_core, and the drains of one slice of out1 and one of out2 swapped in the bank's layout fail LVS of output_bank.
 
-The ten crossings of the specification's ranges outside the locked corners are in doc/crossings.md, which is still from commit 12bdf99 (core alone drawn): its rerun with every leaf drawn was stopped unfinished, and its finished runs with a separate run of the remaining benches (commit a9bbb0d) show four misses outside CI: range_settling at 2.03 us against 2 us at sf_cold_low and sf_cold_high, slope_ref_phase_margin at 55.8 deg at sf_cold_low, brownout_recovery at 27.97 us at sf_cold_low, and the wake after the 100 ns pulse at ss_cold_res_low, which does not settle at code 0 and takes 21.61 us at code 3. They are listed in signoff/pending and not yet analysed. 300-sample mismatch runs are in doc/design_notes.md.
+The ten crossings of the specification's ranges outside the locked corners are in doc/crossings.md, which is still from commit 12bdf99 (core alone drawn): its rerun with every leaf drawn was stopped unfinished, and its finished runs with a separate run of the remaining benches (commit a9bbb0d) show four misses outside CI: range_settling at 2.03 us against 2 us at sf_cold_low and sf_cold_high, slope_ref_phase_margin at sf_cold_low, brownout_recovery at 27.97 us at sf_cold_low, and the wake after the 100 ns pulse at ss_cold_res_low, which does not settle at code 0 and takes 21.61 us at code 3. The slope_loop bench, which gives slope_ref_phase_margin, hangs a meter on vbt whose unit gate the IP does not have, so its margins read high, most at sf_cold_low, and that miss has no figure with vbt loaded as in the IP. They are listed in signoff/pending and not yet analysed. 300-sample mismatch runs are in doc/design_notes.md.
 
 ## Model
 

@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-This page is from commit 12bdf99, when only the core was drawn. A rerun with every leaf drawn and extracted (`make crossings JOBS=3` at commit a9bbb0d) was stopped unfinished, so no new report was written. Its finished runs, read from their run folders, and a separate `signoff sim crossings/crossings.toml brownout pins slope slope_loop code_step powerdown --corner <the ten> --samples 0 -j 8` at the same design show these misses: range_settling, a locked row, 2.03 us against 2 us at sf_cold_low and sf_cold_high (out1 at vdd - 0.4 V); supply_ripple 15.39 %/V at sf_cold_low; slope_ref_phase_margin 55.8 deg at sf_cold_low; brownout_recovery 27.97 us at sf_cold_low, range 0; and the wake after the 100 ns enable pulse at ss_cold_res_low, which does not settle within its window at code 0 and takes 21.61 us at code 3. They stand in signoff/pending and have not been analysed.
+This page is from commit 12bdf99, when only the core was drawn. A rerun with every leaf drawn and extracted (`make crossings JOBS=3` at commit a9bbb0d) was stopped unfinished, so no new report was written. Its finished runs, read from their run folders, and a separate `signoff sim crossings/crossings.toml brownout pins slope slope_loop code_step powerdown --corner <the ten> --samples 0 -j 8` at the same design show these misses: range_settling, a locked row, 2.03 us against 2 us at sf_cold_low and sf_cold_high (out1 at vdd - 0.4 V); supply_ripple 15.39 %/V at sf_cold_low; slope_ref_phase_margin at sf_cold_low, with no figure, because the slope_loop bench hangs a meter on vbt whose unit gate the IP does not have, so its margins read high, most at sf_cold_low, and so does the slope_ref_phase_margin figure in the table below; brownout_recovery 27.97 us at sf_cold_low, range 0; and the wake after the 100 ns enable pulse at ss_cold_res_low, which does not settle within its window at code 0 and takes 21.61 us at code 3. They stand in signoff/pending and have not been analysed.
 
 The five locked corners leave out crossings that the specification's ranges allow. Every bench of signoff/cgm_bias.toml except mismatch and model was run once at ten more corners, outside CI, by `make crossings`, with the core extracted from layout/cgm_core.tcl and the other blocks from their schematics. crossings/crossings.toml holds the corners:
 

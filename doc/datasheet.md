@@ -148,6 +148,8 @@ Minimum, typical (median at tt) and maximum over the five locked corners and eve
 
 <!-- end of characteristics -->
 
+Each figure of the mismatch row is the sigma of 30 seeded samples at one corner and case, the locked row's sample count, and a sigma from 30 samples is loose: for normally distributed pairs the circuit's sigma lies between 0.80 and 1.34 times such a figure with 95 % confidence (chi-square with 29 degrees of freedom).
+
 The rows come from signoff/cgm_bias.toml (the specification's rows and the project's own, every leaf extracted), signoff/cgm_bias_cases.toml (ff, 125 C, 1.98 V with either resistor corner), signoff/cgm_bias_top.toml (the whole IP extracted flat, the rows that need only its pins, and its area), and the configurations of the drawn blocks alone: cgm_core (its loop's phase margin), cascode_bias (the levels of vpm and vpc below vdd), slope_ref (its loop's phase margin), output_bank (the outputs' pair mismatch on the bank alone) and mode_driver (enable's hysteresis). The rows named model.* are figures that the model bench prints beside its rows: the output current and gm*R of the whole circuit into replica tails, and the model's prediction of each. The model is described in README.md and its long record over temperature is in doc/model_sweep.md. supply_ripple misses at ss_cold and ff_cold and the whole IP's area misses its row; both stand in signoff/pending (Known limitations).
 
 The slope rows judge out1 at -40 C, 27 C and 125 C at each corner's process, supply and passives (one deck that reruns its transient at each temperature). The code 3 rows of start-up and power-down hold the limits of code 0.
@@ -215,7 +217,7 @@ Every binding row of the specification is met at the five locked corners with ev
 
 - supply_ripple, a row of the project's own, misses with every block drawn: at worst 13.15 %/V against 10 at ff_cold and 13.00 %/V at ss_cold, out1 held at 0.4 V in range 0, and every case at those two corners is over 10 %/V, while tt reads at most 8.86 %/V (the CI run named above; the whole IP extracted flat gives 13.20 %/V at ff_cold). Near the core loop's crossover vbp lags vdd, the copies into the cascode bias generator's NMOS diode carry that lag, and the drawn diode side adds its coupling to the nets that follow vdd. The schematic blocks read at most 8.19 %/V (ss_cold, the schematic run of README.md's results), so the miss comes from the drawn layout. Above 1 MHz the response rises further, because the bench holds out1 at a fixed voltage while vdd ripples and the output's capacitance to vdd carries the difference.
 - The whole IP is 137,660 um2 against the project's area row of 120,000 um2 (aim 100,000). The cascode bias generator alone takes 39,852 um2, most of it the sinks' and copies' gate area and vpc's 33 pF MOS capacitor.
-- Outside the locked corners, at the crossings of doc/crossings.md (runs at commit a9bbb0d, not yet analysed): range_settling reads 2.03 us against 2 us at sf_cold_low and sf_cold_high with out1 at vdd - 0.4 V, slope_ref's phase margin 55.8 degrees at sf_cold_low, the recovery from the 0.6 V brown-out 27.97 us at sf_cold_low, and the wake after a 100 ns enable pulse at ss_cold_res_low (ss, -40 C, passives low) does not settle at code 0 and takes 21.61 us at code 3.
+- Outside the locked corners, at the crossings of doc/crossings.md (runs at commit a9bbb0d, not yet analysed): range_settling reads 2.03 us against 2 us at sf_cold_low and sf_cold_high with out1 at vdd - 0.4 V, slope_ref's phase margin misses its 60 degree row at sf_cold_low, the recovery from the 0.6 V brown-out takes 27.97 us at sf_cold_low, and the wake after a 100 ns enable pulse at ss_cold_res_low (ss, -40 C, passives low) does not settle at code 0 and takes 21.61 us at code 3. The slope_loop bench, which gives slope_ref's phase margin, hangs a meter on vbt whose unit gate the IP does not have, so its margins read high, most at sf_cold_low, and there is no figure there with vbt loaded as in the IP.
 - The drawn blocks took three rows close to their limits at one corner each: range_settling 1.93 us at ss_cold (1.77 us with the core alone drawn), supply_step 1.93 us at ff_cold (1.39 us) and the wake's peak at code 3 1.47 times at ss_cold, range 1 (1.12 times), against 2 us, 2 us and 1.5 times. The causes have not been analysed.
 - The curves under Curves come from runs of the fifth cut at commit d90c7e7, with the core drawn and the other blocks from their schematics, and have not been redrawn with every block extracted.
 - A range change kicks the outputs for some tens of nanoseconds. In the `make plots` runs named under Curves (outputs at 0.4 V, extracted core) the highest current after a step is up to 1.26 times the final value (ff_hot) and the lowest after a step down 0.61 times it (ff_cold). vpc moves up to 166 mV on a range change (ss_hot), against 96 mV before vpc's capacitor was put behind its power-down switch, whose 1.5 kOhm delays the capacitor's hold. No row bounds either, and every output settles within 1% in under 2 us.
