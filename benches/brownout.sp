@@ -69,12 +69,16 @@ cwire4 out4 0 100f
 .csparam low2 = {low2}
 .csparam low3 = {low3}
 
+* the step grows to 50 ns where the circuit is quiet (tran's fourth argument), and trtol 0.3
+* against ngspice's default 7 holds its truncation error through edges, wakes and peaks
+* (doc/design_notes.md, CI time)
+.option trtol=0.3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vload1) i(vload2) i(vload3) i(vload4)
-tran 10n $&stop
+tran 10n $&stop 0 50n
 let nominal_ua = nominal * 1e6
 echo "nominal_ua = $&nominal_ua"
 

@@ -22,12 +22,16 @@ vout4 out4 0 0.4
 renable vdd enable 1k
 xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 
+* the step grows to 50 ns where the circuit is quiet (tran's fourth argument), and trtol 0.3
+* against ngspice's default 7 holds its truncation error through edges, wakes and peaks
+* (doc/design_notes.md, CI time)
+.option trtol=0.3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vout1) i(vout2) i(vout3) i(vout4)
-tran 5n 64u
+tran 5n 64u 0 50n
 echo "step_up_us = 40"
 echo "step_down_us = 52"
 let i_out1 = i(vout1)

@@ -48,7 +48,9 @@ xresistor rtop 0 0 sky130_fd_pr__res_high_po_1p41 L=50.8 mult=1 m=1
 .control
 set num_threads=1
 save v(out1) v(replica) v(rtop) i(vout1) v(typical) v(deltanode)
-tran 20n 40u
+* the step grows to 200 ns (tran's fourth argument): the figures are averages over settled
+* windows, and they match a run at the print step (doc/design_notes.md, CI time)
+tran 20n 40u 0 200n
 meas tran current avg i(vout1) from=30u to=39u
 meas tran vminus avg v(replica) from=31u to=34.5u
 meas tran vplus avg v(replica) from=36u to=39u

@@ -30,7 +30,9 @@ xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 .control
 set num_threads=1
 save v(vdd) v(out1) i(vout1) i(vout2) i(vout3) i(vout4)
-tran 20n 90u
+* the step grows to 200 ns (tran's fourth argument): the figures are averages over settled
+* windows, and they match a run at the print step (doc/design_notes.md, CI time)
+tran 20n 90u 0 200n
 
 meas tran low1 avg i(vout1) from=40u to=44u
 meas tran low2 avg i(vout2) from=40u to=44u

@@ -48,7 +48,9 @@ cwire4 load4 0 100f
 .control
 set num_threads=1
 save i(vout1) i(vout2) i(vout3) i(vout4) i(vload1) i(vload2) i(vload3) i(vload4)
-tran 20n 90u
+* the step grows to 200 ns (tran's fourth argument): the figures are averages over settled
+* windows, and they match a run at the print step (doc/design_notes.md, CI time)
+tran 20n 90u 0 200n
 meas tran held_low1 avg i(vout1) from=50u to=54u
 meas tran held_high1 avg i(vout1) from=85u to=89u
 meas tran held_low2 avg i(vout2) from=50u to=54u

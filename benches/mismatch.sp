@@ -25,7 +25,9 @@ xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 .control
 set num_threads=1
 save i(vout1) i(vout2)
-tran 20n 40u
+* the step grows to 200 ns (tran's fourth argument): the figures are averages over settled
+* windows, and they match a run at the print step (doc/design_notes.md, CI time)
+tran 20n 40u 0 200n
 meas tran current1 avg i(vout1) from=35u to=39u
 meas tran current2 avg i(vout2) from=35u to=39u
 let error = (current1 - current2) / ((current1 + current2) / 2) * 100

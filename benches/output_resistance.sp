@@ -29,7 +29,9 @@ xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 set num_threads=1
 set numdgt=8
 save v(out1) i(vout1)
-tran 20n 50u
+* the step grows to 200 ns (tran's fourth argument): the figures are averages over settled
+* windows, and they match a run at the print step (doc/design_notes.md, CI time)
+tran 20n 50u 0 200n
 meas tran hold_current avg i(vout1) from=25u to=29u
 meas tran hold_voltage avg v(out1) from=25u to=29u
 meas tran step_current avg i(vout1) from=45u to=49u

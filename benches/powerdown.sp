@@ -50,12 +50,16 @@ cwire4 out4 0 100f
 
 vnominal nominal_node 0 {nominal}
 
+* the step grows to 50 ns where the circuit is quiet (tran's fourth argument), and trtol 0.3
+* against ngspice's default 7 holds its truncation error through edges, wakes and peaks
+* (doc/design_notes.md, CI time)
+.option trtol=0.3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vsup) i(vload1) i(vload2) i(vload3) i(vload4) v(nominal_node)
-tran 10n 196u
+tran 10n 196u 0 50n
 meas tran nominal find v(nominal_node) at=0
 let nominal_ua = nominal * 1e6
 echo "nominal_ua = $&nominal_ua"

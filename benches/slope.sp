@@ -26,9 +26,11 @@ xdut vdd vss enable range slope1 slope0 out1 out2 out3 out4 cgm_bias
 .control
 set num_threads=1
 save i(vout1)
+* the step grows to 200 ns (tran's fourth argument): the figures are averages over settled
+* windows, and they match a run at the print step (doc/design_notes.md, CI time)
 foreach temperature -40 27 125
   option temp=$temperature
-  tran 20n 100u
+  tran 20n 100u 0 200n
   echo "slope_temp_c = $temperature"
   meas tran code0 avg i(vout1) from=35u to=39u
   meas tran code1 avg i(vout1) from=55u to=59u

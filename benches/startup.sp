@@ -56,11 +56,15 @@ cwire4 out4 0 100f
 vnominal nominal_node 0 {nominal}
 vtref tref_node 0 {t_ref}
 
+* the step grows to 50 ns where the circuit is quiet (tran's fourth argument), and trtol 0.3
+* against ngspice's default 7 holds its truncation error through edges, wakes and peaks
+* (doc/design_notes.md, CI time)
+.option trtol=0.3
 .control
 set num_threads=1
 save i(vload1) i(vload2) i(vload3) i(vload4) i(vcore) i(vleg) i(vleg_return) v(nominal_node) v(tref_node)
 + v(xcore.xstartup.vsu)
-tran 10n 145u
+tran 10n 145u 0 50n
 meas tran nominal find v(nominal_node) at=0
 meas tran t_ref find v(tref_node) at=0
 let t_ref_us = t_ref * 1e6

@@ -38,7 +38,9 @@ hsense sense 0 vload1 1
 .control
 set num_threads=1
 save v(vdd) i(vload1) v(rtop)
-tran 20n 30u
+* the step grows to 200 ns (tran's fourth argument): the figures are averages over settled
+* windows, and they match a run at the print step (doc/design_notes.md, CI time)
+tran 20n 30u 0 200n
 meas tran current avg i(vload1) from=25u to=29u
 let current_ua = current * 1e6
 echo "circuit_iout_ua = $&current_ua"

@@ -31,6 +31,8 @@ cwire4 out4 0 100f
 .control
 set num_threads=1
 save i(vload1)
+* the step grows to 200 ns (tran's fourth argument): the figures are averages over settled
+* windows, and they match a run at the print step (doc/design_notes.md, CI time)
 foreach temperature -40 27 125
   option temp=$temperature
   foreach code 0 1 2 3
@@ -38,7 +40,7 @@ foreach temperature -40 27 125
     let high0 = $code - 2 * high1
     alter eslope1 gain = $&high1
     alter eslope0 gain = $&high0
-    tran 20n 50u
+    tran 20n 50u 0 200n
     meas tran early avg i(vload1) from=38u to=42u
     meas tran late avg i(vload1) from=45u to=49u
     let early_ua = early * 1e6

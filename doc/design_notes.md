@@ -364,3 +364,16 @@ The leaves add up to about 112,000 um2 (cgm_core 36,224, cascode_bias 39,852, th
 ### Range settling with every leaf drawn
 
 range_settling, a locked row, reads 1.93 us at ss_cold with every leaf extracted (the CI run at a9bbb0d) against 1.77 us with the core alone drawn, and the finished runs of the stopped `make crossings` at a9bbb0d read 2.03 us at sf_cold_low and sf_cold_high with out1 at vdd - 0.4 V, against 2 us (1.88 us there at 12bdf99). The crossings are outside CI. The drawn cascode_bias and bank carry more capacitance on vpm and vpc than the estimates did, which is the likely cause, but it has not been analysed and no attempt has been made yet; the miss stands in signoff/pending (range_settling_crossings).
+
+## CI time
+
+### Benches held at their print step
+
+The CI run at c481ef5 (documents only, the circuits of a9bbb0d) was stopped at its 7200 s limit after cgm_bias's spec and faults had run, where an earlier CI run of the same circuits had passed in 4905 s. The cause was the benches' time step: no transient bench gave tran a largest step, and ngspice then keeps its step at or under the print step (5 to 50 ns here) from start to end, so with every leaf extracted a 40 us mismatch sample took about 22 s of CPU and a start-up run about 113 s. Summed over its runs, cgm_bias's spec took about 39,800 CPU seconds in a `.ci/run` at c481ef5 on this machine (8 runs at once).
+
+The fix gives tran its fourth argument, the largest step, and leaves every circuit, corner, case, sample count and limit as it was. The figures below come from `signoff sim` and `signoff run` on the extracted leaves at c481ef5's circuits, every row's corners and cases, compared with that CI run.
+
+- Benches that read averages over settled windows (mismatch, gmr, iout, line, supply, output_resistance, slope and the model's two circuit decks) step up to 200 ns. Every figure they print is unchanged to its printed digits, except gmr_mismatch (6e-5 % apart) and output_resistance away from its worst case (968.7 against 972.5 V at ss_cold, range 1, out1 at 0.4 V; the worst, 254.8 V, is unchanged). mismatch takes 8.8 s a sample.
+- The benches that time edges and read peaks drifted with a longer step at ngspice's default trtol of 7: at 100 ns powerdown_peak at ff_cold, range 1, read 1.151 against 1.213 at the old 10 ns step and 1.216 at 5 ns. At 200 ns with trtol 0.3 the peaks held (1.216 there) but the settling times did not: range_settling read 1.861 us at ss_cold against 1.934 us at the old step and 1.934 us at 2 ns, code_settling 1.190 us against 1.355 us at 2 ns.
+- So startup, zero_state, ip_startup, powerdown, supply_step, brownout, code_step and range step up to 50 ns with trtol 0.3. Every row's worst figure is then within 0.3 % of the old step's, except powerdown_off_time (0.1762 against 0.1742 us), powerdown_output (+0.7 %), code_settling (1.346 against 1.359 us; 1.355 us at 2 ns) and powerdown_peak at ff_cold, range 1 (1.206 against 1.213; 1.216 at 5 ns, and between 1.208 and 1.215 at other steps from 20 to 100 ns with trtol 0.1 to 0.3, so about half a percent is the simulation's own spread there). The tightest peak, powerdown_peak_code3 at ss_cold, range 1, reads 1.4728 against 1.4702 at the old step and 1.4731 at 5 ns. A start-up run takes about 48 s, a powerdown run 97 s, a range run 33 s.
+- pins keeps its 50 ns step and default trtol.
